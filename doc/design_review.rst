@@ -1,0 +1,200 @@
+Design review
+=============
+
+The row template, the way views are generated and the sign-off of scant all
+follow from the design review of the architecture. Each fault it found in the
+plan came with a worked failing case, and the plan has been changed for every
+one of them. The table gives each row's severity, the case, the fix the plan
+took and what covers it in this library. An entry that has no test or run yet
+says open, and the part it waits for has a row on the pending list
+(``signoff/pending``).
+
+Rows of the design review
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 36 28 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - serious
+     - Fingers of 0.55 um (N) and 0.9 um (P) do not fit the 2.38 um row. Once
+       diffusion sits 0.235 um inside each row edge and the gate-contact band
+       takes 0.595 um, N + P is at most 1.315 um, and a 0.88 um P finger
+       leaves only 0.165 um of n-well around its diffusion where difftap.8
+       asks for 0.18 um.
+     - The template derives the finger limits from the kit's rules (N 0.36 to
+       0.45 um, P 0.42 to 0.865 um), and the generator refuses any width
+       outside them.
+     - The finger-limit tests in ``tests/test_template.py``, each naming its
+       rule, and ``signoff run`` drc on CLKINV_1, TAP and TIEHL at the widths
+       drawn so far. A cell drawn at the widest fingers is open.
+   * - R2
+     - serious
+     - A total width cannot always be split into legal fingers. One N finger
+       draws 0.36 to 0.45 um and two draw 0.72 to 0.90 um. A loop step from
+       0.42 to 0.52 um therefore gives two 0.26 um fingers and a DRC error.
+     - Every device is given as a finger count times a width per finger, and
+       the loop moves both.
+     - The Magic emitter refuses a finger outside the limits, and
+       ``tests/test_layout.py`` covers the refusal. The layout data form
+       gives sizes as fingers times width. The sizing tests with a total
+       inside a gap are open, because the sizing loop does not exist yet.
+   * - R3
+     - serious
+     - A flip-flop needs gate contacts on neighbouring gates. Two 0.27 um poly
+       pads at one height on the 0.46 um pitch are 0.19 um apart (poly.2 needs
+       0.21 um), and two contacts stacked in one column need a 1.135 um band,
+       which leaves 0.775 um for N + P, less than the least fingers
+       (0.36 + 0.42 um).
+     - A pad is offset away from a neighbour that also needs one, and a second
+       contact position outside the band is allowed. The router treats
+       same-height pads, and li1 closer than li.3 to a pad, as conflicts. A
+       fit study of DIV2 holds the template before the first cell.
+     - The DIV2 fit study chapter of this guide. The router cases in
+       ``tests/cases/`` are open, and so is DIV2 drawn at the widths of the
+       study.
+   * - R4
+     - moderate
+     - With met1 tracks at y = 0.34 j, a 0.14 um wire on the track at 0.34 um
+       lies 0.10 um from the rail, under met1.2's 0.14 um. Fewer tracks are
+       free than the plan counted, and a pin whose only grid point lies on
+       such a track cannot be reached.
+     - Tracks follow the kit's technology LEF (y = 0.17 + 0.34 j). The five
+       tracks from j = 1 to 5 (0.51 to 1.87 um) are free, and every pin holds
+       a point x = 0.23 + 0.46 k on one of them.
+     - The track and pin-point tests in ``tests/test_template.py``.
+       ``signoff run`` routed is open.
+   * - R5
+     - serious
+     - Magic's ``lef write -hide`` covers each painted layer with one
+       obstruction and cuts out only the pin on its own layer. In a cell with
+       inner met1, a li1 pin then has no way out on li1 or through mcon, and
+       the detailed router finds no access point.
+     - LEF is written with plain ``lef write``, which gives exact
+       obstructions.
+     - ``signoff run`` lef on CLKINV_1, TAP and TIEHL. ``signoff run`` routed
+       is open.
+   * - R6
+     - serious
+     - Generators wrote into the committed view folders, and the CI rebuild
+       overwrote them before the sign-off. ``[[rebuilt]]`` then compared each
+       file with itself, and a stale view passed after a change of sizes.
+     - Generators write only under ``build/views/``, and ``make views`` copies
+       them into ``lef/``, ``lib/``, ``verilog/`` and ``cells/spice/``.
+       ``[[rebuilt]]`` compares each committed folder with its rebuilt one.
+     - ``signoff run`` rebuilt for ``lef/``, ``verilog/`` and
+       ``cells/spice/``. The Liberty pair is open.
+   * - R7
+     - serious
+     - The first block's netlist named cells that were not built yet. Without
+       filler, the n-wells of cells one to three sites apart are 0.08 to
+       1.00 um apart, under nwell.2a's 1.27 um, which makes routed fail on
+       every landing.
+     - The block netlist is generated from the list of built cells. FILL_1
+       and FILL_2 are built with the first block.
+     - Open, because there is no block yet.
+   * - R8
+     - serious
+     - An ngspice 45 run of one inverter with the kit's combined models takes
+       7.6 s, nearly all of it spent loading the models. About
+       960 characterisation runs as separate processes take about 2 hours on
+       one core, and the budget table added up to 45 minutes while it stated
+       40.
+     - Every point of one cell at one corner runs in one ngspice process with
+       a ``.control`` loop. The budget is planned for 45 minutes and set from
+       the counts measured at the first landing.
+     - Open, because the characteriser does not exist yet. The budget stays
+       open until the first CI time is recorded in the README.
+   * - R9
+     - serious
+     - A fixed cut of 10 % in clock-pin capacitance at no worse delay is out
+       of reach from a logical-effort start. For CLKBUF_4 at a fan-out-of-4
+       load the best cut at equal worst-edge delay is about 7 % at mu = 2 and
+       under 1 % at mu = 3, and a delay cell held to no worse delay cannot
+       take the move that helps it.
+     - Each cell's stated gain is computed before its loop from the
+       skewed-gate model at the fitted mu and written in its sizes file. DLY4
+       and DLY8 keep their delay within 5 % of the start instead.
+     - Open. ``make proof`` will hold each cell to its stated gain.
+   * - R10
+     - serious
+     - ``make proof`` re-measured only capacitance. A loop that looked only at
+       the falling output of CLKINV_1 could narrow P from 0.84 to 0.42 um and
+       claim a 33 % gain while the rise delay doubles. The corner-swap fault
+       named ``make proof``, but the committed sizes do not change under the
+       patch, because CI does not run the loop.
+     - ``make proof`` re-measures the start and final delay, rise and fall, at
+       each corner and holds the final delay once against the committed
+       Liberty. The corner-swap fault must fail the ``worst_corner`` tests and
+       a fixed acceptance case whose corners rank two candidates in opposite
+       orders.
+     - Open. ``make proof`` and the corner_min_max_swap fault will cover it.
+   * - R11
+     - moderate
+     - A check of the fitted g and p at a second input slew fails a correct
+       fit, because d = g h + p has no slew term. In the kit's clkinv_1 tables
+       the delay at h = 5 rises by 12 % (tt) and 13 % (ss) when the input slew
+       doubles.
+     - A fresh sweep at h = 5 and h = 8, driven by the fit's own chain, must
+       agree with the fit within 10 %. The error at a second slew is reported
+       with no bound.
+     - Open. The fresh-sweep test will cover it.
+   * - R12
+     - moderate
+     - A pattern search spends 2 d evaluations a poll. DIV2 (about 12
+       parameters) then needs about 72 evaluations and the mux about 120,
+       while the plan capped every cell at 40. A flat CP-SAT routing model of
+       the mux (about 60 devices) has several hundred thousand flow variables
+       and would not prove optimality within a branch limit.
+     - The loop stops after 2 d (k + 2) evaluations, and devices that scale
+       together share one parameter. Cells of more than about 30 devices are
+       placed as sub-blocks, each solved to optimality, and then abutted. One
+       DIV2 evaluation is timed before its loop's numbers are set.
+     - Open. The loop log of DIV2 and the placer tests on the mux's sub-blocks
+       will cover it.
+
+Cases from the second review of the plan
+----------------------------------------
+
+The second review of the plan raised two cases against the glitch-free clock
+mux (CLKMUX2GF). Both hold against the plan as written. The mux is not built
+yet, so each case is carried as a rule the mux must meet and as a row on the
+pending list.
+
+Glitches below half supply
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The mux pulse row bounds only the width of the narrowest X pulse, and the plan
+times every edge at 50 % of VDD. When A0 falls slowly while the enable of A0
+is turning on, the AND-OR stage can conduct partly and lift X to about 0.8 V
+at a 1.8 V supply before it falls back. The bump never crosses half supply and
+the row counts no pulse, yet a following clock cell with a lower threshold can
+take it as an edge.
+
+The mux must therefore meet a second row. An excursion of X that leaves a rail
+by more than 20 % of VDD and does not complete its swing fails. The bench runs
+at the slowest input slew of the Liberty tables and also at light load. This
+row is not built yet and stands on the pending list as
+``unbuilt:spec:mux_glitch_excursion``.
+
+Recovery and removal of RESET_B
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The plan measures recovery and removal for DIV2 only, and for the mux only
+the setup and hold of S. With S at 0 and A0 running, both enables are clear
+while RESET_B is low, and the data input of the enable flop of A0 is 1. If
+RESET_B is released just as A0 falls, that flop can capture 1, stay at 0 or go
+metastable, and a late resolution while A0 is high gives a shortened X pulse.
+The Liberty has no arc for this. OpenSTA then reports no violation in your
+block, and re-simulating the arcs that exist cannot reveal the missing one.
+
+The mux must have recovery and removal of RESET_B against the falling edges of
+A0 and of A1 characterised and written to its Liberty, and the mux bench must
+release RESET_B at those limits. This part is not built yet and stands on the
+pending list as ``unbuilt:part:mux_reset_recovery_removal``.

@@ -1,0 +1,1 @@
+"""scant clock cell library."""

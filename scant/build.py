@@ -1,0 +1,49 @@
+"""Library build."""
+
+import argparse
+import pathlib
+import sys
+
+from . import cells, template
+from .layout import magic
+from .layout.form import LayoutError
+
+
+def build_cell(name, build, sizes=None):
+    """Write the cell's schematic, Verilog, .mag and LEF under build."""
+    module = cells.CELLS[name]
+    devices = cells.devices(name, cells.read_sizes(name, sizes))
+    drawing = module.layout(name, devices)
+    magic.run(drawing, build)
+    views = build / "views"
+    for folder, text in (("spice", cells.schematic(name, devices)), ("verilog", cells.verilog(name))):
+        (views / folder).mkdir(parents=True, exist_ok=True)
+        (views / folder / f"{name}.{'spice' if folder == 'spice' else 'v'}").write_text(text)
+    return drawing
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m scant.build", description="Draw the library's cells and write their views under build/.")
+    parser.add_argument("cells", nargs="*", help="cells to build (default: all)")
+    parser.add_argument("--build", default="build", help="build folder (default build)")
+    args = parser.parse_args(argv)
+    build = pathlib.Path(args.build)
+    names = args.cells or list(cells.CELLS)
+    if unknown := [name for name in names if name not in cells.CELLS]:
+        print(f"scant: no such cell: {' '.join(unknown)} (cells: {' '.join(cells.CELLS)})", file=sys.stderr)
+        return 2
+    (build / "views" / "lef").mkdir(parents=True, exist_ok=True)
+    (build / "views" / "lef" / f"{template.SITE}.lef").write_text(template.site_lef())
+    failed = 0
+    for name in names:
+        try:
+            drawing = build_cell(name, build)
+            print(f"built {name}: {drawing.sites} sites, {drawing.width / 1000:g} x {template.ROW / 1000:g} um")
+        except LayoutError as error:
+            print(f"scant: {error}", file=sys.stderr)
+            failed += 1
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
