@@ -10,7 +10,7 @@ from .layout.form import LayoutError
 
 
 def build_cell(name, build, sizes=None):
-    """Write the cell's schematic, Verilog, .mag and LEF under build."""
+    """Write the cell's schematic, Verilog, .mag and LEF under build, from the sizes file given or the committed one."""
     module = cells.CELLS[name]
     devices = cells.devices(name, cells.read_sizes(name, sizes))
     drawing = module.layout(name, devices)
@@ -26,6 +26,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m scant.build", description="Draw the library's cells and write their views under build/.")
     parser.add_argument("cells", nargs="*", help="cells to build (default: all)")
     parser.add_argument("--build", default="build", help="build folder (default build)")
+    parser.add_argument("--sizes", help="folder of CELL.toml sizes files (default cells/sizes)")
     args = parser.parse_args(argv)
     build = pathlib.Path(args.build)
     names = args.cells or list(cells.CELLS)
@@ -37,7 +38,7 @@ def main(argv=None):
     failed = 0
     for name in names:
         try:
-            drawing = build_cell(name, build)
+            drawing = build_cell(name, build, pathlib.Path(args.sizes) / f"{name}.toml" if args.sizes else None)
             print(f"built {name}: {drawing.sites} sites, {drawing.width / 1000:g} x {template.ROW / 1000:g} um")
         except LayoutError as error:
             print(f"scant: {error}", file=sys.stderr)

@@ -5,40 +5,41 @@
 
 # kit rules used by the template
 RULE = {
-    "poly.1a": 150,   # poly width, the gate length
-    "poly.2": 210,    # poly spacing
-    "poly.4": 75,     # poly to diffusion
-    "poly.7": 250,    # diffusion past a gate
-    "poly.8": 130,    # poly end cap past diffusion
-    "licon.1": 170,   # licon size
-    "licon.2": 170,   # licon spacing
-    "licon.5a": 40,   # diffusion around a diffusion licon
-    "licon.5c": 60,   # the same in one direction
-    "licon.8": 50,    # poly around a poly licon
-    "licon.8a": 80,   # the same in one direction
-    "licon.9": 110,   # poly licon to psdm
-    "licon.11": 55,   # diffusion licon to gate
-    "licon.14": 190,  # poly licon to diffusion
-    "psd.5a": 125,    # psdm around pdiff
-    "nsd.5a": 125,    # nsdm around ndiff
-    "nsd.1": 380,     # implant width
-    "li.1": 170,      # li1 width
-    "li.3": 170,      # li1 spacing
-    "li.5": 80,       # li1 around licon in one direction
-    "difftap.2": 360,  # nfet width inside areaid.sc
-    "difftap.3": 270,  # diffusion spacing
-    "difftap.8": 180,  # nwell around pdiff
-    "difftap.9": 340,  # nwell to ndiff
-    "nwell.psd": 130,  # nwell to ptap (difftap.10)
-    "nwell.1": 840,   # nwell width
-    "ct.1": 170,      # mcon size
-    "met1.1": 140,    # met1 width
-    "met1.2": 140,    # met1 spacing
-    "met1.5": 60,     # met1 around mcon in one direction
+    "poly.1a": 150,      # poly width, the gate length
+    "poly.2": 210,       # poly spacing
+    "poly.4": 75,        # poly on field to diffusion
+    "poly.7": 250,       # diffusion past a gate
+    "poly.8": 130,       # poly end cap past diffusion
+    "licon.1": 170,      # licon size
+    "licon.2": 170,      # licon spacing
+    "licon.5": 40,       # diffusion around a diffusion licon
+    "licon.5c": 60,      # the same on two opposite sides
+    "licon.7": 120,      # tap around a tap licon on two opposite sides
+    "licon.8": 50,       # poly around a poly licon
+    "licon.8a": 80,      # the same on two opposite sides
+    "licon.9": 110,      # poly licon to psdm
+    "licon.11": 55,      # diffusion licon to gate
+    "licon.14": 190,     # poly licon to diffusion
+    "n/psdm.5a": 125,    # implant around diffusion and tap
+    "nsdm.1": 380,       # implant width
+    "li.1": 170,         # li1 width
+    "li.3": 170,         # li1 spacing
+    "li.5": 80,          # li1 around licon on two opposite sides
+    "difftap.2": 360,    # gate width inside areaid.sc
+    "difftap.3": 270,    # diffusion and tap spacing
+    "difftap.8": 180,    # nwell around pdiff
+    "difftap.9": 340,    # nwell to ndiff
+    "difftap.11": 130,   # nwell to ptap
+    "nwell.1": 840,      # nwell width
+    "ct.1": 170,         # mcon size
+    "m1.1": 140,         # met1 width
+    "m1.2": 140,         # met1 spacing
+    "m1.5": 60,          # met1 around mcon on two opposite sides
 }
 
 # narrowest widths that the kit's device models bin
-MODEL_MIN = {"sky130_fd_pr__nfet_01v8": 360, "sky130_fd_pr__pfet_01v8_hvt": 420}
+# The combined models bin nfet_01v8 from 0.42 um, so ngspice refuses the 0.36 um that areaid.sc would allow.
+MODEL_MIN = {"sky130_fd_pr__nfet_01v8": 420, "sky130_fd_pr__pfet_01v8_hvt": 420}
 
 # row and site
 PITCH = 340
@@ -58,7 +59,7 @@ EDGE = RULE["poly.8"] + RULE["poly.2"] // 2  # diffusion to the top and bottom r
 N_BOTTOM = EDGE
 P_TOP = ROW - EDGE
 SIDE = RULE["difftap.3"] // 2  # diffusion to the side edges
-END = RULE["licon.1"] // 2 + RULE["licon.5a"]  # end diffusion past its contact column
+END = RULE["licon.1"] // 2 + RULE["licon.5"]  # end diffusion past its contact column
 
 # gate-contact band
 BAND_LICON = (875, 1045)
@@ -72,13 +73,13 @@ NWELL_BOTTOM = 1100
 NWELL_OVER = 190
 IMPLANT = BAND_LICON[1] + RULE["licon.9"]
 HVTP_BOTTOM = NWELL_BOTTOM
-IMPLANT_BAND = RULE["nsd.1"]  # a tap cell's band of the row's own implant along each row edge
+IMPLANT_BAND = RULE["nsdm.1"]  # a tap cell's band of the row's own implant along each row edge
 
 # finger limits
 N_MIN = max(RULE["difftap.2"], MODEL_MIN["sky130_fd_pr__nfet_01v8"])
 N_MAX = BAND_LICON[0] - RULE["licon.14"] - N_BOTTOM
 P_MIN = MODEL_MIN["sky130_fd_pr__pfet_01v8_hvt"]
-P_MAX = P_TOP - max(NWELL_BOTTOM + RULE["difftap.8"], BAND_LICON[1] + RULE["licon.9"] + RULE["psd.5a"])
+P_MAX = P_TOP - max(NWELL_BOTTOM + RULE["difftap.8"], BAND_LICON[1] + RULE["licon.9"] + RULE["n/psdm.5a"])
 GRID = 5
 SIZE_GRID = 10  # sizes file grid
 

@@ -3,8 +3,8 @@
 `timescale 1ns / 1ps
 
 module CLKINV_1 (
-    A,
-    Y
+    A
+   ,Y
 `ifdef USE_POWER_PINS
    ,VGND
    ,VNB

@@ -3,7 +3,6 @@
 `timescale 1ns / 1ps
 
 module TAP (
-
 `ifdef USE_POWER_PINS
     VGND
    ,VPWR

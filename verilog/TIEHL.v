@@ -3,8 +3,8 @@
 `timescale 1ns / 1ps
 
 module TIEHL (
-    HI,
-    LO
+    HI
+   ,LO
 `ifdef USE_POWER_PINS
    ,VGND
    ,VNB
