@@ -7,7 +7,7 @@ BUILD := build
 CELLS := CLKINV_1 TAP TIEHL
 SIGNOFF ?= signoff
 
-.PHONY: all library views test signoff check pending clean
+.PHONY: all library views test widest signoff check pending clean
 
 all: library
 
@@ -31,6 +31,13 @@ views: library
 test: $(VENV)/installed
 	$(PY) -m pytest -v
 
+# the cells at the widest fingers of the template, through the drawn checks and logic
+WIDEST := $(BUILD)/widest
+widest: $(VENV)/installed
+	$(PY) -m scant.build --build $(WIDEST) --sizes tests/cases/widest $(CELLS)
+	$(SIGNOFF) run signoff/scant.toml --only drc,abutment,lvs,lef,logic \
+		-D mag=$(WIDEST)/mag -D spice=$(WIDEST)/views/spice -D lef=$(WIDEST)/views/lef -D verilog=$(WIDEST)/views/verilog
+
 signoff: library
 	$(SIGNOFF) run signoff/scant.toml
 
@@ -38,7 +45,7 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-check: library test signoff pending
+check: library test widest signoff pending
 
 clean:
 	rm -rf $(BUILD)

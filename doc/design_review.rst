@@ -28,12 +28,19 @@ Rows of the design review
        takes 0.595 um, N + P is at most 1.315 um, and a 0.88 um P finger
        leaves only 0.165 um of n-well around its diffusion where difftap.8
        asks for 0.18 um.
-     - The template derives the finger limits from the kit's rules (N 0.36 to
+     - The template derives the finger limits from the kit's rules (N 0.42 to
        0.45 um, P 0.42 to 0.865 um), and the generator refuses any width
-       outside them.
-     - The finger-limit tests in ``tests/test_template.py``, each naming its
-       rule, and ``signoff run`` drc on CLKINV_1, TAP and TIEHL at the widths
-       drawn so far. A cell drawn at the widest fingers is open.
+       outside them. The least N finger is 0.42 um rather than the 0.36 um of
+       areaid.sc, because the kit's combined models bin nfet_01v8 from
+       0.42 um.
+     - The finger-limit tests in ``tests/test_template.py``
+       (``test_widest_n_finger_from_licon_14``,
+       ``test_widest_p_finger_from_well_and_psdm``,
+       ``test_narrowest_fingers_from_the_kits_model_bins``) and ``signoff
+       run`` drc on CLKINV_1 and TIEHL, which are drawn at the least fingers
+       (N 0.42 um, P 0.42 um). ``make widest`` draws both at the widest
+       fingers on the 0.01 um sizes grid (N 0.45 um, P 0.86 um) and runs
+       ``signoff run`` drc, abutment, lvs, lef and logic on them.
    * - R2
      - serious
      - A total width cannot always be split into legal fingers. One N finger
@@ -42,7 +49,9 @@ Rows of the design review
      - Every device is given as a finger count times a width per finger, and
        the loop moves both.
      - The Magic emitter refuses a finger outside the limits, and
-       ``tests/test_layout.py`` covers the refusal. The layout data form
+       ``tests/test_layout.py`` covers the refusal one grid step past each
+       limit (``test_finger_just_outside_a_limit_is_refused``) and a width
+       off the 0.01 um grid. The layout data form
        gives sizes as fingers times width. The sizing tests with a total
        inside a gap are open, because the sizing loop does not exist yet.
    * - R3
@@ -56,8 +65,11 @@ Rows of the design review
        contact position outside the band is allowed. The router treats
        same-height pads, and li1 closer than li.3 to a pad, as conflicts. A
        fit study of DIV2 holds the template before the first cell.
-     - The DIV2 fit study chapter of this guide. The router cases in
-       ``tests/cases/`` are open, and so is DIV2 drawn at the widths of the
+     - The DIV2 fit study chapter of this guide,
+       ``test_neighbouring_pads_need_the_offset`` in
+       ``tests/test_template.py``, and ``signoff run`` drc on TIEHL, whose two
+       band pads sit on neighbouring gates with the offset. The router cases
+       in ``tests/cases/`` are open, and so is DIV2 drawn at the widths of the
        study.
    * - R4
      - moderate
@@ -68,8 +80,10 @@ Rows of the design review
      - Tracks follow the kit's technology LEF (y = 0.17 + 0.34 j). The five
        tracks from j = 1 to 5 (0.51 to 1.87 um) are free, and every pin holds
        a point x = 0.23 + 0.46 k on one of them.
-     - The track and pin-point tests in ``tests/test_template.py``.
-       ``signoff run`` routed is open.
+     - ``test_five_free_met1_tracks`` and
+       ``test_pin_points_are_site_centres_on_free_tracks`` in
+       ``tests/test_template.py``, and ``test_pin_off_the_grid_is_refused`` in
+       ``tests/test_layout.py``. ``signoff run`` routed is open.
    * - R5
      - serious
      - Magic's ``lef write -hide`` covers each painted layer with one
@@ -109,8 +123,9 @@ Rows of the design review
      - Every point of one cell at one corner runs in one ngspice process with
        a ``.control`` loop. The budget is planned for 45 minutes and set from
        the counts measured at the first landing.
-     - Open, because the characteriser does not exist yet. The budget stays
-       open until the first CI time is recorded in the README.
+     - Open, because the characteriser does not exist yet. The README records
+       the time of ``signoff run`` and ``make check`` at this landing. The
+       budget table stays open until one cell's characterisation is timed.
    * - R9
      - serious
      - A fixed cut of 10 % in clock-pin capacitance at no worse delay is out

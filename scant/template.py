@@ -31,6 +31,7 @@ RULE = {
     "difftap.9": 340,    # nwell to ndiff
     "difftap.11": 130,   # nwell to ptap
     "nwell.1": 840,      # nwell width
+    "hvtp.3": 180,       # hvtp around a pfet gate
     "ct.1": 170,         # mcon size
     "m1.1": 140,         # met1 width
     "m1.2": 140,         # met1 spacing
@@ -72,7 +73,6 @@ PAD_OFFSET = 10  # a pad moves this far from a neighbouring pad at the same heig
 NWELL_BOTTOM = 1100
 NWELL_OVER = 190
 IMPLANT = BAND_LICON[1] + RULE["licon.9"]
-HVTP_BOTTOM = NWELL_BOTTOM
 IMPLANT_BAND = RULE["nsdm.1"]  # a tap cell's band of the row's own implant along each row edge
 
 # finger limits
@@ -80,6 +80,7 @@ N_MIN = max(RULE["difftap.2"], MODEL_MIN["sky130_fd_pr__nfet_01v8"])
 N_MAX = BAND_LICON[0] - RULE["licon.14"] - N_BOTTOM
 P_MIN = MODEL_MIN["sky130_fd_pr__pfet_01v8_hvt"]
 P_MAX = P_TOP - max(NWELL_BOTTOM + RULE["difftap.8"], BAND_LICON[1] + RULE["licon.9"] + RULE["n/psdm.5a"])
+HVTP_BOTTOM = P_TOP - P_MAX - RULE["hvtp.3"]
 GRID = 5
 SIZE_GRID = 10  # sizes file grid
 

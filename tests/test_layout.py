@@ -212,3 +212,16 @@ def test_build_writes_views_under_build_only(tmp_path):
     assert "SIZE 1.380 BY 2.380 ;" in lef and "SITE unit7t ;" in lef
     assert "string MASKHINTS_NSDM 0 0 276 231" in (tmp_path / "build/mag/CLKINV_1.mag").read_text()
     assert snapshot() == before
+
+
+@pytest.mark.parametrize("kind, shift", [("p", -5), ("n", -5)])
+def test_tap_just_past_its_implant_band_is_refused(kind, shift):
+    tap = cells.CELLS["TAP"].layout("TAP", [])
+    tap.taps = [dataclasses.replace(one, box=(one.box[0], one.box[1] + shift, one.box[2], one.box[3] + shift)) if one.kind == kind else one
+                for one in tap.taps]
+    with pytest.raises(LayoutError, match=f"TAP: the {kind} tap .* leaves"):
+        magic.check(tap)
+
+
+def test_tap_at_its_limits_is_drawn():
+    magic.check(cells.CELLS["TAP"].layout("TAP", []))

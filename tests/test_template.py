@@ -175,6 +175,11 @@ def test_well_edge_keeps_difftap_9_from_the_widest_n():
     assert t.ROW + t.NWELL_OVER - t.NWELL_BOTTOM >= t.RULE["nwell.1"]
 
 
+def test_hvtp_holds_the_widest_p_gate():
+    assert t.HVTP_BOTTOM == 1100
+    assert (t.P_TOP - t.P_MAX) - t.HVTP_BOTTOM == t.RULE["hvtp.3"]
+
+
 def test_implant_boundary_from_licon_9():
     assert t.IMPLANT == t.BAND_LICON[1] + t.RULE["licon.9"] == 1155
     assert t.IMPLANT - (t.N_BOTTOM + t.N_MAX) >= t.RULE["n/psdm.5a"]

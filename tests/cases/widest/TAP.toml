@@ -1,0 +1,1 @@
+# TAP has no devices.

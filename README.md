@@ -35,6 +35,7 @@ You need these tools on PATH: Magic, Netgen, ngspice 45, KLayout, Icarus Verilog
 | `make views` | copies `build/views/` into the committed `lef/`, `verilog/` and `cells/spice/` |
 | `make test` | runs pytest |
 | `make signoff` | runs `signoff run signoff/scant.toml` on what was just built |
+| `make widest` | draws the cells at the widest fingers (`tests/cases/widest/`) into `build/widest/` and runs the sign-off's drawn checks and logic on them |
 | `make check` | all of the above but `make views`, then prints `signoff/pending` |
 
 Generators write only under `build/`. When you change a sizes file or a topology, run `make views` and commit the views it changes. The sign-off's `rebuilt` check compares each committed view with the one just built, so a view you forget to copy fails it. To build a few cells, or from other sizes files, run `.venv/bin/python -m scant.build [--sizes DIR] [CELL ...]`.
