@@ -153,25 +153,16 @@ def run_build(tmp_path, *words, env=None):
                           capture_output=True, text=True, env={**os.environ, **(env or {})}, timeout=300)
 
 
-def test_build_with_a_garbled_sizes_file_stops_and_touches_nothing(tmp_path):
+@pytest.mark.parametrize("case, says", [("sizes_garbled.toml", "not valid TOML"),
+                                         ("sizes_too_wide.toml", "device MP has fingers of 0.87 um, outside the template's p-finger limits 0.42 to 0.865 um")])
+def test_build_with_a_bad_sizes_file_stops_and_touches_nothing(tmp_path, case, says):
     before = snapshot()
     sizes = tmp_path / "sizes"
     sizes.mkdir()
-    (sizes / "CLKINV_1.toml").write_text((CASES / "sizes_garbled.toml").read_text())
+    (sizes / "CLKINV_1.toml").write_text((CASES / case).read_text())
     done = run_build(tmp_path, "--sizes", str(sizes), "CLKINV_1")
     print(done.stderr)
-    assert done.returncode == 1 and "CLKINV_1" in done.stderr and "not valid TOML" in done.stderr
-    assert snapshot() == before
-
-
-def test_build_with_a_width_outside_the_template_stops_and_touches_nothing(tmp_path):
-    before = snapshot()
-    sizes = tmp_path / "sizes"
-    sizes.mkdir()
-    (sizes / "CLKINV_1.toml").write_text((CASES / "sizes_too_wide.toml").read_text())
-    done = run_build(tmp_path, "--sizes", str(sizes), "CLKINV_1")
-    print(done.stderr)
-    assert done.returncode == 1 and "CLKINV_1: device MP" in done.stderr and "limits 0.42 to 0.865 um" in done.stderr
+    assert done.returncode == 1 and "CLKINV_1: " in done.stderr and says in done.stderr
     assert snapshot() == before
 
 
