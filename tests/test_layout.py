@@ -72,6 +72,16 @@ def test_diffusion_past_the_side_is_refused():
         magic.check(cell)
 
 
+def test_gate_contact_on_a_missing_or_other_gate_is_refused():
+    cell = inverter()
+    cell.contacts[0] = GateContact(2, "A")
+    with pytest.raises(LayoutError, match="gate contact of A on site 2 joins the n row, whose gate there is missing"):
+        magic.check(cell)
+    cell.contacts[0] = GateContact(1, "Y")
+    with pytest.raises(LayoutError, match="whose gate there is A"):
+        magic.check(cell)
+
+
 def test_pin_off_the_grid_is_refused():
     cell = inverter()
     cell.pins["A"] = (690, 700)

@@ -46,9 +46,9 @@ def strip_width(cell, strip):
 def check(cell):
     """Refuse a cell that the template can't draw, naming the cell and the limit."""
     for device in cell.devices:
-        low, high = t.finger_limits(device.kind)
-        if device.kind not in "np" or len(device.kind) != 1:
+        if device.kind not in ("n", "p"):
             raise LayoutError(cell.name, f"device {device.name} has kind {device.kind!r}, not 'n' or 'p'")
+        low, high = t.finger_limits(device.kind)
         if not isinstance(device.fingers, int) or device.fingers < 1:
             raise LayoutError(cell.name, f"device {device.name} has {device.fingers} fingers; it needs at least 1")
         if not low <= device.width <= high:
@@ -83,9 +83,15 @@ def check(cell):
             raise LayoutError(cell.name, f"the {tap.kind} tap {tap.box} leaves x {t.SIDE} to {cell.width - t.SIDE}, y {low} to {high} nm")
         if x1 - x0 < t.RULE["licon.1"] + 2 * TAP_ENCLOSURE:
             raise LayoutError(cell.name, f"the {tap.kind} tap {tap.box} is narrower than a contact with licon.7 at both sides")
+    gates = {(strip.kind, strip.gate_column(index)): cell.device(name).gate for strip in cell.strips for index, name in enumerate(strip.gates)}
     for contact in cell.contacts:
         if contact.x - t.BAND_PAD_HALF < 0 or contact.x + t.BAND_PAD_HALF > cell.width:
             raise LayoutError(cell.name, f"the gate contact on site {contact.site} lies outside the cell")
+        for row in contact.rows:
+            net = gates.get((row, t.COLUMN + t.SITE_WIDTH * contact.site))
+            if net != contact.net:
+                raise LayoutError(cell.name, f"the gate contact of {contact.net} on site {contact.site} joins the {row} row, "
+                                             f"whose gate there is {net or 'missing'}")
     for port, point in cell.pins.items():
         if tuple(point) not in t.pin_points(cell.sites):
             raise LayoutError(cell.name, f"pin {port} at {point} is not a pin point of the template "
