@@ -49,6 +49,7 @@ ROW = TRACKS * PITCH
 SITE_WIDTH = 460
 SITE = "unit7t"
 COLUMN = SITE_WIDTH // 2
+FREE_TRACKS = [PITCH // 2 + PITCH * j for j in range(1, 6)]  # met1 tracks clear of the rails
 
 # rails
 RAIL = 340
@@ -66,8 +67,11 @@ END = RULE["licon.1"] // 2 + RULE["licon.5"]  # end diffusion past its contact c
 BAND_LICON = (875, 1045)
 BAND_POLY = (BAND_LICON[0] - RULE["licon.8a"], BAND_LICON[1] + RULE["licon.8a"])
 BAND_PAD_HALF = RULE["licon.1"] // 2 + RULE["licon.8"]
-BAND_LI = (BAND_LICON[0] - RULE["li.5"], BAND_LICON[1] + RULE["li.5"])
-PAD_OFFSET = 10  # a pad moves this far from a neighbouring pad at the same height
+PAD_RUN = 5  # most band pads on neighbouring gate columns
+PAD_STEP = -(-(RULE["poly.2"] - (SITE_WIDTH - 2 * BAND_PAD_HALF)) // 2)  # each pad of a run moves this far from the next
+
+# the li1 pad reaches down to hold the router's mcon square on the track y = 0.85 um
+BAND_LI = (FREE_TRACKS[1] - RULE["ct.1"] // 2, BAND_LICON[1] + RULE["li.5"])
 
 # wells and implants
 NWELL_BOTTOM = 1100
@@ -87,11 +91,9 @@ SIZE_GRID = 10  # sizes file grid
 # diffusion contacts along a finger
 N_CONTACT_START = LI_RAIL // 2 + RULE["li.3"] + RULE["li.5"]  # lowest N licon bottom
 P_CONTACT_START = ROW - N_CONTACT_START  # highest P licon top
-CONTACT_PITCH = RULE["licon.1"] + RULE["licon.2"]
 CONTACT_ENCLOSURE = RULE["licon.5c"]
 
 # pins on the free met1 tracks
-FREE_TRACKS = [PITCH // 2 + PITCH * j for j in range(1, 6)]
 GATE_LENGTH = RULE["poly.1a"]
 
 
@@ -106,21 +108,22 @@ def pin_points(sites):
 
 
 def contact_rows(kind, width):
-    """(bottom, top) of each licon along a finger of the given width."""
-    rows = []
+    """(bottom, top) of the one licon of a finger of the given width, on the row-edge side.
+
+    One contact a finger keeps li1 free between the band and the P contacts for wiring along the row.
+    """
     if kind == "n":
-        top = N_BOTTOM + width - CONTACT_ENCLOSURE
-        y = max(N_CONTACT_START, N_BOTTOM + CONTACT_ENCLOSURE)
-        while y + RULE["licon.1"] <= top:
-            rows.append((y, y + RULE["licon.1"]))
-            y += CONTACT_PITCH
-    else:
-        bottom = P_TOP - width + CONTACT_ENCLOSURE
-        y = min(P_CONTACT_START, P_TOP - CONTACT_ENCLOSURE)
-        while y - RULE["licon.1"] >= bottom:
-            rows.append((y - RULE["licon.1"], y))
-            y -= CONTACT_PITCH
-    return rows
+        bottom = max(N_CONTACT_START, N_BOTTOM + CONTACT_ENCLOSURE)
+        return [(bottom, bottom + RULE["licon.1"])] if bottom + RULE["licon.1"] <= N_BOTTOM + width - CONTACT_ENCLOSURE else []
+    top = min(P_CONTACT_START, P_TOP - CONTACT_ENCLOSURE)
+    return [(top - RULE["licon.1"], top)] if top - RULE["licon.1"] >= P_TOP - width + CONTACT_ENCLOSURE else []
+
+
+def pad_offsets(count):
+    """Offsets in nm of a run of band pads on neighbouring gate columns, left to right."""
+    if not 1 <= count <= PAD_RUN:
+        raise ValueError(f"a run of {count} band pads; the template holds 1 to {PAD_RUN}")
+    return [PAD_STEP * (2 * index - (count - 1)) for index in range(count)]
 
 
 def finger_limits(kind):

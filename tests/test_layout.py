@@ -92,7 +92,14 @@ def test_pin_off_the_grid_is_refused():
 def test_pin_off_its_net_is_refused():
     cell = inverter()
     cell.pins["A"] = (1150, 850)
-    with pytest.raises(LayoutError, match="pin A at .* is not on li1 of net A"):
+    with pytest.raises(LayoutError, match=r"pin A at \(1150, 850\): no li1 of net A holds"):
+        magic.check(cell)
+
+
+def test_pin_whose_li1_misses_the_access_square_by_5_nm_is_refused():
+    cell = inverter()
+    cell.wires[1] = Wire("li", (1070, 415, 1235, 1625), "Y")
+    with pytest.raises(LayoutError, match=r"pin Y at \(1150, 850\): no li1 of net Y holds the router's mcon square \(1065, 765, 1235, 935\)"):
         magic.check(cell)
 
 

@@ -196,7 +196,37 @@ def test_neighbouring_pads_need_the_offset():
     # design review R3: two pads at the same height on neighbouring gate columns
     gap = t.SITE_WIDTH - 2 * t.BAND_PAD_HALF
     assert gap == 190 < t.RULE["poly.2"]
-    assert gap + 2 * t.PAD_OFFSET >= t.RULE["poly.2"]
+    assert t.PAD_STEP == 10
+    left, right = t.pad_offsets(2)
+    assert gap + right - left >= t.RULE["poly.2"]
+
+
+@pytest.mark.parametrize("count", [1, 2, 3, 4, 5])
+def test_a_run_of_pads_keeps_poly_2_inside_and_to_plain_gates(count):
+    offsets = t.pad_offsets(count)
+    for a, b in zip(offsets, offsets[1:]):
+        assert t.SITE_WIDTH - 2 * t.BAND_PAD_HALF + b - a >= t.RULE["poly.2"]
+    # the outer pads move towards the plain gates beyond the run
+    assert t.SITE_WIDTH - t.BAND_PAD_HALF - max(map(abs, offsets)) - t.GATE_LENGTH // 2 >= t.RULE["poly.2"]
+    # the licon stays inside its pad and keeps licon.2 to the next one
+    assert all(abs(b - a) + t.SITE_WIDTH - t.RULE["licon.1"] >= t.RULE["licon.2"] for a, b in zip(offsets, offsets[1:]))
+
+
+def test_a_run_of_six_pads_is_refused():
+    offsets = [t.PAD_STEP * (2 * index - 5) for index in range(6)]
+    assert t.SITE_WIDTH - t.BAND_PAD_HALF - max(map(abs, offsets)) - t.GATE_LENGTH // 2 < t.RULE["poly.2"]
+    with pytest.raises(ValueError, match="a run of 6 band pads"):
+        t.pad_offsets(6)
+    with pytest.raises(ValueError, match="a run of 0 band pads"):
+        t.pad_offsets(0)
+
+
+def test_band_li_pad_holds_the_routers_mcon_and_keeps_li_3():
+    track = t.FREE_TRACKS[1]
+    assert t.BAND_LI[0] == track - t.RULE["ct.1"] // 2 == 765
+    n_contact_li_top = t.contact_rows("n", t.N_MAX)[0][1] + t.RULE["li.5"]
+    assert t.BAND_LI[0] - n_contact_li_top >= t.RULE["li.3"]
+    assert t.BAND_LICON[0] - t.BAND_LI[0] >= t.RULE["li.5"] and t.BAND_LI[1] - t.BAND_LICON[1] >= t.RULE["li.5"]
 
 
 def test_first_n_contact_keeps_li_3_from_the_rail():
@@ -204,16 +234,21 @@ def test_first_n_contact_keeps_li_3_from_the_rail():
     assert t.P_CONTACT_START == t.ROW - t.N_CONTACT_START
 
 
-@pytest.mark.parametrize("kind, width, count", [("n", 420, 1), ("n", 450, 1), ("p", 420, 1), ("p", 840, 2), ("p", 865, 2)])
-def test_contact_rows(kind, width, count):
+@pytest.mark.parametrize("kind, width", [("n", 420), ("n", 450), ("p", 420), ("p", 840), ("p", 865)])
+def test_one_contact_a_finger(kind, width):
     rows = t.contact_rows(kind, width)
-    assert len(rows) == count
+    assert len(rows) == 1
     low, high = (t.N_BOTTOM, t.N_BOTTOM + width) if kind == "n" else (t.P_TOP - width, t.P_TOP)
     for bottom, top in rows:
         assert top - bottom == t.RULE["licon.1"]
         assert bottom - low >= t.RULE["licon.5c"] and high - top >= t.RULE["licon.5c"]
-    for (_, first), (second, _) in zip(sorted(rows), sorted(rows)[1:]):
-        assert second - first >= t.RULE["licon.2"]
+
+
+
+def test_li1_lane_between_the_band_and_the_p_contacts():
+    # the lane holds one li1 wire with li.3 to the band pads and to the P contact li1
+    p_contact_li = t.contact_rows("p", t.P_MAX)[0][0] - t.RULE["li.5"]
+    assert p_contact_li - t.BAND_LI[1] >= 2 * t.RULE["li.3"] + t.RULE["li.1"]
 
 
 def test_site_lef():

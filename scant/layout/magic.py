@@ -96,8 +96,8 @@ def check(cell):
         if tuple(point) not in t.pin_points(cell.sites):
             raise LayoutError(cell.name, f"pin {port} at {point} is not a pin point of the template "
                                          f"(x = {t.COLUMN} + {t.SITE_WIDTH} k, y on {t.FREE_TRACKS} nm)")
-        if not any(layer == "li" and net == port and inside(point, box) for layer, box, net in shapes(cell)):
-            raise LayoutError(cell.name, f"pin {port} at {point} is not on li1 of net {port}")
+        if not any(layer == "li" and net == port and holds(box, access(point)) for layer, box, net in shapes(cell)):
+            raise LayoutError(cell.name, f"pin {port} at {point}: no li1 of net {port} holds the router's mcon square {access(point)} there")
     for wire in cell.wires:
         if wire.layer not in MAGIC_LAYER:
             raise LayoutError(cell.name, f"the wire {wire.box} of {wire.net} is on {wire.layer!r}, not one of {sorted(MAGIC_LAYER)}")
@@ -110,8 +110,14 @@ def check(cell):
             raise LayoutError(cell.name, f"the li1 wire {wire.box} of {wire.net} is narrower than li.1")
 
 
-def inside(point, box):
-    return box[0] <= point[0] <= box[2] and box[1] <= point[1] <= box[3]
+def access(point):
+    """The mcon square that a router drops on a pin point."""
+    half = t.RULE["ct.1"] // 2
+    return (point[0] - half, point[1] - half, point[0] + half, point[1] + half)
+
+
+def holds(box, inner):
+    return box[0] <= inner[0] and box[1] <= inner[1] and inner[2] <= box[2] and inner[3] <= box[3]
 
 
 # derive the shapes
