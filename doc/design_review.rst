@@ -66,11 +66,14 @@ Rows of the design review
        same-height pads, and li1 closer than li.3 to a pad, as conflicts. A
        fit study of DIV2 holds the template before the first cell.
      - The DIV2 fit study chapter of this guide,
-       ``test_neighbouring_pads_need_the_offset`` in
+       ``test_neighbouring_pads_need_the_offset`` and
+       ``test_a_run_of_pads_keeps_poly_2_inside_and_to_plain_gates`` in
        ``tests/test_template.py``, and ``signoff run`` drc on TIEHL, whose two
-       band pads sit on neighbouring gates with the offset. The router cases
-       in ``tests/cases/`` are open, and so is DIV2 drawn at the widths of the
-       study.
+       band pads sit on neighbouring gates with the offset. The study found
+       that no second contact position exists for a column with devices in
+       both rows, and no wired order of DIV2 at 20 to 26 sites, so DIV2's
+       width is open. The router cases in ``tests/cases/`` are open, and so
+       is DIV2 drawn at the widths of the study.
    * - R4
      - moderate
      - With met1 tracks at y = 0.34 j, a 0.14 um wire on the track at 0.34 um

@@ -8,7 +8,9 @@ sections Row template and Placement and routing) to find out whether the
 template holds the library's largest flop before the first cell is built. It
 is a study on paper. Nothing was drawn in Magic or simulated for it, and the
 generated cell may differ in device order and wiring. Only the counts and
-rule arithmetic below are meant to carry over.
+rule arithmetic below are meant to carry over. The searches over device
+orders that it reports were run with one-off CP-SAT scripts that are not part
+of the project, and they cover only the orders and widths they were run on.
 
 Ports
 -----
@@ -319,8 +321,9 @@ Gate contacts
 
 Every gate column has its contact in the gate-contact band, with the licon at
 y 0.875 to 1.045, the poly pad at y 0.795 to 1.125 (0.27 um wide) and the li1
-pad at y 0.795 to 1.125 (0.17 um wide). The arithmetic for one pad is as
-follows.
+pad at y 0.795 to 1.125 (0.17 um wide), as the template first stood. The
+template now lowers the li1 pad to 0.765 (see Conclusion). The arithmetic for
+one pad is as follows.
 
 .. list-table::
    :header-rows: 1
@@ -349,7 +352,7 @@ follows.
 
 Pads on neighbouring gate columns are 0.46 - 0.27 = 0.19 um apart, and
 poly.2 asks for 0.21 um. Island 1 has ten contacted gates in a row, so the
-template's rule (each pad moves 0.01 um away from the other) cannot be
+template's first rule (each pad moves 0.01 um away from the other) cannot be
 applied to a pad with a contacted neighbour on both sides. A run of m pads
 is placed instead with pad j (j = 0 to m - 1) moved by 0.02 j - 0.01 (m - 1)
 um. Neighbours in the run are then 0.19 + 0.02 = 0.21 um apart. The outer pad
@@ -396,10 +399,11 @@ Crossings that cost no pad exist at three kinds of place:
 Above the band, li1 can run along the row at y 1.295 to 1.625 um, 0.17 um
 above the pads (li.3) and 0.17 um below P contact li1 that starts at
 1.795 um. This lane exists only where every P finger has a single contact
-(licon at y 1.875 to 2.045). The template as it is puts a second contact on
-a 0.84 um finger (licon at y 1.535 to 1.705), whose li1 reaches down to
-1.455 um and closes the lane. Below the band there is no lane, because N
-contact li1 ends at 0.585 um and the pads start 0.21 um higher.
+(licon at y 1.875 to 2.045). The template as it first stood put a second
+contact on a 0.84 um finger (licon at y 1.535 to 1.705), whose li1 reached
+down to 1.455 um and closed the lane, so it now takes one contact a finger.
+Below the band there is no lane, because N contact li1 ends at 0.585 um and
+the pads start 0.18 um higher.
 
 mcon can reach four of the five free met1 tracks. On y = 0.51 the mcon (y
 0.425 to 0.595) sits on N contact li1 raised to 0.595, still 0.20 um below
@@ -495,30 +499,44 @@ Width and area
 Conclusion
 ----------
 
-DIV2 does not fit with the template as it is. The device count allows
-18 sites, aligned breaks need 20, and no wiring of DIV2 was found at 20 to
-26 sites, because every li1 crossing of the band inside an island takes two
-gate contacts. The template must change before the first cell, as follows.
+DIV2 does not fit with the template as it first stood. The device count
+allows 18 sites, aligned breaks need 20, and no wiring of DIV2 was found at
+20 to 26 sites, because every li1 crossing of the band inside an island takes
+two gate contacts. The template has therefore been changed before the first
+cell, as follows, and the three cells built so far were drawn and signed off
+with the changes.
 
-#. Each P finger takes one diffusion contact, licon at y 1.875 to 2.045 um,
-   so that li1 can run along the row at y 1.295 to 1.625 um above the band.
-#. A met1 jumper may also run across the band at a diffusion column. Its
-   mcons sit at y 0.425 to 0.595 on the N contact li1 and at y 1.785 to 1.955
-   on the P contact li1, and its met1 is 0.23 um wide from y 0.365 to 2.015,
-   0.195 um from each rail (met1.2 asks for 0.14). Such a crossing costs no
-   band pad, but it closes all five free tracks at that x, and no pin point
-   may lie within 0.23 um of it in x.
-#. DIV2 is planned at 22 sites, the least width at which every cut is passed
-   by at most five nets. That is 24.09 um², 96 % of dfrtp_1. If the router
-   finds no wiring at 22 sites with the two changes above, the next step is
-   24 sites, which is larger than dfrtp_1 and should instead reopen the
-   choice of row height.
+#. Each finger takes one diffusion contact, on its row-edge side (P licon at
+   y 1.875 to 2.045 um), so that li1 can run along the row at y 1.295 to
+   1.625 um above the band (``contact_rows`` in ``scant/template.py``).
+#. The li1 of a band pad reaches down to y 0.765 um, so that a pin on a pad
+   holds the router's mcon square on the track y = 0.85 um. The generator now
+   refuses a pin whose li1 does not hold that square (``BAND_LI``).
+#. A run of up to five band pads on neighbouring gate columns is placed with
+   pad j moved by 0.02 j - 0.01 (m - 1) um (``pad_offsets``), and a longer
+   run is refused.
 
-Rules that the template does not state yet
-------------------------------------------
+Two results of this study are left to the placer and router, which do not
+exist yet. A met1 jumper may cross the band at a diffusion column. Its mcons
+sit at y 0.425 to 0.595 on the N contact li1 and at y 1.785 to 1.955 on the P
+contact li1, and its met1 is 0.23 um wide from y 0.365 to 2.015, 0.195 um
+from each rail (met1.2 asks for 0.14). Such a crossing costs no band pad, but
+it closes all five free tracks at that x, and no pin point may lie within
+0.23 um of it in x. The placer must also take the wiring into account,
+because the least width by device count does not wire.
 
-The following numbers come out of this study and belong beside the others in
-the template, each with a test that names its rule.
+DIV2 is planned at 22 sites, the least width at which every cut is passed by
+at most five nets. That is 24.09 um², 96 % of dfrtp_1. The width is not
+established, and it stays open on the pending list
+(``own:study:div2_fit``) until the placer and router wire DIV2. If they find
+no wiring at 22 sites, the next step is 24 sites, which is larger than
+dfrtp_1 and should instead reopen the choice of row height.
+
+Rules from this study
+---------------------
+
+The following numbers come out of this study. The table says where each is
+held now.
 
 .. list-table::
    :header-rows: 1
@@ -526,25 +544,32 @@ the template, each with a test that names its rule.
    * - Item
      - Value
      - Rule
+     - Held by
    * - Diffusion break
      - two sites (0.92 um between contact columns)
      - 2 x 0.125 + 0.27 = 0.52 > 0.46 (difftap.3)
+     - the site grid of the strips, placer open
    * - Poly beside an island end
      - none in that row's height on the next gate column
      - 0.23 - 0.125 - 0.075 = 0.03 < 0.075 (poly.4)
+     - the generator, which refuses a band contact whose row has no gate
    * - Width step along a shared diffusion column
      - not allowed, a step needs a break
      - 0.075 + 0.25 + 0.075 + 0.075 = 0.475 > 0.46 (poly.7, poly.4)
+     - the generator, which refuses a strip of unequal widths
    * - Run of band pads
      - at most five, pad j moved by 0.02 j - 0.01 (m - 1) um
      - poly.2 (0.21)
+     - ``pad_offsets`` and its tests
    * - li1 crossing at a diffusion column
      - no band pad on either neighbouring gate column
      - 0.06 < 0.17 (li.3)
+     - router open
    * - Pin on a band pad
      - pad li1 lowered to y 0.765 um
      - router mcon inside the pin, 0.18 um to N contact li1 (li.3)
+     - ``BAND_LI`` and the generator's pin check
 
 Note that the kit's Magic deck checks poly.7 for ``scpfet`` but not for
 ``scpfethvt``, so a width step in the P row would pass Magic's DRC. The
-generator must refuse it itself.
+generator refuses it itself.

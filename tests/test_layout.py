@@ -58,6 +58,14 @@ def test_fingers_must_match_the_strips():
         magic.check(cell)
 
 
+def test_strip_of_unequal_widths_is_refused():
+    # a width step along a shared diffusion needs more than one gate pitch (poly.7 with poly.4)
+    cell = Layout("STEP", 4, ["A", "B", "Y"], [Device("MA", "n", "Y", "A", "VGND", 1, 420), Device("MB", "n", "VGND", "B", "Y", 1, 450)],
+                  strips=[Strip("n", 1, ("VGND", "Y", "VGND"), ("MA", "MB"))])
+    with pytest.raises(LayoutError, match="STEP: the n strip at column 1 joins fingers of unequal widths"):
+        magic.check(cell)
+
+
 def test_strip_with_a_wrong_net_is_refused():
     cell = inverter()
     cell.strips[0] = Strip("n", 1, ("VGND", "A"), ("MN",))

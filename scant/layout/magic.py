@@ -60,6 +60,7 @@ def check(cell):
         if used != device.fingers:
             raise LayoutError(cell.name, f"device {device.name} has {device.fingers} fingers and the strips place {used}")
     for strip in cell.strips:
+        strip_width(cell, strip)
         if len(strip.nets) != len(strip.gates) + 1:
             raise LayoutError(cell.name, f"the {strip.kind} strip at column {strip.start} has {len(strip.gates)} gates and {len(strip.nets)} nets")
         for index, name in enumerate(strip.gates):

@@ -62,15 +62,16 @@ The numbers of the row are in `scant/template.py`, and `tests/test_template.py` 
 | Diffusion | 0.235 um inside the top and bottom edges, 0.135 um inside the side edges |
 | N-well | lower edge at y = 1.10 um in every cell, 0.19 um past the top and sides |
 | Implants | nsdm below and psdm above y = 1.155 um, hvtp from y = 1.10 um, each across the cell |
-| Gate-contact band | poly licon at y = 0.875 to 1.045 um, pads moved 0.01 um apart where two neighbours both have one |
+| Gate-contact band | poly licon at y = 0.875 to 1.045 um, li1 pad from y = 0.765 um; a run of up to five pads on neighbouring gates moves 0.02 um apart |
+| Diffusion contacts | one licon a finger, on its row-edge side, which leaves an li1 lane at y = 1.295 to 1.625 um |
 | Fingers | N 0.42 to 0.45 um, P 0.42 to 0.865 um |
-| Pins | li1, each holding a point x = 0.23 + 0.46 k on y = 0.51, 0.85, 1.19, 1.53 or 1.87 um |
+| Pins | li1, each holding the 0.17 um mcon square centred on a point x = 0.23 + 0.46 k, y = 0.51, 0.85, 1.19, 1.53 or 1.87 um |
 
 The narrowest N finger is 0.42 um, not the 0.36 um that areaid.sc allows, because the kit's combined ngspice models bin nfet_01v8 from 0.42 um and refuse anything narrower.
 
 A cell is described in the data form of `scant.layout.form`: its devices as fingers times width, diffusion strips in fixed columns, gate contacts and li1, mcon and met1 wires. `scant.layout.magic` checks it against the template, writes a Magic Tcl script that paints it with the kit's layers (`scnfet`, `scpfethvt`, `ndiff`, `pc`, `li`, `mcon`, `m1`, `nwell` and so on), labels the ports, sets `FIXED_BBOX` and the LEF properties, saves the `.mag` and writes the LEF with plain `lef write`. The implants are written as mask hints into the saved `.mag`, because Magic 8.3.629 drops mask hints set through its `property` command.
 
-The fit study of DIV2 on this template is in `doc/div2_fit.rst`, and the design review's faults with what covers each are in `doc/design_review.rst`.
+The fit study of DIV2 on this template is in `doc/div2_fit.rst`. It led to the single contact a finger, the lower li1 pad and the runs of band pads above. It found no wired order of DIV2's 28 devices at 20 to 26 sites, so DIV2's width (planned at 22 sites) stays open until the placer and router exist. The design review's faults with what covers each are in `doc/design_review.rst`.
 
 ## Sign-off
 
