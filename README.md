@@ -82,6 +82,8 @@ At this stage the drawn checks (drc, abutment, lvs, pex, lef, original), logic a
 | Run | Time | Cores |
 |---|---|---|
 | `signoff run signoff/scant.toml` | 11 s | 8 |
-| `make check` (pytest and signoff, after `make`) | 17 s | 8 |
+| `signoff run signoff/scant.toml` | 16 s | 2 (taskset) |
+| `make check` (pytest, the widest-finger run and signoff, after `make`) | 38 s | 2 (taskset) |
+| `.ci/run` on a clean clone with an empty HOME, install included | 78 s | 8 |
 
-These times were measured on 2026-12-19 on the development machine. CI runs `.ci/run`, which installs make with apt, checks that the tools are on PATH and calls `make check`.
+These times were measured on 2026-12-19 on the development machine, on the commit that added this table. CI runs `.ci/run`, which installs make with apt, checks that the tools are on PATH and calls `make check`.
