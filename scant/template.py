@@ -107,16 +107,22 @@ def pin_points(sites):
     return [(x, y) for x in site_columns(sites) for y in FREE_TRACKS]
 
 
-def contact_rows(kind, width):
+def contact_row(kind, width):
     """(bottom, top) of the one licon of a finger of the given width, on the row-edge side.
 
     One contact a finger keeps li1 free between the band and the P contacts for wiring along the row.
     """
     if kind == "n":
         bottom = max(N_CONTACT_START, N_BOTTOM + CONTACT_ENCLOSURE)
-        return [(bottom, bottom + RULE["licon.1"])] if bottom + RULE["licon.1"] <= N_BOTTOM + width - CONTACT_ENCLOSURE else []
-    top = min(P_CONTACT_START, P_TOP - CONTACT_ENCLOSURE)
-    return [(top - RULE["licon.1"], top)] if top - RULE["licon.1"] >= P_TOP - width + CONTACT_ENCLOSURE else []
+        fits = bottom + RULE["licon.1"] <= N_BOTTOM + width - CONTACT_ENCLOSURE
+        row = (bottom, bottom + RULE["licon.1"])
+    else:
+        top = min(P_CONTACT_START, P_TOP - CONTACT_ENCLOSURE)
+        fits = top - RULE["licon.1"] >= P_TOP - width + CONTACT_ENCLOSURE
+        row = (top - RULE["licon.1"], top)
+    if not fits:
+        raise ValueError(f"a {width} nm {kind} finger holds no contact")
+    return row
 
 
 def pad_offsets(count):

@@ -136,6 +136,17 @@ def test_shapes_stay_on_the_grid_and_inside_the_row():
                 assert 0 <= box[0] and box[2] <= cell.width and 0 <= box[1] and box[3] <= t.ROW, (name, layer, box)
 
 
+def test_no_two_nets_touch_on_li1():
+    for name, module in cells.CELLS.items():
+        cell = module.layout(name, cells.devices(name, cells.read_sizes(name)))
+        # contacts and mcon carry li1 too
+        li = [(box, net) for layer, box, net in magic.shapes(cell) if layer in ("li", "mcon", "pc", "ndc", "pdc", "nsc", "psc")]
+        for box, net in li:
+            for other, other_net in li:
+                if net != other_net:
+                    assert box[2] < other[0] or other[2] < box[0] or box[3] < other[1] or other[3] < box[1], (name, net, box, other_net, other)
+
+
 def test_implants_meet_at_the_template_boundary():
     hints = magic.implants(inverter())
     assert hints["NSDM"] == [(0, 0, 1380, t.IMPLANT)] and hints["PSDM"] == [(0, t.IMPLANT, 1380, t.ROW)]

@@ -224,7 +224,7 @@ def test_a_run_of_six_pads_is_refused():
 def test_band_li_pad_holds_the_routers_mcon_and_keeps_li_3():
     track = t.FREE_TRACKS[1]
     assert t.BAND_LI[0] == track - t.RULE["ct.1"] // 2 == 765
-    n_contact_li_top = t.contact_rows("n", t.N_MAX)[0][1] + t.RULE["li.5"]
+    n_contact_li_top = t.contact_row("n", t.N_MAX)[1] + t.RULE["li.5"]
     assert t.BAND_LI[0] - n_contact_li_top >= t.RULE["li.3"]
     assert t.BAND_LICON[0] - t.BAND_LI[0] >= t.RULE["li.5"] and t.BAND_LI[1] - t.BAND_LICON[1] >= t.RULE["li.5"]
 
@@ -236,18 +236,21 @@ def test_first_n_contact_keeps_li_3_from_the_rail():
 
 @pytest.mark.parametrize("kind, width", [("n", 420), ("n", 450), ("p", 420), ("p", 840), ("p", 865)])
 def test_one_contact_a_finger(kind, width):
-    rows = t.contact_rows(kind, width)
-    assert len(rows) == 1
+    bottom, top = t.contact_row(kind, width)
     low, high = (t.N_BOTTOM, t.N_BOTTOM + width) if kind == "n" else (t.P_TOP - width, t.P_TOP)
-    for bottom, top in rows:
-        assert top - bottom == t.RULE["licon.1"]
-        assert bottom - low >= t.RULE["licon.5c"] and high - top >= t.RULE["licon.5c"]
+    assert top - bottom == t.RULE["licon.1"]
+    assert bottom - low >= t.RULE["licon.5c"] and high - top >= t.RULE["licon.5c"]
+
+
+def test_finger_too_narrow_for_its_contact_is_refused():
+    with pytest.raises(ValueError, match="holds no contact"):
+        t.contact_row("n", 210)
 
 
 
 def test_li1_lane_between_the_band_and_the_p_contacts():
     # the lane holds one li1 wire with li.3 to the band pads and to the P contact li1
-    p_contact_li = t.contact_rows("p", t.P_MAX)[0][0] - t.RULE["li.5"]
+    p_contact_li = t.contact_row("p", t.P_MAX)[0] - t.RULE["li.5"]
     assert p_contact_li - t.BAND_LI[1] >= 2 * t.RULE["li.3"] + t.RULE["li.1"]
 
 

@@ -15,8 +15,8 @@ class LayoutError(ValueError):
 
 def contact_li(kind, width):
     """(bottom, top) of the li1 over the diffusion contacts of a finger of the given width."""
-    rows = t.contact_rows(kind, width)
-    return min(row[0] for row in rows) - t.RULE["li.5"], max(row[1] for row in rows) + t.RULE["li.5"]
+    bottom, top = t.contact_row(kind, width)
+    return bottom - t.RULE["li.5"], top + t.RULE["li.5"]
 
 
 @dataclasses.dataclass(frozen=True)
