@@ -508,7 +508,7 @@ with the changes.
 
 #. Each finger takes one diffusion contact, on its row-edge side (P licon at
    y 1.875 to 2.045 um), so that li1 can run along the row at y 1.295 to
-   1.625 um above the band (``contact_rows`` in ``scant/template.py``).
+   1.625 um above the band (``contact_row`` in ``scant/template.py``).
 #. The li1 of a band pad reaches down to y 0.765 um, so that a pin on a pad
    holds the router's mcon square on the track y = 0.85 um. The generator now
    refuses a pin whose li1 does not hold that square (``BAND_LI``).
