@@ -7,7 +7,7 @@ BUILD := build
 CELLS := CLKINV_1 TAP TIEHL
 SIGNOFF ?= signoff
 
-.PHONY: all library views test widest signoff check pending clean
+.PHONY: all library views test widest bootstrap signoff check pending clean
 
 all: library
 
@@ -31,12 +31,22 @@ views: library
 test: $(VENV)/installed
 	$(PY) -m pytest -v
 
-# the cells at the widest fingers of the template, through the drawn checks and logic
+# the drawn checks and logic on cells built under another folder
+drawn = $(SIGNOFF) run signoff/scant.toml --only drc,abutment,lvs,lef,logic \
+	-D mag=$(1)/mag -D spice=$(1)/views/spice -D lef=$(1)/views/lef -D verilog=$(1)/views/verilog
+
+# the cells at the widest fingers of the template
 WIDEST := $(BUILD)/widest
 widest: $(VENV)/installed
 	$(PY) -m scant.build --build $(WIDEST) --sizes tests/cases/widest $(CELLS)
-	$(SIGNOFF) run signoff/scant.toml --only drc,abutment,lvs,lef,logic \
-		-D mag=$(WIDEST)/mag -D spice=$(WIDEST)/views/spice -D lef=$(WIDEST)/views/lef -D verilog=$(WIDEST)/views/verilog
+	$(call drawn,$(WIDEST))
+
+# the bootstrap inverter of the mu fit, beside the other cells as committed
+BOOTSTRAP := $(BUILD)/bootstrap
+bootstrap: $(VENV)/installed
+	$(PY) -m scant.build --build $(BOOTSTRAP) $(filter-out CLKINV_1,$(CELLS))
+	$(PY) -m scant.build --build $(BOOTSTRAP) --sizes tests/cases/bootstrap CLKINV_1
+	$(call drawn,$(BOOTSTRAP))
 
 signoff: library
 	$(SIGNOFF) run signoff/scant.toml
@@ -45,7 +55,7 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-check: library test widest signoff pending
+check: library test widest bootstrap signoff pending
 
 clean:
 	rm -rf $(BUILD)

@@ -19,9 +19,12 @@ RULE = {
     "licon.8a": 80,      # the same on two opposite sides
     "licon.9": 110,      # poly licon to psdm
     "licon.11": 55,      # diffusion licon to gate
+    "licon.11a": 50,     # the same inside areaid.sc
     "licon.14": 190,     # poly licon to diffusion
+    "licon.15": 100,     # npc around a poly licon
     "n/psdm.5a": 125,    # implant around diffusion and tap
     "nsdm.1": 380,       # implant width
+    "npc.2": 270,        # npc spacing, unless merged
     "li.1": 170,         # li1 width
     "li.3": 170,         # li1 spacing
     "li.5": 80,          # li1 around licon on two opposite sides
@@ -48,7 +51,7 @@ TRACKS = 7
 ROW = TRACKS * PITCH
 SITE_WIDTH = 460
 SITE = "unit7t"
-COLUMN = SITE_WIDTH // 2
+COLUMN = SITE_WIDTH // 2  # pin points lie on site centres
 FREE_TRACKS = [PITCH // 2 + PITCH * j for j in range(1, 6)]  # met1 tracks clear of the rails
 
 # rails
@@ -67,8 +70,6 @@ END = RULE["licon.1"] // 2 + RULE["licon.5"]  # end diffusion past its contact c
 BAND_LICON = (875, 1045)
 BAND_POLY = (BAND_LICON[0] - RULE["licon.8a"], BAND_LICON[1] + RULE["licon.8a"])
 BAND_PAD_HALF = RULE["licon.1"] // 2 + RULE["licon.8"]
-PAD_RUN = 5  # most band pads on neighbouring gate columns
-PAD_STEP = -(-(RULE["poly.2"] - (SITE_WIDTH - 2 * BAND_PAD_HALF)) // 2)  # each pad of a run moves this far from the next
 
 # the li1 pad reaches down to hold the router's mcon square on the track y = 0.85 um
 BAND_LI = (FREE_TRACKS[1] - RULE["ct.1"] // 2, BAND_LICON[1] + RULE["li.5"])
@@ -93,9 +94,30 @@ N_CONTACT_START = LI_RAIL // 2 + RULE["li.3"] + RULE["li.5"]  # lowest N licon b
 P_CONTACT_START = ROW - N_CONTACT_START  # highest P licon top
 CONTACT_ENCLOSURE = RULE["licon.5c"]
 
-# pins on the free met1 tracks
 GATE_LENGTH = RULE["poly.1a"]
 
+# least pitches of the columns inside areaid.sc, centre to centre
+CONTACT_TO_GATE = RULE["licon.1"] // 2 + RULE["licon.11a"] + GATE_LENGTH // 2
+CONTACTED_PITCH = 2 * CONTACT_TO_GATE  # contacted columns either side of one gate
+GATE_PITCH = RULE["poly.2"] + GATE_LENGTH  # gates either side of an uncontacted node
+ISLAND_PITCH = 2 * END + RULE["difftap.3"]  # last contact of one island to the first of the next
+FIRST_CONTACT = SIDE + END  # first contact to the cell side
+
+# li1 keeps half of li.3 to the side, so that a mirrored neighbour's li1 keeps li.3
+LI_SIDE = RULE["li.3"] // 2
+POLY_SIDE = RULE["poly.2"] // 2
+# Magic merges the npc of pads inside a cell but not across a cell side, so a pad's npc keeps half of npc.2
+NPC_SIDE = RULE["licon.15"] + RULE["npc.2"] // 2  # poly licon to the side
+PAD_SIDE = RULE["licon.1"] // 2 + NPC_SIDE  # least x of a band pad's centre
+
+# A net that crosses the band on li1 at the cell edge keeps li.3 to the pad on the first gate,
+# which moves the first contact out.
+EDGE_CROSSING_CONTACT = LI_SIDE + RULE["li.1"] + RULE["li.3"] + RULE["li.1"] // 2 - CONTACT_TO_GATE
+
+# poly of different nets in the band, across both rows
+PAD_PITCH = 2 * BAND_PAD_HALF + RULE["poly.2"]  # pad to pad
+PAD_TO_GATE = BAND_PAD_HALF + RULE["poly.2"] + GATE_LENGTH // 2  # pad to other poly
+BAND_GATE_PITCH = GATE_LENGTH + RULE["poly.2"]  # N and P gates that both reach the band
 
 def site_columns(sites):
     """Pin and gate column centres of a cell of the given width in sites."""
@@ -105,31 +127,6 @@ def site_columns(sites):
 def pin_points(sites):
     """Every legal pin point of a cell, as (x, y) in nm."""
     return [(x, y) for x in site_columns(sites) for y in FREE_TRACKS]
-
-
-def contact_row(kind, width):
-    """(bottom, top) of the one licon of a finger of the given width, on the row-edge side.
-
-    One contact a finger keeps li1 free between the band and the P contacts for wiring along the row.
-    """
-    if kind == "n":
-        bottom = max(N_CONTACT_START, N_BOTTOM + CONTACT_ENCLOSURE)
-        fits = bottom + RULE["licon.1"] <= N_BOTTOM + width - CONTACT_ENCLOSURE
-        row = (bottom, bottom + RULE["licon.1"])
-    else:
-        top = min(P_CONTACT_START, P_TOP - CONTACT_ENCLOSURE)
-        fits = top - RULE["licon.1"] >= P_TOP - width + CONTACT_ENCLOSURE
-        row = (top - RULE["licon.1"], top)
-    if not fits:
-        raise ValueError(f"a {width} nm {kind} finger holds no contact")
-    return row
-
-
-def pad_offsets(count):
-    """Offsets in nm of a run of band pads on neighbouring gate columns, left to right."""
-    if not 1 <= count <= PAD_RUN:
-        raise ValueError(f"a run of {count} band pads; the template holds 1 to {PAD_RUN}")
-    return [PAD_STEP * (2 * index - (count - 1)) for index in range(count)]
 
 
 def finger_limits(kind):

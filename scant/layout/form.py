@@ -13,12 +13,6 @@ class LayoutError(ValueError):
         self.cell = cell
 
 
-def contact_li(kind, width):
-    """(bottom, top) of the li1 over the diffusion contacts of a finger of the given width."""
-    bottom, top = t.contact_row(kind, width)
-    return bottom - t.RULE["li.5"], top + t.RULE["li.5"]
-
-
 @dataclasses.dataclass(frozen=True)
 class Device:
     name: str
@@ -40,32 +34,41 @@ class Device:
 
 @dataclasses.dataclass(frozen=True)
 class Strip:
-    """A run of diffusion along one row: nets[i] and nets[i + 1] lie either side of gates[i]."""
+    """A run of diffusion along one row: nets[i] and nets[i + 1] lie either side of gates[i].
+
+    x holds the centre of every column from left to right: nets[0], gates[0], nets[1], ..., nets[-1].
+    The nets whose indexes are in bare have no contact, and lie between two gates.
+    """
 
     kind: str
-    start: int  # first diffusion column, at x = start * SITE_WIDTH
     nets: tuple
     gates: tuple  # one device name per finger
+    x: tuple  # nm
+    bare: tuple = ()
 
-    def column(self, index):
-        return self.start * t.SITE_WIDTH + index * t.SITE_WIDTH
+    @classmethod
+    def packed(cls, kind, first, nets, gates):
+        """A strip of contacted columns at the least pitch, its first contact at x = first."""
+        count = 2 * len(gates) + 1
+        return cls(kind, tuple(nets), tuple(gates), tuple(first + t.CONTACT_TO_GATE * k for k in range(count)))
 
-    def gate_column(self, index):
-        return self.column(index) + t.COLUMN
+    def net_x(self, index):
+        return self.x[2 * index]
+
+    def gate_x(self, index):
+        return self.x[2 * index + 1]
+
+    def contacted(self, index):
+        return index not in self.bare
 
 
 @dataclasses.dataclass(frozen=True)
 class GateContact:
-    """A poly contact in the gate-contact band on gate column x = COLUMN + SITE_WIDTH * site."""
+    """A poly contact in the gate-contact band at x, joined by a poly strap to the gate columns it lists."""
 
-    site: int
+    x: int
     net: str
-    rows: str = "np"  # the rows whose gate poly it joins
-    offset: int = 0  # nm, away from a neighbouring pad
-
-    @property
-    def x(self):
-        return t.COLUMN + t.SITE_WIDTH * self.site + self.offset
+    gates: tuple  # (row, x) of every gate column that it joins
 
 
 @dataclasses.dataclass(frozen=True)
