@@ -105,7 +105,6 @@ FIRST_CONTACT = SIDE + END  # first contact to the cell side
 
 # li1 keeps half of li.3 to the side, so that a mirrored neighbour's li1 keeps li.3
 LI_SIDE = RULE["li.3"] // 2
-POLY_SIDE = RULE["poly.2"] // 2
 # Magic merges the npc of pads inside a cell but not across a cell side, so a pad's npc keeps half of npc.2
 NPC_SIDE = RULE["licon.15"] + RULE["npc.2"] // 2  # poly licon to the side
 PAD_SIDE = RULE["licon.1"] // 2 + NPC_SIDE  # least x of a band pad's centre

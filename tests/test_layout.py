@@ -1,4 +1,4 @@
-"""Layout emitter and build errors."""
+"""Layout geometry, the template's pitches and build errors."""
 
 import dataclasses
 import hashlib
@@ -12,7 +12,7 @@ import pytest
 
 from scant import build, cells
 from scant import template as t
-from scant.layout import magic
+from scant.layout import geometry, magic
 from scant.layout.form import Device, GateContact, Layout, LayoutError, Strip, Wire
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -20,8 +20,12 @@ CASES = ROOT / "tests" / "cases"
 COMMITTED = ["lef", "verilog", "cells/spice", "cells/sizes"]
 
 
-def inverter(n=420, p=840):
-    return cells.CELLS["CLKINV_1"].layout("CLKINV_1", cells.devices("CLKINV_1", {"MN": (1, n), "MP": (1, p)}))
+def inverter(n=420, p=710, p_fingers=2):
+    return cells.CELLS["CLKINV_1"].layout("CLKINV_1", cells.devices("CLKINV_1", {"MN": (1, n), "MP": (p_fingers, p)}))
+
+
+def tie():
+    return cells.CELLS["TIEHL"].layout("TIEHL", cells.devices("TIEHL", cells.read_sizes("TIEHL")))
 
 
 def snapshot():
@@ -43,86 +47,218 @@ def fake_magic(tmp_path, body):
 def test_finger_just_outside_a_limit_is_refused(kind, width):
     cell = inverter(n=width) if kind == "n" else inverter(p=width)
     with pytest.raises(LayoutError, match=rf"CLKINV_1: device M{kind.upper()} has fingers of .* outside the template's {kind}-finger limits"):
-        magic.check(cell)
+        geometry.check(cell)
 
 
-@pytest.mark.parametrize("n, p", [(t.N_MIN, t.P_MIN), (t.N_MAX, t.P_MAX)])
-def test_fingers_at_the_limits_are_drawn(n, p):
-    magic.check(inverter(n, p))
+@pytest.mark.parametrize("n, p, p_fingers", [(t.N_MIN, t.P_MIN, 1), (t.N_MAX, t.P_MAX, 2), (420, 840, 1)])
+def test_fingers_at_the_limits_and_the_bootstrap_inverter_are_drawn(n, p, p_fingers):
+    geometry.check(inverter(n, p, p_fingers))
+
+
+def test_inverter_order_outside_the_hand_laid_one_is_refused():
+    with pytest.raises(LayoutError, match="CLKINV_1: the hand-laid order holds one N finger and one or two P fingers, not 1 and 3"):
+        inverter(p_fingers=3)
+
+
+def test_clkinv_1_takes_two_p_fingers_in_three_sites():
+    cell = inverter()
+    p_strip = next(strip for strip in cell.strips if strip.kind == "p")
+    assert cell.sites == 3 and cell.width == 1380
+    assert p_strip.gates == ("MP", "MP") and [p_strip.net_x(index) for index in range(3)] == [260, 680, 1100]
+
+
+def test_tiehl_takes_three_sites():
+    assert tie().sites == 3
 
 
 def test_fingers_must_match_the_strips():
     cell = inverter()
     cell.devices[0] = dataclasses.replace(cell.devices[0], fingers=2)
     with pytest.raises(LayoutError, match="MN has 2 fingers and the strips place 1"):
-        magic.check(cell)
+        geometry.check(cell)
 
 
 def test_strip_of_unequal_widths_is_refused():
     # a width step along a shared diffusion needs more than one gate pitch (poly.7 with poly.4)
     cell = Layout("STEP", 4, ["A", "B", "Y"], [Device("MA", "n", "Y", "A", "VGND", 1, 420), Device("MB", "n", "VGND", "B", "Y", 1, 450)],
-                  strips=[Strip("n", 1, ("VGND", "Y", "VGND"), ("MA", "MB"))])
-    with pytest.raises(LayoutError, match="STEP: the n strip at column 1 joins fingers of unequal widths"):
-        magic.check(cell)
+                  strips=[Strip.packed("n", 260, ("VGND", "Y", "VGND"), ("MA", "MB"))])
+    with pytest.raises(LayoutError, match="STEP: the n strip at x = 0.26 um joins fingers of unequal widths"):
+        geometry.check(cell)
 
 
 def test_strip_with_a_wrong_net_is_refused():
     cell = inverter()
-    cell.strips[0] = Strip("n", 1, ("VGND", "A"), ("MN",))
+    cell.strips[0] = Strip.packed("n", 260, ("VGND", "A"), ("MN",))
     with pytest.raises(LayoutError, match="MN joins VGND and Y"):
-        magic.check(cell)
+        geometry.check(cell)
 
 
-def test_diffusion_past_the_side_is_refused():
+def test_strip_with_a_bare_end_is_refused():
     cell = inverter()
-    cell.strips[0] = Strip("n", 0, ("VGND", "Y"), ("MN",))
-    with pytest.raises(LayoutError, match="diffusion must stay 135 nm inside"):
-        magic.check(cell)
+    cell.strips[0] = dataclasses.replace(cell.strips[0], bare=(1,))
+    with pytest.raises(LayoutError, match="leaves an end without a contact"):
+        geometry.check(cell)
+
+
+def test_strip_with_a_missing_column_is_refused():
+    cell = inverter()
+    cell.strips[0] = dataclasses.replace(cell.strips[0], x=(260, 470))
+    with pytest.raises(LayoutError, match="has 2 column positions for 3 columns"):
+        geometry.check(cell)
 
 
 def test_gate_contact_on_a_missing_or_other_gate_is_refused():
     cell = inverter()
-    cell.contacts[0] = GateContact(2, "A")
-    with pytest.raises(LayoutError, match="gate contact of A on site 2 joins the n row, whose gate there is missing"):
-        magic.check(cell)
-    cell.contacts[0] = GateContact(1, "Y")
+    pad = cell.contacts[0]
+    cell.contacts[0] = dataclasses.replace(pad, gates=pad.gates + (("n", 890),))
+    with pytest.raises(LayoutError, match="gate contact of A at x = 0.32 um joins the n row at x = 0.89 um, whose gate there is missing"):
+        geometry.check(cell)
+    cell.contacts[0] = dataclasses.replace(pad, net="Y")
     with pytest.raises(LayoutError, match="whose gate there is A"):
-        magic.check(cell)
+        geometry.check(cell)
+
+
+def test_gate_that_joins_no_contact_is_refused():
+    cell = inverter()
+    pad = cell.contacts[0]
+    cell.contacts[0] = dataclasses.replace(pad, gates=pad.gates[:-1])
+    with pytest.raises(LayoutError, match="the p gate of A at x = 0.89 um joins no gate contact"):
+        geometry.check(cell)
 
 
 def test_pin_off_the_grid_is_refused():
     cell = inverter()
-    cell.pins["A"] = (690, 700)
+    cell.pins["A"] = (230, 700)
     with pytest.raises(LayoutError, match="pin A at .* is not a pin point"):
-        magic.check(cell)
+        geometry.check(cell)
 
 
 def test_pin_off_its_net_is_refused():
     cell = inverter()
-    cell.pins["A"] = (1150, 850)
-    with pytest.raises(LayoutError, match=r"pin A at \(1150, 850\): no li1 of net A holds"):
-        magic.check(cell)
+    cell.pins["A"] = (690, 1530)
+    with pytest.raises(LayoutError, match=r"pin A at \(690, 1530\): no li1 of net A holds"):
+        geometry.check(cell)
 
 
-def test_pin_whose_li1_misses_the_access_square_by_5_nm_is_refused():
+def test_pin_whose_stub_misses_the_access_square_by_5_nm_is_refused():
     cell = inverter()
-    cell.wires[1] = Wire("li", (1070, 415, 1235, 1625), "Y")
-    with pytest.raises(LayoutError, match=r"pin Y at \(1150, 850\): no li1 of net Y holds the router's mcon square \(1065, 765, 1235, 935\)"):
-        magic.check(cell)
+    stub = cell.wires[2]
+    assert stub.net == "Y" and stub.box == (595, 1445, 775, 1615)
+    cell.wires[2] = Wire("li", (595, 1445, 770, 1615), "Y")
+    with pytest.raises(LayoutError, match=r"pin Y at \(690, 1530\): no li1 of net Y holds the router's mcon square \(605, 1445, 775, 1615\)"):
+        geometry.check(cell)
 
 
 def test_wire_on_an_unknown_layer_is_refused():
     cell = inverter()
     cell.wires.append(Wire("nokit", (0, 0, 170, 170), "Y"))
     with pytest.raises(LayoutError, match="on 'nokit'"):
-        magic.check(cell)
+        geometry.check(cell)
 
 
 def test_wire_off_the_grid_is_refused():
     cell = inverter()
     cell.wires.append(Wire("li", (833, 415, 1235, 585), "Y"))
     with pytest.raises(LayoutError, match="off the 5 nm grid"):
-        magic.check(cell)
+        geometry.check(cell)
+
+
+# each pitch of the template, at its least and one grid step closer
+
+def stack(second_gate=830):
+    """Two N gates either side of an uncontacted node, each with its own pad."""
+    devices = [Device("MA", "n", "m", "A", "VGND", 1, 420), Device("MB", "n", "Y", "B", "m", 1, 420)]
+    strip = Strip("n", ("VGND", "m", "Y"), ("MA", "MB"), (260, 470, 650, second_gate, second_gate + 210), bare=(1,))
+    contacts = [GateContact(320, "A", (("n", 470),)), GateContact(second_gate + 60, "B", (("n", second_gate),))]
+    return Layout("STACK", 3, ["A", "B", "Y"], devices, strips=[strip], contacts=contacts)
+
+
+def islands(second=1200):
+    """One N device in two fingers on islands of their own."""
+    devices = [Device("MA", "n", "Y", "A", "VGND", 2, 420)]
+    strips = [Strip.packed("n", 260, ("VGND", "Y"), ("MA",)), Strip.packed("n", second, ("Y", "VGND"), ("MA",))]
+    return Layout("ISLANDS", 5, ["A", "Y"], devices, strips=strips, contacts=[GateContact(470, "A", (("n", 470), ("n", second + 210)))])
+
+
+def pads(a=470, b=950):
+    """Two P gates of different nets on one strip, each with its own pad."""
+    devices = [Device("MA", "p", "Y", "A", "VPWR", 1, 420), Device("MB", "p", "VPWR", "B", "Y", 1, 420)]
+    strip = Strip.packed("p", 260, ("VPWR", "Y", "VPWR"), ("MA", "MB"))
+    return Layout("PADS", 3, ["A", "B", "Y"], devices, strips=[strip],
+                  contacts=[GateContact(a, "A", (("p", 470),)), GateContact(b, "B", (("p", 890),))])
+
+
+def edge_crossing(first=300):
+    """Y on the first contact column of both rows, crossing the band on li1 at the left side."""
+    devices = [Device("MN", "n", "Y", "A", "VGND", 1, 420), Device("MP", "p", "Y", "A", "VPWR", 1, 420)]
+    strips = [Strip.packed("n", first, ("Y", "VGND"), ("MN",)), Strip.packed("p", first, ("Y", "VPWR"), ("MP",))]
+    gate = first + t.CONTACT_TO_GATE
+    crossing = (t.LI_SIDE, geometry.contact_li("n", 420)[0], t.LI_SIDE + t.RULE["li.1"], geometry.contact_li("p", 420)[1])
+    return Layout("EDGE", 3, ["A", "Y"], devices, strips=strips, contacts=[GateContact(gate, "A", (("n", gate), ("p", gate)))],
+                  wires=[Wire("li", crossing, "Y")])
+
+
+def shifted_tie(step):
+    """TIEHL with its P strip moved left, towards HI's gate."""
+    cell = tie()
+    p_strip = next(strip for strip in cell.strips if strip.kind == "p")
+    moved = dataclasses.replace(p_strip, x=tuple(x - step for x in p_strip.x))
+    cell.strips = [moved if strip is p_strip else strip for strip in cell.strips]
+    cell.contacts = [dataclasses.replace(one, gates=(("p", moved.gate_x(0)),)) if one.net == "LO" else one for one in cell.contacts]
+    return cell
+
+
+def pad_moved(step):
+    cell = inverter()
+    cell.contacts = [dataclasses.replace(cell.contacts[0], x=cell.contacts[0].x + step)]
+    return cell
+
+
+def side_wire(x0):
+    cell = inverter()
+    cell.wires.append(Wire("li", (x0, 765, 255, 935), "A"))
+    return cell
+
+
+PITCHES = {
+    # name: (cell at the least pitch, the same one grid step closer, what the refusal says)
+    "contacted columns 0.42 um": (lambda: inverter(), lambda: dataclasses.replace(inverter(), strips=[
+        Strip("n", ("VGND", "Y"), ("MN",), (260, 465, 680)), inverter().strips[1]]), r"licon\.11a: .* 0\.205 um from the gate of MN"),
+    "gates across an uncontacted node 0.36 um": (lambda: stack(830), lambda: stack(825), r"poly\.2: .* uncontacted node m are 0\.355 um apart"),
+    "islands 0.52 um": (lambda: islands(1200), lambda: islands(1195), r"difftap\.3: the n islands .* are 0\.515 um apart"),
+    "first contact 0.26 um": (lambda: stack(830), lambda: dataclasses.replace(stack(830), strips=[
+        dataclasses.replace(stack(830).strips[0], x=(255, 470, 650, 830, 1040))]), r"difftap\.3: the n strip .* end contact keeps 0\.26 um"),
+    "first contact 0.30 um at an edge crossing": (lambda: edge_crossing(300), lambda: edge_crossing(295),
+                                                  r"li\.3: the li1 wire of Y .* is 0\.165 um from the band pad of A"),
+    "pads 0.48 um": (lambda: pads(470, 950), lambda: pads(470, 945), r"poly\.2: .*\(0\.48 um between the centres of a pad and a pad\)"),
+    "pad to other poly 0.42 um": (lambda: pads(470, 955), lambda: pads(475, 955),
+                                  r"poly\.2: the gate of B .* band pad of A .*\(0\.42 um between the centres of a gate and a pad\)"),
+    "N and P gates in the band 0.36 um": (lambda: shifted_tie(0), lambda: shifted_tie(5),
+                                          r"poly\.2: the gate of HI .* gate of LO .*\(0\.36 um between the centres of a gate and a gate\)"),
+    "pad to the side 0.32 um": (lambda: pad_moved(0), lambda: pad_moved(-5), r"npc\.2: the band pad's licon of A"),
+    "li1 to the side 0.085 um": (lambda: side_wire(85), lambda: side_wire(80), r"li\.3: the li1 wire of A .* closer than 0\.085 um to a side"),
+}
+
+
+@pytest.mark.parametrize("name", list(PITCHES))
+def test_each_pitch_is_drawn_at_its_least(name):
+    geometry.check(PITCHES[name][0]())
+
+
+@pytest.mark.parametrize("name", list(PITCHES))
+def test_each_pitch_one_grid_step_closer_is_refused_naming_the_rule(name):
+    _, closer, says = PITCHES[name]
+    with pytest.raises(LayoutError) as error:
+        geometry.check(closer())
+    print(error.value)
+    assert __import__("re").search(says, str(error.value)), str(error.value)
+
+
+def test_box_gap_is_symmetric_and_euclidean():
+    a, b = (0, 0, 100, 100), (130, 140, 200, 200)
+    assert geometry.gap(a, b) == geometry.gap(b, a) == 50
+    assert geometry.gap(a, (100, 0, 200, 100)) == 0
+    assert geometry.gap(a, (50, 300, 60, 400)) == geometry.gap((50, 300, 60, 400), a) == 200
 
 
 # shapes
@@ -130,31 +266,37 @@ def test_wire_off_the_grid_is_refused():
 def test_shapes_stay_on_the_grid_and_inside_the_row():
     for name, module in cells.CELLS.items():
         cell = module.layout(name, cells.devices(name, cells.read_sizes(name)))
-        for layer, box, _ in magic.shapes(cell):
-            assert all(value % t.GRID == 0 for value in box), (name, layer, box)
-            if layer not in ("nwell", "m1", "li", "mcon"):
-                assert 0 <= box[0] and box[2] <= cell.width and 0 <= box[1] and box[3] <= t.ROW, (name, layer, box)
+        for shape in geometry.shapes(cell):
+            assert all(value % t.GRID == 0 for value in shape.box), (name, shape)
+            if shape.layer not in ("nwell", "m1", "li", "mcon"):
+                assert 0 <= shape.box[0] and shape.box[2] <= cell.width and 0 <= shape.box[1] and shape.box[3] <= t.ROW, (name, shape)
 
 
 def test_no_two_nets_touch_on_li1():
     for name, module in cells.CELLS.items():
         cell = module.layout(name, cells.devices(name, cells.read_sizes(name)))
         # contacts and mcon carry li1 too
-        li = [(box, net) for layer, box, net in magic.shapes(cell) if layer in ("li", "mcon", "pc", "ndc", "pdc", "nsc", "psc")]
-        for box, net in li:
-            for other, other_net in li:
-                if net != other_net:
-                    assert box[2] < other[0] or other[2] < box[0] or box[3] < other[1] or other[3] < box[1], (name, net, box, other_net, other)
+        li = [shape for shape in geometry.shapes(cell) if shape.layer in ("li", "mcon", "pc", "ndc", "pdc", "nsc", "psc")]
+        for one in li:
+            for other in li:
+                if one.net != other.net:
+                    assert geometry.gap(one.box, other.box) > 0, (name, one, other)
+
+
+def test_pad_strap_joins_every_gate_of_the_contact():
+    cell = inverter()
+    strap = next(shape for shape in geometry.shapes(cell) if shape.role == "strap")
+    assert strap.box == (185, t.BAND_POLY[0], 965, t.BAND_POLY[1]) and strap.net == "A"
 
 
 def test_implants_meet_at_the_template_boundary():
-    hints = magic.implants(inverter())
+    hints = geometry.implants(inverter())
     assert hints["NSDM"] == [(0, 0, 1380, t.IMPLANT)] and hints["PSDM"] == [(0, t.IMPLANT, 1380, t.ROW)]
 
 
 def test_tap_implant_bands_and_necks_are_a_full_width():
     tap = cells.CELLS["TAP"].layout("TAP", [])
-    hints = magic.implants(tap)
+    hints = geometry.implants(tap)
     pieces = sorted(hints["NSDM"] + hints["PSDM"], key=lambda box: box[1])
     assert pieces[0][1] == 0 and pieces[-1][3] == t.ROW
     for box in pieces:
@@ -247,8 +389,8 @@ def test_tap_just_past_its_implant_band_is_refused(kind, shift):
     tap.taps = [dataclasses.replace(one, box=(one.box[0], one.box[1] + shift, one.box[2], one.box[3] + shift)) if one.kind == kind else one
                 for one in tap.taps]
     with pytest.raises(LayoutError, match=f"TAP: the {kind} tap .* leaves"):
-        magic.check(tap)
+        geometry.check(tap)
 
 
 def test_tap_at_its_limits_is_drawn():
-    magic.check(cells.CELLS["TAP"].layout("TAP", []))
+    geometry.check(cells.CELLS["TAP"].layout("TAP", []))

@@ -8,6 +8,7 @@ import re
 import pytest
 
 from scant import template as t
+from scant.layout import geometry
 
 KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
 DECK = KIT / "libs.tech/klayout/drc/sky130A.lydrc"
@@ -128,14 +129,67 @@ def test_diffusion_side_keeps_difftap_3_to_any_neighbour():
 
 def test_end_diffusion_holds_its_contact_and_poly_7():
     assert t.END == t.RULE["licon.1"] // 2 + t.RULE["licon.5"] == 125
-    gate_edge_to_end = t.COLUMN - t.GATE_LENGTH // 2 + t.END
+    gate_edge_to_end = t.CONTACT_TO_GATE - t.GATE_LENGTH // 2 + t.END
     assert gate_edge_to_end >= t.RULE["poly.7"]
-    # the first contact column on a site edge keeps the diffusion inside the cell
-    assert t.SITE_WIDTH - t.END >= t.SIDE
 
 
-def test_column_grid_keeps_licon_11():
-    assert t.COLUMN - t.GATE_LENGTH // 2 - t.RULE["licon.1"] // 2 >= t.RULE["licon.11"]
+# least pitches of the columns
+
+def test_contacted_pitch_from_licon_11a():
+    # licon 0.17 + 2 x licon.11a 0.05 + gate 0.15
+    assert t.CONTACT_TO_GATE - t.RULE["licon.1"] // 2 - t.GATE_LENGTH // 2 == t.RULE["licon.11a"]
+    assert t.CONTACTED_PITCH == t.RULE["licon.1"] + 2 * t.RULE["licon.11a"] + t.RULE["poly.1a"] == 420
+
+
+def test_uncontacted_pitch_from_poly_2():
+    assert t.GATE_PITCH == t.RULE["poly.2"] + t.RULE["poly.1a"] == 360
+    # the node between the gates is as wide as poly.2
+    assert t.GATE_PITCH - t.GATE_LENGTH == t.RULE["poly.2"]
+
+
+def test_island_pitch_from_difftap_3():
+    assert t.ISLAND_PITCH == 2 * (t.RULE["licon.1"] // 2 + t.RULE["licon.5"]) + t.RULE["difftap.3"] == 520
+
+
+def test_first_contact_from_the_side():
+    assert t.FIRST_CONTACT == t.RULE["difftap.3"] // 2 + t.RULE["licon.1"] // 2 + t.RULE["licon.5"] == 260
+
+
+def test_edge_crossing_moves_the_first_contact_to_300():
+    # a li1 crossing at the side keeps half of li.3 to it and all of li.3 to the pad on the first gate
+    first = t.EDGE_CROSSING_CONTACT
+    crossing_right = t.LI_SIDE + t.RULE["li.1"]
+    pad_left = first + t.CONTACT_TO_GATE - t.RULE["li.1"] // 2
+    assert pad_left - crossing_right == t.RULE["li.3"]
+    assert first == 300
+    # at the plain first contact a crossing on the contact column comes 0.04 um from the pad, and one
+    # moved clear of the pad comes 0.09 um from a mirrored neighbour's
+    pad_left = t.FIRST_CONTACT + t.CONTACT_TO_GATE - t.RULE["li.1"] // 2
+    assert pad_left - (t.FIRST_CONTACT + t.RULE["li.1"] // 2) == 40
+    assert 2 * (pad_left - t.RULE["li.3"] - t.RULE["li.1"]) == 90
+
+
+def test_pad_pitches_across_both_rows_from_poly_2():
+    assert t.PAD_PITCH == 2 * t.BAND_PAD_HALF + t.RULE["poly.2"] == 480
+    assert t.PAD_TO_GATE == t.BAND_PAD_HALF + t.RULE["poly.2"] + t.RULE["poly.1a"] // 2 == 420
+    assert t.BAND_GATE_PITCH == t.RULE["poly.1a"] + t.RULE["poly.2"] == 360
+
+
+def test_pad_keeps_npc_2_and_poly_2_to_the_side():
+    # Magic's npc grows the poly licon by licon.15 and merges it only inside a cell
+    assert t.PAD_SIDE == t.RULE["licon.1"] // 2 + t.RULE["licon.15"] + t.RULE["npc.2"] // 2 == 320
+    assert 2 * (t.PAD_SIDE - t.BAND_PAD_HALF) >= t.RULE["poly.2"]
+
+
+def test_old_site_grid_positions_stay_legal():
+    # gates on site centres, contacts on site edges, a break of two sites
+    assert t.COLUMN >= t.CONTACT_TO_GATE
+    assert t.SITE_WIDTH >= t.GATE_PITCH
+    assert t.SITE_WIDTH >= t.FIRST_CONTACT
+    assert 2 * t.SITE_WIDTH >= t.ISLAND_PITCH
+    # a run of pads on neighbouring gates, each moved 0.01 um away from the next
+    assert t.SITE_WIDTH + 2 * 10 >= t.PAD_PITCH
+    assert t.SITE_WIDTH - 10 >= t.PAD_TO_GATE
 
 
 def test_band_is_595():
@@ -192,39 +246,10 @@ def test_band_pad_keeps_poly_4_and_licon_8():
     assert t.BAND_LICON[0] - t.BAND_POLY[0] == t.RULE["licon.8a"]
 
 
-def test_neighbouring_pads_need_the_offset():
-    # design review R3: two pads at the same height on neighbouring gate columns
-    gap = t.SITE_WIDTH - 2 * t.BAND_PAD_HALF
-    assert gap == 190 < t.RULE["poly.2"]
-    assert t.PAD_STEP == 10
-    left, right = t.pad_offsets(2)
-    assert gap + right - left >= t.RULE["poly.2"]
-
-
-@pytest.mark.parametrize("count", [1, 2, 3, 4, 5])
-def test_a_run_of_pads_keeps_poly_2_inside_and_to_plain_gates(count):
-    offsets = t.pad_offsets(count)
-    for a, b in zip(offsets, offsets[1:]):
-        assert t.SITE_WIDTH - 2 * t.BAND_PAD_HALF + b - a >= t.RULE["poly.2"]
-    # the outer pads move towards the plain gates beyond the run
-    assert t.SITE_WIDTH - t.BAND_PAD_HALF - max(map(abs, offsets)) - t.GATE_LENGTH // 2 >= t.RULE["poly.2"]
-    # the licon stays inside its pad and keeps licon.2 to the next one
-    assert all(abs(b - a) + t.SITE_WIDTH - t.RULE["licon.1"] >= t.RULE["licon.2"] for a, b in zip(offsets, offsets[1:]))
-
-
-def test_a_run_of_six_pads_is_refused():
-    offsets = [t.PAD_STEP * (2 * index - 5) for index in range(6)]
-    assert t.SITE_WIDTH - t.BAND_PAD_HALF - max(map(abs, offsets)) - t.GATE_LENGTH // 2 < t.RULE["poly.2"]
-    with pytest.raises(ValueError, match="a run of 6 band pads"):
-        t.pad_offsets(6)
-    with pytest.raises(ValueError, match="a run of 0 band pads"):
-        t.pad_offsets(0)
-
-
 def test_band_li_pad_holds_the_routers_mcon_and_keeps_li_3():
     track = t.FREE_TRACKS[1]
     assert t.BAND_LI[0] == track - t.RULE["ct.1"] // 2 == 765
-    n_contact_li_top = t.contact_row("n", t.N_MAX)[1] + t.RULE["li.5"]
+    n_contact_li_top = geometry.contact_row("n", t.N_MAX)[1] + t.RULE["li.5"]
     assert t.BAND_LI[0] - n_contact_li_top >= t.RULE["li.3"]
     assert t.BAND_LICON[0] - t.BAND_LI[0] >= t.RULE["li.5"] and t.BAND_LI[1] - t.BAND_LICON[1] >= t.RULE["li.5"]
 
@@ -236,7 +261,7 @@ def test_first_n_contact_keeps_li_3_from_the_rail():
 
 @pytest.mark.parametrize("kind, width", [("n", 420), ("n", 450), ("p", 420), ("p", 840), ("p", 865)])
 def test_one_contact_a_finger(kind, width):
-    bottom, top = t.contact_row(kind, width)
+    bottom, top = geometry.contact_row(kind, width)
     low, high = (t.N_BOTTOM, t.N_BOTTOM + width) if kind == "n" else (t.P_TOP - width, t.P_TOP)
     assert top - bottom == t.RULE["licon.1"]
     assert bottom - low >= t.RULE["licon.5c"] and high - top >= t.RULE["licon.5c"]
@@ -244,13 +269,12 @@ def test_one_contact_a_finger(kind, width):
 
 def test_finger_too_narrow_for_its_contact_is_refused():
     with pytest.raises(ValueError, match="holds no contact"):
-        t.contact_row("n", 210)
-
+        geometry.contact_row("n", 210)
 
 
 def test_li1_lane_between_the_band_and_the_p_contacts():
     # the lane holds one li1 wire with li.3 to the band pads and to the P contact li1
-    p_contact_li = t.contact_row("p", t.P_MAX)[0] - t.RULE["li.5"]
+    p_contact_li = geometry.contact_row("p", t.P_MAX)[0] - t.RULE["li.5"]
     assert p_contact_li - t.BAND_LI[1] >= 2 * t.RULE["li.3"] + t.RULE["li.1"]
 
 

@@ -328,13 +328,13 @@ def describe(shape):
 
 
 def check_sides(cell, drawn):
-    """li1, poly and npc keep half their spacing to each side, so that a mirrored neighbour keeps the whole."""
+    """li1 and npc keep half their spacing to each side, so that a mirrored neighbour keeps the whole."""
     for shape in drawn:
-        margin = {"li": t.LI_SIDE, "poly": t.POLY_SIDE, "pc": t.NPC_SIDE}.get(shape.layer)
+        margin = {"li": t.LI_SIDE, "pc": t.NPC_SIDE}.get(shape.layer)
         if margin is None or shape.role == "rail":
             continue
         if shape.box[0] < margin or shape.box[2] > cell.width - margin:
-            rule = {"li": "li.3", "poly": "poly.2", "pc": "npc.2"}[shape.layer]
+            rule = {"li": "li.3", "pc": "npc.2"}[shape.layer]
             raise LayoutError(cell.name, f"{rule}: the {describe(shape)} comes closer than {um(margin)} um to a side of the "
                                          f"{um(cell.width)} um cell, so a mirrored neighbour would break {rule}")
 
