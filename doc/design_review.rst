@@ -37,10 +37,11 @@ Rows of the design review
        (``test_widest_n_finger_from_licon_14``,
        ``test_widest_p_finger_from_well_and_psdm``,
        ``test_narrowest_fingers_from_the_kits_model_bins``) and ``signoff
-       run`` drc on CLKINV_1 and TIEHL, which are drawn at the least fingers
-       (N 0.42 um, P 0.42 um). ``make widest`` draws both at the widest
-       fingers on the 0.01 um sizes grid (N 0.45 um, P 0.86 um) and runs
-       ``signoff run`` drc, abutment, lvs, lef and logic on them.
+       run`` drc on TIEHL, which is drawn at the least fingers (N 0.42 um,
+       P 0.42 um). ``make widest`` draws CLKINV_1 (with two P fingers) and
+       TIEHL at the widest fingers on the 0.01 um sizes grid (N 0.45 um,
+       P 0.86 um) and runs ``signoff run`` drc, abutment, lvs, lef and logic
+       on them.
    * - R2
      - serious
      - A total width cannot always be split into legal fingers. One N finger
@@ -65,11 +66,11 @@ Rows of the design review
        contact position outside the band is allowed. The router treats
        same-height pads, and li1 closer than li.3 to a pad, as conflicts. A
        fit study of DIV2 holds the template before the first cell.
-     - The DIV2 fit study chapter of this guide,
-       ``test_neighbouring_pads_need_the_offset`` and
-       ``test_a_run_of_pads_keeps_poly_2_inside_and_to_plain_gates`` in
-       ``tests/test_template.py``, and ``signoff run`` drc on TIEHL, whose two
-       band pads sit on neighbouring gates with the offset. The study found
+     - The DIV2 fit study chapter of this guide. On the dense columns the
+       offset became the pad pitches of row D5 below, and
+       ``test_old_site_grid_positions_stay_legal`` in
+       ``tests/test_template.py`` shows that a run of pads on the old 0.46 um
+       pitch, each moved 0.01 um from the next, keeps them. The study found
        that no second contact position exists for a column with devices in
        both rows, and no wired order of DIV2 at 20 to 26 sites, so DIV2's
        width is open. The router cases in ``tests/cases/`` are open, and so
@@ -176,6 +177,131 @@ Rows of the design review
        DIV2 evaluation is timed before its loop's numbers are set.
      - Open. The loop log of DIV2 and the placer tests on the mux's sub-blocks
        will cover it.
+
+Rows of the dense-column review
+-------------------------------
+
+After the first three cells, device columns left the 0.46 um site grid for
+the least pitches that the kit's rules allow inside areaid.sc, and the start
+of the sizing loop was made to balance rise and fall. Rows D1 to D4 come from
+a measurement of CLKINV_1 beside sky130_fd_sc_hd__clkinv_1 and from reading
+the first cells, D5 to D9 from a review of the changed plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 36 28 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - D1
+     - serious
+     - On the site grid a contacted gate takes a whole site, the first contact
+       sits 0.46 um from the side and a break costs 0.92 um. Inside areaid.sc
+       licon.11a is 0.05 um, so the rules allow 0.42, 0.26 and 0.52 um. A clock
+       inverter with one N and two P fingers needs four sites on the grid and
+       three at the rules' pitch.
+     - Columns take a free x on the 5 nm grid, no closer than the least
+       pitches. The pitches are minima, so the old grid stays legal.
+     - ``test_contacted_pitch_from_licon_11a``,
+       ``test_uncontacted_pitch_from_poly_2``,
+       ``test_island_pitch_from_difftap_3``,
+       ``test_first_contact_from_the_side`` and
+       ``test_old_site_grid_positions_stay_legal`` in
+       ``tests/test_template.py``. In ``tests/test_layout.py`` each pitch is
+       accepted at its least and refused one grid step closer with the rule
+       named. ``signoff run`` drc and abutment pass on CLKINV_1 with two P
+       fingers in three sites (contacts at 0.26, 0.68 and 1.10 um). The
+       uncontacted and island pitches are not yet in a drawn cell, and the
+       balanced inverter case of the placer is open (placer).
+   * - D2
+     - serious
+     - The start at beta = 2 gives CLKINV_1 a 27 ps gap between rise and fall
+       at 5 fF (82 against 55 ps), which distorts the duty cycle at every stage
+       of a clock tree.
+     - The start balances rise and fall at tt with beta = mu.
+     - CLKINV_1 is drawn with two P fingers of 0.71 um (beta about 3.4, the
+       plan's balance at tt) until mu is fitted. The comparison report and
+       ``make proof`` are open (characteriser, ``make compare``, sizing
+       loop).
+   * - D3
+     - serious
+     - The loop accepted a candidate whose clock-pin capacitance plus
+       weighted energy fell, so a step could raise the clock-pin load while
+       the proof asks for a smaller one.
+     - A candidate's clock-pin capacitance may not exceed the incumbent's,
+       and energy only breaks ties.
+     - Open (sizing loop and its acceptance tests).
+   * - D4
+     - moderate
+     - DLY4 and DLY8 were held within 5 % of the start while the proof asked
+       for no worse delay. A shorter delay costs hold margin in your design.
+     - Delay cells keep a delay no shorter than the start's and at most 5 %
+       longer, in the loop and in ``make proof``.
+     - Open (DLY4, DLY8, sizing loop and ``make proof``).
+   * - D5
+     - serious
+     - With free x per row, the N clock gate and the P clock gate of a clocked
+       inverter each need a pad and can land 0 to 0.06 um apart, which shorts
+       the two clocks in the band (poly.2).
+     - Pads and poly in the band are spaced across both rows: 0.48 um between
+       pads of different nets, 0.42 um from a pad to other poly, 0.36 um
+       between N and P gates of different nets that both reach the band.
+     - ``test_pad_pitches_across_both_rows_from_poly_2`` in
+       ``tests/test_template.py`` and the refusal cases one grid step inside
+       each of the three pitches in ``tests/test_layout.py``. TIEHL is drawn
+       with its HI (N) and LO (P) gates exactly 0.36 um apart and LO's pad
+       exactly 0.42 um from HI's gate, and ``signoff run`` drc passes on it.
+       The 0.48 um pad pitch is not yet in a drawn cell. The clocked-inverter
+       case of the placer is open (placer).
+   * - D6
+     - serious
+     - The DIV2 study's li1 crossings at the cell edges rely on the first
+       contact at 0.46 um. At 0.26 um a crossing on the contact column comes
+       0.04 um from the pad on the first gate, and moved clear of it, 0.09 um
+       from a mirrored neighbour's crossing.
+     - An edge that a net crosses on li1 moves its first contact to 0.30 um.
+       li1 keeps 0.085 um (half of li.3) to the side, and other li1 keeps
+       li.3 to a band pad.
+     - ``test_edge_crossing_moves_the_first_contact_to_300`` in
+       ``tests/test_template.py``, and the edge-crossing case in
+       ``tests/test_layout.py``, which is refused at 0.295 um with li.3
+       named. DIV2 placed and routed at its least width is open (placer and
+       router).
+   * - D7
+     - serious
+     - From a balanced start with N at its 0.42 um floor, a single inverter
+       has no legal move that keeps the worst-edge delay, so CLKINV_1 and
+       CLKINV_4 would stay on the pending list.
+     - mu is fitted at tt and the loop judges the worst corner. The start is
+       then fall-limited at ss, and the loop can narrow P until the slow
+       corner balances.
+     - Open (fit of mu, sizing loop and ``make proof``).
+   * - D8
+     - moderate
+     - Bringing every pin to its nearest site-grid point fails the two-high
+       stack, where A's stub comes 0.09 um from B's pad (li.3) although A can
+       reach another point.
+     - The router chooses a pin's point among those it can reach, and stubs
+       count among the pad conflicts. A pad may sit off its gate.
+     - The generator refuses a pin whose li1 does not hold the router's mcon
+       square and other-net li1 within li.3 of a pad
+       (``test_pin_whose_stub_misses_the_access_square_by_5_nm_is_refused``
+       and the edge-crossing case). CLKINV_1's pad sits off its gates near
+       the left side, with a stub to the pin point (0.23, 0.85). The
+       two-stack case of the placer is open (placer and router).
+   * - D9
+     - serious
+     - Step 1 sized the start at the fitted mu while step 2 fitted mu from the
+       start's own rise and fall, so the first cell could not be sized.
+     - mu is fitted once from a fixed bootstrap inverter (N 0.42 um, P
+       0.84 um, one finger each) and committed.
+     - ``tests/cases/bootstrap/CLKINV_1.toml`` holds the bootstrap sizes.
+       ``make bootstrap`` draws it and runs ``signoff run`` drc, abutment,
+       lvs, lef and logic on it, and all pass. The fit test of mu is open
+       (fit of g, p and mu).
 
 Cases from the second review of the plan
 ----------------------------------------

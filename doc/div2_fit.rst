@@ -508,13 +508,15 @@ with the changes.
 
 #. Each finger takes one diffusion contact, on its row-edge side (P licon at
    y 1.875 to 2.045 um), so that li1 can run along the row at y 1.295 to
-   1.625 um above the band (``contact_row`` in ``scant/template.py``).
+   1.625 um above the band (``contact_row`` in ``scant/layout/geometry.py``).
 #. The li1 of a band pad reaches down to y 0.765 um, so that a pin on a pad
    holds the router's mcon square on the track y = 0.85 um. The generator now
    refuses a pin whose li1 does not hold that square (``BAND_LI``).
 #. A run of up to five band pads on neighbouring gate columns is placed with
-   pad j moved by 0.02 j - 0.01 (m - 1) um (``pad_offsets``), and a longer
-   run is refused.
+   pad j moved by 0.02 j - 0.01 (m - 1) um, and a longer run is refused. On
+   the dense columns that came later, this became the pad pitch of 0.48 um
+   between pads of different nets, which holds for a pad anywhere in the
+   band.
 
 Two results of this study are left to the placer and router, which do not
 exist yet. A met1 jumper may cross the band at a diffusion column. Its mcons
@@ -560,7 +562,8 @@ held now.
    * - Run of band pads
      - at most five, pad j moved by 0.02 j - 0.01 (m - 1) um
      - poly.2 (0.21)
-     - ``pad_offsets`` and its tests
+     - on the dense columns, the pad pitch of 0.48 um (``PAD_PITCH``) and the
+       generator's band check
    * - li1 crossing at a diffusion column
      - no band pad on either neighbouring gate column
      - 0.06 < 0.17 (li.3)

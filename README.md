@@ -6,13 +6,13 @@ The cells built so far:
 
 | Cell | Function | Ports | Sites | Area | Kit cell and its area |
 |---|---|---|---|---|---|
-| CLKINV_1 | Y = !A | A, Y, VPWR, VGND, VPB, VNB | 3 | 3.2844 um2 | sky130_fd_sc_hd__clkinv_1, 3.7536 um2 |
+| CLKINV_1 | Y = !A, one N finger of 0.42 um and two P fingers of 0.71 um | A, Y, VPWR, VGND, VPB, VNB | 3 | 3.2844 um2 | sky130_fd_sc_hd__clkinv_1, 3.7536 um2 |
 | TAP | ties the n-well to VPWR and the substrate to VGND | VPWR, VGND | 2 | 2.1896 um2 | sky130_fd_sc_hd__tapvpwrvgnd_1, 1.2512 um2 |
-| TIEHL | HI = 1, LO = 0 | HI, LO, VPWR, VGND, VPB, VNB | 4 | 4.3792 um2 | sky130_fd_sc_hd__conb_1, 3.7536 um2 |
+| TIEHL | HI = 1, LO = 0 | HI, LO, VPWR, VGND, VPB, VNB | 3 | 3.2844 um2 | sky130_fd_sc_hd__conb_1, 3.7536 um2 |
 
-The areas are the figures `CELL.area_um2` of `signoff run signoff/scant.toml` (signoff 1.6c, 2026-12-19, on the commit that added this table). The kit's areas are the SIZE of its LEF, given for comparison only.
+The areas are the figures `CELL.area_um2` of `signoff run signoff/scant.toml` (signoff 1.6c, 2026-12-19, on the commit that moved the columns off the site grid). The kit's areas are the SIZE of its LEF, given for comparison only.
 
-TAP takes two sites where the kit's tap takes one. A tap's contact needs licon.7 (0.12 um of tap on two opposite sides), and on a 2.38 um row the implant bands and necks that let a tap abut any cell leave no room for that enclosure along the row, so the contact takes it across the row instead. TIEHL takes four sites because its two gates are on different nets and each needs its own contact in the gate-contact band.
+TAP takes two sites where the kit's tap takes one. A tap's contact needs licon.7 (0.12 um of tap on two opposite sides), and on a 2.38 um row the implant bands and necks that let a tap abut any cell leave no room for that enclosure along the row, so the contact takes it across the row instead. TIEHL takes three sites, the fewest for any cell with a transistor, because a finger with a contact on each side spans 0.26 + 0.42 + 0.26 = 0.94 um and two sites are 0.92 um. Its HI gate (N row) and LO gate (P row) stand 0.36 um apart and each has its own pad, HI's near the left side and LO's 0.42 um from HI's gate.
 
 ## Set-up
 
@@ -36,6 +36,7 @@ You need these tools on PATH: Magic, Netgen, ngspice 45, KLayout, Icarus Verilog
 | `make test` | runs pytest |
 | `make signoff` | runs `signoff run signoff/scant.toml` on what was just built |
 | `make widest` | draws the cells at the widest fingers (`tests/cases/widest/`) into `build/widest/` and runs the sign-off's drawn checks and logic on them |
+| `make bootstrap` | draws the bootstrap inverter of the mu fit (`tests/cases/bootstrap/`, N 0.42 um and P 0.84 um, one finger each) beside the other cells into `build/bootstrap/` and runs the same checks |
 | `make check` | all of the above but `make views`, then prints `signoff/pending` |
 
 Generators write only under `build/`. When you change a sizes file or a topology, run `make views` and commit the views it changes. The sign-off's `rebuilt` check compares each committed view with the one just built, so a view you forget to copy fails it. To build a few cells, or from other sizes files, run `.venv/bin/python -m scant.build [--sizes DIR] [CELL ...]`.
@@ -58,32 +59,50 @@ The numbers of the row are in `scant/template.py`, and `tests/test_template.py` 
 |---|---|
 | Row, site | 2.38 um (7 met1 pitches of 0.34 um), site `unit7t` of 0.46 x 2.38 um |
 | Rails | met1 0.34 um wide on y = 0 (VGND) and y = 2.38 um (VPWR), li1 0.17 um under them, mcon on x = 0.23 + 0.46 k |
-| Columns | gates on x = 0.23 + 0.46 k (site centres), source and drain contacts on x = 0.46 k |
+| Columns | any x on the 5 nm grid, no closer than the least pitches below |
 | Diffusion | 0.235 um inside the top and bottom edges, 0.135 um inside the side edges |
 | N-well | lower edge at y = 1.10 um in every cell, 0.19 um past the top and sides |
 | Implants | nsdm below and psdm above y = 1.155 um, hvtp from y = 1.10 um, each across the cell |
-| Gate-contact band | poly licon at y = 0.875 to 1.045 um, li1 pad from y = 0.765 um; a run of up to five pads on neighbouring gates moves 0.02 um apart |
+| Gate-contact band | poly licon at y = 0.875 to 1.045 um, poly pad 0.27 um wide, li1 pad from y = 0.765 to 1.125 um; a pad joins its gates by a poly strap across the band and may sit off them |
 | Diffusion contacts | one licon a finger, on its row-edge side, which leaves an li1 lane at y = 1.295 to 1.625 um |
 | Fingers | N 0.42 to 0.45 um, P 0.42 to 0.865 um |
-| Pins | li1, each holding the 0.17 um mcon square centred on a point x = 0.23 + 0.46 k, y = 0.51, 0.85, 1.19, 1.53 or 1.87 um |
+| Pins | li1, each holding the 0.17 um mcon square centred on a point x = 0.23 + 0.46 k, y = 0.51, 0.85, 1.19, 1.53 or 1.87 um, reached by an li1 stub where the net's li1 does not already hold it |
 
-The narrowest N finger is 0.42 um, not the 0.36 um that areaid.sc allows, because the kit's combined ngspice models bin nfet_01v8 from 0.42 um and refuse anything narrower.
+Columns follow the kit's rules inside areaid.sc rather than the site grid. These are the least distances between centres that the generator accepts. Each is refused one 5 nm step closer, with the rule named.
 
-A cell is described in the data form of `scant.layout.form`: its devices as fingers times width, diffusion strips in fixed columns, gate contacts and li1, mcon and met1 wires. `scant.layout.magic` checks it against the template, writes a Magic Tcl script that paints it with the kit's layers (`scnfet`, `scpfethvt`, `ndiff`, `pc`, `li`, `mcon`, `m1`, `nwell` and so on), labels the ports, sets `FIXED_BBOX` and the LEF properties, saves the `.mag` and writes the LEF with plain `lef write`. The implants are written as mask hints into the saved `.mag`, because Magic 8.3.629 drops mask hints set through its `property` command.
+| Pitch | Least | Rule |
+|---|---|---|
+| Contacted columns either side of one gate | 0.42 um (0.21 um contact to gate) | licon.11a, 0.05 um inside areaid.sc |
+| Gates either side of an uncontacted node | 0.36 um | poly.2 |
+| Last contact of one island to the first of the next | 0.52 um | difftap.3 |
+| First contact to the cell side | 0.26 um | difftap.3, half of it to the side |
+| First contact at an edge that a net crosses on li1 | 0.30 um | li.3, to the pad on the first gate |
+| Pads of different nets in the band | 0.48 um | poly.2 |
+| Pad to other poly in the band | 0.42 um | poly.2 |
+| N and P gates of different nets that both reach the band | 0.36 um | poly.2 |
+| Pad to the cell side | 0.32 um | npc.2, half of it to the side, as Magic merges npc only inside a cell |
+| li1 to the cell side | 0.085 um | li.3, half of it to the side |
 
-The fit study of DIV2 on this template is in `doc/div2_fit.rst`. It led to the single contact a finger, the lower li1 pad and the runs of band pads above. It found no wired order of DIV2's 28 devices at 20 to 26 sites, so DIV2's width (planned at 22 sites) stays open until the placer and router exist. The design review's faults with what covers each are in `doc/design_review.rst`.
+The band pitches apply across both rows, because a pad in the band sees the poly of the N and the P row alike. The old site-grid positions (gates on x = 0.23 + 0.46 k, contacts on x = 0.46 k) keep every pitch, so a cell laid out on them is still legal.
+
+The narrowest N finger is 0.42 um, not the 0.36 um that areaid.sc allows, because the kit's combined ngspice models bin nfet_01v8 from 0.42 um and refuse anything narrower. This stays on the pending list as a `tool:` row.
+
+A cell is described in the data form of `scant.layout.form`: its devices as fingers times width, diffusion strips with the x of each contact and gate column, gate contacts with the gate columns they join, and li1, mcon and met1 wires. `scant.layout.geometry` holds the geometry of contacts, pads, gates and pins, derives every shape of the cell from the form and checks the cell against the template. `scant.layout.magic` paints the shapes that the geometry gives it. It writes a Magic Tcl script that paints it with the kit's layers (`scnfet`, `scpfethvt`, `ndiff`, `pc`, `li`, `mcon`, `m1`, `nwell` and so on), labels the ports, sets `FIXED_BBOX` and the LEF properties, saves the `.mag` and writes the LEF with plain `lef write`. The implants are written as mask hints into the saved `.mag`, because Magic 8.3.629 drops mask hints set through its `property` command.
+
+The fit study of DIV2 on this template is in `doc/div2_fit.rst`. It was made on the site-grid template that came first, and it led to the single contact a finger and the lower li1 pad. It found no wired order of DIV2's 28 devices at 20 to 26 sites, so DIV2's width (planned at 22 sites) stays open until the placer and router exist. The design review's faults with what covers each are in `doc/design_review.rst`.
 
 ## Sign-off
 
-`signoff/scant.toml` configures the sign-off. It includes the locked `signoff/scant.limits.toml` (the specification's kind, kit and corners), which the project never edits. `signoff/pending` is the one list of what is not met or not built: rows keyed `scant:CHECK` are the sign-off's own, and rows keyed `unbuilt:` name every cell, fault, specification row, study and second-phase item that does not exist yet. CI prints it. The list is empty only when the whole library is built and met.
+`signoff/scant.toml` configures the sign-off. It includes the locked `signoff/scant.limits.toml` (the specification's kind, kit and corners), which the project never edits. `signoff/pending` is the one list of what is not met or not built: rows keyed `scant:CHECK` are the sign-off's own, rows keyed `unbuilt:` name every cell, fault, specification row, study and second-phase item that does not exist yet, and rows keyed `own:` are the project's own misses. A row whose reason starts with `tool:` names a place where a tool or the kit can't serve the design, with the test that stands in. CI prints the list. The list is empty only when the whole library is built and met.
 
-At this stage the drawn checks (drc, abutment, lvs, pex, lef, original), logic and rebuilt pass on all three cells. liberty and arcs wait for the characteriser and routed waits for the first block, so the verdict is `SIGNOFF OPEN`.
+At this stage the drawn checks (drc, abutment, lvs, pex, lef, original), logic and rebuilt pass on all three cells, and `make widest` and `make bootstrap` pass drc, abutment, lvs, lef and logic on their size sets. liberty and arcs wait for the characteriser and routed waits for the first block, so the verdict is `SIGNOFF OPEN`.
 
 | Run | Time | Cores |
 |---|---|---|
-| `signoff run signoff/scant.toml` | 11 s | 8 |
-| `signoff run signoff/scant.toml` | 16 s | 2 (taskset) |
-| `make check` (pytest, the widest-finger run and signoff, after `make`) | 38 s | 2 (taskset) |
-| `.ci/run` on a clean clone with an empty HOME, install included | 78 s | 8 |
+| `signoff run signoff/scant.toml` | 12 s | 8 |
+| `signoff run signoff/scant.toml` | 17 s | 2 (taskset) |
+| `make test widest bootstrap signoff pending` (the part of `make check` after `make`) | 62 s | 2 (taskset) |
+| `make check` from an empty `build/` | 65 s | 2 (taskset) |
+| `.ci/run` on a clean clone with an empty HOME, install included | CI_TIME s | 8 |
 
-These times were measured on 2026-12-19 on the development machine, on the commit that added this table. CI runs `.ci/run`, which installs make with apt, checks that the tools are on PATH and calls `make check`.
+These times were measured on 2026-12-19 on the development machine, on the commit that moved the columns off the site grid. CI runs `.ci/run`, which installs make with apt, checks that the tools are on PATH and calls `make check`.
