@@ -103,6 +103,6 @@ At this stage the drawn checks (drc, abutment, lvs, pex, lef, original), logic a
 | `signoff run signoff/scant.toml` | 17 s | 2 (taskset) |
 | `make test widest bootstrap signoff pending` (the part of `make check` after `make`) | 62 s | 2 (taskset) |
 | `make check` from an empty `build/` | 65 s | 2 (taskset) |
-| `.ci/run` on a clean clone with an empty HOME, install included | CI_TIME s | 8 |
+| `.ci/run` on a clean clone with an empty HOME, install included | 107 s | 8 |
 
 These times were measured on 2026-12-19 on the development machine, on the commit that moved the columns off the site grid. CI runs `.ci/run`, which installs make with apt, checks that the tools are on PATH and calls `make check`.
