@@ -93,7 +93,6 @@ SIZE_GRID = 10  # sizes file grid
 N_CONTACT_START = LI_RAIL // 2 + RULE["li.3"] + RULE["li.5"]  # lowest N licon bottom
 P_CONTACT_START = ROW - N_CONTACT_START  # highest P licon top
 CONTACT_ENCLOSURE = RULE["licon.5c"]
-
 GATE_LENGTH = RULE["poly.1a"]
 
 # least pitches of the columns inside areaid.sc, centre to centre
@@ -118,8 +117,9 @@ PAD_PITCH = 2 * BAND_PAD_HALF + RULE["poly.2"]  # pad to pad
 PAD_TO_GATE = BAND_PAD_HALF + RULE["poly.2"] + GATE_LENGTH // 2  # pad to other poly
 BAND_GATE_PITCH = GATE_LENGTH + RULE["poly.2"]  # N and P gates that both reach the band
 
+
 def site_columns(sites):
-    """Pin and gate column centres of a cell of the given width in sites."""
+    """Site centres of a cell of the given width in sites, where pin points and rail mcons lie."""
     return [COLUMN + SITE_WIDTH * k for k in range(sites)]
 
 
