@@ -4,6 +4,7 @@ import dataclasses
 import hashlib
 import os
 import pathlib
+import re
 import stat
 import subprocess
 import sys
@@ -97,6 +98,13 @@ def test_strip_with_a_bare_end_is_refused():
     cell = inverter()
     cell.strips[0] = dataclasses.replace(cell.strips[0], bare=(1,))
     with pytest.raises(LayoutError, match="leaves an end without a contact"):
+        geometry.check(cell)
+
+
+def test_strip_with_columns_out_of_order_is_refused():
+    cell = inverter()
+    cell.strips[0] = dataclasses.replace(cell.strips[0], x=(680, 470, 260))
+    with pytest.raises(LayoutError, match=r"has columns out of order: \(680, 470, 260\)"):
         geometry.check(cell)
 
 
@@ -251,7 +259,7 @@ def test_each_pitch_one_grid_step_closer_is_refused_naming_the_rule(name):
     with pytest.raises(LayoutError) as error:
         geometry.check(closer())
     print(error.value)
-    assert __import__("re").search(says, str(error.value)), str(error.value)
+    assert re.search(says, str(error.value)), str(error.value)
 
 
 def test_box_gap_is_symmetric_and_euclidean():

@@ -143,11 +143,10 @@ def shapes(cell):
             out.append(Shape("li", column(x, t.RULE["li.1"], low, high), net, "contact"))
     for contact in cell.contacts:
         pad = column(contact.x, 2 * t.BAND_PAD_HALF, *t.BAND_POLY)
-        if contact.gates:
-            left = min([pad[0]] + [x - t.GATE_LENGTH // 2 for _, x in contact.gates])
-            right = max([pad[2]] + [x + t.GATE_LENGTH // 2 for _, x in contact.gates])
-            if (left, right) != (pad[0], pad[2]):
-                out.append(Shape("poly", (left, t.BAND_POLY[0], right, t.BAND_POLY[1]), contact.net, "strap"))
+        left = min([pad[0]] + [x - t.GATE_LENGTH // 2 for _, x in contact.gates])
+        right = max([pad[2]] + [x + t.GATE_LENGTH // 2 for _, x in contact.gates])
+        if (left, right) != (pad[0], pad[2]):
+            out.append(Shape("poly", (left, t.BAND_POLY[0], right, t.BAND_POLY[1]), contact.net, "strap"))
         out.append(Shape("poly", pad, contact.net, "pad"))
         out.append(Shape("pc", column(contact.x, t.RULE["licon.1"], *t.BAND_LICON), contact.net, "pad"))
         out.append(Shape("li", pad_li(contact.x), contact.net, "pad"))
@@ -241,6 +240,8 @@ def check_strip(cell, strip):
                                          f"lies between {strip.nets[index]} and {strip.nets[index + 1]}")
 
     # column pitches
+    if any(b <= a for a, b in zip(strip.x, strip.x[1:])):
+        raise LayoutError(cell.name, f"{where} has columns out of order: {strip.x}")
     for index, name in enumerate(strip.gates):
         gate = strip.gate_x(index)
         for side in (index, index + 1):
@@ -256,8 +257,6 @@ def check_strip(cell, strip):
             if distance < t.GATE_PITCH:
                 raise LayoutError(cell.name, f"poly.2: in {where} the gates either side of the uncontacted node {strip.nets[index]} "
                                              f"are {um(distance)} um apart; they need {um(t.GATE_PITCH)} um")
-    if any(b <= a for a, b in zip(strip.x, strip.x[1:])):
-        raise LayoutError(cell.name, f"{where} has columns out of order: {strip.x}")
 
     # the diffusion's ends
     left, right = strip.x[0] - t.END, strip.x[-1] + t.END

@@ -17,7 +17,7 @@ def rcfile():
 
 
 def um(value):
-    return f"{value / 1000:g}um"
+    return geometry.um(value) + "um"
 
 
 def internal(value):
