@@ -7,9 +7,9 @@ BUILD := build
 CELLS := CLKINV_1 TAP TIEHL
 SIGNOFF ?= signoff
 
-.PHONY: all library views test widest bootstrap signoff check pending clean
+.PHONY: all library characterise views test widest bootstrap signoff check pending clean
 
-all: library
+all: characterise
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -c 'import sys; sys.exit(sys.version_info[:2] != (3, 11) and "scant needs Python 3.11; set PYTHON=python3.11")'
@@ -21,19 +21,25 @@ $(VENV)/installed: pyproject.toml
 library: $(VENV)/installed
 	$(PY) -m scant.build --build $(BUILD) $(CELLS)
 
+# extract every cell, characterise it at each corner and write Liberty and Verilog
+characterise: library
+	$(PY) -m scant.char --build $(BUILD)
+
 # copy the built views into the committed folders
-views: library
-	mkdir -p lef verilog cells/spice
+views: characterise
+	mkdir -p lef lib verilog cells/spice
 	cp $(BUILD)/views/lef/*.lef lef/
+	cp $(BUILD)/views/lib/*.lib lib/
 	cp $(BUILD)/views/verilog/*.v verilog/
 	cp $(BUILD)/views/spice/*.spice cells/spice/
 
 test: $(VENV)/installed
 	$(PY) -m pytest -v
 
-# the drawn checks and logic on cells built under another folder
+# the drawn checks and logic on cells built under another folder; their function, and so the
+# committed Verilog and Liberty that logic reads, does not change with the sizes
 drawn = $(SIGNOFF) run signoff/scant.toml --only drc,abutment,lvs,lef,logic \
-	-D mag=$(1)/mag -D spice=$(1)/views/spice -D lef=$(1)/views/lef -D verilog=$(1)/views/verilog
+	-D mag=$(1)/mag -D spice=$(1)/views/spice -D lef=$(1)/views/lef
 
 # the cells at the widest fingers of the template
 WIDEST := $(BUILD)/widest
@@ -48,14 +54,14 @@ bootstrap: $(VENV)/installed
 	$(PY) -m scant.build --build $(BOOTSTRAP) --sizes tests/cases/bootstrap CLKINV_1
 	$(call drawn,$(BOOTSTRAP))
 
-signoff: library
+signoff: characterise
 	$(SIGNOFF) run signoff/scant.toml
 
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-check: library test widest bootstrap signoff pending
+check: characterise test widest bootstrap signoff pending
 
 clean:
 	rm -rf $(BUILD)

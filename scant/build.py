@@ -10,15 +10,14 @@ from .layout.form import LayoutError
 
 
 def build_cell(name, build, sizes=None):
-    """Write the cell's schematic, Verilog, .mag and LEF under build, from the sizes file given or the committed one."""
+    """Write the cell's schematic, .mag and LEF under build, from the sizes file given or the committed one."""
     module = cells.CELLS[name]
     devices = cells.devices(name, cells.read_sizes(name, sizes))
     drawing = module.layout(name, devices)
     magic.run(drawing, build)
-    views = build / "views"
-    for folder, text in (("spice", cells.schematic(name, devices)), ("verilog", cells.verilog(name))):
-        (views / folder).mkdir(parents=True, exist_ok=True)
-        (views / folder / f"{name}.{'spice' if folder == 'spice' else 'v'}").write_text(text)
+    spice = build / "views" / "spice"
+    spice.mkdir(parents=True, exist_ok=True)
+    (spice / f"{name}.spice").write_text(cells.schematic(name, devices))
     return drawing
 
 

@@ -1,7 +1,4 @@
-"""Schematics and Verilog written from the topologies."""
-
-import shutil
-import subprocess
+"""Schematics written from the topologies."""
 
 import pytest
 
@@ -30,15 +27,3 @@ def test_tap_has_no_devices():
 def test_ports_follow_the_kit():
     assert cells.CELLS["CLKINV_1"].PORTS == ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
     assert cells.CELLS["TIEHL"].PORTS == ["VGND", "VNB", "VPB", "VPWR", "HI", "LO"]
-
-
-@pytest.mark.parametrize("name", list(cells.CELLS))
-def test_verilog_compiles_with_and_without_power_pins(name, tmp_path):
-    iverilog = shutil.which("iverilog")
-    if not iverilog:
-        pytest.fail("iverilog is not on PATH")
-    path = tmp_path / f"{name}.v"
-    path.write_text(cells.verilog(name))
-    for defines in ([], ["-DUSE_POWER_PINS"]):
-        done = subprocess.run([iverilog, "-g2012", *defines, "-o", str(tmp_path / "out.vvp"), str(path)], capture_output=True, text=True)
-        assert done.returncode == 0, done.stderr

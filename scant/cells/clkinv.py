@@ -6,7 +6,7 @@ from ..layout.form import GateContact, Layout, LayoutError, Strip, Wire
 
 PORTS = ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
 OUTPUTS = ("Y",)
-FUNCTION = ["assign Y = ~A;"]
+FUNCTIONS = {"Y": "!A"}
 DEVICES = {"MN": ("n", "Y", "A", "VGND"), "MP": ("p", "Y", "A", "VPWR")}
 SITES = 3
 

@@ -5,7 +5,7 @@ from ..layout.form import Layout, Tap
 
 PORTS = ["VGND", "VPWR"]
 OUTPUTS = ()
-FUNCTION = []
+FUNCTIONS = {}
 DEVICES = {}
 SITES = 2
 WIDTH = t.RULE["licon.1"] + 2 * t.RULE["licon.7"]

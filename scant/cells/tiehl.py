@@ -6,7 +6,7 @@ from ..layout.form import GateContact, Layout, Strip, Wire
 
 PORTS = ["VGND", "VNB", "VPB", "VPWR", "HI", "LO"]
 OUTPUTS = ("HI", "LO")
-FUNCTION = ["assign HI = 1'b1;", "assign LO = 1'b0;"]
+FUNCTIONS = {"HI": "1", "LO": "0"}
 # each output holds the other device's gate, so HI rests at VPWR and LO at VGND
 DEVICES = {"MN": ("n", "LO", "HI", "VGND"), "MP": ("p", "HI", "LO", "VPWR")}
 SITES = 3
