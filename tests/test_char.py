@@ -3,6 +3,7 @@
 import pathlib
 import shutil
 import subprocess
+import sys
 
 import numpy as np
 import pytest
@@ -11,7 +12,8 @@ from scant import char, spice
 from scant.char import liberty, logic, measure, verilog
 from scant.char.measure import MeasureError
 
-CASES = pathlib.Path(__file__).parent / "cases" / "char"
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "char"
 TT = spice.Corner("tt_025C_1v80", "tt", 1.8, 25)
 
 
@@ -347,3 +349,37 @@ def test_committed_verilog_compiles_with_and_without_power_pins(name, tmp_path):
         done = subprocess.run([iverilog, "-g2012", *defines, "-o", str(tmp_path / "out.vvp"), str(path)], capture_output=True, text=True)
         assert done.returncode == 0, done.stderr
     print(f"{name}.v compiles with and without USE_POWER_PINS")
+
+
+# the whole run
+
+def run(module, build, *words):
+    return subprocess.run([sys.executable, "-m", module, "--build", str(build), *words], cwd=ROOT, capture_output=True, text=True)
+
+
+def committed():
+    return {path: path.read_bytes() for folder in ("lef", "lib", "verilog", "cells/spice") for path in sorted((ROOT / folder).glob("*"))}
+
+
+def test_characterise_writes_views_under_build_only(tmp_path):
+    before = committed()
+    build = tmp_path / "build"
+    assert run("scant.build", build).returncode == 0
+    print("built the cells; characterising them")
+    done = run("scant.char", build, "-j", "2")
+    assert done.returncode == 0, done.stderr
+    for name in ("scant_tt_025C_1v80.lib", "scant_ss_100C_1v60.lib"):
+        library = liberty.read((build / "views/lib" / name).read_text())
+        assert [cell.args[0] for cell in library.find("cell")] == ["CLKINV_1", "TAP", "TIEHL"]
+    assert "specify" in (build / "views/verilog/CLKINV_1.v").read_text()
+    assert committed() == before
+    print(done.stdout.strip())
+
+
+def test_characterise_without_a_layout_fails(tmp_path):
+    build = tmp_path / "build"
+    assert run("scant.build", build, "TAP").returncode == 0
+    done = run("scant.char", build)
+    assert done.returncode == 1
+    assert "scant.char: signoff extract CLKINV_1 TIEHL failed" in done.stderr
+    assert not (build / "views/lib").exists()

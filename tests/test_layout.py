@@ -18,7 +18,7 @@ from scant.layout.form import Device, GateContact, Layout, LayoutError, Strip, W
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
-COMMITTED = ["lef", "verilog", "cells/spice", "cells/sizes"]
+COMMITTED = ["lef", "lib", "verilog", "cells/spice", "cells/sizes"]
 
 
 def inverter(n=420, p=710, p_fingers=2):
@@ -382,7 +382,7 @@ def test_build_writes_views_under_build_only(tmp_path):
     done = run_build(tmp_path, "CLKINV_1")
     assert done.returncode == 0, done.stderr
     views = tmp_path / "build" / "views"
-    for path in (views / "lef/CLKINV_1.lef", views / "lef/unit7t.lef", views / "spice/CLKINV_1.spice", views / "verilog/CLKINV_1.v",
+    for path in (views / "lef/CLKINV_1.lef", views / "lef/unit7t.lef", views / "spice/CLKINV_1.spice",
                  tmp_path / "build/mag/CLKINV_1.mag"):
         assert path.is_file(), path
     lef = (views / "lef/CLKINV_1.lef").read_text()

@@ -1,6 +1,6 @@
 # scant
 
-scant is a library of clock-path standard cells for the SKY130 process on a dense 7-track row, 2.38 um tall. Every cell is generated from a transistor topology and a sizes file: Python places the devices on the row template, Magic draws the layout and writes the LEF, and the SPICE schematic and Verilog model are written from the topology alone, so that LVS compares two independent views.
+scant is a library of clock-path standard cells for the SKY130 process on a dense 7-track row, 2.38 um tall. Every cell is generated from a transistor topology and a sizes file: Python places the devices on the row template, Magic draws the layout and writes the LEF, and the SPICE schematic is written from the topology alone, so that LVS compares two independent views. Each cell is then extracted and characterised in ngspice at the typical and the slow corner, and its Liberty and Verilog model are written from those runs.
 
 The cells built so far:
 
@@ -31,8 +31,9 @@ You need these tools on PATH: Magic, Netgen, ngspice 45, KLayout, Icarus Verilog
 
 | Command | What it does |
 |---|---|
-| `make` | draws each cell into `build/mag/CELL.mag` and writes its views to `build/views/` |
-| `make views` | copies `build/views/` into the committed `lef/`, `verilog/` and `cells/spice/` |
+| `make library` | draws each cell into `build/mag/CELL.mag` and writes its LEF and schematic to `build/views/` |
+| `make` or `make characterise` | also extracts and characterises every cell and writes the Liberty of each corner and the Verilog models to `build/views/` |
+| `make views` | copies `build/views/` into the committed `lef/`, `lib/`, `verilog/` and `cells/spice/` |
 | `make test` | runs pytest |
 | `make signoff` | runs `signoff run signoff/scant.toml` on what was just built |
 | `make widest` | draws the cells at the widest fingers (`tests/cases/widest/`) into `build/widest/` and runs the sign-off's drawn checks and logic on them |
@@ -90,6 +91,52 @@ The narrowest N finger is 0.42 um, not the 0.36 um that areaid.sc allows, becaus
 A cell is described in the data form of `scant.layout.form`: its devices as fingers times width, diffusion strips with the x of each contact and gate column, gate contacts with the gate columns they join, and li1, mcon and met1 wires. `scant.layout.geometry` holds the geometry of contacts, pads, gates and pins, derives every shape of the cell from the form and checks the cell against the template. `scant.layout.magic` paints the shapes that the geometry gives it. It writes a Magic Tcl script that paints it with the kit's layers (`scnfet`, `scpfethvt`, `ndiff`, `pc`, `li`, `mcon`, `m1`, `nwell` and so on), labels the ports, sets `FIXED_BBOX` and the LEF properties, saves the `.mag` and writes the LEF with plain `lef write`. The implants are written as mask hints into the saved `.mag`, because Magic 8.3.629 drops mask hints set through its `property` command.
 
 The fit study of DIV2 on this template is in `doc/div2_fit.rst`. It was made on the site-grid template that came first, and it led to the single contact a finger and the lower li1 pad. It found no wired order of DIV2's 28 devices at 20 to 26 sites, so DIV2's width (planned at 22 sites) stays open until the placer and router exist. The design review's faults with what covers each are in `doc/design_review.rst`.
+
+## Characterisation
+
+Every figure of the Liberty files is measured on the netlist that `signoff extract signoff/scant.toml CELL` writes (Magic's extraction of the cell's layout, with wiring capacitance), with the kit's combined models (`libs.tech/combined`) at the corners of the specification.
+
+| Corner | Models | VDD | Temperature | Liberty |
+|---|---|---|---|---|
+| tt_025C_1v80 | tt, nominal R and C | 1.80 V | 25 C | `lib/scant_tt_025C_1v80.lib` |
+| ss_100C_1v60 | ss, high R and C | 1.60 V | 100 C | `lib/scant_ss_100C_1v60.lib` |
+
+`make characterise` runs `python -m scant.char`. It extracts every cell that has devices into `build/extracted/`, then runs one ngspice process for each cell and corner, in parallel over the cores (`-j N` sets how many). Each process has one thread, its own folder `build/char/CELL/CORNER/` and one deck, whose `.control` loop alters the input ramps and the load between the transients of every table point and then runs the leakage operating points. ngspice writes each transient with `wrdata`, and Python reads the waveforms and takes the figures from them. The folder keeps the deck, the log, the waveforms and `figures.json`.
+
+| Figure | How it is measured |
+|---|---|
+| Delay | 50 % of the input to 50 % of the output, driven by a straight ramp whose 20 % to 80 % time is the table's input slew |
+| Transition | 20 % to 80 % of the output (80 % to 20 % when it falls) |
+| Pin capacitance | the charge that the input's source delivers over the whole run of an edge, divided by VDD, rise and fall, at the nominal point; `capacitance` is the larger of the two |
+| Energy per edge | VDD times the charge from VPWR and VPB over the whole run, less each input state's leakage over its share of the run, and less the load's C V^2 when the output rises. It goes into `internal_power` as `rise_power` and `fall_power` of the output edge |
+| Leakage | the power of every source at the operating point of each input state, with gmin at 1e-15 S so that the simulator's shunts do not mask the devices' own leakage; `cell_leakage_power` is the mean over the states |
+
+The tables are 5 x 5, input slew by output load, and a cell of drive N takes N times the loads of drive 1.
+
+| Index | Values |
+|---|---|
+| Input slew (ns) | 0.02, 0.05, 0.12, 0.3, 0.75 |
+| Load of drive 1 (pF) | 0.001, 0.0025, 0.006, 0.015, 0.04 |
+
+The third slew and the third load (0.12 ns and 0.006 pF for drive 1) are the library's nominal point. The Verilog models are written by `scant.char.verilog` from the typical corner's Liberty, and each specify delay is the cell_rise and cell_fall of that point, which the header of the file states. An input's `max_transition` is the last slew and an output's `max_capacitance` is the last load. TAP has no devices, so its Liberty cell holds only its area and its two power pins. TIEHL has the constant functions `1` and `0` and no arcs. Its leakage is at the simulator's floor (below 1e-7 nW), because its two devices are on with no voltage across them.
+
+The Liberty files use the kit's units (ns, pF, V, mA, kohm and nW) and its thresholds (50 % for delay, 20 % and 80 % for slew, no slew derating), so energies are in pJ.
+
+A run that fails stops the characterisation with a message that names the deck, and so do a missing or garbled waveform, a missing figure in the log, an edge that never crosses a threshold, a pin charge of the wrong sign and an output that has not settled to within 1 % of its rail by the end of the run.
+
+These are the figures of CLKINV_1 at the nominal point, from `make characterise` on 2026-12-19 on the commit that added the characteriser.
+
+| Figure | tt_025C_1v80 | ss_100C_1v60 |
+|---|---|---|
+| Pin capacitance of A, rise / fall | 2.699 / 2.696 fF | 2.638 / 2.637 fF |
+| Delay, Y rise / fall | 97.5 / 87.1 ps | 119.8 / 124.0 ps |
+| Transition, Y rise / fall | 61.8 / 59.4 ps | 78.4 / 84.4 ps |
+| Energy, Y rise / fall | 7.44 / -2.45 fJ | 6.02 / -1.66 fJ |
+| Leakage, A = 0 / A = 1 | 0.058 / 5.21 pW | 1.67 / 3.34 pW |
+
+A falling output gives a negative energy because the input's rise returns the charge of the P gates to VPWR. The sum of both edges is the energy of one cycle. At the typical corner the output rises 12 % slower than it falls at the nominal point, and at the slow corner it falls 4 % slower than it rises.
+
+Characterisation took 2.1 to 2.5 s for CLKINV_1 and 0.5 to 0.7 s for TIEHL at each corner, one ngspice process each, and about 3 s in all on 8 cores. These times are from the same runs.
 
 ## Sign-off
 
