@@ -7,7 +7,7 @@ BUILD := build
 CELLS := CLKINV_1 TAP TIEHL
 SIGNOFF ?= signoff
 
-.PHONY: all library characterise views test widest bootstrap signoff check pending clean
+.PHONY: all library characterise views test widest bootstrap compare signoff check pending clean
 
 all: characterise
 
@@ -53,6 +53,10 @@ bootstrap: $(VENV)/installed
 	$(PY) -m scant.build --build $(BOOTSTRAP) $(filter-out CLKINV_1,$(CELLS))
 	$(PY) -m scant.build --build $(BOOTSTRAP) --sizes tests/cases/bootstrap CLKINV_1
 	$(call drawn,$(BOOTSTRAP))
+
+# measure each library cell beside its nearest kit cell into reports/kit_comparison.md
+compare: library
+	$(PY) -m scant.compare --build $(BUILD)/compare -D mag=$(BUILD)/mag
 
 signoff: characterise
 	$(SIGNOFF) run signoff/scant.toml
