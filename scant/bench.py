@@ -1,0 +1,78 @@
+"""Supply-charge bench."""
+
+import math
+import pathlib
+import re
+import subprocess
+import time
+import tomllib
+
+from . import spice
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+NAME = "supply_charge"
+DECK = "benches/supply_charge.sp"
+CONFIG = "signoff/scant.toml"
+FIGURES = ("cpin_a_rise_ff", "cpin_a_fall_ff", "slew_a_rise_ns", "slew_a_fall_ns", "energy_y_rise_fj", "energy_y_fall_fj",
+           "energy_y_rise_raw_fj", "energy_y_fall_raw_fj", "leakage_a_low_nw", "leakage_a_high_nw", "load_ff", "supply_v")
+LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=(.*)$")
+
+
+class BenchError(Exception):
+    """A bench that did not run, or printed what can't be read."""
+
+
+def config():
+    """The sign-off configuration, refused unless it holds the bench."""
+    source = ROOT / CONFIG
+    try:
+        table = tomllib.loads(source.read_text())
+    except (FileNotFoundError, tomllib.TOMLDecodeError) as error:
+        raise BenchError(f"can't read {source}: {error}") from None
+    if not any(entry.get("name") == NAME for entry in table.get("bench", [])):
+        raise BenchError(f"{CONFIG} has no [[bench]] named {NAME}")
+    return CONFIG
+
+
+def figures(text, where="the bench"):
+    """The bench's figures from what ngspice printed, refusing a missing, failed, repeated or non-finite one."""
+    found = {}
+    for line in text.splitlines():
+        match = LINE.match(line)
+        if not match or match.group(1).lower() not in FIGURES:
+            continue
+        name, word = match.group(1).lower(), match.group(2).strip()
+        try:
+            value = float(word)
+        except ValueError:
+            raise BenchError(f"{where}: can't read '{line.strip()}'") from None
+        if not math.isfinite(value):
+            raise BenchError(f"{where}: {name} is {word}")
+        if name in found and found[name] != value:
+            raise BenchError(f"{where}: {name} is printed twice, as {found[name]:g} and {value:g}")
+        found[name] = value
+    if missing := [name for name in FIGURES if name not in found]:
+        raise BenchError(f"{where}: the bench printed no {', '.join(missing)}")
+    return found
+
+
+def run(corner, build="build/benches", defines=()):
+    """Run the bench at one corner through `signoff sim`, on signoff's extracted netlist and models; returns (figures, seconds).
+    defines are NAME=VALUE entries of [vars], such as mag=build/benches/mag for the layouts of another build."""
+    out = ROOT / build / "signoff"
+    command = ["signoff", "sim", config(), NAME, "--corner", corner, "--out", str(out)]
+    command += [word for define in defines for word in ("-D", define)]
+    start = time.monotonic()
+    try:
+        done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    except FileNotFoundError:
+        raise BenchError("signoff is not on PATH, so the bench can't run") from None
+    seconds = time.monotonic() - start
+    if done.returncode:
+        raise BenchError(f"{' '.join(command)} exited with {done.returncode}: {spice.tail(done.stdout + done.stderr, 4)}")
+    log = out / "spec" / NAME / corner / "run.log"
+    try:
+        text = log.read_text()
+    except FileNotFoundError:
+        raise BenchError(f"{' '.join(command)} left no {log}") from None
+    return figures(text, str(log)), seconds
