@@ -38,7 +38,8 @@ You need these tools on PATH: Magic, Netgen, ngspice 45, KLayout, Icarus Verilog
 | `make signoff` | runs `signoff run signoff/scant.toml` on what was just built |
 | `make widest` | draws the cells at the widest fingers (`tests/cases/widest/`) into `build/widest/` and runs the sign-off's drawn checks and logic on them |
 | `make bootstrap` | draws the bootstrap inverter of the mu fit (`tests/cases/bootstrap/`, N 0.42 um and P 0.84 um, one finger each) beside the other cells into `build/bootstrap/` and runs the same checks |
-| `make check` | all of the above but `make views`, then prints `signoff/pending` |
+| `make compare` | measures each library cell beside its nearest kit cell and writes `reports/kit_comparison.md` |
+| `make check` | all of the above but `make views` and `make compare`, then prints `signoff/pending` |
 
 Generators write only under `build/`. When you change a sizes file or a topology, run `make views` and commit the views it changes. The sign-off's `rebuilt` check compares each committed view with the one just built, so a view you forget to copy fails it. To build a few cells, or from other sizes files, run `.venv/bin/python -m scant.build [--sizes DIR] [CELL ...]`.
 
@@ -137,6 +138,34 @@ These are the figures of CLKINV_1 at the nominal point, from `make characterise`
 A falling output gives a negative energy because the input's rise returns the charge of the P gates to VPWR. The sum of both edges is the energy of one cycle. At the typical corner the output rises 12 % slower than it falls at the nominal point, and at the slow corner it falls 4 % slower than it rises.
 
 Characterisation took 2.1 to 2.5 s for CLKINV_1 and 0.5 to 0.7 s for TIEHL at each corner, one ngspice process each, and about 3 s in all on 8 cores. These times are from the same runs.
+
+### Second method
+
+`benches/supply_charge.sp` measures CLKINV_1's clock-pin capacitance and edge energy another way, so that the characteriser's own code is not the only witness of those figures. An inverter of kit devices on its own supply drives A, and an identical inverter with nothing on its output runs beside it. The difference of their supply charges over an edge, divided by VDD, is the pin capacitance. VDD times the charge from VPWR and VPB over an edge, less leakage and the 40 fF load's C V^2, is the edge energy. The bench is a `[[bench]]` of `signoff/scant.toml`, so `signoff` runs it on its own extracted netlist and models at both corners and prints its figures as stretch rows, which gate nothing. `tests/test_benches.py` runs it through `signoff sim` at the typical corner and compares it with the characteriser and with a hand figure that the test computes from the kit's oxide thickness and overlap capacitance and from the extracted wiring on A.
+
+| Figure at tt_025C_1v80 | Bench | Characteriser | Hand |
+|---|---|---|---|
+| Pin capacitance of A, rise | 2.700 fF | 2.698 fF | 3.342 fF |
+| Pin capacitance of A, fall | 2.700 fF | 2.697 fF | 3.342 fF |
+| Energy of Y rising into 40 fF | 7.91 fJ | 7.86 fJ | |
+| Energy of Y falling into 40 fF | -1.76 fJ | -1.79 fJ | |
+| Supply energy of Y rising, before the load's C V^2 is taken off | 137.5 fJ | | 129.6 fJ (C V^2) |
+
+The test holds the two simulations within 2 % on capacitance and 10 % on energy, and each within 25 % of its hand figure, which catches a factor of 2 or a swapped edge. The simulated capacitance is 0.81 of the hand figure, because the channel charge of a full swing is less than the gate area times the oxide capacitance. These figures are from `pytest tests/test_benches.py` on 2026-12-19 on the commit that added the bench.
+
+## Kit comparison
+
+`make compare` runs `python -m scant.compare`, which extracts each library cell and its nearest kit cell with `signoff extract`, measures both with the characterisation benches at both corners and writes `reports/kit_comparison.md`. It measures the pin capacitance and the leakage, then the delay and energy of each edge at a fan-out of 4 (four times the cell's own larger pin capacitance) and at 10 fF, with the nominal input slew of 0.12 ns. The kit's figures are a comparison and never a pass mark.
+
+| CLKINV_1 against sky130_fd_sc_hd__clkinv_1 at tt_025C_1v80 | Ratio |
+|---|---|
+| Area | 0.88 |
+| Pin capacitance of A | 0.84 |
+| Delay at FO4, Y rise / fall | 0.99 / 0.89 |
+| Delay at 10 fF, Y rise / fall | 1.06 / 0.97 |
+| Energy at FO4, Y rise | 0.83 |
+
+The report holds the figures of both corners and of TIEHL beside sky130_fd_sc_hd__conb_1 (area only, since conb_1 has no transistors and so no leakage to compare). The ratios above are from the report as committed.
 
 ## Sign-off
 
