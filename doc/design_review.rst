@@ -106,8 +106,8 @@ Rows of the design review
      - Generators write only under ``build/views/``, and ``make views`` copies
        them into ``lef/``, ``lib/``, ``verilog/`` and ``cells/spice/``.
        ``[[rebuilt]]`` compares each committed folder with its rebuilt one.
-     - ``signoff run`` rebuilt for ``lef/``, ``verilog/`` and
-       ``cells/spice/``. The Liberty pair is open.
+     - ``signoff run`` rebuilt for ``lef/``, ``lib/``, ``verilog/`` and
+       ``cells/spice/``.
    * - R7
      - serious
      - The first block's netlist named cells that were not built yet. Without
@@ -127,9 +127,14 @@ Rows of the design review
      - Every point of one cell at one corner runs in one ngspice process with
        a ``.control`` loop. The budget is planned for 45 minutes and set from
        the counts measured at the first landing.
-     - Open, because the characteriser does not exist yet. The README records
-       the time of ``signoff run`` and ``make check`` at this landing. The
-       budget table stays open until one cell's characterisation is timed.
+     - ``python -m scant.char`` runs one process a cell and corner. CLKINV_1
+       (52 transients and 2 operating points) takes 2.1 to 3.0 s a corner.
+       The model load itself proved cheaper than the row says when the
+       corner's files are included directly, as the characteriser does: the
+       same operating point of CLKINV_1 took 11.0 s with ``.lib
+       sky130.lib.spice tt`` and 0.46 s with the tt section's files
+       included one by one (ngspice 45, measured while the characteriser
+       was written). The README's budget table holds the measured stages.
    * - R9
      - serious
      - A fixed cut of 10 % in clock-pin capacitance at no worse delay is out
@@ -223,9 +228,11 @@ the first cells, D5 to D9 from a review of the changed plan.
        of a clock tree.
      - The start balances rise and fall at tt with beta = mu.
      - CLKINV_1 is drawn with two P fingers of 0.71 um (beta about 3.4, the
-       plan's balance at tt) until mu is fitted. The comparison report and
-       ``make proof`` are open (characteriser, ``make compare``, sizing
-       loop).
+       plan's balance at tt) until mu is fitted. At the nominal point of its
+       Liberty (0.12 ns, 6 fF) it rises in 97.5 ps and falls in 87.1 ps at
+       tt, and rises in 119.8 ps and falls in 124.0 ps at ss. The kit
+       comparison report is written by ``make compare``. ``make proof`` is
+       open (sizing loop).
    * - D3
      - serious
      - The loop accepted a candidate whose clock-pin capacitance plus

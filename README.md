@@ -171,14 +171,20 @@ The report holds the figures of both corners and of TIEHL beside sky130_fd_sc_hd
 
 `signoff/scant.toml` configures the sign-off. It includes the locked `signoff/scant.limits.toml` (the specification's kind, kit and corners), which the project never edits. `signoff/pending` is the one list of what is not met or not built: rows keyed `scant:CHECK` are the sign-off's own, rows keyed `unbuilt:` name every cell, fault, specification row, study and second-phase item that does not exist yet, and rows keyed `own:` are the project's own misses. A row whose reason starts with `tool:` names a place where a tool or the kit can't serve the design, with the test that stands in. CI prints the list. The list is empty only when the whole library is built and met.
 
-At this stage the drawn checks (drc, abutment, lvs, pex, lef, original), logic and rebuilt pass on all three cells, and `make widest` and `make bootstrap` pass drc, abutment, lvs, lef and logic on their size sets. liberty and arcs wait for the characteriser and routed waits for the first block, so the verdict is `SIGNOFF OPEN`.
+At this stage the drawn checks (drc, abutment, lvs, pex, lef, original), logic, liberty, arcs and rebuilt pass on all three cells at both corners, and `make widest` and `make bootstrap` pass drc, abutment, lvs, lef and logic on their size sets. The `spec` check prints the second method's figures as stretch rows and judges none. routed waits for the first block, so the verdict is `SIGNOFF OPEN`.
 
-| Run | Time | Cores |
-|---|---|---|
-| `signoff run signoff/scant.toml` | 12 s | 8 |
-| `signoff run signoff/scant.toml` | 17 s | 2 (taskset) |
-| `make test widest bootstrap signoff pending` (the part of `make check` after `make`) | 62 s | 2 (taskset) |
-| `make check` from an empty `build/` | 65 s | 2 (taskset) |
-| `.ci/run` on a clean clone with an empty HOME, install included | 107 s | 8 |
+## CI budget
 
-These times were measured on 2026-12-19 on the development machine, on the commit that moved the columns off the site grid. CI runs `.ci/run`, which installs make with apt, checks that the tools are on PATH and calls `make check`.
+CI must end within 60 minutes on 2 cores, and the plan sets 45. These are the stages of `.ci/run` at this landing, each timed with `taskset -c 0,1 make TARGET` on the clean clone that CI had just built, on 2026-12-19.
+
+| Stage | What it runs | Measured on 2 cores | Planned for the whole library |
+|---|---|---|---|
+| Install | apt, the virtual environment and pip | about 60 s | 2 min |
+| `make library` | draws 3 cells | 3 s | 1 min |
+| `make characterise` | extracts 2 cells and runs 4 ngspice processes (2 cells at 2 corners, 52 transients and 2 operating points each for CLKINV_1) | 8 s | 8 min |
+| `make test` | 217 tests, several of which draw, extract and simulate | 41 s | 10 min with proof and loop check |
+| `make widest` and `make bootstrap` | draw and check 2 more size sets | 43 s | 3 min |
+| `make signoff` | `signoff run`, with arcs, the supply-charge bench at 2 corners and no faults yet | 23 s | 15 min with faults |
+| `.ci/run` in all | | 180 s | 45 min |
+
+One transient of CLKINV_1 takes about 45 ms, so its 52 transients and the model load fit in 2.5 to 3 s a corner. The plan's 8 minutes for characterisation assume that a transient costs in proportion to the device count (about 0.4 s for DIV2's 28 devices and 0.9 s for the mux's 60) and that DIV2 and the mux need about 300 transients a corner each with their constraint bisections, which is 5 to 6 minutes of one core for the two of them and leaves the rest for the other ten cells. The block is not built yet and has its planned 5 minutes on top. The plan is measured again when the first sequential cell is characterised.
