@@ -69,6 +69,11 @@ def test_charge_by_trapezoid_and_window():
         measure.charge(time, amps, 0.0, 1.1e-9)
 
 
+@pytest.mark.parametrize("end, settled", [(1.8 - 0.0179, True), (1.8 - 0.0181, False), (1.8 + 0.0179, True), (1.8 + 0.0181, False)])
+def test_settled_within_one_percent_of_the_rail(end, settled):
+    assert measure.settled(np.array([0.0, end]), 1.8, 1.8) is settled
+
+
 # worst picks and tables
 
 @pytest.mark.parametrize("rise, fall, expected", [(2.0, 1.0, "rise"), (1.0, 2.0, "fall")])
@@ -138,6 +143,18 @@ def test_run_names_the_deck_that_fails(tmp_path):
     with pytest.raises(spice.SpiceError, match=r"bad\.sp"):
         spice.run(deck, tmp_path, "bad")
     print("a deck with an unknown subcircuit fails by its name")
+
+
+def test_run_many_names_the_one_deck_that_fails(tmp_path):
+    good = "* good\nv1 a 0 1.8\nr1 a 0 1k\n.control\nop\nlet level = v(a)\nprint level\n.endc\n.end\n"
+    bad = "* bad\nv1 a 0 1.8\nx1 a 0 no_such_cell\n.control\nop\n.endc\n.end\n"
+    jobs = [(good, tmp_path / "one", "deck"), (bad, tmp_path / "two", "deck"), (good, tmp_path / "three", "deck")]
+    with pytest.raises(spice.SpiceError) as error:
+        spice.run_many(jobs, 2)
+    assert str(tmp_path / "two" / "deck.sp") in str(error.value)
+    assert "one" not in str(error.value).replace(str(tmp_path), "")
+    done = spice.run_many([jobs[0], jobs[2]], 2)
+    assert [spice.printed(run.output, ["level"])["level"] for run in done] == [1.8, 1.8]
 
 
 def test_run_fails_on_a_missing_vector(tmp_path):
