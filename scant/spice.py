@@ -16,7 +16,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "scant.limits.toml"
 # a line that voids a run, wherever ngspice prints it
 FAILURE = re.compile(r"^\s*(error\b|fatal\b)|could not find a valid modelname|simulation\(s\) aborted|timestep too small"
-                     r"|no such vector|singular matrix|is not available or has zero length", re.IGNORECASE | re.MULTILINE)
+                     r"|no such vector|no such command|singular matrix|is not available or has zero length", re.IGNORECASE | re.MULTILINE)
 NUMBER = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 

@@ -157,6 +157,12 @@ def test_run_many_names_the_one_deck_that_fails(tmp_path):
     assert [spice.printed(run.output, ["level"])["level"] for run in done] == [1.8, 1.8]
 
 
+def test_run_fails_on_an_unknown_command(tmp_path):
+    deck = "* unknown command\nv1 a 0 1.8\nr1 a 0 1k\n.control\nop\nnodeset v(a)=0\n.endc\n.end\n"
+    with pytest.raises(spice.SpiceError, match="no such command"):
+        spice.run(deck, tmp_path, "unknown")
+
+
 def test_run_fails_on_a_missing_vector(tmp_path):
     deck = "* missing vector\nv1 a 0 1.8\nr1 a 0 1k\n.control\nop\nprint v(nowhere)\n.endc\n.end\n"
     with pytest.raises(spice.SpiceError, match="not available"):
@@ -189,7 +195,7 @@ INVERTER = char.Cell("INV", ("A", "VGND", "VNB", "VPB", "VPWR", "Y"), {"Y": "!A"
 
 
 def synthetic(folder, leaks=(1e-12, 5e-12)):
-    """One rising and one falling input edge of a made-up inverter whose every figure is known by hand.
+    """One rising and one falling input edge of a made-up inverter whose every figure follows from its ramps and charges.
 
     The input ramps over 100 ps from 50 ps (slew 60 ps), the output ramps over 100 ps from 120 ps, so the
     50 % delay is 70 ps and the output slew 60 ps. The input source delivers 3.6 fC over its ramp (2 fF at
@@ -211,7 +217,7 @@ def synthetic(folder, leaks=(1e-12, 5e-12)):
         lines += [" ".join(f"{value:.12e}" for value in row) for row in rows]
         (folder / f"point{index}.txt").write_text("\n".join(lines) + "\n")
     (folder / "deck.sp").write_text("* made up\n")
-    return f"leakage0 = {leaks[0]:e}\nleakage1 = {leaks[1]:e}\n"
+    return f"leakage0 = {leaks[0]:e}\nlevel0_y = 1.8\nleakage1 = {leaks[1]:e}\nlevel1_y = 1e-9\n"
 
 
 def test_figures_of_known_waveforms(tmp_path):
@@ -236,7 +242,7 @@ def test_figures_of_known_waveforms(tmp_path):
     assert arc["fall_energy"][0][0] == pytest.approx(fall * 1e12, rel=1e-3)
     assert [state["when"] for state in found["leakage"]] == ["!A", "A"]
     assert [state["nw"] for state in found["leakage"]] == pytest.approx([1e-3, 5e-3])
-    print(f"rise energy {arc['rise_energy'][0][0] * 1e3:.3f} fJ, fall {arc['fall_energy'][0][0] * 1e3:.3f} fJ, as worked by hand")
+    print(f"rise energy {arc['rise_energy'][0][0] * 1e3:.3f} fJ, fall {arc['fall_energy'][0][0] * 1e3:.3f} fJ, as the charges give")
 
 
 def test_figures_refuse_an_output_that_has_not_settled(tmp_path):
@@ -251,12 +257,24 @@ def test_figures_refuse_an_output_that_has_not_settled(tmp_path):
         char.figures(INVERTER, TT, netlist, tmp_path, output)
 
 
+@pytest.mark.parametrize("level", [1.62, 1.8 - 0.181])
+def test_leakage_in_the_wrong_state_is_refused(tmp_path, level):
+    netlist = tmp_path / "INV.spice"
+    netlist.write_text(".subckt INV A VGND VNB VPB VPWR Y\n.ends\n")
+    output = synthetic(tmp_path).replace("level0_y = 1.8", f"level0_y = {level}")
+    if level >= 1.62:
+        char.figures(INVERTER, TT, netlist, tmp_path, output)
+        return
+    with pytest.raises(char.CharError, match="with !A, Y sits at 1.619 V, not within 10 % of 1.8 V"):
+        char.figures(INVERTER, TT, netlist, tmp_path, output)
+
+
 def test_figures_refuse_a_missing_leakage_print(tmp_path):
     netlist = tmp_path / "INV.spice"
     netlist.write_text(".subckt INV A VGND VNB VPB VPWR Y\n.ends\n")
     synthetic(tmp_path)
     with pytest.raises(spice.SpiceError, match="printed no leakage1"):
-        char.figures(INVERTER, TT, netlist, tmp_path, "leakage0 = 1e-12\n")
+        char.figures(INVERTER, TT, netlist, tmp_path, "leakage0 = 1e-12\nlevel0_y = 1.8\n")
 
 
 # cells and functions

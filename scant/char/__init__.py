@@ -21,6 +21,9 @@ NOMINAL = (2, 2)
 LOW, HIGH = 0.2, 0.8
 SUPPLIES = {"VPWR": "vdd", "VPB": "vdd", "VGND": "gnd", "VNB": "gnd"}
 START = 50e-12
+# Leakage is kept to 1e-7 nW. Below that an operating point gives rounding noise: TIEHL, whose devices
+# have no voltage across them, comes out anywhere from 1e-19 to 5e-17 W as the deck changes.
+LEAKAGE_DIGITS = 7
 
 
 class CharError(Exception):
@@ -133,6 +136,10 @@ def deck(cell, corner, netlist):
     lines += [f"vsupply_{port.lower()} {port.lower()} 0 {level[SUPPLIES[port]]:g}" for port in supplies]
     lines += [f"v{pin.lower()} {pin.lower()} 0 pwl(0 0 1 0)" for pin in cell.inputs]
     lines += [f"cload_{output.lower()} {output.lower()} 0 1e-18" for output in cell.outputs]
+
+    # a constant output may hold itself either way, as the tie cell's two devices do, so start it at its level
+    trees = cell.trees()
+    lines += [f".nodeset v({output.lower()})={logic.evaluate(tree, {}) * vdd:g}" for output, tree in trees.items() if not logic.pins(tree)]
     lines += [".option klu method=gear reltol=1e-4 chgtol=1e-16", ".control", "set wr_singlescale", "set wr_vecnames"]
     saved = " ".join(columns(cell))
     for index, point in enumerate(table_points(cell)):
@@ -153,15 +160,15 @@ def deck(cell, corner, netlist):
 
     # leakage with gmin far below the devices' own leakage
     lines.append("option gmin=1e-15")
-    trees = cell.trees()
     for index, state in enumerate(cell.states()):
         for pin in cell.inputs:
             lines.append(f"alter @v{pin.lower()}[pwl] = [ 0 {state[pin] * vdd:g} 1 {state[pin] * vdd:g} ]")
-        for output, tree in trees.items():
-            lines.append(f"nodeset v({output.lower()})={logic.evaluate(tree, state) * vdd:g}")
         drawn = [f"{vdd:g} * i(vsupply_{port.lower()})" for port in supplies if SUPPLIES[port] == "vdd"]
         drawn += [f"{state[pin] * vdd:g} * i(v{pin.lower()})" for pin in cell.inputs]
-        lines += ["op", f"let leakage{index} = -({' + '.join(drawn)})", f"print leakage{index}", "destroy all"]
+        lines += ["op", f"let leakage{index} = -({' + '.join(drawn)})", f"print leakage{index}"]
+        for output in cell.outputs:
+            lines += [f"let level{index}_{output.lower()} = v({output.lower()})", f"print level{index}_{output.lower()}"]
+        lines.append("destroy all")
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -173,6 +180,16 @@ def figures(cell, corner, netlist, folder, output):
     states = cell.states()
     leakage = spice.printed(output, [f"leakage{index}" for index in range(len(states))], folder / "deck.sp")
     leaks = [leakage[f"leakage{index}"] for index in range(len(states))]
+
+    # leakage counts only where every output sits at its function's level
+    trees = cell.trees()
+    for index, state in enumerate(states):
+        levels = spice.printed(output, [f"level{index}_{name.lower()}" for name in cell.outputs], folder / "deck.sp")
+        for name, tree in trees.items():
+            level, wanted = levels[f"level{index}_{name.lower()}"], logic.evaluate(tree, state) * vdd
+            if abs(level - wanted) > 0.1 * vdd:
+                raise CharError(f"{cell.name} at {corner.name}: with {logic.when(state) or 'no input'}, {name} sits at "
+                                f"{level:.4g} V, not within 10 % of {wanted:g} V, so its leakage is not that state's")
     arcs = {(pin, output): (kind, side) for pin, output, kind, side in cell.arcs()}
     tables = {}
     charges = {}
@@ -226,7 +243,7 @@ def figures(cell, corner, netlist, folder, output):
         "pins": pins,
         "arcs": [{"related_pin": pin, "pin": output, "timing_sense": arcs[(pin, output)][0],
                   "side": arcs[(pin, output)][1], **table} for (pin, output), table in tables.items()],
-        "leakage": [{"when": logic.when(state), "nw": value * 1e9} for state, value in zip(states, leaks)],
+        "leakage": [{"when": logic.when(state), "nw": round(value * 1e9, LEAKAGE_DIGITS)} for state, value in zip(states, leaks)],
     }
 
 

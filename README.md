@@ -110,7 +110,7 @@ Every figure of the Liberty files is measured on the netlist that `signoff extra
 | Transition | 20 % to 80 % of the output (80 % to 20 % when it falls) |
 | Pin capacitance | the charge that the input's source delivers over the whole run of an edge, divided by VDD, rise and fall, at the nominal point; `capacitance` is the larger of the two |
 | Energy per edge | VDD times the charge from VPWR and VPB over the whole run, less each input state's leakage over its share of the run, and less the load's C V^2 when the output rises. It goes into `internal_power` as `rise_power` and `fall_power` of the output edge |
-| Leakage | the power of every source at the operating point of each input state, with gmin at 1e-15 S so that the simulator's shunts do not mask the devices' own leakage; `cell_leakage_power` is the mean over the states |
+| Leakage | the power of every source at the operating point of each input state, with gmin at 1e-15 S so that the simulator's shunts do not mask the devices' own leakage, and only where every output sits within 10 % of VDD of its function's level; `cell_leakage_power` is the mean over the states |
 
 The tables are 5 x 5, input slew by output load, and a cell of drive N takes N times the loads of drive 1.
 
@@ -119,7 +119,7 @@ The tables are 5 x 5, input slew by output load, and a cell of drive N takes N t
 | Input slew (ns) | 0.02, 0.05, 0.12, 0.3, 0.75 |
 | Load of drive 1 (pF) | 0.001, 0.0025, 0.006, 0.015, 0.04 |
 
-The third slew and the third load (0.12 ns and 0.006 pF for drive 1) are the library's nominal point. The Verilog models are written by `scant.char.verilog` from the typical corner's Liberty, and each specify delay is the cell_rise and cell_fall of that point, which the header of the file states. An input's `max_transition` is the last slew and an output's `max_capacitance` is the last load. TAP has no devices, so its Liberty cell holds only its area and its two power pins. TIEHL has the constant functions `1` and `0` and no arcs. Its leakage is at the simulator's floor (below 1e-7 nW), because its two devices are on with no voltage across them.
+The third slew and the third load (0.12 ns and 0.006 pF for drive 1) are the library's nominal point. The Verilog models are written by `scant.char.verilog` from the typical corner's Liberty, and each specify delay is the cell_rise and cell_fall of that point, which the header of the file states. An input's `max_transition` is the last slew and an output's `max_capacitance` is the last load. TAP has no devices, so its Liberty cell holds only its area and its two power pins. TIEHL has the constant functions `1` and `0` and no arcs. Its two devices are on with no voltage across them, so its leakage is 0 at the 1e-7 nW (0.1 fW) resolution to which every leakage figure is kept. Below that resolution an operating point gives only rounding noise.
 
 The Liberty files use the kit's units (ns, pF, V, mA, kohm and nW) and its thresholds (50 % for delay, 20 % and 80 % for slew, no slew derating), so energies are in pJ.
 
