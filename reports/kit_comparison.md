@@ -11,7 +11,7 @@ Each library cell is measured beside its nearest cell of the kit, with the libra
 | Loads | FO4 (4 times the cell's larger rise or fall pin capacitance at the corner) and 10 fF on every cell |
 | Netlists | `signoff extract signoff/scant.toml -D mag=build/mag CLKINV_1 sky130_fd_sc_hd__clkinv_1 TIEHL sky130_fd_sc_hd__conb_1` (signoff 1.6c, Magic, capacitance only), the library's cells from their drawn layouts and the kit's from its own layouts |
 | Simulator | ngspice-45, 12 runs of one process and one thread each |
-| Run | `python -m scant.compare` on commit 33c9c4e, 2026-12-19, 7.8 s on 8 cores |
+| Run | `python -m scant.compare` on commit d8f4d22, 2026-12-19, 7.9 s on 8 cores |
 
 Energy per edge is the energy drawn from the supplies less leakage and, on a rising output, less the load's C V². On a falling output the input's edge couples charge back into VPWR, so that figure can be negative. Rise and fall name the output's edge, except in the pin capacitance, where they name the input's.
 
@@ -42,7 +42,7 @@ Energy per edge is the energy drawn from the supplies less leakage and, on a ris
 | A to Y energy, rise, 10 fF (fJ) | ss_100C_1v60 | 6.101 | 7.338 | 0.83 |
 | A to Y energy, fall, 10 fF (fJ) | tt_025C_1v80 | -2.256 | -2.421 | 0.93 |
 | A to Y energy, fall, 10 fF (fJ) | ss_100C_1v60 | -1.509 | -1.593 | 0.95 |
-| Leakage, !A (pW) | tt_025C_1v80 | 0.05847 | 0.05858 | 1.00 |
+| Leakage, !A (pW) | tt_025C_1v80 | 0.0585 | 0.0586 | 1.00 |
 | Leakage, !A (pW) | ss_100C_1v60 | 1.669 | 1.669 | 1.00 |
 | Leakage, A (pW) | tt_025C_1v80 | 5.215 | 5.304 | 0.98 |
 | Leakage, A (pW) | ss_100C_1v60 | 3.337 | 3.292 | 1.01 |
@@ -54,5 +54,5 @@ TIEHL has no input, so only its area and leakage are compared. The kit's conb_1 
 | Figure | Corner | TIEHL | sky130_fd_sc_hd__conb_1 | Ratio |
 |---|---|---|---|---|
 | Area (um2) | all | 3.284 | 3.754 | 0.88 |
-| Leakage, no input (pW) | tt_025C_1v80 | 7.806e-07 | 0 | n/a |
-| Leakage, no input (pW) | ss_100C_1v60 | 2.22e-05 | 0 | n/a |
+| Leakage, no input (pW) | tt_025C_1v80 | 0 | 0 | n/a |
+| Leakage, no input (pW) | ss_100C_1v60 | 0 | 0 | n/a |
