@@ -1,8 +1,6 @@
 """Supply-charge bench."""
 
-import math
 import pathlib
-import re
 import subprocess
 import time
 import tomllib
@@ -15,7 +13,6 @@ DECK = "benches/supply_charge.sp"
 CONFIG = "signoff/scant.toml"
 FIGURES = ("cpin_a_rise_ff", "cpin_a_fall_ff", "slew_a_rise_ns", "slew_a_fall_ns", "energy_y_rise_fj", "energy_y_fall_fj",
            "energy_y_rise_raw_fj", "energy_y_fall_raw_fj", "leakage_a_low_nw", "leakage_a_high_nw", "load_ff", "supply_v")
-LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=(.*)$")
 
 
 class BenchError(Exception):
@@ -36,24 +33,10 @@ def config():
 
 def figures(text, where="the bench"):
     """The bench's figures from what ngspice printed, refusing a missing, failed, repeated or non-finite one."""
-    found = {}
-    for line in text.splitlines():
-        match = LINE.match(line)
-        if not match or match.group(1).lower() not in FIGURES:
-            continue
-        name, word = match.group(1).lower(), match.group(2).strip()
-        try:
-            value = float(word)
-        except ValueError:
-            raise BenchError(f"{where}: can't read '{line.strip()}'") from None
-        if not math.isfinite(value):
-            raise BenchError(f"{where}: {name} is {word}")
-        if name in found and found[name] != value:
-            raise BenchError(f"{where}: {name} is printed twice, as {found[name]:g} and {value:g}")
-        found[name] = value
-    if missing := [name for name in FIGURES if name not in found]:
-        raise BenchError(f"{where}: the bench printed no {', '.join(missing)}")
-    return found
+    try:
+        return spice.printed(text, FIGURES, where)
+    except spice.SpiceError as error:
+        raise BenchError(str(error)) from None
 
 
 def run(corner, build="build/benches", defines=()):

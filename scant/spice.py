@@ -3,6 +3,7 @@
 import collections
 import concurrent.futures
 import dataclasses
+import math
 import os
 import pathlib
 import re
@@ -17,7 +18,7 @@ LIMITS = ROOT / "signoff" / "scant.limits.toml"
 # a line that voids a run, wherever ngspice prints it
 FAILURE = re.compile(r"^\s*(error\b|fatal\b)|could not find a valid modelname|simulation\(s\) aborted|timestep too small"
                      r"|no such vector|no such command|singular matrix|is not available or has zero length", re.IGNORECASE | re.MULTILINE)
-NUMBER = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$")
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=(.*)$")
 
 
 Done = collections.namedtuple("Done", "output seconds")
@@ -116,16 +117,25 @@ def tail(text, lines=3):
 
 
 def printed(output, names, deck="deck"):
-    """The 'name = value' figures that a run printed, refusing a missing name or a value that isn't a number."""
+    """The named 'name = value' figures that a run printed, refusing one that is missing, not a finite number
+    or printed twice with two values."""
+    wanted = {name.lower() for name in names}
     found = {}
     for line in output.splitlines():
-        if match := NUMBER.match(line):
-            try:
-                found[match.group(1).lower()] = float(match.group(2))
-            except ValueError:
-                raise SpiceError(f"{deck}: can't read '{line.strip()}'") from None
-    missing = [name for name in names if name.lower() not in found]
-    if missing:
+        match = FIGURE.match(line)
+        if not match or match.group(1).lower() not in wanted:
+            continue
+        name, word = match.group(1).lower(), match.group(2).strip()
+        try:
+            value = float(word)
+        except ValueError:
+            raise SpiceError(f"{deck}: can't read '{line.strip()}'") from None
+        if not math.isfinite(value):
+            raise SpiceError(f"{deck}: {name} is {word}")
+        if name in found and found[name] != value:
+            raise SpiceError(f"{deck}: {name} is printed twice, as {found[name]:g} and {value:g}")
+        found[name] = value
+    if missing := [name for name in names if name.lower() not in found]:
         raise SpiceError(f"{deck}: ngspice printed no {', '.join(missing)}")
     return {name: found[name.lower()] for name in names}
 

@@ -121,8 +121,10 @@ def test_grid_point_is_exact_or_refused():
 
 def test_printed_figures_and_a_garbled_print():
     assert spice.printed("leakage0 = 1.5e-12\nleakage1 = 2e-12\n", ["leakage0", "leakage1"]) == {"leakage0": 1.5e-12, "leakage1": 2e-12}
-    with pytest.raises(spice.SpiceError, match="printed no leakage1"):
+    with pytest.raises(spice.SpiceError, match="can't read 'leakage1 = 2e-1x2'"):
         spice.printed("leakage0 = 1.5e-12\nleakage1 = 2e-1x2\n", ["leakage0", "leakage1"])
+    with pytest.raises(spice.SpiceError, match="printed no leakage1"):
+        spice.printed("leakage0 = 1.5e-12\n", ["leakage0", "leakage1"])
     with pytest.raises(spice.SpiceError, match="can't read"):
         spice.printed("leakage0 = 1.5e-12.3\n", ["leakage0"])
 
