@@ -128,7 +128,7 @@ Rows of the design review
        a ``.control`` loop. The budget is planned for 45 minutes and set from
        the counts measured at the first landing.
      - ``python -m scant.char`` runs one process a cell and corner. CLKINV_1
-       (52 transients and 2 operating points) takes 2.1 to 3.0 s a corner.
+       (50 transients and 2 operating points) takes 2.1 to 3.0 s a corner.
        The model load itself proved cheaper than the row says when the
        corner's files are included directly, as the characteriser does: the
        same operating point of CLKINV_1 took 11.0 s with ``.lib

@@ -12,7 +12,7 @@ import sys
 import time
 
 from . import cells, char, spice
-from . import template as t
+from .layout.form import LayoutError
 
 ROOT = spice.ROOT
 CONFIG = "signoff/scant.toml"
@@ -86,10 +86,10 @@ def ratio(ours, kit):
 
 
 def our_area(name):
-    """The cell's area in um2 from its sites on the row template."""
-    if name not in cells.CELLS:
-        raise CompareError(f"no such library cell: {name}")
-    return cells.CELLS[name].SITES * t.SITE_WIDTH * t.ROW / 1e6
+    try:
+        return cells.area(name)
+    except LayoutError:
+        raise CompareError(f"no such library cell: {name}") from None
 
 
 def lef_size(text, name, source="the LEF"):

@@ -56,3 +56,9 @@ def schematic(name, devices):
     lines += [".ends", ""]
     return "\n".join(lines)
 
+
+def area(name):
+    """The cell's area in um2, its sites on the row template."""
+    if name not in CELLS:
+        raise LayoutError(name, f"no such cell (cells: {' '.join(CELLS)})")
+    return CELLS[name].SITES * t.SITE_WIDTH * t.ROW / 1e6

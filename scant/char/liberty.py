@@ -3,7 +3,7 @@
 import dataclasses
 import re
 
-from .. import cells, template
+from .. import cells
 from . import logic
 
 PG_TYPES = {"VGND": "primary_ground", "VPWR": "primary_power", "VNB": "pwell", "VPB": "nwell"}
@@ -22,10 +22,6 @@ def row(values):
     return ", ".join(number(value) for value in values)
 
 
-def area(name):
-    return cells.CELLS[name].SITES * template.SITE_WIDTH * template.ROW / 1e6
-
-
 def table(name, template_name, figures, values):
     return [f"{name} (\"{template_name}\") {{",
             f"    index_1(\"{row(figures['slews'])}\");",
@@ -41,7 +37,7 @@ def indent(lines, depth=1):
 def cell_group(name, figures):
     """One cell's group; figures is None for a cell without devices."""
     module = cells.CELLS[name]
-    lines = [f"area : {number(area(name))};"]
+    lines = [f"area : {number(cells.area(name))};"]
     if figures:
         states = figures["leakage"]
         lines.append(f"cell_leakage_power : {number(sum(state['nw'] for state in states) / len(states))};")

@@ -181,10 +181,10 @@ CI must end within 60 minutes on 2 cores, and the plan sets 45. These are the st
 |---|---|---|---|
 | Install | apt, the virtual environment and pip | about 60 s | 2 min |
 | `make library` | draws 3 cells | 3 s | 1 min |
-| `make characterise` | extracts 2 cells and runs 4 ngspice processes (2 cells at 2 corners, 52 transients and 2 operating points each for CLKINV_1) | 8 s | 8 min |
+| `make characterise` | extracts 2 cells and runs 4 ngspice processes (2 cells at 2 corners, 50 transients and 2 operating points each for CLKINV_1) | 8 s | 8 min |
 | `make test` | 217 tests, several of which draw, extract and simulate | 41 s | 10 min with proof and loop check |
 | `make widest` and `make bootstrap` | draw and check 2 more size sets | 43 s | 3 min |
 | `make signoff` | `signoff run`, with arcs, the supply-charge bench at 2 corners and no faults yet | 23 s | 15 min with faults |
 | `.ci/run` in all | | 180 s | 45 min |
 
-One transient of CLKINV_1 takes about 45 ms, so its 52 transients and the model load fit in 2.5 to 3 s a corner. The plan's 8 minutes for characterisation assume that a transient costs in proportion to the device count (about 0.4 s for DIV2's 28 devices and 0.9 s for the mux's 60) and that DIV2 and the mux need about 300 transients a corner each with their constraint bisections, which is 5 to 6 minutes of one core for the two of them and leaves the rest for the other ten cells. The block is not built yet and has its planned 5 minutes on top. The plan is measured again when the first sequential cell is characterised.
+One transient of CLKINV_1 takes about 40 ms, so its 50 transients and the model load of about 0.5 s fit in 2.5 to 3 s a corner. The plan's 8 minutes for characterisation assume that a transient costs in proportion to the device count (about 0.4 s for DIV2's 28 devices and 0.8 s for the mux's 60) and that DIV2 and the mux need about 300 transients a corner each with their constraint bisections, which is 5 to 6 minutes of one core for the two of them and leaves the rest for the other ten cells. The block is not built yet and has its planned 5 minutes on top. The plan is measured again when the first sequential cell is characterised.
