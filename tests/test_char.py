@@ -420,3 +420,13 @@ def test_characterise_without_a_layout_fails(tmp_path):
     assert done.returncode == 1
     assert "scant.char: signoff extract CLKINV_1 TIEHL failed" in done.stderr
     assert not (build / "views/lib").exists()
+
+
+def test_liberty_driver_is_a_straight_ramp_of_the_stated_slew():
+    library = liberty.read(liberty.write(TT, ["CLKINV_1"], {"CLKINV_1": figures(0.0027, 0.0025)}))
+    slews, voltages, times = liberty.values(library.one("normalized_driver_waveform"))
+    assert slews == [0.02, 0.12]
+    for slew, row in zip(slews, times):
+        low, high = np.interp([0.2, 0.8], voltages, row)
+        assert high - low == pytest.approx(slew)
+    print("the default driver rises from 20 % to 80 % in exactly the input slew")

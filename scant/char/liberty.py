@@ -5,6 +5,7 @@ import re
 
 from .. import cells
 from . import logic
+from . import HIGH, LOW
 
 PG_TYPES = {"VGND": "primary_ground", "VPWR": "primary_power", "VNB": "pwell", "VPB": "nwell"}
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -79,6 +80,13 @@ def cell_group(name, figures):
     return [f"cell (\"{name}\") {{", *indent(lines), "}"]
 
 
+def ramp(slews):
+    """The library's default driver: a straight ramp whose 20 % to 80 % time is the input slew."""
+    rows = [row((0.0, 0.5 * slew / (HIGH - LOW), slew / (HIGH - LOW))) for slew in slews]
+    return ["normalized_driver_waveform (\"scant_driver\") {", f"    index_1 (\"{row(slews)}\");", "    index_2 (\"0, 0.5, 1\");",
+            "    values(" + ", \\\n           ".join(f"\"{line}\"" for line in rows) + ");", "}"]
+
+
 def write(corner, names, figures):
     """The library at one corner: names are the cells in order, figures maps a cell with devices to its measured figures."""
     measured = [figures[name] for name in names if name in figures]
@@ -106,6 +114,9 @@ def write(corner, names, figures):
             "lu_table_template (\"scant_delay\") {", "    variable_1 : \"input_net_transition\";",
             "    variable_2 : \"total_output_net_capacitance\";",
             f"    index_1 (\"{row(indexed['slews'])}\");", f"    index_2 (\"{row(indexed['loads'])}\");", "}",
+            "lu_table_template (\"scant_driver\") {", "    variable_1 : \"input_net_transition\";",
+            "    variable_2 : \"normalized_voltage\";", "    index_1 (\"1, 2\");", "    index_2 (\"1, 2\");", "}",
+            *ramp(indexed["slews"]),
             "power_lut_template (\"scant_energy\") {", "    variable_1 : \"input_transition_time\";",
             "    variable_2 : \"total_output_net_capacitance\";",
             f"    index_1 (\"{row(indexed['slews'])}\");", f"    index_2 (\"{row(indexed['loads'])}\");", "}"]

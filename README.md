@@ -121,7 +121,7 @@ The tables are 5 x 5, input slew by output load, and a cell of drive N takes N t
 
 The third slew and the third load (0.12 ns and 0.006 pF for drive 1) are the library's nominal point. The Verilog models are written by `scant.char.verilog` from the typical corner's Liberty, and each specify delay is the cell_rise and cell_fall of that point, which the header of the file states. An input's `max_transition` is the last slew and an output's `max_capacitance` is the last load. TAP has no devices, so its Liberty cell holds only its area and its two power pins. TIEHL has the constant functions `1` and `0` and no arcs. Its two devices are on with no voltage across them, so its leakage is 0 at the 1e-7 nW (0.1 fW) resolution to which every leakage figure is kept. Below that resolution an operating point gives only rounding noise.
 
-The Liberty files use the kit's units (ns, pF, V, mA, kohm and nW) and its thresholds (50 % for delay, 20 % and 80 % for slew, no slew derating), so energies are in pJ.
+The Liberty files use the kit's units (ns, pF, V, mA, kohm and nW) and its thresholds (50 % for delay, 20 % and 80 % for slew, no slew derating), so energies are in pJ. Their header states the driver as a `normalized_driver_waveform`, a straight ramp whose 20 % to 80 % time is the input slew.
 
 A run that fails stops the characterisation with a message that names the deck, and so do a missing or garbled waveform, a missing figure in the log, an edge that never crosses a threshold, a pin charge of the wrong sign and an output that has not settled to within 1 % of its rail by the end of the run.
 
