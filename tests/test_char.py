@@ -255,7 +255,7 @@ def test_figures_refuse_an_output_that_has_not_settled(tmp_path):
     last = lines[-1].split()
     last[2] = "1.7"
     (tmp_path / "point1.txt").write_text("\n".join(lines[:-1] + [" ".join(last)]) + "\n")
-    with pytest.raises(char.CharError, match="not within 1 % of its rail"):
+    with pytest.raises(char.CharError, match=r"deck\.sp: INV at tt_025C_1v80, A falling, .* not within 1 % of its rail"):
         char.figures(INVERTER, TT, netlist, tmp_path, output)
 
 

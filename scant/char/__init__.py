@@ -188,7 +188,7 @@ def figures(cell, corner, netlist, folder, output):
         for name, tree in trees.items():
             level, wanted = levels[f"level{index}_{name.lower()}"], logic.evaluate(tree, state) * vdd
             if abs(level - wanted) > 0.1 * vdd:
-                raise CharError(f"{cell.name} at {corner.name}: with {logic.when(state) or 'no input'}, {name} sits at "
+                raise CharError(f"{folder / 'deck.sp'}: {cell.name} at {corner.name}: with {logic.when(state) or 'no input'}, {name} sits at "
                                 f"{level:.4g} V, not within 10 % of {wanted:g} V, so its leakage is not that state's")
     arcs = {(pin, output): (kind, side) for pin, output, kind, side in cell.arcs()}
     tables = {}
@@ -197,7 +197,7 @@ def figures(cell, corner, netlist, folder, output):
         wave = spice.waveform(folder / f"point{index}.txt", names)
         kind, side = arcs[(point.pin, point.output)]
         rises = point.rising != (kind == "negative_unate")
-        where = (f"{cell.name} at {corner.name}, {point.pin} {'rising' if point.rising else 'falling'}, "
+        where = (f"{folder / 'deck.sp'}: {cell.name} at {corner.name}, {point.pin} {'rising' if point.rising else 'falling'}, "
                  f"slew {cell.slews[point.slew]:g} ns, load {cell.load_index[point.load]:g} pF")
         t, vin, vout = wave["time"], wave[f"v({point.pin.lower()})"], wave[f"v({point.output.lower()})"]
         try:
@@ -231,7 +231,7 @@ def figures(cell, corner, netlist, folder, output):
     for pin, edges in charges.items():
         values = [value for edge in edges.values() for value in edge.values()]
         if min(values) <= 0:
-            raise CharError(f"{cell.name} at {corner.name}: {pin} takes a charge of the wrong sign, {min(values):.4g} pF over its swing")
+            raise CharError(f"{folder / 'deck.sp'}: {cell.name} at {corner.name}: {pin} takes a charge of the wrong sign, {min(values):.4g} pF over its swing")
         pins[pin] = {"rise_capacitance": edges["rise"][cell.nominal], "fall_capacitance": edges["fall"][cell.nominal],
                      "least": min(values), "greatest": max(values)}
     return {
