@@ -74,49 +74,6 @@ def test_settled_within_one_percent_of_the_rail(end, settled):
     assert measure.settled(np.array([0.0, end]), 1.8, 1.8) is settled
 
 
-# worst picks and tables
-
-@pytest.mark.parametrize("rise, fall, expected", [(2.0, 1.0, "rise"), (1.0, 2.0, "fall")])
-def test_worst_takes_the_larger_in_either_order(rise, fall, expected):
-    assert measure.worst({"rise": rise, "fall": fall})[0] == expected
-    assert measure.worst({"fall": fall, "rise": rise})[0] == expected
-
-
-def test_worst_of_nothing_fails():
-    with pytest.raises(MeasureError):
-        measure.worst({})
-
-
-SLEWS = [0.02, 0.05, 0.12]
-LOADS = [0.001, 0.006]
-# a plane in slew and load, which bilinear interpolation must give exactly
-TABLE = [[0.01 + 0.5 * slew + 10 * load for load in LOADS] for slew in SLEWS]
-
-
-def test_lookup_inside_and_at_the_ends():
-    for slew, load in ((0.02, 0.001), (0.12, 0.006), (0.035, 0.004), (0.1, 0.0055)):
-        assert measure.lookup(SLEWS, LOADS, TABLE, slew, load) == pytest.approx(0.01 + 0.5 * slew + 10 * load)
-
-
-@pytest.mark.parametrize("slew, load", [(0.0199, 0.003), (0.1201, 0.003), (0.05, 0.00099), (0.05, 0.00601)])
-def test_lookup_just_past_each_end_fails(slew, load):
-    with pytest.raises(MeasureError, match="outside the table's index"):
-        measure.lookup(SLEWS, LOADS, TABLE, slew, load)
-
-
-def test_lookup_refuses_a_garbled_table():
-    with pytest.raises(MeasureError, match="holds"):
-        measure.lookup(SLEWS, LOADS, TABLE[:2], 0.05, 0.003)
-    with pytest.raises(MeasureError, match="not strictly ascending"):
-        measure.lookup([0.05, 0.02, 0.12], LOADS, TABLE, 0.05, 0.003)
-
-
-def test_grid_point_is_exact_or_refused():
-    assert measure.grid_point(SLEWS, LOADS, TABLE, 0.05, 0.006) == TABLE[1][1]
-    with pytest.raises(MeasureError, match="not a grid point"):
-        measure.grid_point(SLEWS, LOADS, TABLE, 0.051, 0.006)
-
-
 # runner
 
 def test_printed_figures_and_a_garbled_print():
@@ -373,8 +330,9 @@ def test_verilog_delay_is_the_stated_table_point():
     model = verilog.write(text, "CLKINV_1", (1, 0), "lib/test.lib")
     assert "(A => Y) = (0.070, 0.070);" in model
     assert "input slew 0.12 ns and load 0.001 pF" in model
-    with pytest.raises(liberty.LibertyError, match="has no point"):
-        verilog.write(text, "CLKINV_1", (2, 0), "lib/test.lib")
+    for outside in ((2, 0), (0, 2), (-1, 0), (0, -1)):
+        with pytest.raises(liberty.LibertyError, match="has no point"):
+            verilog.write(text, "CLKINV_1", outside, "lib/test.lib")
 
 
 @pytest.mark.parametrize("name", ["CLKINV_1", "TIEHL", "TAP"])

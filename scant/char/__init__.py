@@ -267,11 +267,12 @@ def characterise(cells, corners, netlists, build, cores=None):
 
 
 def extract(names, config="signoff/scant.toml", build="build", cores=None, defines=()):
-    """Extract the named cells, the library's as drawn under build/mag or the kit's, by `signoff extract` into
-    build/extracted; returns their paths."""
+    """Extract the named cells, the library's as drawn under build/mag (or the mag= of defines) or the kit's,
+    by `signoff extract` into build/extracted; returns their paths."""
     folder = pathlib.Path(build) / "extracted"
     command = ["signoff", "extract", config, *names, "--to", str(folder), "--out", str(pathlib.Path(build) / "char" / "extract")]
-    command += ["-D", f"mag={pathlib.Path(build) / 'mag'}"]
+    if not any(define.startswith("mag=") for define in defines):
+        defines = [f"mag={pathlib.Path(build) / 'mag'}", *defines]
     command += [f"-D{define}" for define in defines] + (["-j", str(cores)] if cores else [])
     try:
         done = subprocess.run(command, capture_output=True, text=True)

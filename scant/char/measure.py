@@ -1,7 +1,5 @@
 """Crossings, charges and tables."""
 
-import bisect
-
 import numpy as np
 
 
@@ -49,38 +47,3 @@ def charge(time, amps, start=None, stop=None):
 def settled(volts, level, vdd, share=0.01):
     """Whether a waveform ends within share of vdd of level."""
     return abs(float(volts[-1]) - level) <= share * vdd
-
-
-def worst(values):
-    """(key, value) of the largest value, the first key on a tie."""
-    if not values:
-        raise MeasureError("no values to take the worst of")
-    key = max(values, key=lambda name: values[name])
-    return key, values[key]
-
-
-def position(index, value):
-    """The grid position of value in an ascending index, refusing a value outside it."""
-    if list(index) != sorted(index) or len(set(index)) != len(index):
-        raise MeasureError(f"index {list(index)} is not strictly ascending")
-    if not index[0] <= value <= index[-1]:
-        raise MeasureError(f"{value:g} lies outside the table's index {index[0]:g} to {index[-1]:g}")
-    upper = min(bisect.bisect_right(index, value), len(index) - 1)
-    return upper - 1, (value - index[upper - 1]) / (index[upper] - index[upper - 1])
-
-
-def lookup(index_1, index_2, values, first, second):
-    """Bilinear interpolation in a table of rows over index_1 and columns over index_2."""
-    if len(values) != len(index_1) or any(len(row) != len(index_2) for row in values):
-        raise MeasureError(f"a table of {len(index_1)} by {len(index_2)} holds {[len(row) for row in values]}")
-    i, u = position(index_1, first)
-    j, w = position(index_2, second)
-    return ((1 - u) * (1 - w) * values[i][j] + u * (1 - w) * values[i + 1][j]
-            + (1 - u) * w * values[i][j + 1] + u * w * values[i + 1][j + 1])
-
-
-def grid_point(index_1, index_2, values, first, second):
-    """The table's value at exactly one of its grid points."""
-    if first not in index_1 or second not in index_2:
-        raise MeasureError(f"({first:g}, {second:g}) is not a grid point of the table")
-    return values[list(index_1).index(first)][list(index_2).index(second)]
