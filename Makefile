@@ -4,7 +4,7 @@ PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
 BUILD := build
-CELLS := CLKINV_1 TAP TIEHL
+CELLS := CLKINV_1 FILL_1 FILL_2 TAP TIEHL
 SIGNOFF ?= signoff
 
 .PHONY: all library characterise views test widest bootstrap compare signoff check pending clean

@@ -302,6 +302,16 @@ def test_implants_meet_at_the_template_boundary():
     assert hints["NSDM"] == [(0, 0, 1380, t.IMPLANT)] and hints["PSDM"] == [(0, t.IMPLANT, 1380, t.ROW)]
 
 
+@pytest.mark.parametrize("name", ["FILL_1", "FILL_2"])
+def test_filler_has_rails_well_and_the_row_implants_only(name):
+    filler = cells.CELLS[name].layout(name, [])
+    width = cells.CELLS[name].SITES * t.SITE_WIDTH
+    assert {shape.layer for shape in geometry.shapes(filler)} == {"li", "m1", "mcon", "nwell"}
+    assert {shape.role for shape in geometry.shapes(filler)} == {"rail", "well"}
+    assert geometry.implants(filler) == {"NSDM": [(0, 0, width, t.IMPLANT)], "PSDM": [(0, t.IMPLANT, width, t.ROW)],
+                                         "HVTP": [(0, t.HVTP_BOTTOM, width, t.ROW)]}
+
+
 def test_tap_implant_bands_and_necks_are_a_full_width():
     tap = cells.CELLS["TAP"].layout("TAP", [])
     hints = geometry.implants(tap)

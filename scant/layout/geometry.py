@@ -181,8 +181,8 @@ def implants(cell):
         island, top = min(box[1] for box in ntaps) - t.RULE["n/psdm.5a"], max(box[3] for box in ntaps) + t.RULE["n/psdm.5a"]
         return {"NSDM": [(0, 0, width, band), (0, island, width, top)], "PSDM": [(0, band, width, island), (0, top, width, row)],
                 "HVTP": [hvtp], "STDCELL": [(0, 0, width, row)]}
-    if not cell.devices:
-        return {}
+    # A filler carries them too. Without them the implants of two cells diagonally across a shared rail
+    # meet at a single corner, which KLayout takes as psdm.1 and hvtp.1 widths of zero.
     return {"NSDM": [(0, 0, width, t.IMPLANT)], "PSDM": [(0, t.IMPLANT, width, row)], "HVTP": [hvtp]}
 
 

@@ -37,7 +37,8 @@ def script(cell, mag, lef):
         lines.append(f"box {' '.join(map(um, shape.box))}; paint {MAGIC_LAYER.get(shape.layer, shape.layer)}")
     directions = {"VPWR": ("power", "inout"), "VGND": ("ground", "inout"), "VPB": ("power", "inout"), "VNB": ("ground", "inout")}
     for index, port in enumerate(cell.ports, 1):
-        # Well labels take the first site and rail labels the last, so that one label lies under each box.
+        # Well labels take the first site and rail labels the last. A one-site cell has both under one box,
+        # so each port command names its label.
         last = t.site_columns(cell.sites)[-1]
         if port in ("VPWR", "VGND"):
             box, layer = geometry.square((last, 0 if port == "VGND" else t.ROW), t.RULE["li.1"]), "metal1"
@@ -50,7 +51,7 @@ def script(cell, mag, lef):
             box, layer = geometry.square(cell.pins[port], t.RULE["li.1"]), "locali"
         use, direction = directions.get(port, ("signal", "output" if port in cell.outputs else "input"))
         lines += [f"box {' '.join(map(um, box))}", f"label {port} c {layer}",
-                  f"port make {index}", f"port use {use}", f"port class {direction}"]
+                  f"port {port} make {index}", f"port {port} use {use}", f"port {port} class {direction}"]
     box = (0, 0, cell.width, t.ROW)
     lines.append(f"property FIXED_BBOX {{{' '.join(map(internal, box))}}}")
     lines += [f"property LEFclass {{{cell.lef_class}}}", f"property LEFsite {t.SITE}", "property LEFsymmetry {X Y}",
