@@ -7,9 +7,13 @@ BUILD := build
 CELLS := CLKINV_1 FILL_1 FILL_2 TAP TIEHL
 SIGNOFF ?= signoff
 
-.PHONY: all library characterise views test widest bootstrap compare signoff check pending clean
+.PHONY: all library characterise views test widest bootstrap compare block block-report signoff check pending clean
 
-all: characterise
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+KIT := $(PDK_ROOT)/sky130A
+
+all: block
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -c 'import sys; sys.exit(sys.version_info[:2] != (3, 11) and "scant needs Python 3.11; set PYTHON=python3.11")'
@@ -58,14 +62,50 @@ bootstrap: $(VENV)/installed
 compare: library
 	$(PY) -m scant.compare --build $(BUILD)/compare -D mag=$(BUILD)/mag
 
-signoff: characterise
+# place and route a block of every row cell, stream its GDS and time it at both corners
+BLOCK := $(BUILD)/block
+CORNERS := tt_025C_1v80 ss_100C_1v60
+RULES_tt_025C_1v80 := nom
+RULES_ss_100C_1v60 := max
+define timing
+	@echo "== block: timing at $(1)"
+	BLOCK=$(abspath $(BLOCK)) VIEWS=$(abspath $(BUILD)/views) CORNER=$(1) \
+		RULES=$(KIT)/libs.tech/openlane/rules.openrcx.sky130A.$(RULES_$(1)).calibre \
+		openroad -exit -no_init block/timing.tcl > $(BLOCK)/timing_$(1).log 2>&1 || { tail -20 $(BLOCK)/timing_$(1).log; false; }
+	@grep -E 'violations|wrote' $(BLOCK)/timing_$(1).log
+
+endef
+
+block: characterise
+	@echo "== block: netlist from the built cells"
+	$(PY) block/generate.py --out $(BLOCK)
+	set -o pipefail; cd $(BLOCK) && BLOCK=$(abspath $(BLOCK)) VIEWS=$(abspath $(BUILD)/views) \
+		openroad -exit -no_init $(CURDIR)/block/flow.tcl 2>&1 | tee flow.log | grep --line-buffered -E '^(== |\[ERROR|Error)'
+	@echo "== block: each cell's GDS from Magic"
+	MAG=$(abspath $(BUILD)/mag) GDS=$(abspath $(BLOCK))/gds CELLS="$(CELLS)" \
+		magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/sky130A.magicrc block/cells.tcl > $(BLOCK)/cells.log 2>&1
+	@grep -q '^SCANT-DONE' $(BLOCK)/cells.log || { grep -m1 SCANT-ERROR $(BLOCK)/cells.log; echo "block: Magic wrote no cell GDS, see $(BLOCK)/cells.log"; false; }
+	@echo "== block: GDS of the block"
+	klayout -b -r block/stream.py -rd design=$(BLOCK)/6_final.def -rd gds=$(BLOCK)/gds -rd out=$(BLOCK)/6_final.gds \
+		-rd map=$(KIT)/libs.tech/klayout/tech/sky130A.map \
+		-rd lefs="$(KIT)/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef $(wildcard $(BUILD)/views/lef/*.lef)"
+	$(foreach corner,$(CORNERS),$(call timing,$(corner)))
+	$(PY) block/report.py --block $(BLOCK) --out $(BLOCK)/block_timing.md $(CORNERS)
+	klayout -b -r block/picture.py -rd gds=$(BLOCK)/6_final.gds -rd lyp=$(KIT)/libs.tech/klayout/tech/sky130A.lyp -rd out=$(BLOCK)/block.png
+
+# copy the block's timing report and picture into the committed folders
+block-report: block
+	cp $(BLOCK)/block_timing.md reports/
+	cp $(BLOCK)/block.png doc/
+
+signoff: characterise block
 	$(SIGNOFF) run signoff/scant.toml
 
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-check: characterise test widest bootstrap signoff pending
+check: characterise block test widest bootstrap signoff pending
 
 clean:
 	rm -rf $(BUILD)
