@@ -87,7 +87,10 @@ Rows of the design review
      - ``test_five_free_met1_tracks`` and
        ``test_pin_points_are_site_centres_on_free_tracks`` in
        ``tests/test_template.py``, and ``test_pin_off_the_grid_is_refused`` in
-       ``tests/test_layout.py``. ``signoff run`` routed is open.
+       ``tests/test_layout.py``. ``make block`` makes the block's tracks
+       from the technology LEF's pitches and offsets, prints them (met1 at
+       y = 0.17 + 0.34 k from a core edge on a whole track), and routes the
+       block with no violation. ``signoff run`` routed passes on it.
    * - R5
      - serious
      - Magic's ``lef write -hide`` covers each painted layer with one
@@ -96,8 +99,10 @@ Rows of the design review
        the detailed router finds no access point.
      - LEF is written with plain ``lef write``, which gives exact
        obstructions.
-     - ``signoff run`` lef on CLKINV_1, TAP and TIEHL. ``signoff run`` routed
-       is open.
+     - ``signoff run`` lef on every cell. The detailed router of ``make
+       block`` reaches every li1 pin of the block with no violation, and
+       ``signoff run`` routed passes. No cell has inner met1 yet, so the
+       case that the row describes has not been drawn.
    * - R6
      - serious
      - Generators wrote into the committed view folders, and the CI rebuild
@@ -116,7 +121,12 @@ Rows of the design review
        every landing.
      - The block netlist is generated from the list of built cells. FILL_1
        and FILL_2 are built with the first block.
-     - Open, because there is no block yet.
+     - ``block/generate.py`` writes the netlist from the library's cell list
+       and refuses a cell that has no role in the block
+       (``test_a_built_cell_without_a_role_is_refused_by_name`` in
+       ``tests/test_block.py``). FILL_1 and FILL_2 fill every gap of the
+       routed block, and ``signoff run`` routed passes DRC and LVS on its
+       GDS.
    * - R8
      - serious
      - An ngspice 45 run of one inverter with the kit's combined models takes

@@ -8,7 +8,7 @@ import sys
 import numpy as np
 import pytest
 
-from scant import char, spice
+from scant import cells, char, spice
 from scant.char import liberty, logic, measure, verilog
 from scant.char.measure import MeasureError
 
@@ -365,7 +365,7 @@ def test_characterise_writes_views_under_build_only(tmp_path):
     assert done.returncode == 0, done.stderr
     for name in ("scant_tt_025C_1v80.lib", "scant_ss_100C_1v60.lib"):
         library = liberty.read((build / "views/lib" / name).read_text())
-        assert [cell.args[0] for cell in library.find("cell")] == ["CLKINV_1", "TAP", "TIEHL"]
+        assert [cell.args[0] for cell in library.find("cell")] == list(cells.CELLS)
     assert "specify" in (build / "views/verilog/CLKINV_1.v").read_text()
     assert committed() == before
     print(done.stdout.strip())
