@@ -182,7 +182,7 @@ def implants(cell):
         return {"NSDM": [(0, 0, width, band), (0, island, width, top)], "PSDM": [(0, band, width, island), (0, top, width, row)],
                 "HVTP": [hvtp], "STDCELL": [(0, 0, width, row)]}
     # A filler carries them too. Without them the implants of two cells diagonally across a shared rail
-    # meet at a single corner, which KLayout takes as psdm.1 and hvtp.1 widths of zero.
+    # meet at a single corner, which KLayout's deck takes as a width and a spacing of zero.
     return {"NSDM": [(0, 0, width, t.IMPLANT)], "PSDM": [(0, t.IMPLANT, width, row)], "HVTP": [hvtp]}
 
 

@@ -7,10 +7,14 @@ The cells built so far:
 | Cell | Function | Ports | Sites | Area | Kit cell and its area |
 |---|---|---|---|---|---|
 | CLKINV_1 | Y = !A, one N finger of 0.42 um and two P fingers of 0.71 um | A, Y, VPWR, VGND, VPB, VNB | 3 | 3.2844 um2 | sky130_fd_sc_hd__clkinv_1, 3.7536 um2 |
+| FILL_1 | filler, rails, n-well and implants only | VPWR, VGND, VPB, VNB | 1 | 1.0948 um2 | sky130_fd_sc_hd__fill_1, 1.2512 um2 |
+| FILL_2 | filler, rails, n-well and implants only | VPWR, VGND, VPB, VNB | 2 | 2.1896 um2 | sky130_fd_sc_hd__fill_2, 2.5024 um2 |
 | TAP | ties the n-well to VPWR and the substrate to VGND | VPWR, VGND | 2 | 2.1896 um2 | sky130_fd_sc_hd__tapvpwrvgnd_1, 1.2512 um2 |
 | TIEHL | HI = 1, LO = 0 | HI, LO, VPWR, VGND, VPB, VNB | 3 | 3.2844 um2 | sky130_fd_sc_hd__conb_1, 3.7536 um2 |
 
-The areas are the figures `CELL.area_um2` of `signoff run signoff/scant.toml` (signoff 1.6c, 2026-12-19, on the commit that moved the columns off the site grid). The kit's areas are the SIZE of its LEF, given for comparison only.
+The areas are the figures `CELL.area_um2` of `signoff run signoff/scant.toml` (signoff 1.6c, 2026-12-19, on the commit that moved the columns off the site grid, and for FILL_1 and FILL_2 on the commit that added them). The kit's areas are the SIZE of its LEF, given for comparison only.
+
+FILL_1 and FILL_2 close the gaps that placement leaves in a row, so that the n-wells of neighbouring cells join (nwell.2a asks for 1.27 um between wells, and a gap of one to three sites leaves 0.08 to 1.00 um). Besides the rails and the n-well they carry the row's nsdm, psdm and hvtp across their width, as every cell with devices does. Without the implants, two cells diagonally across a shared rail with a filler beside each meet at a single implant corner. The kit's KLayout deck reports that corner as a width and a spacing of zero (hvtp.1, hvtp.2, psdm.1 and psdm.2), which is what `signoff run` abutment found on a first FILL_1 drawn without implants.
 
 TAP takes two sites where the kit's tap takes one. A tap's contact needs licon.7 (0.12 um of tap on two opposite sides), and on a 2.38 um row the implant bands and necks that let a tap abut any cell leave no room for that enclosure along the row, so the contact takes it across the row instead. TIEHL takes three sites, the fewest for any cell with a transistor, because a finger with a contact on each side spans 0.26 + 0.42 + 0.26 = 0.94 um and two sites are 0.92 um. Its HI gate (N row) and LO gate (P row) stand 0.36 um apart and each has its own pad, HI's near the left side and LO's 0.42 um from HI's gate.
 
@@ -167,11 +171,71 @@ The test holds the two simulations within 2 % on capacitance and 10 % on energy,
 
 The report holds the figures of both corners and of TIEHL beside sky130_fd_sc_hd__conb_1 (area only, since conb_1 has no transistors and so no leakage to compare). The ratios above are from the report as committed.
 
+## Routed block
+
+`make block` places and routes a small block of the library's cells with OpenROAD, which shows that the cells abut, take taps and route in a real flow. `block/generate.py` writes the block's structural Verilog from the library's list of cells (`scant.cells.CELLS`). Each cell has a role in the block, and a cell without one stops the generator with an error that names it, so the block always uses every row cell. Until more cells exist, the block is a clock tree and a tie cell.
+
+| Instance | Cell | Inputs | Outputs |
+|---|---|---|---|
+| root | CLKINV_1 | CLK | clk_1_0 |
+| stage2_0 to stage2_3 | CLKINV_1 | clk_1_0 | clk_2_0 to clk_2_3 |
+| stage3_0 to stage3_15 | CLKINV_1 | clk_2_0 to clk_2_3, four each | CLK_OUT[0] to CLK_OUT[15] |
+| tie | TIEHL | | TIE_HI, TIE_LO |
+
+The flow places TAP at both ends of every row and every 14 um between, and fills every gap with FILL_1 and FILL_2. A row narrower than the tap distance gets no tap from OpenROAD's `tapcell` checkerboard alone, which is why the row ends take one too. The 15 um tap distance of the kit's latch-up rules (LU.2 and LU.3) is among Magic's full rules, which `signoff run` routed applies to the block's GDS.
+
+| Step | Tool and script | What it does |
+|---|---|---|
+| Netlist | `block/generate.py` | writes `build/block/scant_block.v` and the floorplan, a core at 35 % utilisation whose corner lies on the site grid and a whole number of met1 pitches from the die edge |
+| Floorplan | OpenROAD, `block/flow.tcl` | reads the kit's `sky130_fd_sc_hd__nom.tlef` and the library's LEF, site and typical Liberty, and makes `unit7t` rows with tracks at the technology LEF's pitches and offsets |
+| Taps, power and pins | OpenROAD, `block/flow.tcl` | places the taps, joins the met1 rails by met4 straps, which are the supply pins, and places the signal pins on met2 and met3 |
+| Place and route | OpenROAD, `block/flow.tcl` | places, routes on met1 to met5, stops on any violation that the detailed router leaves, fills the rows and writes `6_final.odb`, `6_final.def` and `6_final.v` |
+| Cell GDS | Magic, `block/cells.tcl` | writes each cell's GDS from its `.mag` under `build/mag` |
+| Block GDS | KLayout, `block/stream.py` | reads the DEF with the kit's layer map (`sky130A.map`), takes every cell from its Magic GDS and writes `6_final.gds`, and stops if any placed cell has no layout |
+| Timing | OpenROAD, `block/timing.tcl` | extracts the wires with OpenRCX and the kit's rules (nominal at tt, maximum at ss) and times the tree with the corner's Liberty |
+| Report | `block/report.py`, `block/picture.py` | writes `build/block/block_timing.md` and a KLayout picture `build/block/block.png` |
+
+Everything is written under `build/block/`. The tools are used where they lie, and every seed is fixed. `make block-report` runs `make block` and copies the timing report and the picture to `reports/block_timing.md` and `doc/block.png`. `signoff/scant.toml` points `[routed]` at `build/block/6_final.odb` and `6_final.gds`, and `signoff run` checks that the block uses every row cell as now drawn and that its GDS passes DRC in KLayout and Magic and LVS.
+
+These are the block's figures from `make block` on 2026-12-19, on the commit that added the block.
+
+| Figure | Value |
+|---|---|
+| Die | 21.62 x 26.18 um |
+| Core | 12.42 x 16.66 um, 7 rows of 27 sites |
+| Instances | 90: 21 CLKINV_1, 1 TIEHL, 14 TAP, 13 FILL_1 and 41 FILL_2 |
+| Router violations | 0 |
+| Run time on 2 cores (`taskset -c 2,3`) | 12 s after characterisation, of which OpenROAD takes about 2 s, KLayout's stream 4 s and the picture 4 s |
+
+![The routed block, drawn by KLayout with the kit's layer colours](doc/block.png)
+
+OpenSTA times the tree from CLK to each output against a virtual clock, because the tree has no registers. The input slew is the library's nominal 0.12 ns and each output carries 6 fF (`block/block.sdc`). The earliest arrival is taken over min paths and the latest over max paths.
+
+| Corner | Output edge | Earliest | Latest | Skew |
+|---|---|---|---|---|
+| tt_025C_1v80 | rise | 330.6 ps | 348.1 ps | 17.5 ps |
+| tt_025C_1v80 | fall | 320.8 ps | 337.5 ps | 16.7 ps |
+| ss_100C_1v60 | rise | 486.6 ps | 518.4 ps | 31.8 ps |
+| ss_100C_1v60 | fall | 494.6 ps | 522.9 ps | 28.3 ps |
+
+No pin exceeds its Liberty slew or capacitance limit at either corner. The figures are those of `reports/block_timing.md` as committed.
+
+`tests/test_block_delay.py` checks OpenSTA's insertion delay against ngspice. It takes OpenSTA's latest path from a rising CLK at tt, builds a chain of the three extracted CLKINV_1 on it, and loads each stage with its net's extracted wire capacitance and the Liberty pin capacitance of its other loads. The test holds each stage within 15 % and the whole path within 10 %, and it checks that every node switches in the sense that three inversions give.
+
+| Stage at tt_025C_1v80 | OpenSTA | ngspice | Ratio |
+|---|---|---|---|
+| root, clk_1_0 falling | 119.5 ps | 116.6 ps | 0.975 |
+| stage2_2, clk_2_2 rising | 123.9 ps | 131.8 ps | 1.064 |
+| stage3_9, CLK_OUT[9] falling | 94.1 ps | 102.2 ps | 1.087 |
+| CLK to CLK_OUT[9] | 337.5 ps | 350.6 ps | 1.039 |
+
+Stages 2 and 3 come out slower in ngspice because their input is the previous stage's real waveform, whose slow tail switches the P device later than the straight ramp of the same 20 % to 80 % time that the Liberty tables were measured with. The inverter is nearly balanced at tt, so the falling-CLK path is within 3 % of the rising one, and only the sense checks would catch a swapped edge. The delay bounds alone would not. These figures are from `pytest tests/test_block_delay.py` on 2026-12-19 on the commit that added the test.
+
 ## Sign-off
 
 `signoff/scant.toml` configures the sign-off. It includes the locked `signoff/scant.limits.toml` (the specification's kind, kit and corners), which the project never edits. `signoff/pending` is the one list of what is not met or not built: rows keyed `scant:CHECK` are the sign-off's own, rows keyed `unbuilt:` name every cell, fault, specification row, study and second-phase item that does not exist yet, and rows keyed `own:` are the project's own misses. A row whose reason starts with `tool:` names a place where a tool or the kit can't serve the design, with the test that stands in. CI prints the list. The list is empty only when the whole library is built and met.
 
-At this stage the drawn checks (drc, abutment, lvs, pex, lef, original), logic, liberty, arcs and rebuilt pass on all three cells at both corners, and `make widest` and `make bootstrap` pass drc, abutment, lvs, lef and logic on their size sets. The `spec` check prints the second method's figures as stretch rows and judges none. routed waits for the first block, so the verdict is `SIGNOFF OPEN`.
+At this stage the drawn checks (drc, abutment, lvs, pex, lef, original), logic, liberty, arcs and rebuilt pass on all five cells at both corners, and routed passes on the block of `make block`. `make widest` and `make bootstrap` pass drc, abutment, lvs, lef and logic on their size sets. The `spec` check prints the second method's figures as stretch rows and judges none, and no `[[goal]]` or `[[fault]]` exists yet. The verdict of `signoff run signoff/scant.toml` is therefore `SIGNOFF PASS` (signoff 1.6c, 2026-12-19, on the commit that added the block). The pending list still holds the cells, faults, specification rows, parts and studies that are not built, and no release is cut while it holds a row.
 
 ## CI budget
 
