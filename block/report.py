@@ -3,6 +3,7 @@
 import argparse
 import math
 import pathlib
+import re
 import sys
 
 EDGES = ("rise", "fall")
@@ -56,7 +57,7 @@ def spread(arrivals, edge):
 
 
 def read_path(path):
-    """OpenSTA's printed path, which must end in its slack."""
+    """OpenSTA's printed path, which must end in its slack, and its counts of slew and capacitance violations."""
     path = pathlib.Path(path)
     try:
         text = path.read_text()
@@ -64,7 +65,10 @@ def read_path(path):
         raise ReportError(f"{path} is missing; run make block") from None
     if "data arrival time" not in text or "slack" not in text:
         raise ReportError(f"{path} holds no complete path")
-    return text.strip("\n")
+    found = re.findall(r"^slew and capacitance violations: (\d+) (\d+)$", text, re.MULTILINE)
+    if len(found) != 1:
+        raise ReportError(f"{path} holds {len(found)} lines of slew and capacitance violations, not one")
+    return text.strip("\n"), tuple(int(count) for count in found[0])
 
 
 def write(corners, folder):
@@ -81,8 +85,10 @@ def write(corners, folder):
             earliest, latest = spread(arrivals, edge)
             lines.append(f"| {corner} | {edge} | {len(arrivals[(edge, 'max')])} | {earliest * 1000:.1f} ps | "
                          f"{latest * 1000:.1f} ps | {(latest - earliest) * 1000:.1f} ps |")
-        paths.append((corner, read_path(folder / f"report_{corner}.txt")))
-    for corner, text in paths:
+        paths.append((corner, *read_path(folder / f"report_{corner}.txt")))
+    lines += ["", "| Corner | Pins past their Liberty max_transition | Pins past their max_capacitance |", "|---|---|---|"]
+    lines += [f"| {corner} | {slews} | {caps} |" for corner, _, (slews, caps) in paths]
+    for corner, text, _ in paths:
         lines += ["", f"## Latest path at {corner}", "", "```", text, "```"]
     return "\n".join(lines) + "\n"
 

@@ -45,6 +45,10 @@ close $points
 
 # the path as OpenSTA prints it, and any pin past its Liberty limits
 report_checks -path_delay max -fields {slew cap fanout} -digits 3 > $block/report_$corner.txt
-puts "slew and capacitance violations: [sta::max_slew_violation_count] [sta::max_capacitance_violation_count]"
+set violations "slew and capacitance violations: [sta::max_slew_violation_count] [sta::max_capacitance_violation_count]"
+puts $violations
+set out [open $block/report_$corner.txt a]
+puts $out $violations
+close $out
 report_check_types -max_slew -max_capacitance -violators >> $block/report_$corner.txt
 puts "wrote $block/arrivals_$corner.txt, path_$corner.txt and report_$corner.txt"

@@ -10,6 +10,11 @@ The tree is timed from CLK to each output CLK_OUT against a virtual clock, at an
 | ss_100C_1v60 | rise | 16 | 486.6 ps | 518.4 ps | 31.8 ps |
 | ss_100C_1v60 | fall | 16 | 494.6 ps | 522.9 ps | 28.3 ps |
 
+| Corner | Pins past their Liberty max_transition | Pins past their max_capacitance |
+|---|---|---|
+| tt_025C_1v80 | 0 | 0 |
+| ss_100C_1v60 | 0 | 0 |
+
 ## Latest path at tt_025C_1v80
 
 ```
@@ -40,6 +45,9 @@ Fanout      Cap     Slew    Delay     Time   Description
                                     -0.348   data arrival time
 ---------------------------------------------------------------------------------
                                      4.652   slack (MET)
+
+
+slew and capacitance violations: 0 0
 ```
 
 ## Latest path at ss_100C_1v60
@@ -72,4 +80,7 @@ Fanout      Cap     Slew    Delay     Time   Description
                                     -0.523   data arrival time
 ---------------------------------------------------------------------------------
                                      4.477   slack (MET)
+
+
+slew and capacitance violations: 0 0
 ```
