@@ -1,0 +1,1 @@
+# FILL_1 has no devices.

@@ -1,0 +1,1 @@
+# FILL_2 has no devices.
