@@ -15,13 +15,17 @@ class ReportError(ValueError):
     """Timing output that can't be read."""
 
 
-def read_arrivals(path):
-    """{(edge, delay): {output: arrival in ns}} from a file of 'output edge delay arrival_ns' lines."""
+def read(path):
     path = pathlib.Path(path)
     try:
-        text = path.read_text()
+        return path, path.read_text()
     except FileNotFoundError:
         raise ReportError(f"{path} is missing; run make block") from None
+
+
+def read_arrivals(path):
+    """{(edge, delay): {output: arrival in ns}} from a file of 'output edge delay arrival_ns' lines."""
+    path, text = read(path)
     found = {(edge, delay): {} for edge in EDGES for delay in DELAYS}
     for number, line in enumerate(text.splitlines(), 1):
         if not line.strip() or line.startswith("#"):
@@ -58,11 +62,7 @@ def spread(arrivals, edge):
 
 def read_path(path):
     """OpenSTA's printed path, which must end in its slack, and its counts of slew and capacitance violations."""
-    path = pathlib.Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise ReportError(f"{path} is missing; run make block") from None
+    path, text = read(path)
     if "data arrival time" not in text or "slack" not in text:
         raise ReportError(f"{path} holds no complete path")
     found = re.findall(r"^slew and capacitance violations: (\d+) (\d+)$", text, re.MULTILINE)
