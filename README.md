@@ -23,27 +23,29 @@ TAP takes two sites where the kit's tap takes one. A tap's contact needs licon.7
 On a fresh machine, from the project's root:
 
 ```
-make          # builds the library under build/
+make          # builds the library and the routed block under build/
 make check    # runs the tests and the sign-off
 ```
 
-`make` creates a Python 3.11 virtual environment in `.venv` with the pinned packages of `pyproject.toml`, then draws every cell. `make check` also runs pytest and `signoff run signoff/scant.toml`, and prints the pending list.
+`make` creates a Python 3.11 virtual environment in `.venv` with the pinned packages of `pyproject.toml`, then draws and characterises every cell and places and routes the block. `make check` also runs pytest and `signoff run signoff/scant.toml`, and prints the pending list.
 
-You need these tools on PATH: Magic, Netgen, ngspice 45, KLayout, Icarus Verilog and `signoff`, and the SKY130 kit under `$PDK_ROOT` (sky130A). `signoff` is the project's sign-off and a tool the project needs. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that fails is on the pending list, and `make check` fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`.
+You need these tools on PATH: Magic, Netgen, ngspice 45, KLayout, Icarus Verilog, OpenROAD and `signoff`, and the SKY130 kit under `$PDK_ROOT` (sky130A). `signoff` is the project's sign-off and a tool the project needs. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that fails is on the pending list, and `make check` fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`.
 
 ## Building and views
 
 | Command | What it does |
 |---|---|
 | `make library` | draws each cell into `build/mag/CELL.mag` and writes its LEF and schematic to `build/views/` |
-| `make` or `make characterise` | also extracts and characterises every cell and writes the Liberty of each corner and the Verilog models to `build/views/` |
+| `make characterise` | also extracts and characterises every cell and writes the Liberty of each corner and the Verilog models to `build/views/` |
+| `make` or `make block` | also places and routes a block of every row cell under `build/block/` (see Routed block) |
+| `make block-report` | copies the block's timing report and picture into `reports/` and `doc/` |
 | `make views` | copies `build/views/` into the committed `lef/`, `lib/`, `verilog/` and `cells/spice/` |
 | `make test` | runs pytest |
 | `make signoff` | runs `signoff run signoff/scant.toml` on what was just built |
 | `make widest` | draws the cells at the widest fingers (`tests/cases/widest/`) into `build/widest/` and runs the sign-off's drawn checks and logic on them |
 | `make bootstrap` | draws the bootstrap inverter of the mu fit (`tests/cases/bootstrap/`, N 0.42 um and P 0.84 um, one finger each) beside the other cells into `build/bootstrap/` and runs the same checks |
 | `make compare` | measures each library cell beside its nearest kit cell and writes `reports/kit_comparison.md` |
-| `make check` | all of the above but `make views` and `make compare`, then prints `signoff/pending` |
+| `make check` | all of the above but `make views`, `make block-report` and `make compare`, then prints `signoff/pending` |
 
 Generators write only under `build/`. When you change a sizes file or a topology, run `make views` and commit the views it changes. The sign-off's `rebuilt` check compares each committed view with the one just built, so a view you forget to copy fails it. To build a few cells, or from other sizes files, run `.venv/bin/python -m scant.build [--sizes DIR] [CELL ...]`.
 
@@ -239,16 +241,17 @@ At this stage the drawn checks (drc, abutment, lvs, pex, lef, original), logic, 
 
 ## CI budget
 
-CI must end within 60 minutes on 2 cores, and the plan sets 45. These are the stages of `.ci/run` at this landing, each timed with `taskset -c 0,1 make TARGET` on the clean clone that CI had just built, on 2026-12-19.
+CI must end within 60 minutes on 2 cores, and the plan sets 45. These are the stages of `.ci/run` at this landing, read from the time stamps of one `taskset -c 0,1` run of `.ci/run` on a clean clone on 2026-12-19, on the commit that gave the fillers their widest size files.
 
 | Stage | What it runs | Measured on 2 cores | Planned for the whole library |
 |---|---|---|---|
-| Install | apt, the virtual environment and pip | about 60 s | 2 min |
-| `make library` | draws 3 cells | 3 s | 1 min |
+| Install | apt, the virtual environment and pip | 60 s | 2 min |
+| `make library` | draws 5 cells | 4 s | 1 min |
 | `make characterise` | extracts 2 cells and runs 4 ngspice processes (2 cells at 2 corners, 50 transients and 2 operating points each for CLKINV_1) | 8 s | 8 min |
-| `make test` | 217 tests, several of which draw, extract and simulate | 41 s | 10 min with proof and loop check |
+| `make block` | places and routes the block of 90 instances, streams its GDS, times it at 2 corners and draws its picture | 11 s | 5 min |
+| `make test` | 261 tests, several of which draw, extract and simulate | 70 s | 10 min with proof and loop check |
 | `make widest` and `make bootstrap` | draw and check 2 more size sets | 43 s | 3 min |
-| `make signoff` | `signoff run`, with arcs, the supply-charge bench at 2 corners and no faults yet | 23 s | 15 min with faults |
-| `.ci/run` in all | | 180 s | 45 min |
+| `make signoff` | `signoff run`, with arcs, routed, the supply-charge bench at 2 corners and no faults yet | 24 s | 15 min with faults |
+| `.ci/run` in all | | 222 s | 45 min |
 
-One transient of CLKINV_1 takes about 40 ms, so its 50 transients and the model load of about 0.5 s fit in 2.5 to 3 s a corner. The plan's 8 minutes for characterisation assume that a transient costs in proportion to the device count (about 0.4 s for DIV2's 28 devices and 0.8 s for the mux's 60) and that DIV2 and the mux need about 300 transients a corner each with their constraint bisections, which is 5 to 6 minutes of one core for the two of them and leaves the rest for the other ten cells. The block is not built yet and has its planned 5 minutes on top. The plan is measured again when the first sequential cell is characterised.
+One transient of CLKINV_1 takes about 40 ms, so its 50 transients and the model load of about 0.5 s fit in 2.5 to 3 s a corner. The plan's 8 minutes for characterisation assume that a transient costs in proportion to the device count (about 0.4 s for DIV2's 28 devices and 0.8 s for the mux's 60) and that DIV2 and the mux need about 300 transients a corner each with their constraint bisections, which is 5 to 6 minutes of one core for the two of them and leaves the rest for the other ten cells. The block's 5 minutes assume a netlist of every cell with a few hundred instances, whose detailed route and DRC in `signoff` grow with the block. The plan is measured again when the first sequential cell is characterised.
