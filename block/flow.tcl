@@ -70,13 +70,12 @@ add_pdn_stripe -grid core -layer met4 -width $strap_width -pitch $strap_pitch -o
 add_pdn_connect -grid core -layers {met1 met4}
 pdngen
 
-# pins on the die's edges
+# place the cells, then the pins beside them, then the cells again
+step "global placement without pins"
+global_placement -density $density -skip_io
 step "pins"
 place_pins -hor_layers met3 -ver_layers met2
-
-# place
 step "global placement"
-global_placement -density $density -skip_io
 global_placement -density $density
 step "detailed placement"
 detailed_placement

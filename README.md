@@ -199,13 +199,13 @@ The flow places TAP at both ends of every row and every 14 um between, and fills
 
 Everything is written under `build/block/`. The tools are used where they lie, and every seed is fixed. `make block-report` runs `make block` and copies the timing report and the picture to `reports/block_timing.md` and `doc/block.png`. `signoff/scant.toml` points `[routed]` at `build/block/6_final.odb` and `6_final.gds`, and `signoff run` checks that the block uses every row cell as now drawn and that its GDS passes DRC in KLayout and Magic and LVS.
 
-These are the block's figures from `make block` on 2026-12-19, on the commit that added the block.
+These are the block's figures from `make block` on 2026-12-19, on the commit that placed the pins between the two global placements.
 
 | Figure | Value |
 |---|---|
 | Die | 21.62 x 26.18 um |
 | Core | 12.42 x 16.66 um, 7 rows of 27 sites |
-| Instances | 90: 21 CLKINV_1, 1 TIEHL, 14 TAP, 13 FILL_1 and 41 FILL_2 |
+| Instances | 87: 21 CLKINV_1, 1 TIEHL, 14 TAP, 7 FILL_1 and 44 FILL_2 |
 | Router violations | 0 |
 | Run time on 2 cores (`taskset -c 2,3`) | 12 s after characterisation, of which OpenROAD takes about 2 s, KLayout's stream 4 s and the picture 4 s |
 
@@ -215,10 +215,10 @@ OpenSTA times the tree from CLK to each output against a virtual clock, because 
 
 | Corner | Output edge | Earliest | Latest | Skew |
 |---|---|---|---|---|
-| tt_025C_1v80 | rise | 330.6 ps | 348.1 ps | 17.5 ps |
-| tt_025C_1v80 | fall | 320.8 ps | 337.5 ps | 16.7 ps |
-| ss_100C_1v60 | rise | 486.6 ps | 518.4 ps | 31.8 ps |
-| ss_100C_1v60 | fall | 494.6 ps | 522.9 ps | 28.3 ps |
+| tt_025C_1v80 | rise | 339.9 ps | 349.0 ps | 9.1 ps |
+| tt_025C_1v80 | fall | 331.0 ps | 339.7 ps | 8.7 ps |
+| ss_100C_1v60 | rise | 503.7 ps | 520.2 ps | 16.5 ps |
+| ss_100C_1v60 | fall | 516.4 ps | 531.5 ps | 15.2 ps |
 
 No pin exceeds its Liberty slew or capacitance limit at either corner. The figures are those of `reports/block_timing.md` as committed.
 
@@ -226,12 +226,12 @@ No pin exceeds its Liberty slew or capacitance limit at either corner. The figur
 
 | Stage at tt_025C_1v80 | OpenSTA | ngspice | Ratio |
 |---|---|---|---|
-| root, clk_1_0 falling | 119.5 ps | 116.6 ps | 0.975 |
-| stage2_2, clk_2_2 rising | 123.9 ps | 131.8 ps | 1.064 |
-| stage3_9, CLK_OUT[9] falling | 94.1 ps | 102.2 ps | 1.087 |
-| CLK to CLK_OUT[9] | 337.5 ps | 350.6 ps | 1.039 |
+| root, clk_1_0 falling | 128.0 ps | 125.1 ps | 0.977 |
+| stage2_3, clk_2_3 rising | 123.1 ps | 131.8 ps | 1.070 |
+| stage3_14, CLK_OUT[14] falling | 88.6 ps | 96.5 ps | 1.088 |
+| CLK to CLK_OUT[14] | 339.7 ps | 353.3 ps | 1.040 |
 
-Stages 2 and 3 come out slower in ngspice because their input is the previous stage's real waveform, whose slow tail switches the P device later than the straight ramp of the same 20 % to 80 % time that the Liberty tables were measured with. The inverter is nearly balanced at tt, so the falling-CLK path is within 3 % of the rising one, and only the sense checks would catch a swapped edge. The delay bounds alone would not. These figures are from `pytest tests/test_block_delay.py` on 2026-12-19 on the commit that added the test.
+Stages 2 and 3 come out slower in ngspice because their input is the previous stage's real waveform, whose slow tail switches the P device later than the straight ramp of the same 20 % to 80 % time that the Liberty tables were measured with. The inverter is nearly balanced at tt, so the falling-CLK path is within 3 % of the rising one, and only the sense checks would catch a swapped edge. The delay bounds alone would not. These figures are from `pytest tests/test_block_delay.py` on 2026-12-19 on the commit that placed the pins between the two global placements.
 
 ## Sign-off
 
