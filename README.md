@@ -207,7 +207,7 @@ These are the block's figures from `make block` on 2026-12-19, on the commit tha
 | Core | 12.42 x 16.66 um, 7 rows of 27 sites |
 | Instances | 87: 21 CLKINV_1, 1 TIEHL, 14 TAP, 7 FILL_1 and 44 FILL_2 |
 | Router violations | 0 |
-| Run time on 2 cores (`taskset -c 2,3`) | 12 s after characterisation, of which OpenROAD takes about 2 s, KLayout's stream 4 s and the picture 4 s |
+| Run time on 2 cores (`taskset -c 2,3`) | 11 s after characterisation, of which OpenROAD's place and route takes 1.4 s, KLayout's stream 3.5 s, timing at both corners 0.6 s and the picture 3.8 s |
 
 ![The routed block, drawn by KLayout with the kit's layer colours](doc/block.png)
 
