@@ -231,7 +231,7 @@ No pin exceeds its Liberty slew or capacitance limit at either corner. The figur
 | stage3_14, CLK_OUT[14] falling | 88.6 ps | 96.5 ps | 1.088 |
 | CLK to CLK_OUT[14] | 339.7 ps | 353.3 ps | 1.040 |
 
-Stages 2 and 3 come out slower in ngspice because their input is the previous stage's real waveform, whose slow tail switches the P device later than the straight ramp of the same 20 % to 80 % time that the Liberty tables were measured with. The inverter is nearly balanced at tt, so the falling-CLK path is within 3 % of the rising one, and only the sense checks would catch a swapped edge. The delay bounds alone would not. These figures are from `pytest tests/test_block_delay.py` on 2026-12-19 on the commit that placed the pins between the two global placements.
+Stages 2 and 3 come out slower in ngspice because their input is the previous stage's real waveform, whose slow tail switches the next stage later than a straight ramp of the same 20 % to 80 % time, the driver that the Liberty tables were measured with. A one-off run of stage 2 alone on the first placement of the block, driven by a straight ramp of the slew that ngspice gave it, matched its Liberty delay within 0.1 ps. That run is not kept in the test suite. The inverter is nearly balanced at tt, so the falling-CLK path is within 3 % of the rising one, and only the sense checks would catch a swapped edge. The delay bounds alone would not. These figures are from `pytest tests/test_block_delay.py` on 2026-12-19 on the commit that placed the pins between the two global placements.
 
 ## Sign-off
 
