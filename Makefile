@@ -37,7 +37,8 @@ views: characterise
 	cp $(BUILD)/views/verilog/*.v verilog/
 	cp $(BUILD)/views/spice/*.spice cells/spice/
 
-test: $(VENV)/installed
+# the block tests read the routed block and the extracted cells
+test: block
 	$(PY) -m pytest -v
 
 # the drawn checks and logic on cells built under another folder; their function, and so the

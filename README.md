@@ -40,7 +40,7 @@ You need these tools on PATH: Magic, Netgen, ngspice 45, KLayout, Icarus Verilog
 | `make` or `make block` | also places and routes a block of every row cell under `build/block/` (see Routed block) |
 | `make block-report` | copies the block's timing report and picture into `reports/` and `doc/` |
 | `make views` | copies `build/views/` into the committed `lef/`, `lib/`, `verilog/` and `cells/spice/` |
-| `make test` | runs pytest |
+| `make test` | builds the block, whose routed files and extracted cells the block tests read, and runs pytest |
 | `make signoff` | runs `signoff run signoff/scant.toml` on what was just built |
 | `make widest` | draws the cells at the widest fingers (`tests/cases/widest/`) into `build/widest/` and runs the sign-off's drawn checks and logic on them |
 | `make bootstrap` | draws the bootstrap inverter of the mu fit (`tests/cases/bootstrap/`, N 0.42 um and P 0.84 um, one finger each) beside the other cells into `build/bootstrap/` and runs the same checks |
