@@ -99,6 +99,76 @@ A cell is described in the data form of `scant.layout.form`: its devices as fing
 
 The fit study of DIV2 on this template is in `doc/div2_fit.rst`. It was made on the site-grid template that came first, and it led to the single contact a finger and the lower li1 pad. It found no wired order of DIV2's 28 devices at 20 to 26 sites, so DIV2's width (planned at 22 sites) stays open until the placer and router exist. The design review's faults with what covers each are in `doc/design_review.rst`.
 
+## Logical effort
+
+`scant.effort` is the library's logical-effort engine. Each cell's start sizes are to come from it, and the sizing loop begins from those sizes. It works in the units of the method: efforts are ratios of capacitance, delays are in tau (the slope of the reference inverter's delay against fan-out), and capacitance is in any unit you keep throughout a path.
+
+| Function | Result |
+|---|---|
+| `stage_delay(g, h, p)` | d = g h + p |
+| `skewed_gate(n_series, p_series, beta, mu, n_stack=1, p_stack=1)` | a `Gate` with g_up, g_dn, their mean g, and the P share of the input's gate width |
+| `renormalise(gate, reference_beta)` | the same gate against a reference inverter of P:N = reference_beta |
+| `series_width(widths)` | the width of the single device that drives as well as a series stack |
+| `path_effort(stages, c_in, c_out)` | G, B, H and F = G B H |
+| `path_delay(stages, c_in, c_out)` | a path as you sized it (c_in lists the input capacitance of every stage), with h, g h and d of every stage and the path delay |
+| `size_path(stages, c_in, c_out, n=None)` | the path sized for equal stage effort, working back from the load, with its delay |
+| `best_stage_count(F, p_inv=1)` | the nearest whole number to log4 F, rho and the exact optimum ln F / ln rho, and the best whole count |
+| `optimum_stage_effort(p_inv)` | rho, the root of p_inv + rho (1 - ln rho) = 0 |
+
+A gate's beta is the P:N width ratio of its equivalent inverter, whose P and N drive as the gate's pull-up and pull-down paths do, and mu is the beta of the reference inverter, the balanced one. g_up compares the gate's input capacitance with that of the reference inverter of the same pull-up, and g_dn with the one of the same pull-down. n_stack and p_stack scale a stack's resistance against the sum of its devices, 1 in the plain model and below 1 where velocity saturation makes a stack faster (Logical Effort, Lecture 5, slide 8 uses 3/4 for two N devices).
+
+A path is a list of `Stage(name, g, p, b)` from the input to the load, where b is the branching effort at the stage's output (on-path plus off-path capacitance over on-path). With n above the number of stages you give, `size_path` adds inverters (g = 1, p = 1, or the `inverter` stage you pass) at the output end. The first stage's input capacitance comes back from the load at c_in, which the tests check on every sized example. For the stage count, a path has at least one stage, and a tie rounds to the larger count, because a path with too many stages loses less than one with too few. The delay N F^(1/N) + N p_inv is convex in N, so the best whole count is one of the two next to the exact optimum.
+
+```
+from scant.effort import Stage, size_path, best_stage_count
+
+nand8 = Stage("nand8", 10 / 3, 8)
+count = best_stage_count(1000 / 3)                 # log4 4, rho 3.59, exact 4.54, best 5
+path = size_path([nand8], 1, 100, n=count.best)    # four inverters after the NAND
+print(path.c_in, path.delay)                       # delay 27.98 tau
+```
+
+A zero, negative or non-finite effort, load, input capacitance, width or ratio, a branching effort below 1, a negative parasitic delay, an empty path and a stage count below 1 each raise `EffortError`, whose message begins with the argument's name (`c_out must be positive, got 0`).
+
+### Worked examples
+
+`tests/test_effort.py` recomputes the worked examples of the three reference documents from their inputs in `tests/cases/lecture_examples.toml`: the skewed inverter and NAND2 at beta 1.7 and mu 3, the velocity-saturated NAND2, the renormalised gates, the three-stage path with and without branches, its sizing, the unequal branches, the 8-input AND as one NAND with 1 to 6 stages, as 2-input and 4-input trees and in the NOR form, the efforts from widths of the CMOS Logic Circuit Design notes, and the asicpoint tutorial's path (F = 64, D = 16 tau, 25 tau unsized) with its model column for a load of 64 (65, 18, 15, 15.3 and 16.5 tau for 1 to 5 stages). Every figure that the file lists is asserted at its recomputed value within 1e-5. The file also names the worked material that no test recomputes and why (a figure whose widths are not legible in the captured text, quizzes without answers, figures read off a plot).
+
+The path of Logical Effort, Lecture 5, slides 22 and 23 is read from the products printed on slide 23, because the captured text has no figure: an inverter of input 10, a NOR2, a NAND2 and an inverter into 20.
+
+A printed figure differs when the recomputed one, rounded to the printed decimals, is not the printed one. These are the printed figures that differ. Most come from carrying a rounded figure (slide 12 rounds G to 3, slide 24 divides by 5.6), and F = 235 on slide 31 and WP = 12.5 W0 on slide 32 do not follow from the slides' own figures ((4/3)^3 x 100 = 237.0, and 1.5 x 8.16 = 12.24). Every other printed figure agrees with its recomputation.
+
+| Source | Example | Figure | Printed | Recomputed |
+|---|---|---|---|---|
+| Logical Effort, Lecture 5, slides 12 and 13 | lecture5_slide12_three_stages | F | 45 | 44.44 |
+| Logical Effort, Lecture 5, slides 12 and 13 | lecture5_slide12_three_stages | effort_delay | 10.66 | 10.67 |
+| Logical Effort, Lecture 5, slides 12 and 13 | lecture5_slide12_three_stages | D | 16.66 | 16.67 |
+| Logical Effort, Lecture 5, slide 17 | lecture5_slide17_branched_path | f.2 | 6.66 | 6.667 |
+| Logical Effort, Lecture 5, slides 22 and 23 | lecture5_slide23_sizing | c_in.y | 12.7 | 12.65 |
+| Logical Effort, Lecture 5, slide 24 | lecture5_slide24_branched_sizing | c_in.3 | 17.9 | 17.78 |
+| Logical Effort, Lecture 5, slide 24 | lecture5_slide24_branched_sizing | c_in.2 | 8.5 | 8.434 |
+| Logical Effort, Lecture 5, slide 24 | lecture5_slide24_branched_sizing | wp.3 | 14.3 | 14.23 |
+| Logical Effort, Lecture 5, slide 24 | lecture5_slide24_branched_sizing | wp.2 | 4.25 | 4.217 |
+| Logical Effort, Lecture 5, slide 29 | lecture5_slide29_and8_2_stages | effort_delay | 36.6 | 36.51 |
+| Logical Effort, Lecture 5, slide 29 | lecture5_slide29_and8_2_stages | D | 45.6 | 45.51 |
+| Logical Effort, Lecture 5, slide 29 | lecture5_slide29_and8_4_stages | D | 28.2 | 28.09 |
+| Logical Effort, Lecture 5, slide 29 | lecture5_slide29_and8_5_stages | f | 3.19 | 3.196 |
+| Logical Effort, Lecture 5, slide 31 | lecture5_slide31_and8_nand2_tree | F | 235 | 237 |
+| Logical Effort, Lecture 5, slide 31 | lecture5_slide31_and8_nand2_tree | f | 2.48 | 2.488 |
+| Logical Effort, Lecture 5, slide 31 | lecture5_slide31_and8_nand2_tree | effort_delay | 14.88 | 14.93 |
+| Logical Effort, Lecture 5, slide 31 | lecture5_slide31_and8_nand2_tree | D | 23.88 | 23.93 |
+| Logical Effort, Lecture 5, slide 31 | lecture5_slide31_and8_nand2_tree | wp.G5 | 17.4 | 17.32 |
+| Logical Effort, Lecture 5, slide 31 | lecture5_slide31_and8_nand2_tree | c_in.G4 | 4.7 | 4.642 |
+| Logical Effort, Lecture 5, slide 31 | lecture5_slide31_and8_nand2_tree | c_in.G3 | 1.88 | 1.866 |
+| Logical Effort, Lecture 5, slide 31 | lecture5_slide31_and8_nand2_tree | wp.G3 | 3.8 | 3.732 |
+| Logical Effort, Lecture 5, slide 32 | lecture5_slide32_and8_nand4_tree | F | 266 | 266.7 |
+| Logical Effort, Lecture 5, slide 32 | lecture5_slide32_and8_nand4_tree | wp.G5 | 50 | 49.49 |
+| Logical Effort, Lecture 5, slide 32 | lecture5_slide32_and8_nand4_tree | wp.G4 | 12.5 | 12.25 |
+| Logical Effort, Lecture 5, slide 33 | lecture5_slide33_and8_nor_form | f | 4.14 | 4.149 |
+| Logical Effort, Lecture 5, slide 33 | lecture5_slide33_and8_nor_form | effort_delay | 16.56 | 16.6 |
+| Logical Effort, Lecture 5, slide 33 | lecture5_slide33_and8_nor_form | c_in.G4 | 7.76 | 7.746 |
+| Logical Effort, Lecture 5, slide 33 | lecture5_slide33_and8_nor_form | c_in.G3 | 3.125 | 3.112 |
+
 ## Characterisation
 
 Every figure of the Liberty files is measured on the netlist that `signoff extract signoff/scant.toml CELL` writes (Magic's extraction of the cell's layout, with wiring capacitance), with the kit's combined models (`libs.tech/combined`) at the corners of the specification.
