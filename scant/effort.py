@@ -2,9 +2,12 @@
 
 import dataclasses
 import math
+import numbers
 
 # steps of the bisection for rho, enough to reach the float's last bit
 RHO_STEPS = 200
+# more stages than any path of a cell, to refuse a count that would fill memory
+MOST_STAGES = 1000
 
 
 class EffortError(ValueError):
@@ -13,11 +16,15 @@ class EffortError(ValueError):
 
 def number(name, value):
     """value as a finite float, refused by its argument name otherwise."""
-    if isinstance(value, bool) or not isinstance(value, (int, float)):
+    if isinstance(value, bool) or not isinstance(value, numbers.Real):
         raise EffortError(f"{name} must be a number, got {value!r}")
+    try:
+        value = float(value)
+    except OverflowError:
+        raise EffortError(f"{name} must be finite, got {value!r}") from None
     if not math.isfinite(value):
         raise EffortError(f"{name} must be finite, got {value!r}")
-    return float(value)
+    return value
 
 
 def positive(name, value):
@@ -35,10 +42,26 @@ def not_negative(name, value):
 
 
 def count(name, value, least=1):
-    if isinstance(value, bool) or not isinstance(value, int):
+    if isinstance(value, bool) or not isinstance(value, numbers.Integral):
         raise EffortError(f"{name} must be a whole number, got {value!r}")
+    value = int(value)
     if value < least:
         raise EffortError(f"{name} must be at least {least}, got {value}")
+    if value > MOST_STAGES:
+        raise EffortError(f"{name} must be at most {MOST_STAGES}, got {value}")
+    return value
+
+
+def sequence(name, value):
+    """value as a tuple, refusing a string, a mapping or anything but a list or tuple."""
+    if not isinstance(value, (list, tuple)):
+        raise EffortError(f"{name} must be a list, got {value!r}")
+    return tuple(value)
+
+
+def finite_result(name, value):
+    if not math.isfinite(value) or value <= 0:
+        raise EffortError(f"{name} give a result outside the float's range ({value:g})")
     return value
 
 
@@ -46,12 +69,12 @@ def count(name, value, least=1):
 
 def stage_delay(g, h, p):
     """d = g h + p, in units of tau."""
-    return positive("g", g) * positive("h", h) + not_negative("p", p)
+    return finite_result("g and h", positive("g", g) * positive("h", h)) + not_negative("p", p)
 
 
 def series_width(widths):
     """Width of the one device that drives as well as the series stack of these widths."""
-    widths = list(widths)
+    widths = sequence("widths", widths)
     if not widths:
         raise EffortError("widths must hold at least one width")
     return 1 / sum(1 / positive(f"widths[{i}]", width) for i, width in enumerate(widths))
@@ -65,6 +88,14 @@ class Gate:
     g_dn: float
     reference_beta: float
     p_share: float
+
+    def __post_init__(self):
+        for field in ("g_up", "g_dn", "reference_beta"):
+            object.__setattr__(self, field, positive(f"gate: {field}", getattr(self, field)))
+        share = positive("gate: p_share", self.p_share)
+        if share >= 1:
+            raise EffortError(f"gate: p_share must be below 1, got {share:g}")
+        object.__setattr__(self, "p_share", share)
 
     @property
     def g(self):
@@ -83,6 +114,10 @@ def skewed_gate(n_series, p_series, beta, mu, n_stack=1.0, p_stack=1.0):
     mu = positive("mu", mu)
     n_stack = positive("n_stack", n_stack)
     p_stack = positive("p_stack", p_stack)
+    if n_series == 1 and n_stack != 1:
+        raise EffortError(f"n_stack must be 1 for a single N device, got {n_stack:g}")
+    if p_series == 1 and p_stack != 1:
+        raise EffortError(f"p_stack must be 1 for a single P device, got {p_stack:g}")
 
     # widths of one input per unit of the equivalent inverter's N width
     n_width = n_series * n_stack
@@ -118,6 +153,8 @@ class Stage:
     b: float = 1.0
 
     def __post_init__(self):
+        if not isinstance(self.name, str) or not self.name:
+            raise EffortError(f"stage name must be a word, got {self.name!r}")
         label = f"stage {self.name}"
         object.__setattr__(self, "g", positive(f"{label}: g", self.g))
         object.__setattr__(self, "p", not_negative(f"{label}: p", self.p))
@@ -131,9 +168,7 @@ INVERTER = Stage("inverter", 1.0, 1.0)
 
 
 def checked_stages(stages):
-    if isinstance(stages, (str, bytes)) or not hasattr(stages, "__iter__"):
-        raise EffortError(f"stages must be a list of Stage, got {stages!r}")
-    stages = tuple(stages)
+    stages = sequence("stages", stages)
     if not stages:
         raise EffortError("stages must hold at least one stage, got an empty path")
     for i, stage in enumerate(stages):
@@ -169,6 +204,11 @@ class SizedPath:
     c_in: tuple
     c_out: float
 
+    def __post_init__(self):
+        if len(self.c_in) != len(self.stages):
+            raise EffortError(f"c_in must list one input capacitance a stage, got {len(self.c_in)} "
+                              f"for {len(self.stages)} stages")
+
     @property
     def effort(self):
         return path_effort(self.stages, self.c_in[0], self.c_out)
@@ -202,39 +242,33 @@ class SizedPath:
 def path_delay(stages, c_in, c_out):
     """The path as sized: c_in holds the input capacitance of every stage."""
     stages = checked_stages(stages)
-    if isinstance(c_in, (str, bytes)) or not hasattr(c_in, "__iter__"):
-        raise EffortError(f"c_in must list one input capacitance a stage, got {c_in!r}")
-    c_in = tuple(positive(f"c_in[{i}]", c) for i, c in enumerate(c_in))
-    if len(c_in) != len(stages):
-        raise EffortError(f"c_in must list one input capacitance a stage, got {len(c_in)} for {len(stages)} stages")
+    c_in = tuple(positive(f"c_in[{i}]", c) for i, c in enumerate(sequence("c_in", c_in)))
     return SizedPath(stages, c_in, positive("c_out", c_out))
 
 
 def size_path(stages, c_in, c_out, n=None, inverter=INVERTER):
     """Size the path for equal stage effort, working back from the load.
 
-    With n above the number of stages given, inverters are added at the output end."""
+    With n above the number of stages given, inverters are added at the output end. A branching
+    effort on the last given stage stays at that gate's output."""
     stages = checked_stages(stages)
     c_in = positive("c_in", c_in)
     c_out = positive("c_out", c_out)
+    if not isinstance(inverter, Stage):
+        raise EffortError(f"inverter must be a Stage, got {inverter!r}")
     if n is not None:
         n = count("n", n)
         if n < len(stages):
             raise EffortError(f"n must be at least the {len(stages)} stages given, got {n}")
-        if not isinstance(inverter, Stage):
-            raise EffortError(f"inverter must be a Stage, got {inverter!r}")
         stages += (inverter,) * (n - len(stages))
 
-    F = path_effort(stages, c_in, c_out).F
-    if not math.isfinite(F):
-        raise EffortError(f"stages give a path effort beyond the float's range from c_in {c_in:g} to c_out {c_out:g}")
-
     # equal effort, back from the load; the first stage comes back at c_in
-    f = F ** (1 / len(stages))
+    effort = path_effort(stages, c_in, c_out)
+    f = finite_result("stages, c_in and c_out", effort.F) ** (1 / len(stages))
     sizes = []
     load = c_out
     for stage in reversed(stages):
-        load = stage.g * stage.b * load / f
+        load = finite_result("stages, c_in and c_out", stage.g * stage.b * load / f)
         sizes.append(load)
     sizes.reverse()
     return SizedPath(stages, tuple(sizes), c_out)
@@ -245,7 +279,7 @@ def size_path(stages, c_in, c_out, n=None, inverter=INVERTER):
 @dataclasses.dataclass(frozen=True)
 class StageCount:
     """log4: nearest whole number to log4 F. rho and exact: the optimum of p_inv + rho (1 - ln rho) = 0
-    and ln F / ln rho. best: the whole count of least N F^(1/N) + N p_inv."""
+    and ln F / ln rho. best: the whole count of least N F^(1/N) + N p_inv, of the parity asked for."""
 
     log4: int
     rho: float
@@ -272,19 +306,26 @@ def optimum_stage_effort(p_inv):
 
 def buffer_delay(F, n, p_inv):
     """N F^(1/N) + N p_inv, the part of the path delay that changes with the count."""
-    return n * F ** (1 / n) + n * p_inv
+    F = positive("F", F)
+    n = count("n", n)
+    return n * F ** (1 / n) + n * not_negative("p_inv", p_inv)
 
 
-def best_stage_count(F, p_inv=1.0):
+def best_stage_count(F, p_inv=1.0, parity=None):
     """The stage count of a path of effort F, by the rule of thumb and by the exact optimum.
-    A path has at least one stage, and a tie rounds up."""
+    parity "even" or "odd" keeps the best count to that sense of the output. A path has at
+    least one stage, and a tie rounds up."""
     F = positive("F", F)
     p_inv = not_negative("p_inv", p_inv)
+    steps = {None: (1, 1), "odd": (1, 2), "even": (2, 2)}
+    if parity not in steps:
+        raise EffortError(f"parity must be even, odd or None, got {parity!r}")
     rho = optimum_stage_effort(p_inv)
     exact = math.log(F) / math.log(rho)
     log4 = max(1, math.floor(math.log2(F) / 2 + 0.5))
 
-    # the delay is convex in N, so the best whole count is next to the exact one
-    low = max(1, math.floor(exact))
-    best = min((low, low + 1), key=lambda n: (buffer_delay(F, n, p_inv), -n))
+    # the delay is convex in N, so the best count of a parity is one of the two around the exact one
+    first, step = steps[parity]
+    low = max(first, first + step * math.floor((exact - first) / step))
+    best = min((low, low + step), key=lambda n: (buffer_delay(F, n, p_inv), -n))
     return StageCount(log4, rho, exact, best)

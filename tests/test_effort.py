@@ -7,6 +7,7 @@ import pathlib
 import re
 import tomllib
 
+import numpy
 import pytest
 from scipy import optimize
 
@@ -262,6 +263,17 @@ def test_best_count_takes_the_lesser_delay_above_and_below(F, best):
     assert all(effort.buffer_delay(F, best, 1) < effort.buffer_delay(F, n, 1) for n in others)
 
 
+@pytest.mark.parametrize("F, parity, best", [
+    (1000 / 3, "even", 4), (1000 / 3, "odd", 5), (64, "even", 4), (64, "odd", 3), (2, "even", 2), (0.5, "odd", 1),
+])
+def test_best_count_of_a_parity(F, parity, best):
+    # the exact optimum is 4.54 and 3.25: the even count lies below it for one, above it for the other
+    count = effort.best_stage_count(F, parity=parity)
+    assert count.best == best
+    same = [n for n in range(1, 12) if n % 2 == best % 2 and n != best]
+    assert all(effort.buffer_delay(F, best, 1) < effort.buffer_delay(F, n, 1) for n in same)
+
+
 def test_best_count_of_a_small_effort_is_one():
     assert effort.best_stage_count(0.25).best == 1
 
@@ -324,7 +336,32 @@ GOOD = [Stage("a", 1, 1)]
     (lambda: effort.size_path(GOOD, 1, 4, n=-1), "n"),
     (lambda: effort.size_path(GOOD * 3, 1, 4, n=2), "n"),
     (lambda: effort.size_path(GOOD, 1, 4, n=2.0), "n"),
-    (lambda: effort.size_path([Stage("x", 1e300, 1)] * 3, 1, 4), "stages"),
+    (lambda: effort.size_path([Stage("x", 1e300, 1)] * 3, 1, 4), "stages, c_in and c_out"),
+    (lambda: effort.size_path([Stage("x", 1e-200, 1)] * 2, 1, 1), "stages, c_in and c_out"),
+    (lambda: effort.size_path([Stage("a", 1e-300, 1), Stage("b", 1e300, 1), Stage("c", 1e300, 1)], 1, 1),
+     "stages, c_in and c_out"),
+    (lambda: effort.size_path(GOOD, 1, 4, n=10 ** 12), "n"),
+    (lambda: effort.size_path(GOOD, 1, 4, inverter="inverter"), "inverter"),
+    (lambda: effort.path_delay(GOOD, {1: 2}, 4), "c_in"),
+    (lambda: effort.SizedPath(tuple(GOOD * 2), (1.0,), 4.0), "c_in"),
+    (lambda: effort.stage_delay(1e200, 1e200, 0), "g and h"),
+    (lambda: Stage(None, 1, 1), "stage name"),
+    (lambda: Stage("a", 10 ** 400, 1), "stage a: g"),
+    (lambda: effort.best_stage_count(10 ** 400), "F"),
+    (lambda: effort.best_stage_count(64, parity="inverting"), "parity"),
+    (lambda: effort.buffer_delay(-64, 3, 1), "F"),
+    (lambda: effort.buffer_delay(64, 0, 1), "n"),
+    (lambda: effort.Gate(-1, 2, 2, 0.5), "gate: g_up"),
+    (lambda: effort.Gate(1, float("nan"), 2, 0.5), "gate: g_dn"),
+    (lambda: effort.Gate(1, 1, 0, 0.5), "gate: reference_beta"),
+    (lambda: effort.Gate(1, 1, 2, 1), "gate: p_share"),
+    (lambda: effort.renormalise(effort.skewed_gate(1, 1, 2, 2), -1), "reference_beta"),
+    (lambda: effort.renormalise(effort.skewed_gate(1, 1, 2, 2), "x"), "reference_beta"),
+    (lambda: effort.skewed_gate(1, 1, 2, 2, n_stack=0.75), "n_stack"),
+    (lambda: effort.skewed_gate(2, 1, 2, 2, p_stack=0.5), "p_stack"),
+    (lambda: effort.series_width(4), "widths"),
+    (lambda: effort.series_width(None), "widths"),
+    (lambda: effort.series_width("12"), "widths"),
     (lambda: effort.path_delay(GOOD, [0], 4), "c_in[0]"),
     (lambda: effort.path_delay(GOOD, [1, 2], 4), "c_in"),
     (lambda: effort.path_delay(GOOD, 1, 4), "c_in"),
@@ -350,12 +387,17 @@ def test_bad_input_names_the_argument(call, name):
 
 
 @pytest.mark.parametrize("call", [
-    lambda: effort.stage_delay(1e-300, 1e-300, 0),
+    lambda: effort.stage_delay(1e-150, 1e-150, 0),
     lambda: Stage("x", 1e-9, 0, 1),
     lambda: effort.path_effort(GOOD, 1e-18, 1e-18),
     lambda: effort.size_path(GOOD, 1, 4, n=1),
     lambda: effort.size_path(GOOD * 3, 1, 4, n=3),
     lambda: effort.size_path([Stage("x", 1e100, 1)] * 3, 1, 4),
+    lambda: effort.size_path(GOOD, 1, 4, n=effort.MOST_STAGES),
+    lambda: effort.size_path(GOOD, 1, 4, n=numpy.int64(3)),
+    lambda: effort.Stage("x", fractions.Fraction(4, 3), numpy.float32(2)),
+    lambda: effort.Gate(1, 1, 2, 0.999),
+    lambda: effort.skewed_gate(2, 2, 2, 2, n_stack=0.75, p_stack=0.8),
     lambda: effort.best_stage_count(1e-9, 0),
     lambda: effort.skewed_gate(1, 1, 1e-3, 1e3),
 ])

@@ -101,7 +101,7 @@ The fit study of DIV2 on this template is in `doc/div2_fit.rst`. It was made on 
 
 ## Logical effort
 
-`scant.effort` is the library's logical-effort engine. Each cell's start sizes are to come from it, and the sizing loop begins from those sizes. It works in the units of the method: efforts are ratios of capacitance, delays are in tau (the slope of the reference inverter's delay against fan-out), and capacitance is in any unit you keep throughout a path.
+`scant.effort` is the library's logical-effort engine. The multi-stage cells are to take their start sizes from it, and the sizing loop is to begin from those sizes. Neither exists yet, so nothing in the library calls it so far. It works in the units of the method: efforts are ratios of capacitance, delays are in tau (the slope of the reference inverter's delay against fan-out), and capacitance is in any unit you keep throughout a path.
 
 | Function | Result |
 |---|---|
@@ -112,12 +112,14 @@ The fit study of DIV2 on this template is in `doc/div2_fit.rst`. It was made on 
 | `path_effort(stages, c_in, c_out)` | G, B, H and F = G B H |
 | `path_delay(stages, c_in, c_out)` | a path as you sized it (c_in lists the input capacitance of every stage), with h, g h and d of every stage and the path delay |
 | `size_path(stages, c_in, c_out, n=None)` | the path sized for equal stage effort, working back from the load, with its delay |
-| `best_stage_count(F, p_inv=1)` | the nearest whole number to log4 F, rho and the exact optimum ln F / ln rho, and the best whole count |
+| `best_stage_count(F, p_inv=1, parity=None)` | the nearest whole number to log4 F, rho and the exact optimum ln F / ln rho, and the best whole count, even or odd if you ask |
 | `optimum_stage_effort(p_inv)` | rho, the root of p_inv + rho (1 - ln rho) = 0 |
 
-A gate's beta is the P:N width ratio of its equivalent inverter, whose P and N drive as the gate's pull-up and pull-down paths do, and mu is the beta of the reference inverter, the balanced one. g_up compares the gate's input capacitance with that of the reference inverter of the same pull-up, and g_dn with the one of the same pull-down. n_stack and p_stack scale a stack's resistance against the sum of its devices, 1 in the plain model and below 1 where velocity saturation makes a stack faster (Logical Effort, Lecture 5, slide 8 uses 3/4 for two N devices).
+A gate's beta is the P:N width ratio of its equivalent inverter, whose P and N drive as the gate's pull-up and pull-down paths do, and mu is the beta of the reference inverter, the balanced one. g_up compares the gate's input capacitance with that of the reference inverter of the same pull-up, and g_dn with the one of the same pull-down. n_stack and p_stack scale a stack's resistance against the sum of its devices, 1 in the plain model and below 1 where velocity saturation makes a stack faster (Logical Effort, Lecture 5, slide 8 uses 3/4 for two N devices). A stack factor on a single device is refused.
 
-A path is a list of `Stage(name, g, p, b)` from the input to the load, where b is the branching effort at the stage's output (on-path plus off-path capacitance over on-path). With n above the number of stages you give, `size_path` adds inverters (g = 1, p = 1, or the `inverter` stage you pass) at the output end. The first stage's input capacitance comes back from the load at c_in, which the tests check on every sized example. For the stage count, a path has at least one stage, and a tie rounds to the larger count, because a path with too many stages loses less than one with too few. The delay N F^(1/N) + N p_inv is convex in N, so the best whole count is one of the two next to the exact optimum.
+`renormalise` follows Logical Effort, Lecture 5, slide 9: it refers g_up and g_dn each to the same edge of the new reference and averages them. Note that when reference_beta is not mu, the new reference rises and falls at different speeds, so that mean no longer scales the mean delay. The ratio of mean delays is the gate's g against mu over the new reference's. For the slide's NAND2 at beta 3 against the inverter at beta 1.7, this is 1.25 / 0.933 = 1.34, where the slide's method gives 1.45.
+
+A path is a list of `Stage(name, g, p, b)` from the input to the load, where b is the branching effort at the stage's output (on-path plus off-path capacitance over on-path). With n above the number of stages you give, `size_path` adds inverters (g = 1, p = 1, or the `inverter` stage you pass) at the output end. A branching effort on the last stage you give stays at that gate's output, so its off-path load becomes a copy of the first added inverter. The first stage's input capacitance comes back from the load at c_in, which the tests check on every sized example. For the stage count, a path has at least one stage, and a tie rounds to the larger count, because a path with too many stages loses less than one with too few. The delay N F^(1/N) + N p_inv is convex in N, so the best whole count is one of the two next to the exact optimum. Each added inverter inverts the output, and the best count does not look at the sense. Pass `parity="even"` or `"odd"` to keep it. The 8-input AND below takes 5 stages at best, which makes it a NAND, and its best even count is 4 (28.09 tau against 27.98).
 
 ```
 from scant.effort import Stage, size_path, best_stage_count
@@ -128,7 +130,7 @@ path = size_path([nand8], 1, 100, n=count.best)    # four inverters after the NA
 print(path.c_in, path.delay)                       # delay 27.98 tau
 ```
 
-A zero, negative or non-finite effort, load, input capacitance, width or ratio, a branching effort below 1, a negative parasitic delay, an empty path and a stage count below 1 each raise `EffortError`, whose message begins with the argument's name (`c_out must be positive, got 0`).
+A zero, negative or non-finite effort, load, input capacitance, width or ratio, a branching effort below 1, a negative parasitic delay, an empty path and a stage count below 1 or above 1000 each raise `EffortError`, whose message begins with the argument's name (`c_out must be positive, got 0`, or `stage nand2: g must be positive, got 0` for a field of a stage). A path whose effort or sizes leave the float's range is refused in the same way.
 
 ### Worked examples
 
