@@ -85,9 +85,10 @@ def path_figures(example):
     width_per_c = value(example.get("width_per_c", 1))
     for i, stage in enumerate(path.stages):
         # stages added by n are inverters at beta = mu, named after their place
-        name = stage.name if i < len(stages) else str(i + 1)
-        share = shares.get(name) if i < len(stages) else effort.skewed_gate(1, 1, value(example["beta"]),
-                                                                            value(example["mu"])).p_share
+        if i < len(stages):
+            name, share = stage.name, shares[stage.name]
+        else:
+            name, share = str(i + 1), effort.skewed_gate(1, 1, value(example["beta"]), value(example["mu"])).p_share
         figures.update({f"g.{name}": stage.g, f"h.{name}": path.h[i], f"f.{name}": path.stage_efforts[i],
                         f"d.{name}": path.stage_delays[i], f"c_in.{name}": path.c_in[i]})
         if share is not None:
@@ -122,8 +123,6 @@ KINDS = {"gate": gate_figures, "widths": widths_figures, "path": path_figures,
 
 def rounded(number, printed):
     """number rounded half up to the decimals of the printed figure."""
-    if "/" in printed:
-        return None
     places = len(printed.split(".")[1]) if "." in printed else 0
     step = decimal.Decimal(1).scaleb(-places)
     return decimal.Decimal(repr(number)).quantize(step, rounding=decimal.ROUND_HALF_UP)
