@@ -4,7 +4,9 @@
 # source prints (as printed, a string, absent where the source prints none) and the recomputed
 # value, which is what tests/test_effort.py asserts. A printed figure differs from the recomputed
 # one when the recomputed value, rounded to the printed decimals, is not the printed value; those
-# figures are listed in the README's Logical effort chapter.
+# figures are listed in the README's Logical effort chapter. The inputs and printed figures were
+# read from the sources; the recomputed figures were filled in from one run of scant.effort at six
+# significant digits and set against hand arithmetic on slides 7, 9, 12, 23, 24, 29, 31, 32 and 33.
 #
 # Numbers may be written as fractions in strings ("4/3"). Per-stage figures are named
 # FIGURE.STAGE: h (electrical effort with branching), f (stage effort g h), d (stage delay),
