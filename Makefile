@@ -7,7 +7,7 @@ BUILD := build
 CELLS := CLKINV_1 FILL_1 FILL_2 TAP TIEHL
 SIGNOFF ?= signoff
 
-.PHONY: all library characterise views test widest bootstrap compare block block-report signoff check pending clean
+.PHONY: all library characterise views div2-width test widest bootstrap compare block block-report signoff check pending clean
 
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
@@ -29,13 +29,22 @@ library: $(VENV)/installed
 characterise: library
 	$(PY) -m scant.char --build $(BUILD)
 
-# copy the built views into the committed folders
+# copy the built views and the placer's reports into the committed folders
 views: characterise
-	mkdir -p lef lib verilog cells/spice
+	mkdir -p lef lib verilog cells/spice reports/layout
 	cp $(BUILD)/views/lef/*.lef lef/
 	cp $(BUILD)/views/lib/*.lib lib/
 	cp $(BUILD)/views/verilog/*.v verilog/
 	cp $(BUILD)/views/spice/*.spice cells/spice/
+	cp $(BUILD)/reports/layout/*.txt reports/layout/
+
+# the least width of the fit study's DIV2 that the placer and router prove, or where their search stops
+div2-width: $(VENV)/installed
+	mkdir -p $(BUILD)/reports/layout reports/layout
+	rm -f $(BUILD)/reports/layout/DIV2.txt
+	$(PY) -m scant.layout.generate tests/cases/layout/DIV2.toml --report $(BUILD)/reports/layout/DIV2.txt \
+		|| echo "div2-width: the search stopped; its report says where"
+	cp $(BUILD)/reports/layout/DIV2.txt reports/layout/
 
 # the block tests read the routed block and the extracted cells
 test: block

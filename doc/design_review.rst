@@ -73,8 +73,13 @@ Rows of the design review
        pitch, each moved 0.01 um from the next, keeps them. The study found
        that no second contact position exists for a column with devices in
        both rows, and no wired order of DIV2 at 20 to 26 sites, so DIV2's
-       width is open. The router cases in ``tests/cases/`` are open, and so
-       is DIV2 drawn at the widths of the study.
+       width is open. The router treats pads, pin stubs and li1 closer than
+       li.3 as conflicts, and the ``NAND2_STACK`` and ``CLOCKED_INV`` cases in
+       ``tests/cases/layout/`` place and route neighbouring gates with pads of
+       their own at their worked optimum (``tests/test_place_route.py``).
+       DIV2's width from the placer and router is in
+       ``reports/layout/DIV2.txt`` (DIV2_RESULT). DIV2 drawn as a cell is
+       open.
    * - R4
      - moderate
      - With met1 tracks at y = 0.34 j, a 0.14 um wire on the track at 0.34 um
@@ -191,7 +196,8 @@ Rows of the design review
        placed as sub-blocks, each solved to optimality, and then abutted. One
        DIV2 evaluation is timed before its loop's numbers are set.
      - Open. The loop log of DIV2 and the placer tests on the mux's sub-blocks
-       will cover it.
+       will cover it. The placer and router take DIV2's 28 devices flat, and
+       ``reports/layout/DIV2.txt`` records how far their models got.
 
 Rows of the dense-column review
 -------------------------------
@@ -228,9 +234,12 @@ the first cells, D5 to D9 from a review of the changed plan.
        ``tests/test_template.py``. In ``tests/test_layout.py`` each pitch is
        accepted at its least and refused one grid step closer with the rule
        named. ``signoff run`` drc and abutment pass on CLKINV_1 with two P
-       fingers in three sites (contacts at 0.26, 0.68 and 1.10 um). The
-       uncontacted and island pitches are not yet in a drawn cell, and the
-       balanced inverter case of the placer is open (placer).
+       fingers in three sites. The placer gives the ``BALANCED_INV`` case
+       (one N finger, two P fingers) its worked optimum of three sites, and
+       CLKINV_1 is placed and routed by it in three sites (P contacts at 0.28,
+       0.70 and 1.12 um). The uncontacted and island pitches are in the
+       placer's ``NAND2_STACK`` and ``SPLIT_BUF`` cases but not yet in a
+       signed-off cell.
    * - D2
      - serious
      - The start at beta = 2 gives CLKINV_1 a 27 ps gap between rise and fall
@@ -271,8 +280,10 @@ the first cells, D5 to D9 from a review of the changed plan.
        each of the three pitches in ``tests/test_layout.py``. TIEHL is drawn
        with its HI (N) and LO (P) gates exactly 0.36 um apart and LO's pad
        exactly 0.42 um from HI's gate, and ``signoff run`` drc passes on it.
-       The 0.48 um pad pitch is not yet in a drawn cell. The clocked-inverter
-       case of the placer is open (placer).
+       The placer draws TIEHL the same way. The 0.48 um pad pitch is not yet
+       in a signed-off cell. The placer's ``CLOCKED_INV`` case (CK on the N
+       row, CKB on the P row, both on the rail side) gives its worked optimum
+       of four sites.
    * - D6
      - serious
      - The DIV2 study's li1 crossings at the cell edges rely on the first
@@ -285,8 +296,11 @@ the first cells, D5 to D9 from a review of the changed plan.
      - ``test_edge_crossing_moves_the_first_contact_to_300`` in
        ``tests/test_template.py``, and the edge-crossing case in
        ``tests/test_layout.py``, which is refused at 0.295 um with li.3
-       named. DIV2 placed and routed at its least width is open (placer and
-       router).
+       named. The placer moves every column right by up to 0.04 um when the
+       last site has room, which puts the first contact at 0.30 um, and the
+       router's grid has a column 0.17 um inside each side for an edge
+       crossing. DIV2 placed and routed is recorded in
+       ``reports/layout/DIV2.txt`` (DIV2_RESULT).
    * - D7
      - serious
      - From a balanced start with N at its 0.42 um floor, a single inverter
@@ -307,8 +321,11 @@ the first cells, D5 to D9 from a review of the changed plan.
        square and other-net li1 within li.3 of a pad
        (``test_pin_whose_stub_misses_the_access_square_by_5_nm_is_refused``
        and the edge-crossing case). CLKINV_1's pad sits off its gates near
-       the left side, with a stub to the pin point (0.23, 0.85). The
-       two-stack case of the placer is open (placer and router).
+       the left side, with a stub to the pin point (0.23, 0.85). The router
+       chooses each pin's access points among those its li1 can reach, and
+       in the placer's ``NAND2_STACK`` case each input gets access points
+       whose li1 keeps li.3 from every other net
+       (``tests/test_place_route.py``).
    * - D9
      - serious
      - Step 1 sized the start at the fitted mu while step 2 fitted mu from the

@@ -1,4 +1,4 @@
-"""Layout geometry, the template's pitches and build errors."""
+"""Layout checks, placed cells, the template's pitches and build errors."""
 
 import dataclasses
 import hashlib
@@ -8,6 +8,7 @@ import re
 import stat
 import subprocess
 import sys
+import time
 
 import pytest
 
@@ -19,14 +20,46 @@ from scant.layout.form import Device, GateContact, Layout, LayoutError, Strip, W
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 COMMITTED = ["lef", "lib", "verilog", "cells/spice", "cells/sizes"]
+DRAWN = {}  # cell name: its layout from cells.draw
 
+
+# fixtures of the checks
+
+# These layouts are written out in full so that each check meets known numbers. The cells
+# themselves are placed and routed, and their tests take them from cells.draw.
 
 def inverter(n=420, p=710, p_fingers=2):
-    return cells.CELLS["CLKINV_1"].layout("CLKINV_1", cells.devices("CLKINV_1", {"MN": (1, n), "MP": (p_fingers, p)}))
+    """One N and one or two P fingers packed from x = 0.26 um, Y crossing the band on li1 at its column."""
+    devices = [Device("MN", "n", "Y", "A", "VGND", 1, n), Device("MP", "p", "Y", "A", "VPWR", p_fingers, p)]
+    n_strip = Strip.packed("n", 260, ("VGND", "Y"), ("MN",))
+    p_strip = Strip.packed("p", 260, ("VPWR", "Y", "VPWR")[:p_fingers + 1], ("MP",) * p_fingers)
+    gates = (("n", 470),) + tuple(("p", p_strip.gate_x(index)) for index in range(p_fingers))
+    crossing = geometry.column(680, t.RULE["li.1"], geometry.contact_li("n", n)[0], geometry.contact_li("p", p)[1])
+    return Layout("INV", 3, ["A", "VGND", "VNB", "VPB", "VPWR", "Y"], devices, strips=[n_strip, p_strip],
+                  contacts=[GateContact(t.PAD_SIDE, "A", gates)],
+                  wires=[Wire("li", crossing, "Y"), Wire("li", (145, 765, 405, 935), "A"), Wire("li", (595, 1445, 775, 1615), "Y")],
+                  pins={"A": (230, 850), "Y": (690, 1530)}, outputs=("Y",))
 
 
-def tie():
-    return cells.CELLS["TIEHL"].layout("TIEHL", cells.devices("TIEHL", cells.read_sizes("TIEHL")))
+def tie(step=0):
+    """HI's gate on the N row and LO's on the P row both reach the band. A step moves the P strip left, towards HI's gate."""
+    devices = [Device("MN", "n", "LO", "HI", "VGND", 1, 420), Device("MP", "p", "HI", "LO", "VPWR", 1, 420)]
+    strips = [Strip.packed("n", 260, ("VGND", "LO"), ("MN",)), Strip.packed("p", 620 - step, ("HI", "VPWR"), ("MP",))]
+    contacts = [GateContact(320, "HI", (("n", 470),)), GateContact(890, "LO", (("p", 830 - step),))]
+    wires = [Wire("li", (235, 765, 405, 1465), "HI"), Wire("li", (235, 1295, 705, 1465), "HI"),
+             Wire("li", (535, 1295, 705, 1965), "HI"), Wire("li", (145, 1105, 405, 1275), "HI"),
+             Wire("li", (595, 415, 975, 935), "LO")]
+    return Layout("TIE", 3, ["VGND", "VNB", "VPB", "VPWR", "HI", "LO"], devices, strips=strips, contacts=contacts,
+                  wires=wires, pins={"HI": (230, 1190), "LO": (690, 850)}, outputs=("HI", "LO"))
+
+
+def drawn(name):
+    """The cell as cells.draw gives it from its committed sizes, drawn once a run."""
+    if name not in DRAWN:
+        start = time.monotonic()
+        DRAWN[name] = cells.draw(name, cells.devices(name, cells.read_sizes(name)))[0]
+        print(f"drew {name} in {time.monotonic() - start:.1f} s: {DRAWN[name].sites} sites")
+    return DRAWN[name]
 
 
 def snapshot():
@@ -47,29 +80,62 @@ def fake_magic(tmp_path, body):
 @pytest.mark.parametrize("kind, width", [("n", t.N_MIN - 10), ("n", t.N_MAX + 5), ("p", t.P_MIN - 10), ("p", t.P_MAX + 5)])
 def test_finger_just_outside_a_limit_is_refused(kind, width):
     cell = inverter(n=width) if kind == "n" else inverter(p=width)
-    with pytest.raises(LayoutError, match=rf"CLKINV_1: device M{kind.upper()} has fingers of .* outside the template's {kind}-finger limits"):
+    with pytest.raises(LayoutError, match=rf"INV: device M{kind.upper()} has fingers of .* outside the template's {kind}-finger limits"):
         geometry.check(cell)
 
 
 @pytest.mark.parametrize("n, p, p_fingers", [(t.N_MIN, t.P_MIN, 1), (t.N_MAX, t.P_MAX, 2), (420, 840, 1)])
-def test_fingers_at_the_limits_and_the_bootstrap_inverter_are_drawn(n, p, p_fingers):
+def test_fingers_at_the_limits_and_the_bootstrap_sizes_pass_the_checks(n, p, p_fingers):
     geometry.check(inverter(n, p, p_fingers))
 
 
-def test_inverter_order_outside_the_hand_laid_one_is_refused():
-    with pytest.raises(LayoutError, match="CLKINV_1: the hand-laid order holds one N finger and one or two P fingers, not 1 and 3"):
-        inverter(p_fingers=3)
-
+# the placed cells
 
 def test_clkinv_1_takes_two_p_fingers_in_three_sites():
-    cell = inverter()
-    p_strip = next(strip for strip in cell.strips if strip.kind == "p")
+    cell = drawn("CLKINV_1")
     assert cell.sites == 3 and cell.width == 1380
-    assert p_strip.gates == ("MP", "MP") and [p_strip.net_x(index) for index in range(3)] == [260, 680, 1100]
+    assert [strip.gates for strip in cell.strips if strip.kind == "p"] == [("MP", "MP")]
+    geometry.check(cell)
 
 
 def test_tiehl_takes_three_sites():
-    assert tie().sites == 3
+    cell = drawn("TIEHL")
+    assert cell.sites == 3
+    geometry.check(cell)
+
+
+def test_clkinv_1_with_three_p_fingers_is_drawn():
+    start = time.monotonic()
+    cell, record = cells.draw("CLKINV_1", cells.devices("CLKINV_1", {"MN": (1, 420), "MP": (3, 710)}))
+    print(f"CLKINV_1 with three P fingers: {cell.sites} sites in {time.monotonic() - start:.1f} s")
+    print(record.report("the test's sizes"))
+    assert sum(strip.gates.count("MP") for strip in cell.strips) == 3
+    geometry.check(cell)
+
+
+# area
+
+def test_area_of_a_cell_of_sites():
+    assert cells.area("TAP") == pytest.approx(cells.CELLS["TAP"].SITES * 0.46 * 2.38)
+
+
+def test_area_of_a_placed_cell_is_read_from_its_lef(tmp_path):
+    lef = tmp_path / "CLKINV_1.lef"
+    lef.write_text("MACRO CLKINV_1\n  CLASS CORE ;\n  SIZE 1.380 BY 2.380 ;\nEND CLKINV_1\n")
+    assert cells.area("CLKINV_1", lef) == pytest.approx(3.2844)
+
+
+@pytest.mark.parametrize("text, says", [
+    ("MACRO CLKINV_1\n  CLASS CORE ;\nEND CLKINV_1\n", "has no SIZE line"),
+    (None, "no LEF at"),
+    ("MACRO CLKINV_1\n  SIZE 1.400 BY 2.380 ;\nEND CLKINV_1\n", "gives SIZE 1.400 BY 2.380, not whole sites of the row"),
+])
+def test_area_from_a_bad_or_missing_lef_names_the_cell(tmp_path, text, says):
+    lef = tmp_path / "CLKINV_1.lef"
+    if text is not None:
+        lef.write_text(text)
+    with pytest.raises(LayoutError, match=f"CLKINV_1: .*{says}"):
+        cells.area("CLKINV_1", lef)
 
 
 def test_fingers_must_match_the_strips():
@@ -206,16 +272,6 @@ def edge_crossing(first=300):
                   wires=[Wire("li", crossing, "Y")])
 
 
-def shifted_tie(step):
-    """TIEHL with its P strip moved left, towards HI's gate."""
-    cell = tie()
-    p_strip = next(strip for strip in cell.strips if strip.kind == "p")
-    moved = dataclasses.replace(p_strip, x=tuple(x - step for x in p_strip.x))
-    cell.strips = [moved if strip is p_strip else strip for strip in cell.strips]
-    cell.contacts = [dataclasses.replace(one, gates=(("p", moved.gate_x(0)),)) if one.net == "LO" else one for one in cell.contacts]
-    return cell
-
-
 def pad_moved(step):
     cell = inverter()
     cell.contacts = [dataclasses.replace(cell.contacts[0], x=cell.contacts[0].x + step)]
@@ -241,7 +297,7 @@ PITCHES = {
     "pads 0.48 um": (lambda: pads(470, 950), lambda: pads(470, 945), r"poly\.2: .*\(0\.48 um between the centres of a pad and a pad\)"),
     "pad to other poly 0.42 um": (lambda: pads(470, 955), lambda: pads(475, 955),
                                   r"poly\.2: the gate of B .* band pad of A .*\(0\.42 um between the centres of a gate and a pad\)"),
-    "N and P gates in the band 0.36 um": (lambda: shifted_tie(0), lambda: shifted_tie(5),
+    "N and P gates in the band 0.36 um": (lambda: tie(0), lambda: tie(5),
                                           r"poly\.2: the gate of HI .* gate of LO .*\(0\.36 um between the centres of a gate and a gate\)"),
     "pad to the side 0.32 um": (lambda: pad_moved(0), lambda: pad_moved(-5), r"npc\.2: the band pad's licon of A"),
     "li1 to the side 0.085 um": (lambda: side_wire(85), lambda: side_wire(80), r"li\.3: the li1 wire of A .* closer than 0\.085 um to a side"),
@@ -272,8 +328,8 @@ def test_box_gap_is_symmetric_and_euclidean():
 # shapes
 
 def test_shapes_stay_on_the_grid_and_inside_the_row():
-    for name, module in cells.CELLS.items():
-        cell = module.layout(name, cells.devices(name, cells.read_sizes(name)))
+    for name in cells.CELLS:
+        cell = drawn(name)
         for shape in geometry.shapes(cell):
             assert all(value % t.GRID == 0 for value in shape.box), (name, shape)
             if shape.layer not in ("nwell", "m1", "li", "mcon"):
@@ -281,8 +337,8 @@ def test_shapes_stay_on_the_grid_and_inside_the_row():
 
 
 def test_no_two_nets_touch_on_li1():
-    for name, module in cells.CELLS.items():
-        cell = module.layout(name, cells.devices(name, cells.read_sizes(name)))
+    for name in cells.CELLS:
+        cell = drawn(name)
         # contacts and mcon carry li1 too
         li = [shape for shape in geometry.shapes(cell) if shape.layer in ("li", "mcon", "pc", "ndc", "pdc", "nsc", "psc")]
         for one in li:
@@ -371,19 +427,19 @@ def test_build_without_magic_stops_and_touches_nothing(tmp_path):
 
 
 def test_magic_that_fails_is_an_error(tmp_path):
-    with pytest.raises(LayoutError, match="CLKINV_1: Magic failed: exit code 3"):
+    with pytest.raises(LayoutError, match="INV: Magic failed: exit code 3"):
         magic.run(inverter(), tmp_path, magic=fake_magic(tmp_path, "exit 3"))
 
 
 def test_magic_that_writes_nothing_is_an_error(tmp_path):
-    with pytest.raises(LayoutError, match="CLKINV_1: Magic wrote no CLKINV_1.mag"):
+    with pytest.raises(LayoutError, match="INV: Magic wrote no INV.mag"):
         magic.run(inverter(), tmp_path, magic=fake_magic(tmp_path, "echo SCANT-DONE"))
 
 
 def test_an_error_inside_magic_names_the_cause(tmp_path, monkeypatch):
     plain = magic.script
     monkeypatch.setattr(magic, "script", lambda *args: plain(*args) + "paint nokit_layer_that_fails\nnokit_command\n")
-    with pytest.raises(LayoutError, match="CLKINV_1: Magic failed: SCANT-ERROR: .*nokit_command"):
+    with pytest.raises(LayoutError, match="INV: Magic failed: SCANT-ERROR: .*nokit_command"):
         magic.run(inverter(), tmp_path)
 
 
@@ -398,6 +454,9 @@ def test_build_writes_views_under_build_only(tmp_path):
     lef = (views / "lef/CLKINV_1.lef").read_text()
     assert "SIZE 1.380 BY 2.380 ;" in lef and "SITE unit7t ;" in lef
     assert "string MASKHINTS_NSDM 0 0 276 231" in (tmp_path / "build/mag/CLKINV_1.mag").read_text()
+    report = (tmp_path / "build/reports/layout/CLKINV_1.txt").read_text()
+    print(report)
+    assert "cell: CLKINV_1" in report and "width: 3 sites" in report
     assert snapshot() == before
 
 

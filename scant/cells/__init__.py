@@ -1,9 +1,11 @@
 """Cell topologies, sizes and the views written from them."""
 
 import pathlib
+import re
 import tomllib
 
 from .. import template as t
+from ..layout import generate
 from ..layout.form import Device, LayoutError
 from . import clkinv, fill, tap, tiehl
 
@@ -57,8 +59,31 @@ def schematic(name, devices):
     return "\n".join(lines)
 
 
-def area(name):
-    """The cell's area in um2, its sites on the row template."""
+def draw(name, devices, conflicts=generate.CONFLICTS):
+    """The cell's layout and, for a cell of devices, the placer and router's record of it."""
+    module = CELLS[name]
+    if hasattr(module, "layout"):
+        return module.layout(name, devices), None
+    result = generate.generate(name, devices, module.PORTS, module.OUTPUTS, conflicts=conflicts)
+    return result.layout, result
+
+
+def area(name, lef=None):
+    """The cell's area in um2: its sites, or for a placed cell the SIZE of its LEF (committed unless given)."""
     if name not in CELLS:
         raise LayoutError(name, f"no such cell (cells: {' '.join(CELLS)})")
-    return CELLS[name].SITES * t.SITE_WIDTH * t.ROW / 1e6
+    module = CELLS[name]
+    if hasattr(module, "SITES"):
+        return module.SITES * t.SITE_WIDTH * t.ROW / 1e6
+    path = pathlib.Path(lef) if lef else ROOT / "lef" / f"{name}.lef"
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise LayoutError(name, f"no LEF at {path} to take the placed width from") from None
+    size = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", text, re.MULTILINE)
+    if not size:
+        raise LayoutError(name, f"{path} has no SIZE line")
+    width, height = (round(float(value) * 1000) for value in size.groups())
+    if width % t.SITE_WIDTH or height != t.ROW:
+        raise LayoutError(name, f"{path} gives SIZE {size.group(1)} BY {size.group(2)}, not whole sites of the row")
+    return width * height / 1e6

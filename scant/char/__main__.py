@@ -35,7 +35,7 @@ def main(argv=None):
         (views / "lib").mkdir(parents=True, exist_ok=True)
         (views / "verilog").mkdir(parents=True, exist_ok=True)
         for corner in corners:
-            text = liberty.write(corner, names, {name: results[(name, corner.name)] for name in measured})
+            text = liberty.write(corner, names, {name: results[(name, corner.name)] for name in measured}, views / "lef")
             path = views / "lib" / f"scant_{corner.name}.lib"
             path.write_text(text)
             print(f"wrote {path}")

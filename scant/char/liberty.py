@@ -1,6 +1,7 @@
 """Liberty writer and reader."""
 
 import dataclasses
+import pathlib
 import re
 
 from .. import cells
@@ -35,10 +36,10 @@ def indent(lines, depth=1):
     return ["    " * depth + line if line else line for line in lines]
 
 
-def cell_group(name, figures):
-    """One cell's group; figures is None for a cell without devices."""
+def cell_group(name, figures, lef=None):
+    """One cell's group; figures is None for a cell without devices, lef the folder of the LEF that gives its area."""
     module = cells.CELLS[name]
-    lines = [f"area : {number(cells.area(name))};"]
+    lines = [f"area : {number(cells.area(name, pathlib.Path(lef) / f'{name}.lef' if lef else None))};"]
     if figures:
         states = figures["leakage"]
         lines.append(f"cell_leakage_power : {number(sum(state['nw'] for state in states) / len(states))};")
@@ -87,7 +88,7 @@ def ramp(slews):
             "    values(" + ", \\\n           ".join(f"\"{line}\"" for line in rows) + ");", "}"]
 
 
-def write(corner, names, figures):
+def write(corner, names, figures, lef=None):
     """The library at one corner: names are the cells in order, figures maps a cell with devices to its measured figures."""
     measured = [figures[name] for name in names if name in figures]
     if not measured:
@@ -121,7 +122,7 @@ def write(corner, names, figures):
             "    variable_2 : \"total_output_net_capacitance\";",
             f"    index_1 (\"{row(indexed['slews'])}\");", f"    index_2 (\"{row(indexed['loads'])}\");", "}"]
     for name in names:
-        body += [""] + cell_group(name, figures.get(name))
+        body += [""] + cell_group(name, figures.get(name), lef)
     return "\n".join(lines + indent(body) + ["}", ""])
 
 

@@ -1,0 +1,55 @@
+"""CP-SAT runs of the placer and router."""
+
+import dataclasses
+
+from ortools.sat.python import cp_model
+
+from .form import LayoutError
+
+SEED = 1
+# CP-SAT has no limit on branches, so the count that stops a search is its conflicts (backtracks)
+CONFLICTS = 2_000_000
+
+
+class SolveError(LayoutError):
+    """A model that did not end OPTIMAL within its limit."""
+
+
+@dataclasses.dataclass(frozen=True)
+class Run:
+    """What one solve cost and gave."""
+
+    what: str  # placement or routing
+    variables: int
+    constraints: int
+    status: str
+    branches: int
+    conflicts: int
+    objective: int
+    limit: int
+
+    def line(self):
+        return (f"{self.variables} variables, {self.constraints} constraints, {self.status} "
+                f"after {self.branches} branches and {self.conflicts} conflicts (limit {self.limit} conflicts), "
+                f"objective {self.objective}")
+
+
+def solve(model, cell, what, conflicts=CONFLICTS, linearization=1):
+    """Solve with one worker and a fixed seed; anything but OPTIMAL raises SolveError naming the cell and limit."""
+    solver = cp_model.CpSolver()
+    solver.parameters.num_workers = 1
+    solver.parameters.random_seed = SEED
+    solver.parameters.max_number_of_conflicts = conflicts
+    solver.parameters.linearization_level = linearization
+    status = solver.solve(model)
+    proto = model.proto
+    run = Run(what, len(proto.variables), len(proto.constraints), solver.status_name(status), solver.num_branches,
+              solver.num_conflicts, round(solver.objective_value) if status in (cp_model.OPTIMAL, cp_model.FEASIBLE) else 0,
+              conflicts)
+    if status == cp_model.INFEASIBLE:
+        return solver, run
+    if status != cp_model.OPTIMAL:
+        limit = "the conflict limit" if solver.num_conflicts >= conflicts else "its search"
+        raise SolveError(cell, f"the {what} model ended {run.status} at {limit} ({solver.num_conflicts} of {conflicts} "
+                               f"conflicts, {solver.num_branches} branches); nothing was written")
+    return solver, run

@@ -1,6 +1,6 @@
 # scant
 
-scant is a library of clock-path standard cells for the SKY130 process on a dense 7-track row, 2.38 um tall. Every cell is generated from a transistor topology and a sizes file: Python places the devices on the row template, Magic draws the layout and writes the LEF, and the SPICE schematic is written from the topology alone, so that LVS compares two independent views. Each cell is then extracted and characterised in ngspice at the typical and the slow corner, and its Liberty and Verilog model are written from those runs.
+scant is a library of clock-path standard cells for the SKY130 process on a dense 7-track row, 2.38 um tall. Every cell is generated from a transistor topology and a sizes file: two CP-SAT models place and route the devices on the row template, Magic draws the layout and writes the LEF, and the SPICE schematic is written from the topology alone, so that LVS compares two independent views. Each cell is then extracted and characterised in ngspice at the typical and the slow corner, and its Liberty and Verilog model are written from those runs.
 
 The cells built so far:
 
@@ -39,7 +39,8 @@ You need these tools on PATH: Magic, Netgen, ngspice 45, KLayout, Icarus Verilog
 | `make characterise` | also extracts and characterises every cell and writes the Liberty of each corner and the Verilog models to `build/views/` |
 | `make` or `make block` | also places and routes a block of every row cell under `build/block/` (see Routed block) |
 | `make block-report` | copies the block's timing report and picture into `reports/` and `doc/` |
-| `make views` | copies `build/views/` into the committed `lef/`, `lib/`, `verilog/` and `cells/spice/` |
+| `make views` | copies `build/views/` into the committed `lef/`, `lib/`, `verilog/` and `cells/spice/`, and the placer's reports into `reports/layout/` |
+| `make div2-width` | places and routes the 28 devices of the DIV2 fit study and writes `reports/layout/DIV2.txt` (see Placement and routing) |
 | `make test` | builds the block, whose routed files and extracted cells the block tests read, and runs pytest |
 | `make signoff` | runs `signoff run signoff/scant.toml` on what was just built |
 | `make widest` | draws the cells at the widest fingers (`tests/cases/widest/`) into `build/widest/` and runs the sign-off's drawn checks and logic on them |
@@ -98,6 +99,57 @@ The narrowest N finger is 0.42 um, not the 0.36 um that areaid.sc allows, becaus
 A cell is described in the data form of `scant.layout.form`: its devices as fingers times width, diffusion strips with the x of each contact and gate column, gate contacts with the gate columns they join, and li1, mcon and met1 wires. `scant.layout.geometry` holds the geometry of contacts, pads, gates and pins, derives every shape of the cell from the form and checks the cell against the template. `scant.layout.magic` paints the shapes that the geometry gives it. It writes a Magic Tcl script that paints it with the kit's layers (`scnfet`, `scpfethvt`, `ndiff`, `pc`, `li`, `mcon`, `m1`, `nwell` and so on), labels the ports, sets `FIXED_BBOX` and the LEF properties, saves the `.mag` and writes the LEF with plain `lef write`. The implants are written as mask hints into the saved `.mag`, because Magic 8.3.629 drops mask hints set through its `property` command.
 
 The fit study of DIV2 on this template is in `doc/div2_fit.rst`. It was made on the site-grid template that came first, and it led to the single contact a finger and the lower li1 pad. It found no wired order of DIV2's 28 devices at 20 to 26 sites, so DIV2's width (planned at 22 sites) stays open until the placer and router exist. The design review's faults with what covers each are in `doc/design_review.rst`.
+
+## Placement and routing
+
+Every cell with devices is placed and routed from its device list by two OR-Tools CP-SAT models, and no coordinate is written by hand. `scant.layout.place` orders the fingers of each row and `scant.layout.route` wires the placed cell on li1, mcon and met1. `scant.layout.generate` runs the two in turn and writes the cell in the data form of `scant.layout.form`, which `scant.layout.geometry` checks and `scant.layout.magic` draws.
+
+### Placer
+
+Each device gives as many fingers as its sizes file says, and every finger takes a slot in its row (N below the band, P above) and an orientation. The row order is a circuit through a depot, so the model holds any order of the fingers. Two neighbours share a diffusion column when their touching ends are the same net and their widths are equal. A shared column is contacted (gates 0.42 um apart) unless the net joins only those two ends and nothing else, in which case it is left uncontacted (0.36 um). Any other pair of neighbours is split by a break (0.94 um between the gates).
+
+In the gate-contact band every gate of either row has poly, so each gate joins one pad of its net by a poly strap, and the model chooses which gates share a pad. A pad and the gates it joins form a group whose strap spans them, and the groups keep poly.2 to each other across both rows. This holds 0.36 um between gates of different nets, 0.42 um from a pad to other poly and 0.48 um between pads of different nets. A pad may sit off its gates.
+
+The model minimises three goals in turn, each proved optimal before the next is minimised with the ones before it held: the width in sites, then the number of breaks, then a wire estimate (the x span of each routed net's contacts and pads, plus the extent of each row, so that a shared diffusion is not stretched). The x of every column is then found by a longest-path pass over the solution's orders: the pitch between row neighbours, the band pitches between every item of neighbouring groups, and one x for an N and a P gate that the solution lines up. Any width left inside the last site moves the columns right, up to 0.04 um, so that the first contact sits at 0.30 um where a net crosses the band at the cell edge.
+
+### Router
+
+The router's grid has a column at every contact, pad and pin x, and one 0.17 um inside each side, and five levels at the free met1 tracks (y = 0.51, 0.85, 1.19, 1.53 and 1.87 um). The li1 levels are 0.34 um apart, so li1 on neighbouring levels keeps li.3 exactly. Each grid point carries an li1 square, an mcon and a met1 landing (the 0.29 x 0.23 um landing of the kit's L1M1_PR), and li1 and met1 edges join neighbouring points along a level and between levels.
+
+| Conflict | Rule |
+|---|---|
+| li1 of different nets, or li1 of one net with a notch between, closer than 0.17 um | li.3 |
+| met1 closer than 0.14 um | m1.2 |
+| two mcons closer than 0.19 um, whatever their nets | ct.2 |
+| li1 closer than li.3 to another net's contact or pad | li.3 |
+| another net's met1 or any other mcon beside a pin's access point, where a block router drops its own landing | m1.2, ct.2 |
+
+Spacing is measured corner to corner as the larger of the x and y gaps, which is stricter than the Euclidean distance. A notch between two pieces of one net is allowed only where another piece of the net fills it. Each net is a flow of one unit from a root terminal to each other contact and pad, one commodity each. A rail net that drives a gate takes its flow from any of its contacts. Each pin asks for two access points on the site grid (x = 0.23 + 0.46 k) that its li1 reaches, each a commodity of its own, and the router minimises, in turn, the pins that get only one, and then the wire length (met1 counted twice and each mcon as 0.5 um of li1). A net may not run more than two sites past its own terminals.
+
+When the router proves a placement unroutable, that placement's orders and orientations are cut from the placement model and the next best placement is tried, up to 12 placements.
+
+### Solver use and reports
+
+Every solve runs on one worker with seed 1 and stops after a count of conflicts (2 000 000 by default, `--conflicts` of `scant.build`). CP-SAT offers no limit on search branches, so its conflict count is the limit, and the report gives the branches beside it. A solve that ends anything but OPTIMAL or INFEASIBLE stops the build with the cell's name and the limit, and nothing of the cell is written.
+
+`scant.build` writes each placed cell's record to `build/reports/layout/CELL.txt`, and `make views` copies it into `reports/layout/`. It gives the width, the breaks, every solve with its model size, branches, conflicts and objective, each pin's access points and the order of each row.
+
+| Cell | Width | Breaks N / P | Pins and access points | Report |
+|---|---|---|---|---|
+| CLKINV_1 | 3 sites, the least that the placement model allows | 0 / 0 | A 2, Y 2 | `reports/layout/CLKINV_1.txt` |
+| TIEHL | 3 sites, the least that the placement model allows | 0 / 0 | HI 2, LO 2 | `reports/layout/TIEHL.txt` |
+
+### Cases with a known optimum
+
+`tests/cases/layout/` holds small cells whose optimum is worked out from the pitches in each file's comments, and `tests/test_place_route.py` requires that exact optimum of each.
+
+| Case | Devices | Optimum | Measured |
+|---|---|---|---|
+| `BALANCED_INV` | one N finger, two P fingers of 0.71 um | 3 sites, no break, 2 access points a pin | the same |
+| `NAND2_STACK` | N stack with an uncontacted middle node, P in parallel, A and B both pins | 3 sites, no break | the same |
+| `FOLDED_INV` | drive 2: N 2 fingers, P 4 fingers | 5 sites, no break, 2 access points a pin | the same |
+| `SPLIT_BUF` | two stages of unequal finger widths | 5 sites, one break a row | the same |
+| `CLOCKED_INV` | clocked inverter with its clock devices on the rail side | 4 sites, no break | the same |
 
 ## Logical effort
 
