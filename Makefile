@@ -39,10 +39,11 @@ views: characterise
 	cp $(BUILD)/reports/layout/*.txt reports/layout/
 
 # the least width of the fit study's DIV2 that the placer and router prove, or where their search stops
+DIV2_CONFLICTS := 300000
 div2-width: $(VENV)/installed
 	mkdir -p $(BUILD)/reports/layout reports/layout
 	rm -f $(BUILD)/reports/layout/DIV2.txt
-	$(PY) -m scant.layout.generate tests/cases/layout/DIV2.toml --report $(BUILD)/reports/layout/DIV2.txt \
+	$(PY) -m scant.layout.generate tests/cases/layout/DIV2.toml --conflicts $(DIV2_CONFLICTS) --report $(BUILD)/reports/layout/DIV2.txt \
 		|| echo "div2-width: the search stopped; its report says where"
 	cp $(BUILD)/reports/layout/DIV2.txt reports/layout/
 

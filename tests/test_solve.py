@@ -83,3 +83,14 @@ def test_bad_case_file_is_refused(tmp_path, text, says):
     case.write_text(text)
     with pytest.raises(LayoutError, match=f"BROKEN: case file .*{says}"):
         generate.read_case(case)
+
+
+PLACED = [name for name, module in cells.CELLS.items() if not hasattr(module, "layout")]
+
+
+@pytest.mark.parametrize("name", PLACED)
+def test_committed_layout_report_is_what_the_placer_and_router_give(name):
+    _, record = cells.draw(name, cells.devices(name, cells.read_sizes(name)))
+    fresh = record.report(f"cells/sizes/{name}.toml")
+    print(fresh)
+    assert fresh == (ROOT / "reports" / "layout" / f"{name}.txt").read_text()

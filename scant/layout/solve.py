@@ -1,6 +1,7 @@
 """CP-SAT runs of the placer and router."""
 
 import dataclasses
+import math
 
 from ortools.sat.python import cp_model
 
@@ -50,6 +51,8 @@ def solve(model, cell, what, conflicts=CONFLICTS, linearization=1):
         return solver, run
     if status != cp_model.OPTIMAL:
         limit = "the conflict limit" if solver.num_conflicts >= conflicts else "its search"
+        found = f", best found {run.objective}" if status == cp_model.FEASIBLE else ", nothing found"
         raise SolveError(cell, f"the {what} model ended {run.status} at {limit} ({solver.num_conflicts} of {conflicts} "
-                               f"conflicts, {solver.num_branches} branches); nothing was written")
+                               f"conflicts, {solver.num_branches} branches{found}, bound {math.ceil(solver.best_objective_bound - 1e-9)}); "
+                               f"nothing was written")
     return solver, run
