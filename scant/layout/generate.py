@@ -5,7 +5,6 @@ import pathlib
 import sys
 import tomllib
 
-from .. import template as t
 from . import place, route
 from .form import Device, Layout, LayoutError
 from .solve import CONFLICTS, SolveError
@@ -76,7 +75,8 @@ def attempts(model, name, ports, pins, devices, outputs, conflicts, placements, 
             if placement.sites == first:
                 proved = "the least that the placement model allows"
             else:
-                proved = f"after every placement of {first} to {placement.sites - 1} sites tried so far failed to route"
+                proved = (f"wider than the placement model's least of {first} sites, because every order of fewer sites was "
+                          f"placed once, with the pads that the placer gave it, and proved unroutable")
             layout = Layout(name, placement.sites, list(ports), list(devices), strips=placement.strips,
                             contacts=placement.gate_contacts(), wires=routed.wires,
                             pins={port: routed.pins[port][0] for port in pins}, outputs=tuple(outputs))

@@ -38,12 +38,6 @@ def chebyshev(a, b):
     return max(a[0] - b[2], b[0] - a[2], a[1] - b[3], b[1] - a[3], 0)
 
 
-def spaced(layer, a, b, same):
-    """Whether two shapes of one layer break its spacing: any gap under it between nets, a notch within one."""
-    gap = chebyshev(a, b)
-    return (gap < SPACE[layer]) if not same else (0 < gap < SPACE[layer])
-
-
 @dataclasses.dataclass
 class Routed:
     wires: list
@@ -54,7 +48,7 @@ class Routed:
 class Grid:
     """Nodes at the placed columns and pin columns on the five li1 levels, which are also the met1 tracks."""
 
-    def __init__(self, placement, ports):
+    def __init__(self, placement):
         width = placement.width
         xs = {x for _, x, _ in placement.contacts()} | {pad.x for pad in placement.pads}
         xs |= set(t.site_columns(placement.sites)) | {t.LI_SIDE + HALF, width - t.LI_SIDE - HALF}
@@ -115,7 +109,7 @@ class Model:
 
     def __init__(self, placement, ports):
         self.placement, self.ports = placement, list(ports)
-        self.grid = grid = Grid(placement, ports)
+        self.grid = grid = Grid(placement)
         model = self.model = cp_model.CpModel()
         pads = {pad.net for pad in placement.pads}
         wanted = terminals(placement)
@@ -240,8 +234,6 @@ class Model:
     def bridges(self, layer, region):
         """Elements of the layer whose box covers the region between two facing shapes."""
         boxes, indexes = self.boxes[layer]
-        if region is None:
-            return []
         covers = (boxes[:, 0] <= region[0]) & (boxes[:, 1] <= region[1]) & (boxes[:, 2] >= region[2]) & (boxes[:, 3] >= region[3])
         return [indexes[i] for i in numpy.nonzero(covers)[0]]
 

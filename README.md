@@ -143,13 +143,15 @@ Every solve runs on one worker with seed 1 and stops after a count of conflicts 
 
 `tests/cases/layout/` holds small cells whose optimum is worked out from the pitches in each file's comments, and `tests/test_place_route.py` requires that exact optimum of each.
 
-| Case | Devices | Optimum | Measured |
-|---|---|---|---|
-| `BALANCED_INV` | one N finger, two P fingers of 0.71 um | 3 sites, no break, 2 access points a pin | the same |
-| `NAND2_STACK` | N stack with an uncontacted middle node, P in parallel, A and B both pins | 3 sites, no break | the same |
-| `FOLDED_INV` | drive 2: N 2 fingers, P 4 fingers | 5 sites, no break, 2 access points a pin | the same |
-| `SPLIT_BUF` | two stages of unequal finger widths | 5 sites, one break a row | the same |
-| `CLOCKED_INV` | clocked inverter with its clock devices on the rail side | 4 sites, no break | the same |
+| Case | Devices | Worked optimum | Measured width, breaks N / P | Access points |
+|---|---|---|---|---|
+| `BALANCED_INV` | one N finger, two P fingers of 0.71 um | 3 sites, no break, 2 a pin | 3 sites, 0 / 0 | A 2, Y 2 |
+| `NAND2_STACK` | N stack with an uncontacted middle node, P in parallel, A and B both pins | 3 sites, no break | 3 sites, 0 / 0 | A 2, B 2, Y 2 |
+| `FOLDED_INV` | drive 2: N 2 fingers, P 4 fingers | 5 sites, no break, 2 a pin | 5 sites, 0 / 0 | A 2, Y 2 |
+| `SPLIT_BUF` | two stages of unequal finger widths | 5 sites, one break a row | 5 sites, 1 / 1 | A 2, Y 2 |
+| `CLOCKED_INV` | clocked inverter, CK on the N row and CKB on the P row, both on the rail side | 4 sites, no break | 4 sites, 0 / 0 | A 2, CK 2, CKB 2, Y 2 |
+
+The measured figures are from `python -m scant.layout.generate` on each case file on 2026-12-20, on the commit that added this table. The first runs of `NAND2_STACK` and `CLOCKED_INV` missed their optimum, because a met1 run between landings on neighbouring tracks was narrower than the landings and left a notch that the router would not draw, so no net could cross the band on met1. The run is now as wide as a landing.
 
 ## Logical effort
 
