@@ -39,7 +39,7 @@ views: characterise
 	cp $(BUILD)/reports/layout/*.txt reports/layout/
 
 # the least width of the fit study's DIV2 that the placer and router prove, or where their search stops
-DIV2_CONFLICTS := 300000
+DIV2_CONFLICTS := 100000
 div2-width: $(VENV)/installed
 	mkdir -p $(BUILD)/reports/layout reports/layout
 	rm -f $(BUILD)/reports/layout/DIV2.txt

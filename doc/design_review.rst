@@ -77,9 +77,10 @@ Rows of the design review
        li.3 as conflicts, and the ``NAND2_STACK`` and ``CLOCKED_INV`` cases in
        ``tests/cases/layout/`` place and route neighbouring gates with pads of
        their own at their worked optimum (``tests/test_place_route.py``).
-       DIV2's width from the placer and router is in
-       ``reports/layout/DIV2.txt`` (DIV2_RESULT). DIV2 drawn as a cell is
-       open.
+       ``reports/layout/DIV2.txt`` records DIV2 on the placer and router:
+       the study's order places at 18 sites and is proved unroutable, and the
+       placement model stops at its conflict limit with a lower bound of 15
+       sites. DIV2's width and DIV2 drawn as a cell are open.
    * - R4
      - moderate
      - With met1 tracks at y = 0.34 j, a 0.14 um wire on the track at 0.34 um
@@ -299,8 +300,9 @@ the first cells, D5 to D9 from a review of the changed plan.
        named. The placer moves every column right by up to 0.04 um when the
        last site has room, which puts the first contact at 0.30 um, and the
        router's grid has a column 0.17 um inside each side for an edge
-       crossing. DIV2 placed and routed is recorded in
-       ``reports/layout/DIV2.txt`` (DIV2_RESULT).
+       crossing. DIV2 placed and routed at its least width is open, because
+       the placement model stops at its conflict limit
+       (``reports/layout/DIV2.txt``).
    * - D7
      - serious
      - From a balanced start with N at its 0.42 um floor, a single inverter

@@ -518,8 +518,9 @@ with the changes.
    between pads of different nets, which holds for a pad anywhere in the
    band.
 
-Two results of this study are left to the placer and router, which do not
-exist yet. A met1 jumper may cross the band at a diffusion column. Its mcons
+Two results of this study were left to the placer and router, which came
+later (see Placed and routed below). A met1 jumper may cross the band at a
+diffusion column. Its mcons
 sit at y 0.425 to 0.595 on the N contact li1 and at y 1.785 to 1.955 on the P
 contact li1, and its met1 is 0.23 um wide from y 0.365 to 2.015, 0.195 um
 from each rail (met1.2 asks for 0.14). Such a crossing costs no band pad, but
@@ -533,6 +534,38 @@ established, and it stays open on the pending list
 (``own:study:div2_fit``) until the placer and router wire DIV2. If they find
 no wiring at 22 sites, the next step is 24 sites, which is larger than
 dfrtp_1 and should instead reopen the choice of row height.
+
+Placed and routed
+-----------------
+
+``make div2-width`` gives the 28 devices of the table above
+(``tests/cases/layout/DIV2.toml``) to the placer and router of the dense
+columns, with a limit of 100 000 conflicts a solve, and writes
+``reports/layout/DIV2.txt``. The search starts from this study's order of
+20 sites (the Placement section), given in the case file as a start that the
+placer may leave. The run on 2026-12-20 took 14 minutes on one core and gave
+the following.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Result
+   * - This study's order, with the orders held
+     - 18 sites, proved the least for that order, with three breaks. The
+       dense columns take the order two sites narrower than the site grid.
+   * - Routing of that placement
+     - proved unroutable (INFEASIBLE after 998 conflicts), so its order is
+       cut from the placement model
+   * - Placement model, every order
+     - stopped at the limit of 100 000 conflicts with no other placement
+       found and a lower bound of 15 sites
+
+DIV2's least width is therefore not proved. The models show that no
+placement is narrower than 15 sites and that the study's order does not wire
+at its least width of 18 sites. No wired DIV2 has been found yet, so the
+22 sites of the plan are neither confirmed nor refuted, and
+``own:study:div2_fit`` stays on the pending list with these figures.
 
 Rules from this study
 ---------------------

@@ -1,14 +1,15 @@
-"""Solver limits of the placer and router."""
+"""Solver limits and input checks of the placer and router."""
 
+import dataclasses
+import pathlib
 import subprocess
 import sys
-import pathlib
 
 import pytest
 
 from scant import cells
 from scant.layout import generate, route
-from scant.layout.form import LayoutError
+from scant.layout.form import Device, LayoutError
 from scant.layout.solve import Run, SolveError
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -23,8 +24,8 @@ def test_routing_stopped_by_too_small_a_conflict_limit_names_the_cell_and_limit(
     with pytest.raises(SolveError) as error:
         generate.generate("TIEHL", devices, ports, conflicts=10)
     print(error.value)
-    assert str(error.value).startswith("TIEHL: the ") and "at the conflict limit" in str(error.value)
-    assert "of 10 conflicts" in str(error.value) and "nothing was written" in str(error.value)
+    assert str(error.value).startswith("TIEHL: the ") and "at the conflict limit of 10 (" in str(error.value)
+    assert "nothing was written" in str(error.value)
 
 
 def test_enough_conflicts_gives_optimal_placement_and_routing():
@@ -57,7 +58,7 @@ def test_build_stopped_by_its_limit_writes_nothing(tmp_path):
     done = subprocess.run([sys.executable, "-m", "scant.build", "--build", str(build), "--conflicts", "10", "TIEHL"],
                           cwd=ROOT, capture_output=True, text=True, timeout=300)
     print(done.stderr)
-    assert done.returncode == 1 and "TIEHL: the " in done.stderr and "of 10 conflicts" in done.stderr
+    assert done.returncode == 1 and "TIEHL: the " in done.stderr and "conflict limit of 10 (" in done.stderr
     assert not list(build.glob("mag/*")) and not list(build.glob("reports/**/*.txt"))
     assert not (build / "views" / "lef" / "TIEHL.lef").exists() and not (build / "views" / "spice" / "TIEHL.spice").exists()
 
@@ -74,7 +75,7 @@ def test_study_command_reports_where_its_search_stopped(tmp_path):
     assert done.returncode == 1 and "TIEHL: the " in done.stderr and "conflict limit" in done.stderr
     text = report.read_text()
     print(text)
-    assert "width: not proved" in text and "stopped: TIEHL: the " in text and "of 10 conflicts" in text
+    assert "width: not proved" in text and "stopped: TIEHL: the " in text and "conflict limit of 10 (" in text
 
 
 @pytest.mark.parametrize("text, says", [("ports = [\n", "not valid TOML"), ('ports = ["A"]\n', "names no devices")])
@@ -94,3 +95,70 @@ def test_committed_layout_report_is_what_the_placer_and_router_give(name):
     fresh = record.report(f"cells/sizes/{name}.toml")
     print(fresh)
     assert fresh == (ROOT / "reports" / "layout" / f"{name}.txt").read_text()
+
+
+# device lists the placer refuses
+
+def inverter(**change):
+    devices = [Device("MN", "n", "Y", "A", "VGND", 1, 420), Device("MP", "p", "Y", "A", "VPWR", 2, 710)]
+    devices[0] = dataclasses.replace(devices[0], **change.get("n", {}))
+    devices[1] = dataclasses.replace(devices[1], **change.get("p", {}))
+    return devices
+
+
+@pytest.mark.parametrize("change, says", [
+    ({"n": {"kind": "x"}}, "device MN has kind 'x'"),
+    ({"n": {"fingers": 0}}, "device MN has 0 fingers"),
+    ({"p": {"fingers": 1.5}}, "device MP has 1.5 fingers"),
+    ({"p": {"fingers": True}}, "device MP has True fingers"),
+    ({"n": {"width": 415}}, "device MN has fingers of 415 nm, outside the template's n-finger limits 420 to 450 nm"),
+    ({"n": {"width": 455}}, "device MN has fingers of 455 nm, outside"),
+    ({"p": {"width": 870}}, "device MP has fingers of 870 nm, outside the template's p-finger limits 420 to 865 nm"),
+    ({"p": {"width": 712}}, "device MP has fingers of 712 nm, off the 5 nm grid"),
+    ({"p": {"name": "MN"}}, "device MN is named twice"),
+    ({"n": {"gate": ""}}, "device MN has a net '' that is not a name"),
+])
+def test_bad_device_is_refused_naming_the_cell(change, says):
+    with pytest.raises(LayoutError) as error:
+        generate.check_devices("INV", inverter(**change), ["A", "Y"])
+    print(error.value)
+    assert str(error.value).startswith("INV: ") and says in str(error.value)
+
+
+@pytest.mark.parametrize("change", [{"n": {"width": 420}}, {"n": {"width": 450}}, {"p": {"width": 420}}, {"p": {"width": 865}}])
+def test_fingers_at_the_limits_are_accepted(change):
+    generate.check_devices("INV", inverter(**change), ["A", "Y"])
+
+
+def test_port_on_no_device_and_no_devices_are_refused():
+    with pytest.raises(LayoutError, match=r"INV: ports \['B'\] touch no device"):
+        generate.check_devices("INV", inverter(), ["A", "B", "Y"])
+    with pytest.raises(LayoutError, match="INV: the placer was given no devices"):
+        generate.generate("INV", [], ["A"])
+
+
+# a start order that the search begins from
+
+def test_start_order_is_only_a_start():
+    devices, ports = inverter(), ["VGND", "VNB", "VPB", "VPWR", "A", "Y"]
+    result = generate.generate("INV", devices, ports, start={"n": ["MN~"], "p": ["MP", "MP~"]})
+    print("\n".join(result.log))
+    assert result.log[0].startswith("start order width: ") and result.layout.sites == 3
+
+
+@pytest.mark.parametrize("start, says", [
+    ({"n": ["MN"], "p": ["MP", "MP", "MP"]}, "names MP more often than it has fingers"),
+    ({"n": ["MN"], "p": ["MP", "MX"]}, "names MX more often than it has fingers, or a device that is not in the row"),
+    ({"n": ["MN"], "p": ["MP"]}, r"the start order of the p row leaves out \['MP'\]"),
+])
+def test_bad_start_order_is_refused(start, says):
+    with pytest.raises(LayoutError, match=f"INV: .*{says}"):
+        generate.generate("INV", inverter(), ["A", "Y"], start=start)
+
+
+@pytest.mark.parametrize("text", ['[start]\nn = "MN"\n', '[start]\nq = ["MN"]\n'])
+def test_garbled_start_table_is_refused(tmp_path, text):
+    case = tmp_path / "INV.toml"
+    case.write_text(text)
+    with pytest.raises(LayoutError, match=r"INV: case file .*\[start\] needs lists n and p"):
+        generate.read_start(case)

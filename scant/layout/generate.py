@@ -5,7 +5,8 @@ import pathlib
 import sys
 import tomllib
 
-from . import place, route
+from .. import template as t
+from . import geometry, place, route
 from .form import Device, Layout, LayoutError
 from .solve import CONFLICTS, SolveError
 
@@ -47,12 +48,53 @@ def signal_ports(ports):
     return [port for port in ports if port not in RAILS_AND_WELLS]
 
 
-def generate(name, devices, ports, outputs=(), conflicts=CONFLICTS, placements=PLACEMENTS):
-    """Place, then route; a placement that the router proves unroutable is cut and the next best is placed."""
+def check_devices(name, devices, ports):
+    """Refuse a device list that the template can't place, naming the cell and the device."""
+    if not devices:
+        raise LayoutError(name, "the placer was given no devices")
+    seen = set()
+    for device in devices:
+        if device.name in seen:
+            raise LayoutError(name, f"device {device.name} is named twice")
+        seen.add(device.name)
+        if device.kind not in ("n", "p"):
+            raise LayoutError(name, f"device {device.name} has kind {device.kind!r}, not 'n' or 'p'")
+        if not isinstance(device.fingers, int) or isinstance(device.fingers, bool) or device.fingers < 1:
+            raise LayoutError(name, f"device {device.name} has {device.fingers!r} fingers; it needs a whole number of at least 1")
+        low, high = t.finger_limits(device.kind)
+        if not isinstance(device.width, int) or isinstance(device.width, bool) or not low <= device.width <= high:
+            raise LayoutError(name, f"device {device.name} has fingers of {device.width!r} nm, outside the template's "
+                                    f"{device.kind}-finger limits {low} to {high} nm")
+        if device.width % t.GRID:
+            raise LayoutError(name, f"device {device.name} has fingers of {device.width} nm, off the {t.GRID} nm grid")
+        for net in (device.drain, device.gate, device.source):
+            if not isinstance(net, str) or not net:
+                raise LayoutError(name, f"device {device.name} has a net {net!r} that is not a name")
+    nets = {net for device in devices for net in (device.drain, device.gate, device.source)}
+    if loose := [port for port in signal_ports(ports) if port not in nets]:
+        raise LayoutError(name, f"ports {loose} touch no device")
+
+
+def generate(name, devices, ports, outputs=(), conflicts=CONFLICTS, placements=PLACEMENTS, start=None):
+    """Place, then route; a placement that the router proves unroutable is cut and the next best is placed.
+
+    start gives an order of each row's devices that the search begins from, without holding it there.
+    """
+    check_devices(name, devices, ports)
     pins = signal_ports(ports)
-    model = place.Model(name, devices, pins)
+    model = place.Model(name, devices, pins, start=start)
     log = []
     try:
+        if start:
+            # the start order is placed and routed first, and cut if it can't be wired
+            solver, runs = model.warm(start, conflicts)
+            log += [f"{run.what}: {run.line()}" for run in runs]
+            placement = place.extract(model, solver, runs)
+            routed, runs = route.route(placement, pins, conflicts)
+            log += [f"{run.what}, start order: {run.line()}" for run in runs]
+            log.append(f"start order at {placement.sites} sites: {'routed' if routed else 'proved unroutable, its order is cut'}")
+            if not routed:
+                model.cut(solver)
         return attempts(model, name, ports, pins, devices, outputs, conflicts, placements, log)
     except SolveError as error:
         error.log = log + [f"stopped: {error}"]
@@ -62,7 +104,7 @@ def generate(name, devices, ports, outputs=(), conflicts=CONFLICTS, placements=P
 def attempts(model, name, ports, pins, devices, outputs, conflicts, placements, log):
     first = None
     for attempt in range(1, placements + 1):
-        solver, runs = place.optimise(model.model, "placement", model.goals, conflicts, name)
+        solver, runs = place.optimise(model.model, "placement", model.goals, conflicts, name, place.LINEARIZATION)
         log += [f"{run.what}, try {attempt}: {run.line()}" for run in runs]
         if solver is None:
             raise LayoutError(name, f"no placement is left after {attempt - 1} that the router could not wire")
@@ -80,6 +122,7 @@ def attempts(model, name, ports, pins, devices, outputs, conflicts, placements, 
             layout = Layout(name, placement.sites, list(ports), list(devices), strips=placement.strips,
                             contacts=placement.gate_contacts(), wires=routed.wires,
                             pins={port: routed.pins[port][0] for port in pins}, outputs=tuple(outputs))
+            geometry.check(layout)
             return Result(layout, placement, routed, log, proved)
         model.cut(solver)
     raise SolveError(name, f"no routable placement within the limit of {placements} placements "
@@ -108,6 +151,17 @@ def read_case(path):
     return name, devices, ["VGND", "VNB", "VPB", "VPWR"] + list(case.get("ports", []))
 
 
+def read_start(path):
+    """{row: [device, ...]} of a case file's start order, None where it gives none."""
+    start = tomllib.loads(pathlib.Path(path).read_text()).get("start")
+    if start is None:
+        return None
+    if not isinstance(start, dict) or set(start) - {"n", "p"} or not all(
+            isinstance(order, list) and all(isinstance(word, str) for word in order) for order in start.values()):
+        raise LayoutError(pathlib.Path(path).stem, f"case file {path}: [start] needs lists n and p of device names")
+    return start
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m scant.layout.generate",
                                      description="Place and route a layout case file and write its solver report.")
@@ -119,7 +173,8 @@ def main(argv=None):
     failed = 0
     try:
         name, devices, ports = read_case(args.case)
-        text = generate(name, devices, ports, conflicts=args.conflicts, placements=args.placements).report(args.case)
+        text = generate(name, devices, ports, conflicts=args.conflicts, placements=args.placements,
+                        start=read_start(args.case)).report(args.case)
     except SolveError as error:
         # a study keeps the record of where its search stopped
         print(f"scant: {error}", file=sys.stderr)

@@ -16,6 +16,8 @@ POLY_SPACE = t.RULE["poly.2"]
 FIRST_GATE = t.FIRST_CONTACT + t.CONTACT_TO_GATE
 BREAK_PITCH = 2 * t.CONTACT_TO_GATE + t.ISLAND_PITCH  # gates either side of a diffusion break
 EDGE_ROOM = t.EDGE_CROSSING_CONTACT - t.FIRST_CONTACT
+# the full relaxation of the row circuits bounds the width far sooner on a large cell
+LINEARIZATION = 2
 
 
 @dataclasses.dataclass(frozen=True)
@@ -96,7 +98,7 @@ def upper_width(rows):
 class Model:
     """The CP-SAT placement model of one cell."""
 
-    def __init__(self, name, devices, ports, least_sites=0):
+    def __init__(self, name, devices, ports, least_sites=0, start=None):
         self.name = name
         self.rows = fingers(devices)
         if not any(self.rows.values()):
@@ -107,7 +109,7 @@ class Model:
         self.sites = model.new_int_var(max(1, least_sites), math.ceil(top / t.SITE_WIDTH), "sites")
         width = t.SITE_WIDTH * self.sites
         self.x, self.flipped, self.arcs, self.shares = {}, {}, {}, {}
-        self.row_length, self.gains = {}, {}
+        self.row_length, self.gains, self.joined = {}, {}, []
         spans = []
 
         # row orders as circuits through a depot
@@ -213,7 +215,7 @@ class Model:
         # width first, then breaks, then the wire estimate, each proved in turn
         self.breaks = sum(len(members) - 1 for members in self.rows.values() if members) - sum(self.shares.values())
         self.goals = [("width", self.sites), ("breaks", self.breaks), ("wire", sum(spans))]
-        self.hint()
+        self.hint(start)
         self.cuts = 0
 
     def junction(self, row, a, b, arc):
@@ -230,6 +232,7 @@ class Model:
                         model.add_implication(joined, self.flipped[key] if flip else self.flipped[key].Not())
                     pitch[joined] = t.GATE_PITCH if net in self.bare else t.CONTACTED_PITCH
         share = sum(pitch)
+        self.joined += list(pitch)
         if pitch:
             model.add(share <= 1)
             self.shares[(row, a, b)] = share
@@ -237,22 +240,27 @@ class Model:
         self.gains.setdefault(row, []).append(gain)
         model.add(self.x[(row, b)] - self.x[(row, a)] >= BREAK_PITCH - gain).only_enforce_if(arc)
 
-    def hint(self):
-        """Start the search from a placement that always fits: every finger an island, every gate its own pad."""
+    def hint(self, start=None):
+        """Start the search from a placement that always fits: every finger an island and every gate its own pad,
+        with the fingers in the order and orientation given for each row, or as listed."""
         # rows interleave, so neighbours across the band are half a step apart
         model, step = self.model, 2 * max(BREAK_PITCH // 2, t.PAD_PITCH) + 2 * 2 * t.GRID
-        start = {"n": FIRST_GATE, "p": FIRST_GATE + step // 2}
+        first = {"n": FIRST_GATE, "p": FIRST_GATE + step // 2}
         where = {}
         for row, members in self.rows.items():
-            for index in range(len(members)):
-                where[(row, index)] = start[row] + step * index
+            sequence = self.sequence(row, (start or {}).get(row))
+            for position, (index, flipped) in enumerate(sequence):
+                where[(row, index)] = first[row] + step * position
                 model.add_hint(self.x[(row, index)], where[(row, index)])
-                model.add_hint(self.flipped[(row, index)], False)
+                model.add_hint(self.flipped[(row, index)], flipped)
+            following = {a: b for (a, _), (b, _) in zip(sequence, sequence[1:])}
+            ends = (sequence[0][0], sequence[-1][0]) if sequence else (None, None)
             for (arc_row, a, b), arc in self.arcs.items():
                 if arc_row == row:
-                    last = len(members) - 1
-                    model.add_hint(arc, (a is None and b == 0) or (b is None and a == last) or
-                                   (a is not None and b is not None and b == a + 1))
+                    model.add_hint(arc, (a is None and b == ends[0]) or (b is None and a == ends[1]) or
+                                   (a is not None and b is not None and following.get(a) == b))
+        for literal in self.joined:
+            model.add_hint(literal, False)
         for net, pads in self.groups.items():
             members = sorted((key for key, name, p in self.assign if name == net and p == 0), key=lambda key: where[key])
             for p, (present, x, low, high) in enumerate(pads):
@@ -261,6 +269,44 @@ class Model:
                 for key in members:
                     model.add_hint(self.assign[(key, net, p)], key == members[p])
         model.add_hint(self.sites, math.ceil((max(where.values()) + FIRST_GATE) / t.SITE_WIDTH))
+
+    def warm(self, start, conflicts):
+        """Place the start order itself, with the orders held, and hint the model with it: (solver, runs)."""
+        held = self.model.clone()
+        for row in self.rows:
+            sequence = self.sequence(row, start.get(row))
+            following = {a: b for (a, _), (b, _) in zip(sequence, sequence[1:])}
+            for index, flipped in sequence:
+                held.add(self.flipped[(row, index)] == flipped)
+            held.add(self.arcs[(row, None, sequence[0][0])] == 1)
+            for a, b in following.items():
+                held.add(self.arcs[(row, a, b)] == 1)
+        solver, runs = optimise(held, "start order", self.goals, conflicts, self.name, LINEARIZATION)
+        if solver is None:
+            raise LayoutError(self.name, "the start order can't be placed")
+        self.model.clear_hints()
+        self.model.proto.solution_hint.vars.extend(range(len(self.model.proto.variables)))
+        self.model.proto.solution_hint.values.extend(solver.response_proto.solution)
+        return solver, runs
+
+    def sequence(self, row, order):
+        """[(finger index, flipped)] of a row from an order of device names, ~ marking a flipped finger."""
+        members = self.rows[row]
+        if order is None:
+            return [(index, False) for index in range(len(members))]
+        free = {}
+        for index, finger in enumerate(members):
+            free.setdefault(finger.device, []).append(index)
+        out = []
+        for word in order:
+            device, flipped = word.rstrip("~"), word.endswith("~")
+            if not free.get(device):
+                raise LayoutError(self.name, f"the start order of the {row} row names {device} more often than it has fingers, "
+                                             f"or a device that is not in the row")
+            out.append((free[device].pop(0), flipped))
+        if any(free.values()):
+            raise LayoutError(self.name, f"the start order of the {row} row leaves out {sorted(d for d, rest in free.items() if rest)}")
+        return out
 
     def cut(self, solver):
         """Exclude the orders and orientations of the last solution."""
@@ -413,7 +459,7 @@ def optimise(model, what, goals, conflicts, name, linearization=1):
 def place(name, devices, ports=(), least_sites=0, conflicts=CONFLICTS):
     """The cell's placement at its least width in sites, then fewest breaks, then least wire estimate."""
     model = Model(name, devices, ports, least_sites)
-    solver, runs = optimise(model.model, "placement", model.goals, conflicts, name)
+    solver, runs = optimise(model.model, "placement", model.goals, conflicts, name, LINEARIZATION)
     if solver is None:
         raise LayoutError(name, "the placement model is infeasible")
     return extract(model, solver, runs)

@@ -50,9 +50,9 @@ def solve(model, cell, what, conflicts=CONFLICTS, linearization=1):
     if status == cp_model.INFEASIBLE:
         return solver, run
     if status != cp_model.OPTIMAL:
-        limit = "the conflict limit" if solver.num_conflicts >= conflicts else "its search"
+        limit = f"the conflict limit of {conflicts}" if solver.num_conflicts >= conflicts else f"its search, under the conflict limit of {conflicts}"
         found = f", best found {run.objective}" if status == cp_model.FEASIBLE else ", nothing found"
-        raise SolveError(cell, f"the {what} model ended {run.status} at {limit} ({solver.num_conflicts} of {conflicts} "
-                               f"conflicts, {solver.num_branches} branches{found}, bound {math.ceil(solver.best_objective_bound - 1e-9)}); "
+        raise SolveError(cell, f"the {what} model ended {run.status} at {limit} ({solver.num_conflicts} conflicts counted, "
+                               f"{solver.num_branches} branches{found}, bound {math.ceil(solver.best_objective_bound - 1e-9)}); "
                                f"nothing was written")
     return solver, run

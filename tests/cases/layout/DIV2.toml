@@ -226,3 +226,9 @@ gate = "qn"
 source = "VPWR"
 fingers = 1
 width = 0.84
+
+# The search starts from the fit study's order of 20 sites on the site grid (its Placement section),
+# with ~ marking a finger whose source is on its left. The placer is free to leave it.
+[start]
+n = ["MN1", "MN8~", "MN7~", "MN6~", "MN4", "MN3", "MN5~", "MN9~", "MN12", "MN13", "MN11~", "MN10~", "MN14", "MN2~"]
+p = ["MP1", "MP7~", "MP8", "MP13~", "MP12~", "MP9", "MP5", "MP3~", "MP4~", "MP6", "MP11", "MP10~", "MP14", "MP2~"]

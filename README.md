@@ -96,9 +96,9 @@ The band pitches apply across both rows, because a pad in the band sees the poly
 
 The narrowest N finger is 0.42 um, not the 0.36 um that areaid.sc allows, because the kit's combined ngspice models bin nfet_01v8 from 0.42 um and refuse anything narrower. This stays on the pending list as a `tool:` row.
 
-A cell is described in the data form of `scant.layout.form`: its devices as fingers times width, diffusion strips with the x of each contact and gate column, gate contacts with the gate columns they join, and li1, mcon and met1 wires. `scant.layout.geometry` holds the geometry of contacts, pads, gates and pins, derives every shape of the cell from the form and checks the cell against the template. `scant.layout.magic` paints the shapes that the geometry gives it. It writes a Magic Tcl script that paints it with the kit's layers (`scnfet`, `scpfethvt`, `ndiff`, `pc`, `li`, `mcon`, `m1`, `nwell` and so on), labels the ports, sets `FIXED_BBOX` and the LEF properties, saves the `.mag` and writes the LEF with plain `lef write`. The implants are written as mask hints into the saved `.mag`, because Magic 8.3.629 drops mask hints set through its `property` command.
+A cell is described in the data form of `scant.layout.form`, which the placer and router fill (see Placement and routing): its devices as fingers times width, diffusion strips with the x of each contact and gate column, gate contacts with the gate columns they join, and li1, mcon and met1 wires. `scant.layout.geometry` holds the geometry of contacts, pads, gates and pins, derives every shape of the cell from the form and checks the cell against the template. `scant.layout.magic` paints the shapes that the geometry gives it. It writes a Magic Tcl script that paints it with the kit's layers (`scnfet`, `scpfethvt`, `ndiff`, `pc`, `li`, `mcon`, `m1`, `nwell` and so on), labels the ports, sets `FIXED_BBOX` and the LEF properties, saves the `.mag` and writes the LEF with plain `lef write`. The implants are written as mask hints into the saved `.mag`, because Magic 8.3.629 drops mask hints set through its `property` command.
 
-The fit study of DIV2 on this template is in `doc/div2_fit.rst`. It was made on the site-grid template that came first, and it led to the single contact a finger and the lower li1 pad. It found no wired order of DIV2's 28 devices at 20 to 26 sites, so DIV2's width (planned at 22 sites) stays open until the placer and router exist. The design review's faults with what covers each are in `doc/design_review.rst`.
+The fit study of DIV2 on this template is in `doc/div2_fit.rst`. It was made on the site-grid template that came first, and it led to the single contact a finger and the lower li1 pad. It found no wired order of DIV2's 28 devices at 20 to 26 sites. `make div2-width` runs the placer and router on the same 28 devices: the study's order places at 18 sites on the dense columns and is proved unroutable there, and at the limit of 100 000 conflicts the placement model proves no more than a lower bound of 15 sites and finds no other placement (`reports/layout/DIV2.txt`). DIV2's width, planned at 22 sites, therefore stays open. The design review's faults with what covers each are in `doc/design_review.rst`.
 
 ## Placement and routing
 
@@ -130,7 +130,7 @@ When the router proves a placement unroutable, that placement's orders and orien
 
 ### Solver use and reports
 
-Every solve runs on one worker with seed 1 and stops after a count of conflicts (2 000 000 by default, `--conflicts` of `scant.build`). CP-SAT offers no limit on search branches, so its conflict count is the limit, and the report gives the branches beside it. A solve that ends anything but OPTIMAL or INFEASIBLE stops the build with the cell's name and the limit, and nothing of the cell is written.
+Every solve runs on one worker with seed 1 and stops after a count of conflicts (2 000 000 by default, `--conflicts` of `scant.build`). CP-SAT offers no limit on search branches, so its conflict count is the limit, and the report gives the branches beside it. Both models use CP-SAT's full linear relaxation (linearization level 2), which bounds the width of a large cell and the wire of a routing far sooner than the default. A solve that ends anything but OPTIMAL or INFEASIBLE stops the build with the cell's name and the limit, and nothing of the cell is written.
 
 `scant.build` writes each placed cell's record to `build/reports/layout/CELL.txt`, and `make views` copies it into `reports/layout/`. It gives the width, the breaks, every solve with its model size, branches, conflicts and objective, each pin's access points and the order of each row.
 
@@ -138,6 +138,18 @@ Every solve runs on one worker with seed 1 and stops after a count of conflicts 
 |---|---|---|---|---|
 | CLKINV_1 | 3 sites, the least that the placement model allows | 0 / 0 | A 2, Y 2 | `reports/layout/CLKINV_1.txt` |
 | TIEHL | 3 sites, the least that the placement model allows | 0 / 0 | HI 2, LO 2 | `reports/layout/TIEHL.txt` |
+
+### DIV2's width
+
+`make div2-width` places and routes the 28 devices of the DIV2 fit study (`tests/cases/layout/DIV2.toml`) with a limit of 100 000 conflicts a solve and writes `reports/layout/DIV2.txt`, even when a solve stops, because the record of where it stopped is the figure. A case file may give a start order for each row (a `[start]` table of device names, `~` marking a flipped finger). The placer first places that order with the orders held, the router routes it, and an order that does not wire is cut before the search over every order begins from it.
+
+| Step, from `make div2-width` on 2026-12-20 (14 minutes on one core) | Result |
+|---|---|
+| The fit study's order, orders held | 18 sites, the least for that order, three breaks |
+| Routing of that placement | proved unroutable, so the order is cut |
+| Placement over every order | stopped at 100 000 conflicts, lower bound 15 sites, no other placement found |
+
+DIV2's least width is therefore not proved, and it stays on the pending list.
 
 ### Cases with a known optimum
 
@@ -257,19 +269,19 @@ The Liberty files use the kit's units (ns, pF, V, mA, kohm and nW) and its thres
 
 A run that fails stops the characterisation with a message that names the deck, and so do a missing or garbled waveform, a missing figure in the log, an edge that never crosses a threshold, a pin charge of the wrong sign and an output that has not settled to within 1 % of its rail by the end of the run.
 
-These are the figures of CLKINV_1 at the nominal point, from `make check` on 2026-12-20 on the commit that placed and routed CLKINV_1 with the placer and router.
+These are the figures of CLKINV_1 at the nominal point, from `make views` on 2026-12-20 on the commit that gave the placer its start order for DIV2, where CLKINV_1 took its present placement.
 
 | Figure | tt_025C_1v80 | ss_100C_1v60 |
 |---|---|---|
-| Pin capacitance of A, rise / fall | 2.728 / 2.726 fF | 2.668 / 2.664 fF |
+| Pin capacitance of A, rise / fall | 2.720 / 2.716 fF | 2.660 / 2.660 fF |
 | Delay, Y rise / fall | 97.6 / 87.2 ps | 119.9 / 124.2 ps |
-| Transition, Y rise / fall | 61.8 / 59.5 ps | 78.3 / 84.4 ps |
+| Transition, Y rise / fall | 61.7 / 59.6 ps | 78.3 / 84.4 ps |
 | Energy, Y rise / fall | 7.49 / -2.48 fJ | 6.06 / -1.68 fJ |
 | Leakage, A = 0 / A = 1 | 0.059 / 5.21 pW | 1.67 / 3.34 pW |
 
-A falling output gives a negative energy because the input's rise returns the charge of the P gates to VPWR. The sum of both edges is the energy of one cycle. At the typical corner the output rises 12 % slower than it falls at the nominal point, and at the slow corner it falls 4 % slower than it rises. The hand-laid CLKINV_1 that came before the placer gave a pin capacitance 1 % lower (2.699 / 2.696 fF at tt) and delays within 0.2 ps of these.
+A falling output gives a negative energy because the input's rise returns the charge of the P gates to VPWR. The sum of both edges is the energy of one cycle. At the typical corner the output rises 12 % slower than it falls at the nominal point, and at the slow corner it falls 4 % slower than it rises. The hand-laid CLKINV_1 that came before the placer gave a pin capacitance 0.8 % lower (2.699 / 2.696 fF at tt) and delays within 0.2 ps of these.
 
-Characterisation took 2.1 to 2.2 s for CLKINV_1 and about 0.4 s for TIEHL at each corner, one ngspice process each, and 2.9 s in all on 8 cores, in the same run.
+Characterisation took 2.2 to 2.3 s for CLKINV_1 and 0.4 to 0.6 s for TIEHL at each corner, one ngspice process each, and 3.0 s in all on 8 cores, in `make views` on 2026-12-20 on the same commit.
 
 ### Second method
 
@@ -277,13 +289,13 @@ Characterisation took 2.1 to 2.2 s for CLKINV_1 and about 0.4 s for TIEHL at eac
 
 | Figure at tt_025C_1v80 | Bench | Characteriser | Hand |
 |---|---|---|---|
-| Pin capacitance of A, rise | 2.730 fF | 2.728 fF | 3.372 fF |
-| Pin capacitance of A, fall | 2.730 fF | 2.726 fF | 3.372 fF |
-| Energy of Y rising into 40 fF | 7.97 fJ | 7.91 fJ | |
+| Pin capacitance of A, rise | 2.721 fF | 2.720 fF | 3.364 fF |
+| Pin capacitance of A, fall | 2.722 fF | 2.718 fF | 3.364 fF |
+| Energy of Y rising into 40 fF | 7.96 fJ | 7.91 fJ | |
 | Energy of Y falling into 40 fF | -1.78 fJ | -1.82 fJ | |
 | Supply energy of Y rising, before the load's C V^2 is taken off | 137.6 fJ | | 129.6 fJ (C V^2) |
 
-The test holds the two simulations within 2 % on capacitance and 10 % on energy, and each within 25 % of its hand figure, which catches a factor of 2 or a swapped edge. The simulated capacitance is 0.81 of the hand figure, because the channel charge of a full swing is less than the gate area times the oxide capacitance. These figures are from `pytest tests/test_benches.py` on 2026-12-20 on the commit that placed and routed CLKINV_1 with the placer and router.
+The test holds the two simulations within 2 % on capacitance and 10 % on energy, and each within 25 % of its hand figure, which catches a factor of 2 or a swapped edge. The simulated capacitance is 0.81 of the hand figure, because the channel charge of a full swing is less than the gate area times the oxide capacitance. These figures are from `pytest tests/test_benches.py` on 2026-12-20 on the commit that gave the placer its start order for DIV2.
 
 ## Kit comparison
 
@@ -293,7 +305,7 @@ The test holds the two simulations within 2 % on capacitance and 10 % on energy,
 |---|---|
 | Area | 0.88 |
 | Pin capacitance of A | 0.85 |
-| Delay at FO4, Y rise / fall | 1.00 / 0.90 |
+| Delay at FO4, Y rise / fall | 0.99 / 0.90 |
 | Delay at 10 fF, Y rise / fall | 1.06 / 0.98 |
 | Energy at FO4, Y rise | 0.83 |
 
@@ -325,13 +337,13 @@ The flow places TAP at both ends of every row and every 14 um between, and fills
 
 Everything is written under `build/block/`. The tools are used where they lie, and every seed is fixed. `make block-report` runs `make block` and copies the timing report and the picture to `reports/block_timing.md` and `doc/block.png`. `signoff/scant.toml` points `[routed]` at `build/block/6_final.odb` and `6_final.gds`, and `signoff run` checks that the block uses every row cell as now drawn and that its GDS passes DRC in KLayout and Magic and LVS.
 
-These are the block's figures from `make block-report` on 2026-12-20, on the commit that placed and routed CLKINV_1 and TIEHL with the placer and router. The run time is from `make block` on 2026-12-19, on the commit that placed the pins between the two global placements.
+These are the block's figures from `make block-report` on 2026-12-20, on the commit that gave the placer its start order for DIV2. The run time is from `make block` on 2026-12-19, on the commit that placed the pins between the two global placements.
 
 | Figure | Value |
 |---|---|
 | Die | 21.62 x 26.18 um |
 | Core | 12.42 x 16.66 um, 7 rows of 27 sites |
-| Instances | 89: 21 CLKINV_1, 1 TIEHL, 14 TAP, 11 FILL_1 and 42 FILL_2 |
+| Instances | 90: 21 CLKINV_1, 1 TIEHL, 14 TAP, 13 FILL_1 and 41 FILL_2 |
 | Router violations | 0 |
 | Run time on 2 cores (`taskset -c 2,3`) | 11 s after characterisation, of which OpenROAD's place and route takes 1.4 s, KLayout's stream 3.5 s, timing at both corners 0.6 s and the picture 3.8 s |
 
@@ -341,10 +353,10 @@ OpenSTA times the tree from CLK to each output against a virtual clock, because 
 
 | Corner | Output edge | Earliest | Latest | Skew |
 |---|---|---|---|---|
-| tt_025C_1v80 | rise | 335.3 ps | 341.1 ps | 5.8 ps |
-| tt_025C_1v80 | fall | 325.8 ps | 331.6 ps | 5.8 ps |
-| ss_100C_1v60 | rise | 495.6 ps | 505.2 ps | 9.6 ps |
-| ss_100C_1v60 | fall | 504.4 ps | 514.8 ps | 10.3 ps |
+| tt_025C_1v80 | rise | 331.9 ps | 339.9 ps | 8.1 ps |
+| tt_025C_1v80 | fall | 322.4 ps | 330.1 ps | 7.8 ps |
+| ss_100C_1v60 | rise | 489.7 ps | 503.6 ps | 13.9 ps |
+| ss_100C_1v60 | fall | 498.6 ps | 511.8 ps | 13.2 ps |
 
 No pin exceeds its Liberty slew or capacitance limit at either corner. The figures are those of `reports/block_timing.md` as committed.
 
@@ -352,12 +364,12 @@ No pin exceeds its Liberty slew or capacitance limit at either corner. The figur
 
 | Stage at tt_025C_1v80 | OpenSTA | ngspice | Ratio |
 |---|---|---|---|
-| root, clk_1_0 falling | 124.5 ps | 121.5 ps | 0.976 |
-| stage2_3, clk_2_3 rising | 119.8 ps | 128.0 ps | 1.069 |
-| stage3_12, CLK_OUT[12] falling | 87.4 ps | 95.2 ps | 1.089 |
-| CLK to CLK_OUT[12] | 331.6 ps | 344.7 ps | 1.039 |
+| root, clk_1_0 falling | 122.3 ps | 119.4 ps | 0.976 |
+| stage2_3, clk_2_3 rising | 119.9 ps | 127.8 ps | 1.066 |
+| stage3_13, CLK_OUT[13] falling | 88.0 ps | 95.7 ps | 1.087 |
+| CLK to CLK_OUT[13] | 330.1 ps | 342.8 ps | 1.038 |
 
-Stages 2 and 3 come out slower in ngspice because their input is the previous stage's real waveform, whose slow tail switches the next stage later than a straight ramp of the same 20 % to 80 % time, the driver that the Liberty tables were measured with. A one-off run of stage 2 alone on the first placement of the block, driven by a straight ramp of the slew that ngspice gave it, matched its Liberty delay within 0.1 ps. That run is not kept in the test suite. The inverter is nearly balanced at tt, so the falling-CLK path is within 3 % of the rising one, and only the sense checks would catch a swapped edge. The delay bounds alone would not. These figures are from `pytest tests/test_block_delay.py` on 2026-12-20 on the commit that placed and routed CLKINV_1 with the placer and router.
+Stages 2 and 3 come out slower in ngspice because their input is the previous stage's real waveform, whose slow tail switches the next stage later than a straight ramp of the same 20 % to 80 % time, the driver that the Liberty tables were measured with. A one-off run of stage 2 alone on the first placement of the block, driven by a straight ramp of the slew that ngspice gave it, matched its Liberty delay within 0.1 ps. That run is not kept in the test suite. The inverter is nearly balanced at tt, so the falling-CLK path is within 3 % of the rising one, and only the sense checks would catch a swapped edge. The delay bounds alone would not. These figures are from `pytest tests/test_block_delay.py` on 2026-12-20 on the commit that gave the placer its start order for DIV2.
 
 ## Sign-off
 

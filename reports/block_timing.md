@@ -5,10 +5,10 @@ The tree is timed from CLK to each output CLK_OUT against a virtual clock, at an
 
 | Corner | Output edge | Outputs | Earliest | Latest | Skew |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | rise | 16 | 335.3 ps | 341.1 ps | 5.8 ps |
-| tt_025C_1v80 | fall | 16 | 325.8 ps | 331.6 ps | 5.8 ps |
-| ss_100C_1v60 | rise | 16 | 495.6 ps | 505.2 ps | 9.6 ps |
-| ss_100C_1v60 | fall | 16 | 504.4 ps | 514.8 ps | 10.3 ps |
+| tt_025C_1v80 | rise | 16 | 331.9 ps | 339.9 ps | 8.1 ps |
+| tt_025C_1v80 | fall | 16 | 322.4 ps | 330.1 ps | 7.8 ps |
+| ss_100C_1v60 | rise | 16 | 489.7 ps | 503.6 ps | 13.9 ps |
+| ss_100C_1v60 | fall | 16 | 498.6 ps | 511.8 ps | 13.2 ps |
 
 | Corner | Pins past their Liberty max_transition | Pins past their max_capacitance |
 |---|---|---|
@@ -19,7 +19,7 @@ The tree is timed from CLK to each output CLK_OUT against a virtual clock, at an
 
 ```
 Startpoint: CLK (input port clocked by vclk)
-Endpoint: CLK_OUT[12] (output port clocked by vclk)
+Endpoint: CLK_OUT[13] (output port clocked by vclk)
 Path Group: vclk
 Path Type: max
 
@@ -29,11 +29,11 @@ Fanout      Cap     Slew    Delay     Time   Description
                             0.000    0.000   clock network delay (ideal)
                             0.000    0.000 v input external delay
      1    0.004    0.120    0.000    0.000 v CLK (in)
-     4    0.013    0.105    0.134    0.134 ^ root/Y (CLKINV_1)
-     4    0.012    0.093    0.114    0.248 v stage2_3/Y (CLKINV_1)
-     1    0.007    0.066    0.093    0.341 ^ stage3_12/Y (CLKINV_1)
-                   0.066    0.000    0.341 ^ CLK_OUT[12] (out)
-                                     0.341   data arrival time
+     4    0.013    0.102    0.132    0.132 ^ root/Y (CLKINV_1)
+     4    0.012    0.094    0.114    0.246 v stage2_3/Y (CLKINV_1)
+     1    0.007    0.066    0.093    0.340 ^ stage3_13/Y (CLKINV_1)
+                   0.066    0.000    0.340 ^ CLK_OUT[13] (out)
+                                     0.340   data arrival time
 
                    0.000    5.000    5.000   clock vclk (rise edge)
                             0.000    5.000   clock network delay (ideal)
@@ -42,9 +42,9 @@ Fanout      Cap     Slew    Delay     Time   Description
                                      5.000   data required time
 ---------------------------------------------------------------------------------
                                      5.000   data required time
-                                    -0.341   data arrival time
+                                    -0.340   data arrival time
 ---------------------------------------------------------------------------------
-                                     4.659   slack (MET)
+                                     4.660   slack (MET)
 
 
 slew and capacitance violations: 0 0
@@ -54,7 +54,7 @@ slew and capacitance violations: 0 0
 
 ```
 Startpoint: CLK (input port clocked by vclk)
-Endpoint: CLK_OUT[14] (output port clocked by vclk)
+Endpoint: CLK_OUT[13] (output port clocked by vclk)
 Path Group: vclk
 Path Type: max
 
@@ -64,11 +64,11 @@ Fanout      Cap     Slew    Delay     Time   Description
                             0.000    0.000   clock network delay (ideal)
                             0.000    0.000 ^ input external delay
      1    0.004    0.120    0.000    0.000 ^ CLK (in)
-     4    0.013    0.161    0.185    0.185 v root/Y (CLKINV_1)
-     4    0.012    0.140    0.184    0.369 ^ stage2_3/Y (CLKINV_1)
-     1    0.008    0.103    0.146    0.514 v stage3_14/Y (CLKINV_1)
-                   0.103    0.000    0.515 v CLK_OUT[14] (out)
-                                     0.515   data arrival time
+     4    0.013    0.157    0.181    0.181 v root/Y (CLKINV_1)
+     4    0.012    0.142    0.183    0.364 ^ stage2_3/Y (CLKINV_1)
+     1    0.008    0.104    0.147    0.511 v stage3_13/Y (CLKINV_1)
+                   0.104    0.000    0.512 v CLK_OUT[13] (out)
+                                     0.512   data arrival time
 
                    0.000    5.000    5.000   clock vclk (rise edge)
                             0.000    5.000   clock network delay (ideal)
@@ -77,9 +77,9 @@ Fanout      Cap     Slew    Delay     Time   Description
                                      5.000   data required time
 ---------------------------------------------------------------------------------
                                      5.000   data required time
-                                    -0.515   data arrival time
+                                    -0.512   data arrival time
 ---------------------------------------------------------------------------------
-                                     4.485   slack (MET)
+                                     4.488   slack (MET)
 
 
 slew and capacitance violations: 0 0
