@@ -11,7 +11,7 @@ Each library cell is measured beside its nearest cell of the kit, with the libra
 | Loads | FO4 (4 times the cell's larger rise or fall pin capacitance at the corner) and 10 fF on every cell |
 | Netlists | `signoff extract signoff/scant.toml -D mag=build/mag CLKINV_1 sky130_fd_sc_hd__clkinv_1 TIEHL sky130_fd_sc_hd__conb_1` (signoff 1.6c, Magic, capacitance only), the library's cells from their drawn layouts and the kit's from its own layouts |
 | Simulator | ngspice-45, 12 runs of one process and one thread each |
-| Run | `python -m scant.compare` on commit 7f64991 with local changes, 2026-12-20, 7.4 s on 8 cores |
+| Run | `python -m scant.compare` on commit 9cfddfd, 2026-12-20, 6.2 s on 8 cores |
 
 Energy per edge is the energy drawn from the supplies less leakage and, on a rising output, less the load's C V². On a falling output the input's edge couples charge back into VPWR, so that figure can be negative. Rise and fall name the output's edge, except in the pin capacitance, where they name the input's.
 
