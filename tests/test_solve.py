@@ -8,7 +8,7 @@ import sys
 import pytest
 
 from scant import cells
-from scant.layout import generate, route
+from scant.layout import generate, geometry, route
 from scant.layout.form import Device, LayoutError
 from scant.layout.solve import Run, SolveError
 
@@ -50,7 +50,9 @@ def test_unroutable_placements_stop_at_the_placement_limit(monkeypatch):
     with pytest.raises(SolveError, match=r"TIEHL: no routable placement within the limit of 3 placements"):
         generate.generate("TIEHL", devices, ports, placements=3)
     print(tried)
-    assert len(tried) == 3 and tried == sorted(tried)
+    # each placement is routed packed and then one site wider
+    assert len(tried) == 6 and all(wider == packed + 1 for packed, wider in zip(tried[::2], tried[1::2]))
+    assert tried[::2] == sorted(tried[::2])
 
 
 def test_build_stopped_by_its_limit_writes_nothing(tmp_path):
@@ -78,7 +80,19 @@ def test_study_command_reports_where_its_search_stopped(tmp_path):
     assert "width: not proved" in text and "stopped: TIEHL: the " in text and "conflict limit of 10 (" in text
 
 
-@pytest.mark.parametrize("text, says", [("ports = [\n", "not valid TOML"), ('ports = ["A"]\n', "names no devices")])
+DEVICE = '[devices.MN]\nkind = "n"\ndrain = "Y"\ngate = "A"\nsource = "VGND"\nfingers = 1\n'
+
+
+@pytest.mark.parametrize("text, says", [
+    ("ports = [\n", "not valid TOML"),
+    ('ports = ["A"]\n', "names no devices"),
+    ('ports = "AY"\n', "ports = 'AY' is not a list of names"),
+    ('devices = [1, 2]\n', "devices must be tables"),
+    (DEVICE + 'width = "0.42"\n', "width = '0.42' is not a number of um"),
+    (DEVICE + 'width = nan\n', "width = nan is not a number of um"),
+    (DEVICE + 'width = true\n', "width = True is not a number of um"),
+    (DEVICE + 'width = 0.4215\n', "width = 0.4215 um is not a whole number of nm"),
+])
 def test_bad_case_file_is_refused(tmp_path, text, says):
     case = tmp_path / "BROKEN.toml"
     case.write_text(text)
@@ -115,6 +129,9 @@ def inverter(**change):
     ({"n": {"width": 455}}, "device MN has fingers of 455 nm, outside"),
     ({"p": {"width": 870}}, "device MP has fingers of 870 nm, outside the template's p-finger limits 420 to 865 nm"),
     ({"p": {"width": 712}}, "device MP has fingers of 712 nm, off the 5 nm grid"),
+    ({"p": {"width": 710.5}}, "device MP has fingers of 710.5 nm, not a whole number of nm"),
+    ({"n": {"source": "Y"}}, "device MN has its drain and source both on Y"),
+    ({"n": {"gate": "VNB"}}, "device MN uses the body net VNB as a terminal"),
     ({"p": {"name": "MN"}}, "device MN is named twice"),
     ({"n": {"gate": ""}}, "device MN has a net '' that is not a name"),
 ])
@@ -128,6 +145,26 @@ def test_bad_device_is_refused_naming_the_cell(change, says):
 @pytest.mark.parametrize("change", [{"n": {"width": 420}}, {"n": {"width": 450}}, {"p": {"width": 420}}, {"p": {"width": 865}}])
 def test_fingers_at_the_limits_are_accepted(change):
     generate.check_devices("INV", inverter(**change), ["A", "Y"])
+
+
+@pytest.mark.parametrize("arguments, says", [
+    ({"ports": ["A", "Y", "A"]}, "name a port twice"),
+    ({"ports": "AY"}, "are not a list of names"),
+    ({"outputs": ("Q",)}, r"outputs \['Q'\] are not ports"),
+    ({"conflicts": 0}, "the limit conflicts = 0 is not a whole number of at least 1"),
+    ({"conflicts": True}, "the limit conflicts = True"),
+    ({"conflicts": 2.5}, "the limit conflicts = 2.5"),
+    ({"placements": 0}, "the limit placements = 0"),
+])
+def test_bad_ports_outputs_and_limits_are_refused(arguments, says):
+    with pytest.raises(LayoutError, match=f"INV: .*{says}"):
+        generate.check_devices("INV", inverter(), arguments.get("ports", ["A", "Y"]), arguments.get("outputs", ()),
+                               arguments.get("conflicts", 10), arguments.get("placements", 1))
+
+
+def test_cell_without_a_name_is_refused():
+    with pytest.raises(LayoutError, match="a cell needs a name"):
+        generate.check_devices("", inverter(), ["A", "Y"])
 
 
 def test_port_on_no_device_and_no_devices_are_refused():
@@ -162,3 +199,39 @@ def test_garbled_start_table_is_refused(tmp_path, text):
     case.write_text(text)
     with pytest.raises(LayoutError, match=r"INV: case file .*\[start\] needs lists n and p"):
         generate.read_start(case)
+
+
+def test_case_path_that_is_a_folder_is_refused(tmp_path):
+    with pytest.raises(LayoutError, match="case file .* is missing"):
+        generate.read_case(tmp_path)
+
+
+# rails the router must reach
+
+def test_rail_on_the_other_rows_diffusion_is_routed_to_its_rail():
+    devices = [Device("MN", "n", "Y", "A", "VPWR", 1, 420), Device("MP", "p", "Y", "A", "VPWR", 1, 420)]
+    result = generate.generate("PULL", devices, ["VGND", "VNB", "VPB", "VPWR", "A", "Y"])
+    wires = [wire for wire in result.layout.wires if wire.net == "VPWR"]
+    print(result.report("x"), wires)
+    contact = next(x for row, x, net in result.placement.contacts() if row == "n" and net == "VPWR")
+    # something of VPWR meets the N contact's li1 column
+    assert any(wire.layer == "li" and wire.box[0] <= contact + 85 and wire.box[2] >= contact - 85 and wire.box[1] <= 585
+               for wire in wires)
+
+
+def test_gate_on_a_rail_with_no_contact_in_its_row_is_refused():
+    devices = [Device("MN", "n", "LO", "VPWR", "VGND", 1, 420)]
+    with pytest.raises(LayoutError, match="TLO: VPWR reaches a gate or the other row's diffusion but has no contact in its own row"):
+        generate.generate("TLO", devices, ["VGND", "VNB", "VPB", "VPWR", "LO"])
+
+
+def test_access_points_sit_on_li1_that_reaches_a_terminal():
+    devices = [Device("MN", "n", "LO", "VPWR", "VGND", 1, 420), Device("MP", "p", "HI", "VGND", "VPWR", 1, 420)]
+    result = generate.generate("TIE", devices, ["VGND", "VNB", "VPB", "VPWR", "HI", "LO"])
+    shapes = [shape for shape in geometry.shapes(result.layout) if shape.layer == "li"]
+    print(result.report("x"))
+    # no li1 square of a route stands alone, where it would break li.6
+    for square in (wire for wire in result.layout.wires if wire.layer == "li" and wire.box[2] - wire.box[0] == 170
+                   and wire.box[3] - wire.box[1] == 170):
+        assert any(other.net == square.net and other.box != square.box and geometry.gap(other.box, square.box) == 0
+                   and (other.box[2] - other.box[0]) * (other.box[3] - other.box[1]) > 170 * 230 for other in shapes), square

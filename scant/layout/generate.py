@@ -1,6 +1,8 @@
 """Cells placed and routed from their devices."""
 
 import argparse
+import dataclasses
+import math
 import pathlib
 import sys
 import tomllib
@@ -48,12 +50,27 @@ def signal_ports(ports):
     return [port for port in ports if port not in RAILS_AND_WELLS]
 
 
-def check_devices(name, devices, ports):
-    """Refuse a device list that the template can't place, naming the cell and the device."""
+def check_devices(name, devices, ports, outputs=(), conflicts=CONFLICTS, placements=PLACEMENTS):
+    """Refuse a device list, ports or limits that the placer can't take, naming the cell and the cause."""
+    if not isinstance(name, str) or not name:
+        raise LayoutError(repr(name), "a cell needs a name")
+    if not isinstance(ports, (list, tuple)) or not all(isinstance(port, str) and port for port in ports):
+        raise LayoutError(name, f"ports {ports!r} are not a list of names")
+    if len(set(ports)) != len(ports):
+        raise LayoutError(name, f"ports {list(ports)} name a port twice")
+    if stray := [port for port in outputs if port not in ports]:
+        raise LayoutError(name, f"outputs {stray} are not ports")
+    for what, value in (("conflicts", conflicts), ("placements", placements)):
+        if not isinstance(value, int) or isinstance(value, bool) or value < 1:
+            raise LayoutError(name, f"the limit {what} = {value!r} is not a whole number of at least 1")
     if not devices:
         raise LayoutError(name, "the placer was given no devices")
     seen = set()
     for device in devices:
+        if not isinstance(device, Device):
+            raise LayoutError(name, f"{device!r} is not a device")
+        if not isinstance(device.name, str) or not device.name:
+            raise LayoutError(name, f"a device has the name {device.name!r}")
         if device.name in seen:
             raise LayoutError(name, f"device {device.name} is named twice")
         seen.add(device.name)
@@ -61,15 +78,21 @@ def check_devices(name, devices, ports):
             raise LayoutError(name, f"device {device.name} has kind {device.kind!r}, not 'n' or 'p'")
         if not isinstance(device.fingers, int) or isinstance(device.fingers, bool) or device.fingers < 1:
             raise LayoutError(name, f"device {device.name} has {device.fingers!r} fingers; it needs a whole number of at least 1")
+        if not isinstance(device.width, int) or isinstance(device.width, bool):
+            raise LayoutError(name, f"device {device.name} has fingers of {device.width!r} nm, not a whole number of nm")
         low, high = t.finger_limits(device.kind)
-        if not isinstance(device.width, int) or isinstance(device.width, bool) or not low <= device.width <= high:
-            raise LayoutError(name, f"device {device.name} has fingers of {device.width!r} nm, outside the template's "
+        if not low <= device.width <= high:
+            raise LayoutError(name, f"device {device.name} has fingers of {device.width} nm, outside the template's "
                                     f"{device.kind}-finger limits {low} to {high} nm")
         if device.width % t.GRID:
             raise LayoutError(name, f"device {device.name} has fingers of {device.width} nm, off the {t.GRID} nm grid")
         for net in (device.drain, device.gate, device.source):
             if not isinstance(net, str) or not net:
                 raise LayoutError(name, f"device {device.name} has a net {net!r} that is not a name")
+            if net in ("VPB", "VNB"):
+                raise LayoutError(name, f"device {device.name} uses the body net {net} as a terminal")
+        if device.drain == device.source:
+            raise LayoutError(name, f"device {device.name} has its drain and source both on {device.drain}")
     nets = {net for device in devices for net in (device.drain, device.gate, device.source)}
     if loose := [port for port in signal_ports(ports) if port not in nets]:
         raise LayoutError(name, f"ports {loose} touch no device")
@@ -80,7 +103,7 @@ def generate(name, devices, ports, outputs=(), conflicts=CONFLICTS, placements=P
 
     start gives an order of each row's devices that the search begins from, without holding it there.
     """
-    check_devices(name, devices, ports)
+    check_devices(name, devices, ports, outputs, conflicts, placements)
     pins = signal_ports(ports)
     model = place.Model(name, devices, pins, start=start)
     log = []
@@ -96,8 +119,8 @@ def generate(name, devices, ports, outputs=(), conflicts=CONFLICTS, placements=P
             if not routed:
                 model.cut(solver)
         return attempts(model, name, ports, pins, devices, outputs, conflicts, placements, log)
-    except SolveError as error:
-        error.log = log + [f"stopped: {error}"]
+    except LayoutError as error:
+        error.log = log + getattr(error, "runs", []) + [f"stopped: {error}"]
         raise
 
 
@@ -107,23 +130,32 @@ def attempts(model, name, ports, pins, devices, outputs, conflicts, placements, 
         solver, runs = place.optimise(model.model, "placement", model.goals, conflicts, name, place.LINEARIZATION)
         log += [f"{run.what}, try {attempt}: {run.line()}" for run in runs]
         if solver is None:
-            raise LayoutError(name, f"no placement is left after {attempt - 1} that the router could not wire")
+            raise LayoutError(name, f"every order that the placement model allows was cut after {attempt - 1} tries, "
+                                    f"each proved unroutable packed and one site wider")
         placement = place.extract(model, solver, runs)
         first = first or placement.sites
-        routed, runs = route.route(placement, pins, conflicts)
-        log += [f"{run.what}, try {attempt}: {run.line()}" for run in runs]
-        log.append(f"try {attempt} at {placement.sites} sites: {'routed' if routed else 'proved unroutable, its order is cut'}")
-        if routed:
-            if placement.sites == first:
-                proved = "the least that the placement model allows"
-            else:
-                proved = (f"wider than the placement model's least of {first} sites, because every order of fewer sites was "
-                          f"placed once, with the pads that the placer gave it, and proved unroutable")
-            layout = Layout(name, placement.sites, list(ports), list(devices), strips=placement.strips,
-                            contacts=placement.gate_contacts(), wires=routed.wires,
-                            pins={port: routed.pins[port][0] for port in pins}, outputs=tuple(outputs))
-            geometry.check(layout)
-            return Result(layout, placement, routed, log, proved)
+        if placement.sites == first:
+            proved = "the least that the placement model allows"
+        else:
+            proved = (f"wider than the placement model's least of {first} sites, because every order of fewer sites was "
+                      f"placed once, with the pads that the placer gave it, and proved unroutable packed and one site wider")
+
+        # the packed columns first, then the same columns with one more site at the right
+        for extra in (0, 1):
+            tried = dataclasses.replace(placement, sites=placement.sites + extra)
+            routed, runs = route.route(tried, pins, conflicts)
+            log += [f"{run.what}, try {attempt}{' one site wider' if extra else ''}: {run.line()}" for run in runs]
+            log.append(f"try {attempt} at {tried.sites} sites: {'routed' if routed else 'proved unroutable'}")
+            if routed:
+                if extra:
+                    proved = (f"one site wider than its placement, whose packed columns in {placement.sites} sites proved "
+                              f"unroutable; other orders at that width were not tried")
+                layout = Layout(name, tried.sites, list(ports), list(devices), strips=tried.strips,
+                                contacts=tried.gate_contacts(), wires=routed.wires,
+                                pins={port: routed.pins[port][0] for port in pins}, outputs=tuple(outputs))
+                geometry.check(layout)
+                return Result(layout, tried, routed, log, proved)
+        log.append(f"try {attempt}: its order is cut")
         model.cut(solver)
     raise SolveError(name, f"no routable placement within the limit of {placements} placements "
                            f"(widths {first} sites and up); nothing was written")
@@ -134,21 +166,34 @@ def read_case(path):
     path = pathlib.Path(path)
     try:
         case = tomllib.loads(path.read_text())
-    except FileNotFoundError:
+    except (FileNotFoundError, IsADirectoryError):
         raise LayoutError(path.stem, f"case file {path} is missing") from None
     except tomllib.TOMLDecodeError as error:
         raise LayoutError(path.stem, f"case file {path} is not valid TOML: {error}") from None
     name = case.get("name", path.stem)
+    if not isinstance(name, str) or not name:
+        raise LayoutError(path.stem, f"case file {path}: name = {name!r} is not a cell name")
+    ports = case.get("ports", [])
+    if not isinstance(ports, list) or not all(isinstance(port, str) for port in ports):
+        raise LayoutError(name, f"case file {path}: ports = {ports!r} is not a list of names")
+    table = case.get("devices", {})
+    if not isinstance(table, dict):
+        raise LayoutError(name, f"case file {path}: devices must be tables [devices.NAME]")
     devices = []
-    for device, entry in case.get("devices", {}).items():
+    for device, entry in table.items():
         wanted = {"kind", "drain", "gate", "source", "fingers", "width"}
         if not isinstance(entry, dict) or set(entry) != wanted:
             raise LayoutError(name, f"case file {path}: [devices.{device}] needs exactly {sorted(wanted)}")
-        devices.append(Device(device, entry["kind"], entry["drain"], entry["gate"], entry["source"], entry["fingers"],
-                              round(entry["width"] * 1000)))
+        width = entry["width"]
+        if not isinstance(width, (int, float)) or isinstance(width, bool) or not math.isfinite(width):
+            raise LayoutError(name, f"case file {path}: [devices.{device}] width = {width!r} is not a number of um")
+        nm = round(width * 1000)
+        if abs(width * 1000 - nm) > 1e-6:
+            raise LayoutError(name, f"case file {path}: [devices.{device}] width = {width} um is not a whole number of nm")
+        devices.append(Device(device, entry["kind"], entry["drain"], entry["gate"], entry["source"], entry["fingers"], nm))
     if not devices:
         raise LayoutError(name, f"case file {path} names no devices")
-    return name, devices, ["VGND", "VNB", "VPB", "VPWR"] + list(case.get("ports", []))
+    return name, devices, ["VGND", "VNB", "VPB", "VPWR"] + ports
 
 
 def read_start(path):
@@ -175,14 +220,13 @@ def main(argv=None):
         name, devices, ports = read_case(args.case)
         text = generate(name, devices, ports, conflicts=args.conflicts, placements=args.placements,
                         start=read_start(args.case)).report(args.case)
-    except SolveError as error:
-        # a study keeps the record of where its search stopped
-        print(f"scant: {error}", file=sys.stderr)
-        text = stopped(error, args.case, devices)
-        failed = 1
     except LayoutError as error:
         print(f"scant: {error}", file=sys.stderr)
-        return 1
+        if not hasattr(error, "log"):
+            return 1
+        # a study keeps the record of where its search stopped
+        text = stopped(error, args.case, devices)
+        failed = 1
     if args.report:
         pathlib.Path(args.report).write_text(text)
     else:

@@ -7,7 +7,7 @@ from ortools.sat.python import cp_model
 
 from .. import template as t
 from .form import GateContact, LayoutError, Strip
-from .solve import CONFLICTS, solve
+from .solve import CONFLICTS, SolveError, solve
 
 RAILS = ("VGND", "VPWR")
 GATE_HALF = t.GATE_LENGTH // 2
@@ -273,7 +273,9 @@ class Model:
     def warm(self, start, conflicts):
         """Place the start order itself, with the orders held, and hint the model with it: (solver, runs)."""
         held = self.model.clone()
-        for row in self.rows:
+        for row, members in self.rows.items():
+            if not members:
+                continue
             sequence = self.sequence(row, start.get(row))
             following = {a: b for (a, _), (b, _) in zip(sequence, sequence[1:])}
             for index, flipped in sequence:
@@ -435,7 +437,17 @@ def grid(value):
 
 def optimise(model, what, goals, conflicts, name, linearization=1):
     """Minimise each goal in turn with the ones before it held at their optimum: (solver or None, runs)."""
-    held, runs, solver = [], [], None
+    held, runs = [], []
+    try:
+        return phases(model, what, goals, conflicts, name, linearization, held, runs)
+    except SolveError as error:
+        # keep the record of the phases that ended before the one that stopped
+        error.runs = [f"{run.what}: {run.line()}" for run in runs]
+        raise
+
+
+def phases(model, what, goals, conflicts, name, linearization, held, runs):
+    solver = None
     for goal, term in goals:
         if isinstance(term, int):
             continue

@@ -111,11 +111,11 @@ class Model:
         self.placement, self.ports = placement, list(ports)
         self.grid = grid = Grid(placement)
         model = self.model = cp_model.CpModel()
-        pads = {pad.net for pad in placement.pads}
         wanted = terminals(placement)
+        own = {net: t.FREE_TRACKS[0] if row == "n" else t.FREE_TRACKS[-1] for row, net in geometry.RAIL_NET.items()}
         self.nets = sorted(net for net, points in wanted.items()
-                           if (net in geometry.RAIL_NET.values() and net in pads) or
-                           (net not in geometry.RAIL_NET.values() and (len(set(points)) > 1 or net in self.ports)))
+                           if (net in own and any(y != own[net] for _, y in points)) or
+                           (net not in own and (len(set(points)) > 1 or net in self.ports)))
         missing = [port for port in self.ports if port not in wanted]
         if missing:
             raise LayoutError(placement.name, f"pins {missing} name nets that no contact or pad carries")
@@ -244,9 +244,12 @@ class Model:
         rail = net in geometry.RAIL_NET.values()
         level = t.FREE_TRACKS[0] if net == "VGND" else t.FREE_TRACKS[-1]
         if rail:
-            # the rail is the root, and it feeds any of its contacts
+            # the rail is the root and feeds any contact of its own row; pads and contacts of the other row are sinks
             roots = sorted({point for point in points if point[1] == level})
-            sinks = sorted({point for point in points if point[1] == t.FREE_TRACKS[1]})
+            sinks = sorted({point for point in points if point[1] != level})
+            if not roots:
+                raise LayoutError(placement.name, f"{net} reaches a gate or the other row's diffusion but has no contact in "
+                                                  f"its own row, so nothing joins it to its rail")
         else:
             unique = sorted(set(points), key=points.index)
             roots, sinks = unique[:1], unique[1:]
@@ -256,7 +259,7 @@ class Model:
                 raise LayoutError(placement.name, f"the terminal of {net} at {point} lies where the router's grid can't reach")
             if not rail or point in sinks:
                 model.add(node == 1)
-        commodities = [{("li", point): 1} for point in sinks]
+        commodities = [({("li", point): 1}, False) for point in sinks]
 
         # a pin asks for two access points and takes one where no second fits
         if net in self.ports:
@@ -279,7 +282,8 @@ class Model:
             two = model.new_bool_var(f"second_{net}")
             model.add(sum(picks[1].values()) == two)
             lacking.append(1 - two)
-            commodities += list(picks)
+            # an access point is reached on li1 from a terminal, so that no li1 piece smaller than li.6 carries it
+            commodities += [(pick, True) for pick in picks]
 
         # directed arcs of the net's edges and vias
         arcs = []
@@ -295,9 +299,11 @@ class Model:
         nodes = [(element.layer, element.ends[0], literal(index)) for index, element in enumerate(elements)
                  if element.kind == "node" and literal(index) is not None]
         source = {("li", point) for point in roots}
-        for demand in commodities:
+        for demand, li_only in commodities:
             flow_in, flow_out = {}, {}
             for a, b, mine in arcs:
+                if li_only and (a[0] != "li" or b[0] != "li"):
+                    continue
                 flow = model.new_bool_var("")
                 model.add_implication(flow, mine)
                 flow_out.setdefault(a, []).append(flow)
@@ -318,12 +324,14 @@ class Model:
             if rail:
                 model.add_exactly_one(feeds)
 
-        # a node is drawn only where something of its net meets it
+        # a node away from the terminals is drawn only on a wire of its own layer, so that no lone li1 square
+        # under an mcon breaks li.6 and no lone landing breaks m1.6
         for layer, point, used in nodes:
             key = (layer, point)
             if key in source and not rail or key in {("li", sink) for sink in sinks}:
                 continue
-            touching = [literal(other) for other in incident.get(key, []) if literal(other) is not None]
+            touching = [literal(other) for other in incident.get(key, [])
+                        if literal(other) is not None and elements[other].kind == "edge"]
             model.add_bool_or(touching).only_enforce_if(used)
 
     def keep_clear(self, net, point, access):

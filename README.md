@@ -124,9 +124,9 @@ The router's grid has a column at every contact, pad and pin x, and one 0.17 um 
 | li1 closer than li.3 to another net's contact or pad | li.3 |
 | another net's met1 or any other mcon beside a pin's access point, where a block router drops its own landing | m1.2, ct.2 |
 
-Spacing is measured corner to corner as the larger of the x and y gaps, which is stricter than the Euclidean distance. A notch between two pieces of one net is allowed only where another piece of the net fills it. Each net is a flow of one unit from a root terminal to each other contact and pad, one commodity each. A rail net that drives a gate takes its flow from any of its contacts. Each pin asks for two access points on the site grid (x = 0.23 + 0.46 k) that its li1 reaches, each a commodity of its own, and the router minimises, in turn, the pins that get only one, and then the wire length (met1 counted twice and each mcon as 0.5 um of li1). A net may not run more than two sites past its own terminals.
+Spacing is measured corner to corner as the larger of the x and y gaps, which is stricter than the Euclidean distance. A notch between two pieces of one net is allowed only where another piece of the net fills it. Each net is a flow of one unit from a root terminal to each other contact and pad, one commodity each. A rail net that drives a gate, or has a contact in the other row, takes its flow from any contact of its own row, and one with no contact in its own row is refused. Each pin asks for two access points on the site grid (x = 0.23 + 0.46 k), each a commodity of its own that reaches the point on li1 from a terminal, so that no small li1 piece under an mcon breaks li.6, and the router minimises, in turn, the pins that get only one, and then the wire length (met1 counted twice and each mcon as 0.5 um of li1). A net may not run more than two sites past its own terminals.
 
-When the router proves a placement unroutable, that placement's orders and orientations are cut from the placement model and the next best placement is tried, up to 12 placements.
+When the router proves a placement unroutable, it routes the same columns once more with one more site at the right. If that fails too, the placement's orders and orientations are cut from the placement model and the next best placement is tried, up to 12 placements. The report says which of these gave the cell its width.
 
 ### Solver use and reports
 
