@@ -82,8 +82,8 @@ def check_devices(name, devices, ports, outputs=(), conflicts=CONFLICTS, placeme
             raise LayoutError(name, f"device {device.name} has fingers of {device.width!r} nm, not a whole number of nm")
         low, high = t.finger_limits(device.kind)
         if not low <= device.width <= high:
-            raise LayoutError(name, f"device {device.name} has fingers of {device.width} nm, outside the template's "
-                                    f"{device.kind}-finger limits {low} to {high} nm")
+            raise LayoutError(name, f"device {device.name} has fingers of {geometry.um(device.width)} um, outside the "
+                                    f"template's {device.kind}-finger limits {geometry.um(low)} to {geometry.um(high)} um")
         if device.width % t.GRID:
             raise LayoutError(name, f"device {device.name} has fingers of {device.width} nm, off the {t.GRID} nm grid")
         for net in (device.drain, device.gate, device.source):
