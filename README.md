@@ -269,19 +269,19 @@ The Liberty files use the kit's units (ns, pF, V, mA, kohm and nW) and its thres
 
 A run that fails stops the characterisation with a message that names the deck, and so do a missing or garbled waveform, a missing figure in the log, an edge that never crosses a threshold, a pin charge of the wrong sign and an output that has not settled to within 1 % of its rail by the end of the run.
 
-These are the figures of CLKINV_1 at the nominal point, from `make views` on 2026-12-20 on the commit that gave the placer its start order for DIV2, where CLKINV_1 took its present placement.
+These are the figures of CLKINV_1 at the nominal point, from `make views` on 2026-12-20 on the commit that routed each pin's access points on li1, where CLKINV_1 took its present layout.
 
 | Figure | tt_025C_1v80 | ss_100C_1v60 |
 |---|---|---|
-| Pin capacitance of A, rise / fall | 2.720 / 2.716 fF | 2.660 / 2.660 fF |
-| Delay, Y rise / fall | 97.6 / 87.2 ps | 119.9 / 124.2 ps |
-| Transition, Y rise / fall | 61.7 / 59.6 ps | 78.3 / 84.4 ps |
-| Energy, Y rise / fall | 7.49 / -2.48 fJ | 6.06 / -1.68 fJ |
+| Pin capacitance of A, rise / fall | 2.758 / 2.755 fF | 2.699 / 2.698 fF |
+| Delay, Y rise / fall | 97.7 / 87.3 ps | 120.1 / 124.4 ps |
+| Transition, Y rise / fall | 61.5 / 59.6 ps | 78.4 / 84.3 ps |
+| Energy, Y rise / fall | 7.52 / -2.47 fJ | 6.09 / -1.68 fJ |
 | Leakage, A = 0 / A = 1 | 0.059 / 5.21 pW | 1.67 / 3.34 pW |
 
-A falling output gives a negative energy because the input's rise returns the charge of the P gates to VPWR. The sum of both edges is the energy of one cycle. At the typical corner the output rises 12 % slower than it falls at the nominal point, and at the slow corner it falls 4 % slower than it rises. The hand-laid CLKINV_1 that came before the placer gave a pin capacitance 0.8 % lower (2.699 / 2.696 fF at tt) and delays within 0.2 ps of these.
+A falling output gives a negative energy because the input's rise returns the charge of the P gates to VPWR. The sum of both edges is the energy of one cycle. At the typical corner the output rises 12 % slower than it falls at the nominal point, and at the slow corner it falls 4 % slower than it rises. The hand-laid CLKINV_1 that came before the placer gave a pin capacitance 2.2 % lower (2.699 / 2.696 fF at tt) and delays within 0.3 ps of these. The difference is the li1 that now takes A to its second access point (0.23, 0.51), which the router asks for before it weighs wire length.
 
-Characterisation took 2.2 to 2.3 s for CLKINV_1 and 0.4 to 0.6 s for TIEHL at each corner, one ngspice process each, and 3.0 s in all on 8 cores, in `make views` on 2026-12-20 on the same commit.
+Characterisation took 2.6 to 2.9 s for CLKINV_1 and 0.6 s for TIEHL at each corner, one ngspice process each, and 3.5 s in all on 8 cores, in `make views` on 2026-12-20 on the same commit.
 
 ### Second method
 
@@ -289,13 +289,13 @@ Characterisation took 2.2 to 2.3 s for CLKINV_1 and 0.4 to 0.6 s for TIEHL at ea
 
 | Figure at tt_025C_1v80 | Bench | Characteriser | Hand |
 |---|---|---|---|
-| Pin capacitance of A, rise | 2.721 fF | 2.720 fF | 3.364 fF |
-| Pin capacitance of A, fall | 2.722 fF | 2.718 fF | 3.364 fF |
-| Energy of Y rising into 40 fF | 7.96 fJ | 7.91 fJ | |
-| Energy of Y falling into 40 fF | -1.78 fJ | -1.82 fJ | |
+| Pin capacitance of A, rise | 2.761 fF | 2.756 fF | 3.403 fF |
+| Pin capacitance of A, fall | 2.761 fF | 2.757 fF | 3.403 fF |
+| Energy of Y rising into 40 fF | 8.00 fJ | 7.95 fJ | |
+| Energy of Y falling into 40 fF | -1.76 fJ | -1.80 fJ | |
 | Supply energy of Y rising, before the load's C V^2 is taken off | 137.6 fJ | | 129.6 fJ (C V^2) |
 
-The test holds the two simulations within 2 % on capacitance and 10 % on energy, and each within 25 % of its hand figure, which catches a factor of 2 or a swapped edge. The simulated capacitance is 0.81 of the hand figure, because the channel charge of a full swing is less than the gate area times the oxide capacitance. These figures are from `pytest tests/test_benches.py` on 2026-12-20 on the commit that gave the placer its start order for DIV2.
+The test holds the two simulations within 2 % on capacitance and 10 % on energy, and each within 25 % of its hand figure, which catches a factor of 2 or a swapped edge. The simulated capacitance is 0.81 of the hand figure, because the channel charge of a full swing is less than the gate area times the oxide capacitance. These figures are from `pytest tests/test_benches.py` on 2026-12-20 on the commit that routed each pin's access points on li1.
 
 ## Kit comparison
 
@@ -304,10 +304,10 @@ The test holds the two simulations within 2 % on capacitance and 10 % on energy,
 | CLKINV_1 against sky130_fd_sc_hd__clkinv_1 at tt_025C_1v80 | Ratio |
 |---|---|
 | Area | 0.88 |
-| Pin capacitance of A | 0.85 |
-| Delay at FO4, Y rise / fall | 0.99 / 0.90 |
-| Delay at 10 fF, Y rise / fall | 1.06 / 0.98 |
-| Energy at FO4, Y rise | 0.83 |
+| Pin capacitance of A | 0.86 |
+| Delay at FO4, Y rise / fall | 1.00 / 0.90 |
+| Delay at 10 fF, Y rise / fall | 1.07 / 0.98 |
+| Energy at FO4, Y rise | 0.84 |
 
 The report holds the figures of both corners and of TIEHL beside sky130_fd_sc_hd__conb_1 (area only, since conb_1 has no transistors and so no leakage to compare). The ratios above are from the report as committed.
 
@@ -337,13 +337,13 @@ The flow places TAP at both ends of every row and every 14 um between, and fills
 
 Everything is written under `build/block/`. The tools are used where they lie, and every seed is fixed. `make block-report` runs `make block` and copies the timing report and the picture to `reports/block_timing.md` and `doc/block.png`. `signoff/scant.toml` points `[routed]` at `build/block/6_final.odb` and `6_final.gds`, and `signoff run` checks that the block uses every row cell as now drawn and that its GDS passes DRC in KLayout and Magic and LVS.
 
-These are the block's figures from `make block-report` on 2026-12-20, on the commit that gave the placer its start order for DIV2. The run time is from `make block` on 2026-12-19, on the commit that placed the pins between the two global placements.
+These are the block's figures from `make block-report` on 2026-12-20, on the commit that routed each pin's access points on li1. The run time is from `make block` on 2026-12-19, on the commit that placed the pins between the two global placements.
 
 | Figure | Value |
 |---|---|
 | Die | 21.62 x 26.18 um |
 | Core | 12.42 x 16.66 um, 7 rows of 27 sites |
-| Instances | 90: 21 CLKINV_1, 1 TIEHL, 14 TAP, 13 FILL_1 and 41 FILL_2 |
+| Instances | 89: 21 CLKINV_1, 1 TIEHL, 14 TAP, 11 FILL_1 and 42 FILL_2 |
 | Router violations | 0 |
 | Run time on 2 cores (`taskset -c 2,3`) | 11 s after characterisation, of which OpenROAD's place and route takes 1.4 s, KLayout's stream 3.5 s, timing at both corners 0.6 s and the picture 3.8 s |
 
@@ -353,10 +353,10 @@ OpenSTA times the tree from CLK to each output against a virtual clock, because 
 
 | Corner | Output edge | Earliest | Latest | Skew |
 |---|---|---|---|---|
-| tt_025C_1v80 | rise | 331.9 ps | 339.9 ps | 8.1 ps |
-| tt_025C_1v80 | fall | 322.4 ps | 330.1 ps | 7.8 ps |
-| ss_100C_1v60 | rise | 489.7 ps | 503.6 ps | 13.9 ps |
-| ss_100C_1v60 | fall | 498.6 ps | 511.8 ps | 13.2 ps |
+| tt_025C_1v80 | rise | 345.8 ps | 353.3 ps | 7.6 ps |
+| tt_025C_1v80 | fall | 336.7 ps | 344.0 ps | 7.3 ps |
+| ss_100C_1v60 | rise | 513.6 ps | 527.3 ps | 13.7 ps |
+| ss_100C_1v60 | fall | 525.4 ps | 538.3 ps | 12.9 ps |
 
 No pin exceeds its Liberty slew or capacitance limit at either corner. The figures are those of `reports/block_timing.md` as committed.
 
@@ -364,12 +364,12 @@ No pin exceeds its Liberty slew or capacitance limit at either corner. The figur
 
 | Stage at tt_025C_1v80 | OpenSTA | ngspice | Ratio |
 |---|---|---|---|
-| root, clk_1_0 falling | 122.3 ps | 119.4 ps | 0.976 |
-| stage2_3, clk_2_3 rising | 119.9 ps | 127.8 ps | 1.066 |
-| stage3_13, CLK_OUT[13] falling | 88.0 ps | 95.7 ps | 1.087 |
-| CLK to CLK_OUT[13] | 330.1 ps | 342.8 ps | 1.038 |
+| root, clk_1_0 falling | 129.9 ps | 126.8 ps | 0.976 |
+| stage2_3, clk_2_3 rising | 125.7 ps | 134.5 ps | 1.070 |
+| stage3_13, CLK_OUT[13] falling | 88.4 ps | 96.2 ps | 1.088 |
+| CLK to CLK_OUT[13] | 344.0 ps | 357.5 ps | 1.039 |
 
-Stages 2 and 3 come out slower in ngspice because their input is the previous stage's real waveform, whose slow tail switches the next stage later than a straight ramp of the same 20 % to 80 % time, the driver that the Liberty tables were measured with. A one-off run of stage 2 alone on the first placement of the block, driven by a straight ramp of the slew that ngspice gave it, matched its Liberty delay within 0.1 ps. That run is not kept in the test suite. The inverter is nearly balanced at tt, so the falling-CLK path is within 3 % of the rising one, and only the sense checks would catch a swapped edge. The delay bounds alone would not. These figures are from `pytest tests/test_block_delay.py` on 2026-12-20 on the commit that gave the placer its start order for DIV2.
+Stages 2 and 3 come out slower in ngspice because their input is the previous stage's real waveform, whose slow tail switches the next stage later than a straight ramp of the same 20 % to 80 % time, the driver that the Liberty tables were measured with. A one-off run of stage 2 alone on the first placement of the block, driven by a straight ramp of the slew that ngspice gave it, matched its Liberty delay within 0.1 ps. That run is not kept in the test suite. The inverter is nearly balanced at tt, so the falling-CLK path is within 3 % of the rising one, and only the sense checks would catch a swapped edge. The delay bounds alone would not. These figures are from `pytest tests/test_block_delay.py` on 2026-12-20 on the commit that routed each pin's access points on li1.
 
 ## Sign-off
 

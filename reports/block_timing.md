@@ -5,10 +5,10 @@ The tree is timed from CLK to each output CLK_OUT against a virtual clock, at an
 
 | Corner | Output edge | Outputs | Earliest | Latest | Skew |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | rise | 16 | 331.9 ps | 339.9 ps | 8.1 ps |
-| tt_025C_1v80 | fall | 16 | 322.4 ps | 330.1 ps | 7.8 ps |
-| ss_100C_1v60 | rise | 16 | 489.7 ps | 503.6 ps | 13.9 ps |
-| ss_100C_1v60 | fall | 16 | 498.6 ps | 511.8 ps | 13.2 ps |
+| tt_025C_1v80 | rise | 16 | 345.8 ps | 353.3 ps | 7.6 ps |
+| tt_025C_1v80 | fall | 16 | 336.7 ps | 344.0 ps | 7.3 ps |
+| ss_100C_1v60 | rise | 16 | 513.6 ps | 527.3 ps | 13.7 ps |
+| ss_100C_1v60 | fall | 16 | 525.4 ps | 538.3 ps | 12.9 ps |
 
 | Corner | Pins past their Liberty max_transition | Pins past their max_capacitance |
 |---|---|---|
@@ -29,11 +29,11 @@ Fanout      Cap     Slew    Delay     Time   Description
                             0.000    0.000   clock network delay (ideal)
                             0.000    0.000 v input external delay
      1    0.004    0.120    0.000    0.000 v CLK (in)
-     4    0.013    0.102    0.132    0.132 ^ root/Y (CLKINV_1)
-     4    0.012    0.094    0.114    0.246 v stage2_3/Y (CLKINV_1)
-     1    0.007    0.066    0.093    0.340 ^ stage3_13/Y (CLKINV_1)
-                   0.066    0.000    0.340 ^ CLK_OUT[13] (out)
-                                     0.340   data arrival time
+     4    0.014    0.112    0.139    0.139 ^ root/Y (CLKINV_1)
+     4    0.013    0.097    0.120    0.259 v stage2_3/Y (CLKINV_1)
+     1    0.007    0.066    0.094    0.353 ^ stage3_13/Y (CLKINV_1)
+                   0.066    0.000    0.353 ^ CLK_OUT[13] (out)
+                                     0.353   data arrival time
 
                    0.000    5.000    5.000   clock vclk (rise edge)
                             0.000    5.000   clock network delay (ideal)
@@ -42,9 +42,9 @@ Fanout      Cap     Slew    Delay     Time   Description
                                      5.000   data required time
 ---------------------------------------------------------------------------------
                                      5.000   data required time
-                                    -0.340   data arrival time
+                                    -0.353   data arrival time
 ---------------------------------------------------------------------------------
-                                     4.660   slack (MET)
+                                     4.647   slack (MET)
 
 
 slew and capacitance violations: 0 0
@@ -64,11 +64,11 @@ Fanout      Cap     Slew    Delay     Time   Description
                             0.000    0.000   clock network delay (ideal)
                             0.000    0.000 ^ input external delay
      1    0.004    0.120    0.000    0.000 ^ CLK (in)
-     4    0.013    0.157    0.181    0.181 v root/Y (CLKINV_1)
-     4    0.012    0.142    0.183    0.364 ^ stage2_3/Y (CLKINV_1)
-     1    0.008    0.104    0.147    0.511 v stage3_13/Y (CLKINV_1)
-                   0.104    0.000    0.512 v CLK_OUT[13] (out)
-                                     0.512   data arrival time
+     4    0.014    0.174    0.195    0.195 v root/Y (CLKINV_1)
+     4    0.013    0.147    0.195    0.390 ^ stage2_3/Y (CLKINV_1)
+     1    0.008    0.103    0.148    0.538 v stage3_13/Y (CLKINV_1)
+                   0.103    0.000    0.538 v CLK_OUT[13] (out)
+                                     0.538   data arrival time
 
                    0.000    5.000    5.000   clock vclk (rise edge)
                             0.000    5.000   clock network delay (ideal)
@@ -77,9 +77,9 @@ Fanout      Cap     Slew    Delay     Time   Description
                                      5.000   data required time
 ---------------------------------------------------------------------------------
                                      5.000   data required time
-                                    -0.512   data arrival time
+                                    -0.538   data arrival time
 ---------------------------------------------------------------------------------
-                                     4.488   slack (MET)
+                                     4.462   slack (MET)
 
 
 slew and capacitance violations: 0 0

@@ -11,7 +11,7 @@ Each library cell is measured beside its nearest cell of the kit, with the libra
 | Loads | FO4 (4 times the cell's larger rise or fall pin capacitance at the corner) and 10 fF on every cell |
 | Netlists | `signoff extract signoff/scant.toml -D mag=build/mag CLKINV_1 sky130_fd_sc_hd__clkinv_1 TIEHL sky130_fd_sc_hd__conb_1` (signoff 1.6c, Magic, capacitance only), the library's cells from their drawn layouts and the kit's from its own layouts |
 | Simulator | ngspice-45, 12 runs of one process and one thread each |
-| Run | `python -m scant.compare` on commit 9cfddfd, 2026-12-20, 6.2 s on 8 cores |
+| Run | `python -m scant.compare` on commit ea0fabd, 2026-12-20, 6.4 s on 8 cores |
 
 Energy per edge is the energy drawn from the supplies less leakage and, on a rising output, less the load's C V². On a falling output the input's edge couples charge back into VPWR, so that figure can be negative. Rise and fall name the output's edge, except in the pin capacitance, where they name the input's.
 
@@ -20,28 +20,28 @@ Energy per edge is the energy drawn from the supplies less leakage and, on a ris
 | Figure | Corner | CLKINV_1 | sky130_fd_sc_hd__clkinv_1 | Ratio |
 |---|---|---|---|---|
 | Area (um2) | all | 3.284 | 3.754 | 0.88 |
-| A capacitance, rise (fF) | tt_025C_1v80 | 2.72 | 3.211 | 0.85 |
-| A capacitance, rise (fF) | ss_100C_1v60 | 2.66 | 3.152 | 0.84 |
-| A capacitance, fall (fF) | tt_025C_1v80 | 2.716 | 3.211 | 0.85 |
-| A capacitance, fall (fF) | ss_100C_1v60 | 2.66 | 3.155 | 0.84 |
-| FO4 load (fF) | tt_025C_1v80 | 10.88 | 12.85 | 0.85 |
-| FO4 load (fF) | ss_100C_1v60 | 10.64 | 12.62 | 0.84 |
-| A to Y delay, rise, FO4 (ps) | tt_025C_1v80 | 123.1 | 123.8 | 0.99 |
-| A to Y delay, rise, FO4 (ps) | ss_100C_1v60 | 154.4 | 154.2 | 1.00 |
-| A to Y delay, fall, FO4 (ps) | tt_025C_1v80 | 113.8 | 126.8 | 0.90 |
-| A to Y delay, fall, FO4 (ps) | ss_100C_1v60 | 164.7 | 186.9 | 0.88 |
-| A to Y energy, rise, FO4 (fJ) | tt_025C_1v80 | 7.629 | 9.154 | 0.83 |
-| A to Y energy, rise, FO4 (fJ) | ss_100C_1v60 | 6.152 | 7.376 | 0.83 |
-| A to Y energy, fall, FO4 (fJ) | tt_025C_1v80 | -2.248 | -2.302 | 0.98 |
-| A to Y energy, fall, FO4 (fJ) | ss_100C_1v60 | -1.513 | -1.51 | 1.00 |
-| A to Y delay, rise, 10 fF (ps) | tt_025C_1v80 | 118.6 | 111.4 | 1.06 |
-| A to Y delay, rise, 10 fF (ps) | ss_100C_1v60 | 149.6 | 138.1 | 1.08 |
-| A to Y delay, fall, 10 fF (ps) | tt_025C_1v80 | 109.2 | 111.9 | 0.98 |
-| A to Y delay, fall, 10 fF (ps) | ss_100C_1v60 | 159.2 | 164 | 0.97 |
-| A to Y energy, rise, 10 fF (fJ) | tt_025C_1v80 | 7.61 | 9.087 | 0.84 |
-| A to Y energy, rise, 10 fF (fJ) | ss_100C_1v60 | 6.143 | 7.338 | 0.84 |
-| A to Y energy, fall, 10 fF (fJ) | tt_025C_1v80 | -2.282 | -2.421 | 0.94 |
-| A to Y energy, fall, 10 fF (fJ) | ss_100C_1v60 | -1.528 | -1.593 | 0.96 |
+| A capacitance, rise (fF) | tt_025C_1v80 | 2.757 | 3.211 | 0.86 |
+| A capacitance, rise (fF) | ss_100C_1v60 | 2.699 | 3.152 | 0.86 |
+| A capacitance, fall (fF) | tt_025C_1v80 | 2.754 | 3.211 | 0.86 |
+| A capacitance, fall (fF) | ss_100C_1v60 | 2.698 | 3.155 | 0.86 |
+| FO4 load (fF) | tt_025C_1v80 | 11.03 | 12.85 | 0.86 |
+| FO4 load (fF) | ss_100C_1v60 | 10.79 | 12.62 | 0.86 |
+| A to Y delay, rise, FO4 (ps) | tt_025C_1v80 | 124 | 123.8 | 1.00 |
+| A to Y delay, rise, FO4 (ps) | ss_100C_1v60 | 155.7 | 154.2 | 1.01 |
+| A to Y delay, fall, FO4 (ps) | tt_025C_1v80 | 114.7 | 126.8 | 0.90 |
+| A to Y delay, fall, FO4 (ps) | ss_100C_1v60 | 166.3 | 186.9 | 0.89 |
+| A to Y energy, rise, FO4 (fJ) | tt_025C_1v80 | 7.667 | 9.154 | 0.84 |
+| A to Y energy, rise, FO4 (fJ) | ss_100C_1v60 | 6.186 | 7.376 | 0.84 |
+| A to Y energy, fall, FO4 (fJ) | tt_025C_1v80 | -2.24 | -2.302 | 0.97 |
+| A to Y energy, fall, FO4 (fJ) | ss_100C_1v60 | -1.502 | -1.51 | 0.99 |
+| A to Y delay, rise, 10 fF (ps) | tt_025C_1v80 | 118.7 | 111.4 | 1.07 |
+| A to Y delay, rise, 10 fF (ps) | ss_100C_1v60 | 149.8 | 138.1 | 1.09 |
+| A to Y delay, fall, 10 fF (ps) | tt_025C_1v80 | 109.3 | 111.9 | 0.98 |
+| A to Y delay, fall, 10 fF (ps) | ss_100C_1v60 | 159.4 | 164 | 0.97 |
+| A to Y energy, rise, 10 fF (fJ) | tt_025C_1v80 | 7.644 | 9.087 | 0.84 |
+| A to Y energy, rise, 10 fF (fJ) | ss_100C_1v60 | 6.174 | 7.338 | 0.84 |
+| A to Y energy, fall, 10 fF (fJ) | tt_025C_1v80 | -2.276 | -2.421 | 0.94 |
+| A to Y energy, fall, 10 fF (fJ) | ss_100C_1v60 | -1.524 | -1.593 | 0.96 |
 | Leakage, !A (pW) | tt_025C_1v80 | 0.0585 | 0.0586 | 1.00 |
 | Leakage, !A (pW) | ss_100C_1v60 | 1.669 | 1.669 | 1.00 |
 | Leakage, A (pW) | tt_025C_1v80 | 5.215 | 5.304 | 0.98 |
