@@ -8,7 +8,7 @@ import sys
 import pytest
 
 from scant import cells
-from scant.layout import generate, geometry, route
+from scant.layout import generate, geometry, place, route
 from scant.layout.form import Device, LayoutError
 from scant.layout.solve import Run, SolveError
 
@@ -137,18 +137,22 @@ def inverter(**change):
 ])
 def test_bad_device_is_refused_naming_the_cell(change, says):
     with pytest.raises(LayoutError) as error:
-        generate.check_devices("INV", inverter(**change), ["A", "Y"])
+        generate.check_devices("INV", inverter(**change), ["VGND", "VNB", "VPB", "VPWR", "A", "Y"])
     print(error.value)
     assert str(error.value).startswith("INV: ") and says in str(error.value)
 
 
 @pytest.mark.parametrize("change", [{"n": {"width": 420}}, {"n": {"width": 450}}, {"p": {"width": 420}}, {"p": {"width": 865}}])
 def test_fingers_at_the_limits_are_accepted(change):
-    generate.check_devices("INV", inverter(**change), ["A", "Y"])
+    generate.check_devices("INV", inverter(**change), ["VGND", "VNB", "VPB", "VPWR", "A", "Y"])
+
+
+RAILS = ["VGND", "VNB", "VPB", "VPWR"]
 
 
 @pytest.mark.parametrize("arguments, says", [
-    ({"ports": ["A", "Y", "A"]}, "name a port twice"),
+    ({"ports": RAILS + ["A", "Y", "A"]}, "name a port twice"),
+    ({"ports": ["A", "Y"]}, r"leave out the rails \['VGND', 'VPWR'\]"),
     ({"ports": "AY"}, "are not a list of names"),
     ({"outputs": ("Q",)}, r"outputs \['Q'\] are not ports"),
     ({"conflicts": 0}, "the limit conflicts = 0 is not a whole number of at least 1"),
@@ -158,20 +162,20 @@ def test_fingers_at_the_limits_are_accepted(change):
 ])
 def test_bad_ports_outputs_and_limits_are_refused(arguments, says):
     with pytest.raises(LayoutError, match=f"INV: .*{says}"):
-        generate.check_devices("INV", inverter(), arguments.get("ports", ["A", "Y"]), arguments.get("outputs", ()),
+        generate.check_devices("INV", inverter(), arguments.get("ports", RAILS + ["A", "Y"]), arguments.get("outputs", ()),
                                arguments.get("conflicts", 10), arguments.get("placements", 1))
 
 
 def test_cell_without_a_name_is_refused():
     with pytest.raises(LayoutError, match="a cell needs a name"):
-        generate.check_devices("", inverter(), ["A", "Y"])
+        generate.check_devices("", inverter(), ["VGND", "VPWR", "A", "Y"])
 
 
 def test_port_on_no_device_and_no_devices_are_refused():
     with pytest.raises(LayoutError, match=r"INV: ports \['B'\] touch no device"):
-        generate.check_devices("INV", inverter(), ["A", "B", "Y"])
+        generate.check_devices("INV", inverter(), ["VGND", "VPWR", "A", "B", "Y"])
     with pytest.raises(LayoutError, match="INV: the placer was given no devices"):
-        generate.generate("INV", [], ["A"])
+        generate.generate("INV", [], ["VGND", "VPWR", "A"])
 
 
 # a start order that the search begins from
@@ -190,7 +194,7 @@ def test_start_order_is_only_a_start():
 ])
 def test_bad_start_order_is_refused(start, says):
     with pytest.raises(LayoutError, match=f"INV: .*{says}"):
-        generate.generate("INV", inverter(), ["A", "Y"], start=start)
+        generate.generate("INV", inverter(), ["VGND", "VPWR", "A", "Y"], start=start)
 
 
 @pytest.mark.parametrize("text", ['[start]\nn = "MN"\n', '[start]\nq = ["MN"]\n'])
@@ -235,3 +239,9 @@ def test_access_points_sit_on_li1_that_reaches_a_terminal():
                    and wire.box[3] - wire.box[1] == 170):
         assert any(other.net == square.net and other.box != square.box and geometry.gap(other.box, square.box) == 0
                    and (other.box[2] - other.box[0]) * (other.box[3] - other.box[1]) > 170 * 230 for other in shapes), square
+
+
+def test_least_sites_of_the_placer_is_kept():
+    placed = place.place("INV", inverter(), ["A", "Y"], least_sites=5)
+    print(placed.sites, placed.packed)
+    assert placed.sites == 5 and placed.packed <= 3 * 460

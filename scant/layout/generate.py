@@ -58,6 +58,8 @@ def check_devices(name, devices, ports, outputs=(), conflicts=CONFLICTS, placeme
         raise LayoutError(name, f"ports {ports!r} are not a list of names")
     if len(set(ports)) != len(ports):
         raise LayoutError(name, f"ports {list(ports)} name a port twice")
+    if missing := [rail for rail in ("VGND", "VPWR") if rail not in ports]:
+        raise LayoutError(name, f"ports {list(ports)} leave out the rails {missing}")
     if stray := [port for port in outputs if port not in ports]:
         raise LayoutError(name, f"outputs {stray} are not ports")
     for what, value in (("conflicts", conflicts), ("placements", placements)):

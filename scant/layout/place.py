@@ -390,9 +390,9 @@ def extract(model, solver, runs):
                     edges.append((("gate",) + a, ("gate",) + b, 0))
     x = longest_path(name, items, edges)
     packed = max([x[key] + FIRST_GATE for key in x if key[0] == "gate"] + [x[key] + t.PAD_SIDE for key in x if key[0] == "pad"])
-    sites = math.ceil(packed / t.SITE_WIDTH)
-    if sites > solver.value(model.sites):
-        raise LayoutError(name, f"the longest-path pass needs {sites} sites where the model proved {solver.value(model.sites)}")
+    sites = solver.value(model.sites)
+    if math.ceil(packed / t.SITE_WIDTH) > sites:
+        raise LayoutError(name, f"the longest-path pass needs {math.ceil(packed / t.SITE_WIDTH)} sites where the model proved {sites}")
 
     # spare width inside the last site first moves the first contact out for an edge crossing
     shift = min(EDGE_ROOM, sites * t.SITE_WIDTH - packed)

@@ -139,6 +139,19 @@ Every solve runs on one worker with seed 1 and stops after a count of conflicts 
 | CLKINV_1 | 3 sites, the least that the placement model allows | 0 / 0 | A 2, Y 2 | `reports/layout/CLKINV_1.txt` |
 | TIEHL | 3 sites, the least that the placement model allows | 0 / 0 | HI 2, LO 2 | `reports/layout/TIEHL.txt` |
 
+### What the models leave out
+
+Each model is optimal only over what it holds, and these are its limits:
+
+- The pads stay where the longest-path pass puts them (the least x that their groups allow), and the router does not move them.
+- The router's grid has no column at a gate, so li1 never crosses the band between two uncontacted nodes.
+- A net runs at most two sites past its own terminals.
+- A cut removes an order at every width, after its packed columns and the same columns one site wider have failed to route.
+- The router keeps other nets' met1 and every other mcon clear of a pin's access points, but not the pin's own met1, which can come within 0.14 um of the landing that a block router drops there.
+- The router asks for a second access point before it weighs wire, so a pin may carry more li1, and more capacitance, than one point needs. CLKINV_1's A carries 2.2 % more than the hand-laid cell did.
+
+The placer refuses a device list it can't take (a device kind other than n or p, a finger count or width outside the template, a terminal on VPB or VNB, a drain and source on one net, a port that touches no device, ports that leave out the rails or name one twice, and limits that are not whole numbers of at least 1) with a message that names the cell.
+
 ### DIV2's width
 
 `make div2-width` places and routes the 28 devices of the DIV2 fit study (`tests/cases/layout/DIV2.toml`) with a limit of 100 000 conflicts a solve and writes `reports/layout/DIV2.txt`, even when a solve stops, because the record of where it stopped is the figure. A case file may give a start order for each row (a `[start]` table of device names, `~` marking a flipped finger). The placer first places that order with the orders held, the router routes it, and an order that does not wire is cut before the search over every order begins from it.
