@@ -7,7 +7,6 @@ import pathlib
 import sys
 import tomllib
 
-from .. import template as t
 from . import geometry, place, route
 from .form import Device, Layout, LayoutError
 from .solve import CONFLICTS, SolveError
@@ -76,18 +75,7 @@ def check_devices(name, devices, ports, outputs=(), conflicts=CONFLICTS, placeme
         if device.name in seen:
             raise LayoutError(name, f"device {device.name} is named twice")
         seen.add(device.name)
-        if device.kind not in ("n", "p"):
-            raise LayoutError(name, f"device {device.name} has kind {device.kind!r}, not 'n' or 'p'")
-        if not isinstance(device.fingers, int) or isinstance(device.fingers, bool) or device.fingers < 1:
-            raise LayoutError(name, f"device {device.name} has {device.fingers!r} fingers; it needs a whole number of at least 1")
-        if not isinstance(device.width, int) or isinstance(device.width, bool):
-            raise LayoutError(name, f"device {device.name} has fingers of {device.width!r} nm, not a whole number of nm")
-        low, high = t.finger_limits(device.kind)
-        if not low <= device.width <= high:
-            raise LayoutError(name, f"device {device.name} has fingers of {geometry.um(device.width)} um, outside the "
-                                    f"template's {device.kind}-finger limits {geometry.um(low)} to {geometry.um(high)} um")
-        if device.width % t.GRID:
-            raise LayoutError(name, f"device {device.name} has fingers of {device.width} nm, off the {t.GRID} nm grid")
+        geometry.check_device(name, device)
         for net in (device.drain, device.gate, device.source):
             if not isinstance(net, str) or not net:
                 raise LayoutError(name, f"device {device.name} has a net {net!r} that is not a name")

@@ -203,18 +203,25 @@ def check(cell):
     check_pins(cell, drawn)
 
 
+def check_device(name, device):
+    """Refuse a device that the template can't draw: its kind, finger count or finger width."""
+    if device.kind not in ("n", "p"):
+        raise LayoutError(name, f"device {device.name} has kind {device.kind!r}, not 'n' or 'p'")
+    if not isinstance(device.fingers, int) or isinstance(device.fingers, bool) or device.fingers < 1:
+        raise LayoutError(name, f"device {device.name} has {device.fingers!r} fingers; it needs a whole number of at least 1")
+    if not isinstance(device.width, int) or isinstance(device.width, bool):
+        raise LayoutError(name, f"device {device.name} has fingers of {device.width!r} nm, not a whole number of nm")
+    low, high = t.finger_limits(device.kind)
+    if not low <= device.width <= high:
+        raise LayoutError(name, f"device {device.name} has fingers of {um(device.width)} um, outside the template's "
+                                f"{device.kind}-finger limits {um(low)} to {um(high)} um")
+    if device.width % t.GRID:
+        raise LayoutError(name, f"device {device.name} has fingers of {device.width} nm, off the {t.GRID} nm grid")
+
+
 def check_devices(cell):
     for device in cell.devices:
-        if device.kind not in ("n", "p"):
-            raise LayoutError(cell.name, f"device {device.name} has kind {device.kind!r}, not 'n' or 'p'")
-        low, high = t.finger_limits(device.kind)
-        if not isinstance(device.fingers, int) or device.fingers < 1:
-            raise LayoutError(cell.name, f"device {device.name} has {device.fingers} fingers; it needs at least 1")
-        if not low <= device.width <= high:
-            raise LayoutError(cell.name, f"device {device.name} has fingers of {um(device.width)} um, outside the template's "
-                                         f"{device.kind}-finger limits {um(low)} to {um(high)} um")
-        if device.width % t.GRID:
-            raise LayoutError(cell.name, f"device {device.name} has fingers of {device.width} nm, off the {t.GRID} nm grid")
+        check_device(cell.name, device)
         used = sum(strip.gates.count(device.name) for strip in cell.strips)
         if used != device.fingers:
             raise LayoutError(cell.name, f"device {device.name} has {device.fingers} fingers and the strips place {used}")
