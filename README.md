@@ -148,7 +148,7 @@ Each model is optimal only over what it holds, and these are its limits:
 - A net runs at most two sites past its own terminals.
 - A cut removes an order at every width, after its packed columns and the same columns one site wider have failed to route.
 - The router keeps other nets' met1 and every other mcon clear of a pin's access points, but not the pin's own met1, which can come within 0.14 um of the landing that a block router drops there.
-- The router asks for a second access point before it weighs wire, so a pin may carry more li1, and more capacitance, than one point needs. CLKINV_1's A carries 2.2 % more than the hand-laid cell did.
+- The router asks for a second access point before it weighs wire, so a pin may carry more li1, and more capacitance, than one point needs. CLKINV_1's A has 2.2 % more pin capacitance than the hand-laid cell had.
 
 The placer refuses a device list it can't take (a device kind other than n or p, a finger count or width outside the template, a terminal on VPB or VNB, a drain and source on one net, a port that touches no device, ports that leave out the rails or name one twice, and limits that are not whole numbers of at least 1) with a message that names the cell.
 
