@@ -148,6 +148,7 @@ Each model is optimal only over what it holds, and these are its limits:
 - A net runs at most two sites past its own terminals.
 - A cut removes an order at every width, after its packed columns and the same columns one site wider have failed to route.
 - The router keeps other nets' met1 and every other mcon clear of a pin's access points, but not the pin's own met1, which can come within 0.14 um of the landing that a block router drops there.
+- An access point must be reached on li1 from a contact or pad, never through met1 alone, so a dense cell can lose a pin point that met1 could reach. DIV2's start order is refused in presolve under this rule, where a run without it took 998 conflicts to prove the same.
 - The router asks for a second access point before it weighs wire, so a pin may carry more li1, and more capacitance, than one point needs. CLKINV_1's A has 2.2 % more pin capacitance than the hand-laid cell had.
 
 The placer refuses a device list it can't take (a device kind other than n or p, a finger count or width outside the template, a terminal on VPB or VNB, a drain and source on one net, a port that touches no device, ports that leave out the rails or name one twice, and limits that are not whole numbers of at least 1) with a message that names the cell.
@@ -156,7 +157,7 @@ The placer refuses a device list it can't take (a device kind other than n or p,
 
 `make div2-width` places and routes the 28 devices of the DIV2 fit study (`tests/cases/layout/DIV2.toml`) with a limit of 100 000 conflicts a solve and writes `reports/layout/DIV2.txt`, even when a solve stops, because the record of where it stopped is the figure. A case file may give a start order for each row (a `[start]` table of device names, `~` marking a flipped finger). The placer first places that order with the orders held, the router routes it, and an order that does not wire is cut before the search over every order begins from it.
 
-| Step, from `make div2-width` on 2026-12-20 (14 minutes on one core) | Result |
+| Step, from `make div2-width` on 2026-12-20 (12 minutes on one core) | Result |
 |---|---|
 | The fit study's order, orders held | 18 sites, the least for that order, three breaks |
 | Routing of that placement | proved unroutable, so the order is cut |
@@ -405,6 +406,6 @@ CI must end within 60 minutes on 2 cores, and the plan sets 45. These are the st
 | `make signoff` | `signoff run`, with arcs, routed, the supply-charge bench at 2 corners and no faults yet | 24 s | 15 min with faults |
 | `.ci/run` in all | | 357 s | 45 min |
 
-The placer and router take most of the new test time. The five cases of a known optimum take about 80 s on two cores, and each build of CLKINV_1 and TIEHL solves about 5 s of CP-SAT. The DIV2 study (`make div2-width`, 14 minutes on one core) is not part of CI.
+The placer and router take most of the new test time. The five cases of a known optimum take about 80 s on two cores, and each build of CLKINV_1 and TIEHL solves about 5 s of CP-SAT. The DIV2 study (`make div2-width`, 12 minutes on one core) is not part of CI.
 
 One transient of CLKINV_1 takes about 40 ms, so its 50 transients and the model load of about 0.5 s fit in 2.5 to 3 s a corner. The plan's 8 minutes for characterisation assume that a transient costs in proportion to the device count (about 0.4 s for DIV2's 28 devices and 0.8 s for the mux's 60) and that DIV2 and the mux need about 300 transients a corner each with their constraint bisections, which is 5 to 6 minutes of one core for the two of them and leaves the rest for the other ten cells. The block's 5 minutes assume a netlist of every cell with a few hundred instances, whose detailed route and DRC in `signoff` grow with the block. The plan is measured again when the first sequential cell is characterised.
