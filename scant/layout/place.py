@@ -51,6 +51,7 @@ class Placement:
     strips: list
     runs: list
     packed: int  # the least width in nm before rounding up to sites
+    devices: list
 
     @property
     def width(self):
@@ -99,7 +100,7 @@ class Model:
     """The CP-SAT placement model of one cell."""
 
     def __init__(self, name, devices, ports, least_sites=0, start=None):
-        self.name = name
+        self.name, self.devices = name, list(devices)
         self.rows = fingers(devices)
         if not any(self.rows.values()):
             raise LayoutError(name, "the placer was given no devices")
@@ -428,7 +429,7 @@ def extract(model, solver, runs):
             for _, net, p, members in groups]
     placed = {row: [(model.rows[row][index], flipped, x[("gate", row, index)]) for index, flipped in sequence]
               for row, sequence in rows.items()}
-    return Placement(name, sites, placed, junctions, pads, strips, runs, packed)
+    return Placement(name, sites, placed, junctions, pads, strips, runs, packed, model.devices)
 
 
 def grid(value):

@@ -8,7 +8,7 @@ from ortools.sat.python import cp_model
 
 from .. import template as t
 from . import geometry
-from .form import LayoutError, Wire
+from .form import Layout, LayoutError, Wire
 from .place import optimise
 from .solve import CONFLICTS
 
@@ -77,20 +77,10 @@ class Grid:
 
 
 def fixed_shapes(placement):
-    """(layer, box, net) of the rails, contact li1 and pad li1 that the placement draws."""
-    width, out = placement.width, []
-    for net, y in (("VGND", 0), ("VPWR", t.ROW)):
-        out.append(("li", (0, y - t.LI_RAIL // 2, width, y + t.LI_RAIL // 2), net))
-        out.append(("m1", (0, y - t.RAIL // 2, width, y + t.RAIL // 2), net))
-        out += [("mcon", geometry.square((x, y), t.MCON), net) for x in t.site_columns(placement.sites)]
-    for row, x, net in placement.contacts():
-        low, high = geometry.contact_li(row, t.N_MIN if row == "n" else t.P_MIN)
-        if net == geometry.RAIL_NET[row]:
-            low, high = (0, high) if row == "n" else (low, t.ROW)
-        out.append(("li", (x - HALF, low, x + HALF, high), net))
-    for pad in placement.pads:
-        out.append(("li", geometry.pad_li(pad.x), pad.net))
-    return out
+    """(layer, box, net) of the rails, contact li1 and pad li1 that the placement draws, from the generator's geometry."""
+    drawn = Layout(placement.name, placement.sites, [], placement.devices, strips=placement.strips,
+                   contacts=placement.gate_contacts())
+    return [(shape.layer, shape.box, shape.net) for shape in geometry.shapes(drawn) if shape.layer in ("li", "m1", "mcon")]
 
 
 def terminals(placement):
