@@ -12,6 +12,7 @@ import time
 
 import pytest
 
+import drawn_cells
 from scant import build, cells
 from scant import template as t
 from scant.layout import geometry, magic
@@ -20,7 +21,6 @@ from scant.layout.form import Device, GateContact, Layout, LayoutError, Strip, W
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 COMMITTED = ["lef", "lib", "verilog", "cells/spice", "cells/sizes"]
-DRAWN = {}  # cell name: its layout from cells.draw
 
 
 # fixtures of the checks
@@ -55,11 +55,7 @@ def tie(step=0):
 
 def drawn(name):
     """The cell as cells.draw gives it from its committed sizes, drawn once a run."""
-    if name not in DRAWN:
-        start = time.monotonic()
-        DRAWN[name] = cells.draw(name, cells.devices(name, cells.read_sizes(name)))[0]
-        print(f"drew {name} in {time.monotonic() - start:.1f} s: {DRAWN[name].sites} sites")
-    return DRAWN[name]
+    return drawn_cells.drawn(name)[0]
 
 
 def snapshot():

@@ -7,6 +7,7 @@ import sys
 
 import pytest
 
+import drawn_cells
 from scant import cells
 from scant.layout import generate, geometry, place, route
 from scant.layout.form import Device, LayoutError
@@ -105,7 +106,7 @@ PLACED = [name for name, module in cells.CELLS.items() if not hasattr(module, "l
 
 @pytest.mark.parametrize("name", PLACED)
 def test_committed_layout_report_is_what_the_placer_and_router_give(name):
-    _, record = cells.draw(name, cells.devices(name, cells.read_sizes(name)))
+    _, record = drawn_cells.drawn(name)
     fresh = record.report(f"cells/sizes/{name}.toml")
     print(fresh)
     assert fresh == (ROOT / "reports" / "layout" / f"{name}.txt").read_text()
@@ -245,3 +246,34 @@ def test_least_sites_of_the_placer_is_kept():
     placed = place.place("INV", inverter(), ["A", "Y"], least_sites=5)
     print(placed.sites, placed.packed)
     assert placed.sites == 5 and placed.packed <= 3 * 460
+
+
+# access points the router may give a pin
+
+def access_only(placement, pin, points):
+    """The routing model of the placement with pin's access points held to the given points; (status, objective) of its access goal."""
+    model = route.Model(placement, [port for port in ("A", "X", "Y") if port in {net for _, _, net in placement.contacts()}
+                                    | {pad.net for pad in placement.pads}])
+    for (net, point), literal in model.access.items():
+        if net == pin and point not in points:
+            model.model.add(literal == 0)
+    solver, runs = place.optimise(model.model, "routing", model.goals[:1], 200_000, placement.name)
+    print(runs[-1].line())
+    return runs[-1].status, runs[-1].objective
+
+
+def test_pin_takes_one_access_point_where_no_second_fits():
+    placed = place.place("INV", inverter(), ["A", "Y"])
+    assert access_only(placed, "A", [(230, 510), (230, 850)]) == ("OPTIMAL", 0)
+    # one point left: the pin takes it and the access goal counts the missing second
+    assert access_only(placed, "A", [(230, 510)]) == ("OPTIMAL", 1)
+
+
+def test_access_point_may_be_fed_from_a_contact_that_is_not_the_nets_first():
+    devices = cells.devices("CLKBUF_4", cells.read_sizes("CLKBUF_4"))
+    placed = place.place("CLKBUF_4", devices, ["A", "X"])
+    first = next((x, row) for row, x, net in placed.contacts() if net == "X")
+    print(f"X's first terminal: {first}")
+    assert first[1] == "n"
+    # beside X's P contact at 1.56 um, which li1 can't join to the N row across the band
+    assert access_only(placed, "X", [(1610, 1870)]) == ("OPTIMAL", 1)

@@ -216,6 +216,12 @@ class Model:
         # width first, then breaks, then the wire estimate, each proved in turn
         self.breaks = sum(len(members) - 1 for members in self.rows.values() if members) - sum(self.shares.values())
         self.goals = [("width", self.sites), ("breaks", self.breaks), ("wire", sum(spans))]
+
+        # fingers of one device are alike, so they keep their listed order along the row
+        for row, members in self.rows.items():
+            for a, b in zip(range(len(members)), range(1, len(members))):
+                if members[a].device == members[b].device:
+                    model.add(self.x[(row, a)] < self.x[(row, b)])
         self.hint(start)
         self.cuts = 0
 

@@ -249,7 +249,8 @@ class Model:
                 raise LayoutError(placement.name, f"the terminal of {net} at {point} lies where the router's grid can't reach")
             if not rail or point in sinks:
                 model.add(node == 1)
-        commodities = [({("li", point): 1}, False) for point in sinks]
+        # (demand, supply, on li1 only) of each commodity
+        commodities = [({("li", point): 1}, 1, False) for point in sinks]
 
         # a pin asks for two access points and takes one where no second fits
         if net in self.ports:
@@ -272,8 +273,9 @@ class Model:
             two = model.new_bool_var(f"second_{net}")
             model.add(sum(picks[1].values()) == two)
             lacking.append(1 - two)
-            # an access point is reached on li1 from a terminal, so that no li1 piece smaller than li.6 carries it
-            commodities += [(pick, True) for pick in picks]
+            # an access point is reached on li1 from a terminal, so that no li1 piece smaller than li.6 carries it;
+            # the second is fed only where it is taken
+            commodities += [(picks[0], 1, True), (picks[1], two, True)]
 
         # directed arcs of the net's edges and vias
         arcs = []
@@ -289,7 +291,8 @@ class Model:
         nodes = [(element.layer, element.ends[0], literal(index)) for index, element in enumerate(elements)
                  if element.kind == "node" and literal(index) is not None]
         source = {("li", point) for point in roots}
-        for demand, li_only in commodities:
+        ends = {("li", point) for point in roots + sinks}
+        for demand, supply, li_only in commodities:
             flow_in, flow_out = {}, {}
             for a, b, mine in arcs:
                 if li_only and (a[0] != "li" or b[0] != "li"):
@@ -302,7 +305,15 @@ class Model:
             for layer, point, used in nodes:
                 key = (layer, point)
                 balance = sum(flow_in.get(key, [])) - sum(flow_out.get(key, []))
-                if key in source and rail:
+                if li_only and key in ends:
+                    # any contact or pad of the net may feed an access point
+                    feed = model.new_bool_var("")
+                    model.add_implication(feed, used)
+                    feeds.append(feed)
+                    model.add(balance + feed == demand.get(key, 0))
+                elif li_only:
+                    model.add(balance == demand.get(key, 0))
+                elif key in source and rail:
                     feed = model.new_bool_var("")
                     model.add_implication(feed, used)
                     feeds.append(feed)
@@ -311,7 +322,9 @@ class Model:
                     model.add(balance + 1 == demand.get(key, 0))
                 else:
                     model.add(balance == demand.get(key, 0))
-            if rail:
+            if li_only:
+                model.add(sum(feeds) == supply)
+            elif rail:
                 model.add_exactly_one(feeds)
 
         # a node away from the terminals is drawn only on a wire of its own layer, so that no lone li1 square
