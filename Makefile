@@ -4,10 +4,10 @@ PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
 BUILD := build
-CELLS := CLKINV_1 FILL_1 FILL_2 TAP TIEHL
+CELLS := CLKINV_1 CLKBUF_4 FILL_1 FILL_2 TAP TIEHL
 SIGNOFF ?= signoff
 
-.PHONY: all library characterise views div2-width test widest bootstrap compare block block-report signoff check pending clean
+.PHONY: all library characterise views div2-width test widest bootstrap mu starts compare block block-report signoff check pending clean
 
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
@@ -64,10 +64,25 @@ widest: $(VENV)/installed
 
 # the bootstrap inverter of the mu fit, beside the other cells as committed
 BOOTSTRAP := $(BUILD)/bootstrap
-bootstrap: $(VENV)/installed
-	$(PY) -m scant.build --build $(BOOTSTRAP) $(filter-out CLKINV_1,$(CELLS))
+bootstrap: library
+	rm -rf $(BOOTSTRAP)
+	mkdir -p $(BOOTSTRAP)/views
+	cp -r $(BUILD)/mag $(BOOTSTRAP)/
+	cp -r $(BUILD)/views/spice $(BUILD)/views/lef $(BOOTSTRAP)/views/
 	$(PY) -m scant.build --build $(BOOTSTRAP) --sizes tests/cases/bootstrap CLKINV_1
 	$(call drawn,$(BOOTSTRAP))
+
+# fit mu from the bootstrap inverter, check it by an inverter at beta = mu at FO4, and keep the figures
+FIT := $(BUILD)/fit
+mu: $(VENV)/installed
+	$(PY) -m scant.build --build $(BOOTSTRAP) --sizes tests/cases/bootstrap CLKINV_1
+	$(PY) -m scant.fit --bootstrap $(BOOTSTRAP) --build $(FIT)
+	cp $(FIT)/mu.toml cells/sizes/mu.toml
+
+# the logical-effort start sizes of the sized cells at the fitted mu
+starts: $(VENV)/installed
+	$(PY) -m scant.start --out $(BUILD)/sizes
+	cp $(BUILD)/sizes/*.toml cells/sizes/
 
 # measure each library cell beside its nearest kit cell into reports/kit_comparison.md
 compare: library

@@ -35,6 +35,7 @@ class Pair:
 # each library cell beside its nearest kit cell
 PAIRS = (
     Pair("CLKINV_1", "sky130_fd_sc_hd__clkinv_1", {"Y": "!A"}),
+    Pair("CLKBUF_4", "sky130_fd_sc_hd__clkbuf_4", {"X": "A"}),
     Pair("TIEHL", "sky130_fd_sc_hd__conb_1", {"HI": "1", "LO": "0"},
          "TIEHL has no input, so only its area and leakage are compared. The kit's conb_1 ties HI and LO to the rails "
          "through poly resistors and holds no transistor, so the benches find no leakage path in it."),
@@ -122,6 +123,11 @@ def kit_area(name):
     return width * height
 
 
+def worst_edge(delays):
+    """The slower of the rise and fall delays."""
+    return max(delays["rise"], delays["fall"])
+
+
 def compared(cpin, loaded=None):
     """{label: value} of one cell at one corner in report units, from its one-point run and its loaded run."""
     found = {}
@@ -150,8 +156,11 @@ def compared(cpin, loaded=None):
         for column, label in ((0, "FO4"), (1, f"{FIXED_LOAD * 1e3:g} fF")):
             for index, arc in enumerate(arcs):
                 name = f"{arc.get('related_pin')} to {arc.get('pin')}"
-                for edge in ("rise", "fall"):
-                    found[f"{name} delay, {edge}, {label} (ps)"] = 1e3 * number(loaded, "arcs", index, f"cell_{edge}", 0, column)
+                delays = {edge: 1e3 * number(loaded, "arcs", index, f"cell_{edge}", 0, column) for edge in ("rise", "fall")}
+                for edge, value in delays.items():
+                    found[f"{name} delay, {edge}, {label} (ps)"] = value
+                found[f"{name} delay, worst edge, {label} (ps)"] = worst_edge(delays)
+                found[f"{name} rise-fall difference, {label} (ps)"] = abs(delays["rise"] - delays["fall"])
                 for edge in ("rise", "fall"):
                     found[f"{name} energy, {edge}, {label} (fJ)"] = 1e3 * number(loaded, "arcs", index, f"{edge}_energy", 0, column)
 
@@ -216,7 +225,8 @@ def report_text(tables, run):
              "",
              "Energy per edge is the energy drawn from the supplies less leakage and, on a rising output, less the load's C V². "
              "On a falling output the input's edge couples charge back into VPWR, so that figure can be negative. "
-             "Rise and fall name the output's edge, except in the pin capacitance, where they name the input's."]
+             "Rise and fall name the output's edge, except in the pin capacitance, where they name the input's. "
+             "The worst edge is the slower of the two delays, and the rise-fall difference is their difference without its sign."]
     for pair, table in tables:
         lines += ["", f"## {pair.ours} and {pair.kit}", ""]
         if pair.note:
@@ -312,9 +322,18 @@ def measure(pairs, corners, build, cores=None, defines=(), log=say):
     return cpin, loaded, runs
 
 
+def chosen(names):
+    """The pairs of the named library cells, every pair where none is named."""
+    known = {pair.ours: pair for pair in PAIRS}
+    if unknown := [name for name in names if name not in known]:
+        raise CompareError(f"no kit cell is paired with {' '.join(unknown)} (cells: {' '.join(known)})")
+    return [pair for pair in PAIRS if not names or pair.ours in names]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m scant.compare",
                                      description="Measure each library cell beside its nearest kit cell and write the comparison report.")
+    parser.add_argument("cells", nargs="*", help=f"library cells to compare (default: {' '.join(pair.ours for pair in PAIRS)})")
     parser.add_argument("--build", default=BUILD, help=f"build folder (default {BUILD})")
     parser.add_argument("--report", default=REPORT, help=f"report to write (default {REPORT})")
     parser.add_argument("--cores", type=int, help="ngspice processes at once (default all cores)")
@@ -325,13 +344,14 @@ def main(argv=None):
     try:
         if not pathlib.Path(CONFIG).is_file():
             raise CompareError(f"no {CONFIG} here, so run from the project's root")
+        pairs = chosen(args.cells)
         run = {"ngspice": ngspice_version(), "signoff": signoff_version(), "commit": commit(),
                "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d")}
         corners = list(spice.corners().values())
-        cpin, loaded, runs = measure(PAIRS, corners, args.build, args.cores, args.defines)
+        cpin, loaded, runs = measure(pairs, corners, args.build, args.cores, args.defines)
 
         tables = []
-        for pair in PAIRS:
+        for pair in pairs:
             areas = (our_area(pair.ours), kit_area(pair.kit))
             figures = {}
             for corner in corners:
@@ -342,7 +362,7 @@ def main(argv=None):
         print(f"scant.compare: {error}", file=sys.stderr)
         return 1
 
-    names = [name for pair in PAIRS for name in (pair.ours, pair.kit)]
+    names = [name for pair in pairs for name in (pair.ours, pair.kit)]
     defines = "".join(f" -D {define}" for define in args.defines)
     run.update(corners=[corner.name for corner in corners], runs=runs, cores=args.cores or os.cpu_count(),
                cpin_load=char.LOADS[char.NOMINAL[1]], extract=f"signoff extract {CONFIG}{defines} {' '.join(names)}",

@@ -7,9 +7,9 @@ import tomllib
 from .. import template as t
 from ..layout import generate
 from ..layout.form import Device, LayoutError
-from . import clkinv, fill, tap, tiehl
+from . import clkbuf, clkinv, fill, tap, tiehl
 
-CELLS = {"CLKINV_1": clkinv, "FILL_1": fill.FILL_1, "FILL_2": fill.FILL_2, "TAP": tap, "TIEHL": tiehl}
+CELLS = {"CLKINV_1": clkinv, "CLKBUF_4": clkbuf, "FILL_1": fill.FILL_1, "FILL_2": fill.FILL_2, "TAP": tap, "TIEHL": tiehl}
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 
 

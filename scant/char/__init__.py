@@ -272,7 +272,8 @@ def extract(names, config="signoff/scant.toml", build="build", cores=None, defin
     folder = pathlib.Path(build) / "extracted"
     command = ["signoff", "extract", config, *names, "--to", str(folder), "--out", str(pathlib.Path(build) / "char" / "extract")]
     if not any(define.startswith("mag=") for define in defines):
-        defines = [f"mag={pathlib.Path(build) / 'mag'}", *defines]
+        # the build's own layouts against the build's own schematics, so a cell not yet committed extracts too
+        defines = [f"mag={pathlib.Path(build) / 'mag'}", f"spice={pathlib.Path(build) / 'views' / 'spice'}", *defines]
     command += [f"-D{define}" for define in defines] + (["-j", str(cores)] if cores else [])
     try:
         done = subprocess.run(command, capture_output=True, text=True)

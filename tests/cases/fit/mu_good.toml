@@ -1,0 +1,3 @@
+# A mu file of a well fitted inverter
+mu = 3.368
+beta = 2

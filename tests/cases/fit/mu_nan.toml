@@ -1,0 +1,2 @@
+# A mu file whose mu is not a number
+mu = nan

@@ -1,0 +1,2 @@
+# A mu file whose mu is text
+mu = "3.4"
