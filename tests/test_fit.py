@@ -176,11 +176,17 @@ def test_committed_mu_matches_a_fresh_fit(monkeypatch):
 
 # Only the assertion is the expected miss, so a run that crashes still fails.
 @pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="the inverter at beta = mu (P 2 x 0.71 um) rises in 88.34 ps and falls in 73.13 ps at FO4 at tt, 20.8 % apart")
+                   reason="the inverter at beta = mu (P 2 x 0.71 um) rises in 88.28 ps and falls in 73.07 ps at FO4 at tt, 20.8 % apart")
 def test_inverter_at_the_committed_mu_balances(monkeypatch):
     monkeypatch.chdir(ROOT)
     mu = fit.read_mu(COMMITTED)
     checked = fit.check(mu, RUN)
     print(f"mu {mu}: P 2 x {checked['p_width'] / 1000:g} um, rise {checked['rise']:.2f} ps, fall {checked['fall']:.2f} ps, "
           f"{checked['difference']:.2f} % apart", flush=True)
+
+    # the committed check is this one, so a stale [balance] fails outright
+    committed = tomllib.loads(COMMITTED.read_text())["balance"]
+    for edge in ("rise", "fall"):
+        if abs(checked[edge] - committed[f"{edge}_ps"]) > 0.5:
+            pytest.fail(f"{edge}: fresh {checked[edge]:.2f} ps, committed {committed[f'{edge}_ps']:.2f} ps; run make mu")
     assert checked["passes"], f"rise {checked['rise']:.2f} ps and fall {checked['fall']:.2f} ps are {checked['difference']:.2f} % apart"
