@@ -9,21 +9,23 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from scant import cells, template  # noqa: E402
+from scant.layout.form import LayoutError  # noqa: E402
 
 TOP = "scant_block"
 
 # what each row cell does in the block; the flow inserts taps and fillers itself
 ROLES = {
-    "CLKINV_1": "tree",
+    "CLKINV_1": "inverter",
+    "CLKBUF_4": "branch",
     "TIEHL": "tie",
     "TAP": "tap",
     "FILL_1": "filler",
     "FILL_2": "filler",
 }
 
-# clock tree of inverters: a root, then each stage drives FANOUT of the next
+# clock tree: a root inverter drives FANOUT branch buffers, and each branch drives FANOUT leaf inverters
 FANOUT = 4
-STAGES = 3  # at least 2
+TREE = {"inverter": ("CLKINV_1", "Y"), "branch": ("CLKBUF_4", "X")}
 
 # floorplan
 UTILISATION = 0.35
@@ -45,30 +47,37 @@ def roles(names):
         if name not in ROLES:
             raise BlockError(f"{name} is built but has no role in the block; give it one in block/generate.py ROLES")
         found.setdefault(ROLES[name], []).append(name)
-    for role in ("tree", "tap", "filler"):
+    for role in (*TREE, "tap", "filler"):
         if role not in found:
             raise BlockError(f"no built cell takes the block's {role} role (roles: {ROLES})")
+
+    # a second cell in a tree role would be left out of the block
+    for role in TREE:
+        if len(found[role]) > 1:
+            raise BlockError(f"{' and '.join(found[role])} take the block's {role} role, which the tree gives to one cell")
     return found
 
 
 def instances(found):
     """[(instance, cell, {pin: net})] of the block, and its ports as {name: (direction, width)}."""
-    inverter = found["tree"][0]
-    if inverter != "CLKINV_1":
-        raise BlockError(f"the tree is drawn for CLKINV_1, not {inverter}")
-
-    # root, then each stage fans out from the one before, the last into the outputs
-    leaves = FANOUT ** (STAGES - 1)
+    for role, (drawn, _) in TREE.items():
+        if found[role][0] != drawn:
+            raise BlockError(f"the tree's {role} is drawn for {drawn}, not {found[role][0]}")
+    inverter, inverted = TREE["inverter"]
+    branch, buffered = TREE["branch"]
+    leaves = FANOUT * FANOUT
     ports = {"CLK": ("input", 1), "CLK_OUT": ("output", leaves)}
-    placed = [("root", inverter, {"A": "CLK", "Y": "clk_1_0"})]
-    drivers = ["clk_1_0"]
-    for stage in range(2, STAGES + 1):
-        loads = []
-        for index in range(len(drivers) * FANOUT):
-            net = f"CLK_OUT[{index}]" if stage == STAGES else f"clk_{stage}_{index}"
-            placed.append((f"stage{stage}_{index}", inverter, {"A": drivers[index // FANOUT], "Y": net}))
-            loads.append(net)
-        drivers = loads
+
+    # root
+    placed = [("root", inverter, {"A": "CLK", inverted: "clk_root"})]
+
+    # branches
+    for index in range(FANOUT):
+        placed.append((f"branch_{index}", branch, {"A": "clk_root", buffered: f"clk_branch_{index}"}))
+
+    # leaves, FANOUT to a branch
+    for index in range(leaves):
+        placed.append((f"leaf_{index}", inverter, {"A": f"clk_branch_{index // FANOUT}", inverted: f"CLK_OUT[{index}]"}))
 
     # constants
     for tie in found.get("tie", []):
@@ -132,7 +141,7 @@ def main(argv=None):
         found = roles(list(cells.CELLS))
         placed, ports = instances(found)
         die, core, rows, sites = floorplan(placed)
-    except BlockError as error:
+    except (BlockError, LayoutError) as error:
         print(f"block/generate.py: {error}", file=sys.stderr)
         return 1
     out = pathlib.Path(args.out)

@@ -336,8 +336,13 @@ the first cells, D5 to D9 from a review of the changed plan.
        0.84 um, one finger each) and committed.
      - ``tests/cases/bootstrap/CLKINV_1.toml`` holds the bootstrap sizes.
        ``make bootstrap`` draws it and runs ``signoff run`` drc, abutment,
-       lvs, lef and logic on it, and all pass. The fit test of mu is open
-       (fit of g, p and mu).
+       lvs, lef and logic on it, and all pass. ``make mu`` fits mu = 3.368
+       from it on its extracted netlist and commits ``cells/sizes/mu.toml``,
+       which ``scant.start`` reads, and ``tests/test_fit.py`` fits it again
+       and requires the committed value. The same file's balance check of an
+       inverter at beta = mu at FO4 misses (rise 88.28 ps, fall 73.07 ps,
+       20.8 % apart against 5 %), so it is a listed expected miss and
+       ``own:spec:mu_balance`` on the pending list.
 
 Cases from the second review of the plan
 ----------------------------------------
@@ -378,3 +383,34 @@ The mux must have recovery and removal of RESET_B against the falling edges of
 A0 and of A1 characterised and written to its Liberty, and the mux bench must
 release RESET_B at those limits. This part is not built yet and stands on the
 pending list as ``unbuilt:part:mux_reset_recovery_removal``.
+
+Rows of the central-cell review
+-------------------------------
+
+Before CLKBUF_4, DLY4 and DIV2 were built, the plan gained their topologies and
+starts, and a review worked cases through them with schematic runs at tt and
+ss. Its rows go in here as the cell that each one concerns is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 36 28 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - E3
+     - moderate
+     - CLKBUF_4's start was given as 10 to 11 sites with P split into equal
+       fingers of at most 0.86 um, which gives 7 x 0.82 um for stage 2, a
+       width that one strip cannot share with stage 1's 0.71 um. Either split
+       needs 11 sites (a P row of 4.72 or 4.82 um).
+     - A stage of drive k is k unit inverters, 2k P fingers of the unit
+       width. CLKBUF_4's start is 11 sites, 1.6 times clkbuf_4.
+     - ``scant.start`` writes CLKBUF_4's start as MP1 2 x 0.71 um and MP2
+       8 x 0.71 um (``tests/test_start.py``). The placer and router prove
+       11 sites, the least that the placement model allows, with no break
+       (``reports/layout/CLKBUF_4.txt``, held equal to a fresh run by
+       ``tests/test_solve.py``). ``make compare`` measures 1.60 times
+       clkbuf_4's area.

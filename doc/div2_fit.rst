@@ -543,8 +543,9 @@ Placed and routed
 columns, with a limit of 100 000 conflicts a solve, and writes
 ``reports/layout/DIV2.txt``. The search starts from this study's order of
 20 sites (the Placement section), given in the case file as a start that the
-placer may leave. The run on 2026-12-20 took 12 minutes on one core and gave
-the following.
+placer may leave. The run on 2026-12-20, on the router that feeds an access
+point from any contact or pad, took 8 minutes on one core and gave the
+following.
 
 .. list-table::
    :header-rows: 1
@@ -555,9 +556,8 @@ the following.
      - 18 sites, proved the least for that order, with three breaks. The
        dense columns take the order two sites narrower than the site grid.
    * - Routing of that placement
-     - proved unroutable (INFEASIBLE in presolve), so its order is cut from
-       the placement model. A run before access points had to be reached on
-       li1 found the same after 998 conflicts
+     - proved unroutable after 1 733 conflicts, so its order is cut from the
+       placement model. The router before it gave the same, in presolve
    * - Placement model, every order
      - stopped at the limit of 100 000 conflicts with no other placement
        found and a lower bound of 15 sites

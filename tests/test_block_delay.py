@@ -7,15 +7,14 @@ import re
 
 import pytest
 
-from scant import char, spice
-from scant.char import liberty, measure
+from scant import cells, char, spice
+from scant.char import liberty, logic, measure
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CORNER = "tt_025C_1v80"
-CELL = "CLKINV_1"
 BLOCK = ROOT / "build" / "block"
 EXTRACTED = ROOT / "build" / "extracted"
-LIBRARY = ROOT / "lib" / f"scant_{CORNER}.lib"
+LIBRARY = ROOT / "build" / "views" / "lib" / f"scant_{CORNER}.lib"
 SDC = ROOT / "block" / "block.sdc"
 FOLDER = BLOCK / "second"
 CASES = pathlib.Path(__file__).parent / "cases" / "block"
@@ -125,9 +124,20 @@ def read_netlist(path):
     return instances, outputs
 
 
+def library_cell(cell):
+    if cell not in cells.CELLS:
+        raise BlockError(f"{cell} is not a library cell (cells: {' '.join(cells.CELLS)})")
+    return cells.CELLS[cell]
+
+
 def loads(instances, net):
-    """How many inverter inputs a net drives."""
-    return sum(1 for cell, pins in instances.values() if cell == CELL and pins.get("A") == net)
+    """Every cell input on a net as [(instance, cell, pin)], in the netlist's order."""
+    found = []
+    for name, (cell, pins) in instances.items():
+        for pin, connected in pins.items():
+            if connected == net and pin not in library_cell(cell).OUTPUTS:
+                found.append((name, cell, pin))
+    return found
 
 
 def is_port(outputs, net):
@@ -228,46 +238,92 @@ def wire(spef, net):
 
 # path stages
 
-def stages(points, instances, outputs, spef, cpin, load):
-    """Each inverter on the path with its input and output nets, OpenSTA's delay and the lumped load on its output."""
+def inverts(cell, pin, output):
+    """Whether the cell's output falls when its input pin rises, from the library's function of that output."""
+    functions = library_cell(cell).FUNCTIONS
+    if output not in functions:
+        raise BlockError(f"{cell} has no function for {output}, so the path through it has no sense")
+    try:
+        tree = logic.parse(functions[output])
+        unate, _ = logic.sense(tree, pin, logic.pins(tree))
+    except logic.FunctionError as error:
+        raise BlockError(f"{cell} {output} = {functions[output]}: {error}") from None
+    if unate not in ("positive_unate", "negative_unate"):
+        raise BlockError(f"{cell} {output} = {functions[output]} is {unate or 'not a function'} of {pin}, so the path through it has no one sense")
+    return unate == "negative_unate"
+
+
+def stages(points, instances, outputs):
+    """Each instance on the path with its cell, pins and nets, OpenSTA's delay through it and whether its output
+    rises after a rising CLK."""
     start, (port, end) = points[0], points[-1]
     pins = points[1:-1]
     if len(pins) % 2 or not pins:
-        raise BlockError(f"the path has {len(pins)} instance pins, not pairs of A and Y")
-    found, before, net_in = [], start[1], start[0]
-    for (pin_a, _), (pin_y, arrival) in zip(pins[0::2], pins[1::2]):
-        name, _, a = pin_a.partition("/")
-        other, _, y = pin_y.partition("/")
-        if (a, y) != ("A", "Y") or name != other:
-            raise BlockError(f"the path runs {pin_a} to {pin_y}, not through one inverter's A and Y")
-        cell, connections = instances.get(name, (None, {}))
-        if cell != CELL:
-            raise BlockError(f"the path's {name} is {cell or 'not in the netlist'}, not {CELL}")
-        if connections.get("A") != net_in:
-            raise BlockError(f"{name}/A is on {connections.get('A')}, not {net_in}")
-        found.append({"name": name, "net": connections["Y"], "delay": arrival - before, "arrival": arrival})
-        before, net_in = arrival, connections["Y"]
+        raise BlockError(f"the path has {len(pins)} instance pins, not pairs of an input and an output")
+    found, before, net_in, rises = [], start[1], start[0], True
+    for (pin_in, _), (pin_out, arrival) in zip(pins[0::2], pins[1::2]):
+        name, _, a = pin_in.partition("/")
+        other, _, y = pin_out.partition("/")
+        if not a or not y or name != other:
+            raise BlockError(f"the path runs {pin_in} to {pin_out}, not through one instance's input and output")
+        if name not in instances:
+            raise BlockError(f"the path's {name} is not in the netlist")
+        cell, connections = instances[name]
+        rises = rises != inverts(cell, a, y)
+        if connections.get(a) != net_in:
+            raise BlockError(f"{name}/{a} is on {connections.get(a)}, not {net_in}")
+        if y not in connections:
+            raise BlockError(f"{name}/{y} is not connected")
+        found.append({"name": name, "cell": cell, "input": a, "output": y, "net": connections[y],
+                      "delay": arrival - before, "arrival": arrival, "rises": rises})
+        before, net_in = arrival, connections[y]
     if port != net_in or not is_port(outputs, port):
         raise BlockError(f"the path ends at {port}, not at the output port on {net_in}")
 
     # the last stage runs on to the output port
     found[-1]["delay"] += end - found[-1]["arrival"]
+    return found
 
-    # load each output, which falls after a rising CLK and then alternates
+
+def lump(found, instances, spef, cpin, load):
+    """Each stage's output load: its wire, the Liberty pin capacitance of every input on it but the next path
+    stage's, which is in the deck, and the SDC load on the last."""
     for index, stage in enumerate(found):
-        stage["falls"] = index % 2 == 0
-        count = loads(instances, stage["net"])
-        stage["loads"] = count
-        stage["wire"] = wire(spef, stage["net"])
+        edge = "rise" if stage["rises"] else "fall"
+        others = loads(instances, stage["net"])
         if index < len(found) - 1:
-            if count < 1:
-                raise BlockError(f"{stage['net']} drives no {CELL} input, yet the path goes on")
-            # The next path inverter is in the deck, so only the net's other inputs are lumped, at the
-            # Liberty pin capacitance of the edge they see.
-            edge = "fall" if stage["falls"] else "rise"
-            stage["lumped"] = stage["wire"] + (count - 1) * cpin[edge]
-        else:
-            stage["lumped"] = stage["wire"] + load
+            following = found[index + 1]
+            if (following["name"], following["cell"], following["input"]) not in others:
+                raise BlockError(f"{stage['net']} does not drive {following['name']}/{following['input']}, yet the path goes on")
+            others.remove((following["name"], following["cell"], following["input"]))
+        stage["loads"] = others
+        stage["wire"] = wire(spef, stage["net"])
+        stage["lumped"] = stage["wire"] + sum(cpin[(cell, pin)][edge] for _, cell, pin in others)
+        if index == len(found) - 1:
+            stage["lumped"] += load
+    return found
+
+
+def read_capacitance(path, wanted):
+    """{(cell, pin): {'rise': pF, 'fall': pF}} of the wanted input pins, from the Liberty."""
+    try:
+        library = liberty.read(pathlib.Path(path).read_text())
+    except FileNotFoundError:
+        raise BlockError(f"{path}: no Liberty") from None
+    except liberty.LibertyError as error:
+        raise BlockError(f"{path}: {error}") from None
+    found = {}
+    for cell, pin in sorted(wanted):
+        try:
+            attributes = library.one("cell", cell).one("pin", pin).attributes
+        except liberty.LibertyError as error:
+            raise BlockError(f"{path}: {error}") from None
+        if any(f"{edge}_capacitance" not in attributes for edge in ("rise", "fall")):
+            raise BlockError(f"{path}: {cell} pin {pin} has no rise_capacitance or fall_capacitance")
+        found[(cell, pin)] = {}
+        for edge in ("rise", "fall"):
+            value = attributes[f"{edge}_capacitance"]
+            found[(cell, pin)][edge] = figure(value, path, f"{cell} {pin} {edge}_capacitance : {value}")
     return found
 
 
@@ -275,18 +331,18 @@ def node(net):
     return re.sub(r"\W+", "_", net).strip("_").lower()
 
 
-def deck(corner, netlist, ports, found, slew):
-    """The path's inverters in a chain from a straight ramp on CLK."""
+def deck(corner, netlists, ports, found, slew):
+    """The path's cells in a chain from a straight ramp on CLK."""
     vdd = corner.vdd
     ramp = slew * 1e-9 / (HIGH - LOW)
-    lines = [f"* scant block: CLK to {found[-1]['net']} at {corner.name}", spice.models(corner), f".temp {corner.temp:g}",
-             f'.include "{pathlib.Path(netlist).resolve()}"']
+    lines = [f"* scant block: CLK to {found[-1]['net']} at {corner.name}", spice.models(corner), f".temp {corner.temp:g}"]
+    lines += [f'.include "{pathlib.Path(netlists[cell]).resolve()}"' for cell in sorted(netlists)]
     lines += [f"vsupply_{port.lower()} {port.lower()} 0 {vdd if level == 'vdd' else 0:g}" for port, level in SUPPLIES.items()]
     lines.append(f"vclk clk 0 pwl(0 0 {START:.6g} 0 {START + ramp:.6g} {vdd:g})")
     net_in = "clk"
     for stage in found:
-        wiring = {"A": net_in, "Y": node(stage["net"]), **{port: port.lower() for port in SUPPLIES}}
-        lines.append(f"x{stage['name']} {' '.join(wiring[port] for port in ports)} {CELL}")
+        wiring = {stage["input"]: net_in, stage["output"]: node(stage["net"]), **{port: port.lower() for port in SUPPLIES}}
+        lines.append(f"x{stage['name']} {' '.join(wiring[port] for port in ports[stage['cell']])} {stage['cell']}")
         lines.append(f"c{stage['name']} {node(stage['net'])} 0 {stage['lumped'] * 1e-12:.6g}")
         net_in = node(stage["net"])
     saved = " ".join(f"v({name})" for name in ["clk"] + [node(stage["net"]) for stage in found])
@@ -303,11 +359,15 @@ def sense(volts, vdd):
     return "does not switch"
 
 
+def wanted(stage):
+    return "rises" if stage["rises"] else "falls"
+
+
 @pytest.fixture(scope="module")
 def simulated():
     """The path as OpenSTA timed it and as ngspice runs it, read and run once."""
     files = {"path": BLOCK / f"path_{CORNER}.txt", "arrivals": BLOCK / f"arrivals_{CORNER}.txt",
-             "netlist": BLOCK / "6_final.v", "spef": BLOCK / f"6_final_{CORNER}.spef", "cell": EXTRACTED / f"{CELL}.spice"}
+             "netlist": BLOCK / "6_final.v", "spef": BLOCK / f"6_final_{CORNER}.spef", "library": LIBRARY}
     missing = [str(path) for path in files.values() if not path.is_file()]
     if missing:
         pytest.fail(f"no {', '.join(missing)}; run `make block` to build the routed block and its timing")
@@ -319,7 +379,11 @@ def simulated():
     say("path: " + ", ".join(f"{pin} {arrival:.6f}" for pin, arrival in points))
     say(f"reading {files['netlist']}")
     instances, outputs = read_netlist(files["netlist"])
-    say(f"{len(instances)} instances, {sum(cell == CELL for cell, _ in instances.values())} of {CELL}")
+    say(f"{len(instances)} instances")
+    found = stages(points, instances, outputs)
+    for stage in found:
+        say(f"{stage['name']} is {stage['cell']}, {stage['output']} = {library_cell(stage['cell']).FUNCTIONS[stage['output']]}, "
+            f"so {stage['net']} {wanted(stage)} after a rising CLK")
     say(f"reading {files['spef']}")
     spef = read_spef(files["spef"])
     say(f"{len(spef[0])} nets with parasitics")
@@ -327,27 +391,29 @@ def simulated():
     load = read_constraint(SDC, "set_load", "[all_outputs]")
     say(f"{SDC}: input transition {slew:g} ns, output load {load:g} pF")
 
-    # pin capacitance
-    say(f"reading {LIBRARY}")
-    try:
-        pin = liberty.read(LIBRARY.read_text()).one("cell", CELL).one("pin", "A")
-    except FileNotFoundError:
-        pytest.fail(f"no {LIBRARY}")
-    if any(f"{edge}_capacitance" not in pin.attributes for edge in ("rise", "fall")):
-        pytest.fail(f"{LIBRARY}: {CELL} pin A has no rise_capacitance or fall_capacitance")
-    cpin = {edge: figure(pin.attributes[f"{edge}_capacitance"], LIBRARY, f"{edge}_capacitance") for edge in ("rise", "fall")}
-    say(f"{CELL} A: rise {cpin['rise'] * 1000:.4g} fF, fall {cpin['fall'] * 1000:.4g} fF")
-
-    found = stages(points, instances, outputs, spef, cpin, load)
+    # pin capacitance of every input on the path's nets
+    say(f"reading {files['library']}")
+    cpin = read_capacitance(files["library"], {(cell, pin) for stage in found for _, cell, pin in loads(instances, stage["net"])})
+    for (cell, pin), edges in cpin.items():
+        say(f"{cell} {pin}: rise {edges['rise'] * 1000:.4g} fF, fall {edges['fall'] * 1000:.4g} fF")
+    lump(found, instances, spef, cpin, load)
     for stage in found:
-        say(f"{stage['name']} drives {stage['net']}: {stage['loads']} {CELL} inputs, wire {stage['wire'] * 1000:.4g} fF, "
-            f"lumped {stage['lumped'] * 1000:.4g} fF")
+        counted = ", ".join(f"{name}/{pin}" for name, _, pin in stage["loads"]) or "no other input"
+        say(f"{stage['name']} drives {stage['net']}: wire {stage['wire'] * 1000:.4g} fF, {counted}, lumped {stage['lumped'] * 1000:.4g} fF")
+
+    # each cell's extracted netlist and its ports
+    netlists, ports = {}, {}
+    for stage in found:
+        cell = stage["cell"]
+        netlists[cell] = EXTRACTED / f"{cell}.spice"
+        if not netlists[cell].is_file():
+            pytest.fail(f"no {netlists[cell]}; run `make characterise` to extract the cells")
+        ports[cell] = char.subckt_ports(netlists[cell], cell)
+        if sorted(ports[cell]) != sorted([stage["input"], stage["output"], *SUPPLIES]):
+            pytest.fail(f"{netlists[cell]}: {cell} has ports {' '.join(ports[cell])}, not {stage['input']}, {stage['output']} and the four supplies")
 
     # run the chain
-    ports = char.subckt_ports(files["cell"], CELL)
-    if sorted(ports) != sorted(["A", "Y", *SUPPLIES]):
-        pytest.fail(f"{files['cell']}: {CELL} has ports {' '.join(ports)}, not A, Y and the four supplies")
-    text = deck(corner, files["cell"], ports, found, slew)
+    text = deck(corner, netlists, ports, found, slew)
     say(f"running {FOLDER / 'block.sp'}")
     done = spice.run(text, FOLDER, "block")
     say(f"ngspice done in {done.seconds:.1f} s")
@@ -362,10 +428,10 @@ def simulated():
     for stage in found:
         volts = wave[f"v({node(stage['net'])})"]
         stage["sense"] = sense(volts, corner.vdd)
-        if stage["sense"] != ("falls" if stage["falls"] else "rises"):
+        if stage["sense"] != wanted(stage):
             continue
-        middle, transition = measure.edge(time, volts, corner.vdd, not stage["falls"], START, LOW, HIGH)
-        if not measure.settled(volts, 0.0 if stage["falls"] else corner.vdd, corner.vdd):
+        middle, transition = measure.edge(time, volts, corner.vdd, stage["rises"], START, LOW, HIGH)
+        if not measure.settled(volts, corner.vdd if stage["rises"] else 0.0, corner.vdd):
             pytest.fail(f"{stage['net']} has not settled by {STOP * 1e9:g} ns")
         stage["spice"], stage["slew"], before = (middle - before) * 1e9, transition * 1e9, middle
     return {"points": points, "stages": found, "clk": clk, "arrivals": report.read_arrivals(files["arrivals"])}
@@ -378,20 +444,23 @@ def ratio(name, value, reference):
 
 # edges
 
-def test_path_ends_on_a_falling_output(simulated):
+def test_path_ends_on_the_output_edge_that_its_cells_give(simulated):
     port, arrival = simulated["points"][-1]
     arrivals = simulated["arrivals"]
-    fall, rise = arrivals[("fall", "max")].get(port), arrivals[("rise", "max")].get(port)
-    say(f"OpenSTA's latest arrivals at {port}: fall {fall} ns, rise {rise} ns, path {arrival} ns")
-    assert fall is not None and abs(arrival - fall) < 1e-6, f"the path's {arrival} ns is not OpenSTA's falling arrival at {port}"
+    edge = "rise" if simulated["stages"][-1]["rises"] else "fall"
+    theirs = {one: arrivals[(one, "max")].get(port) for one in ("rise", "fall")}
+    say(f"OpenSTA's latest arrivals at {port}: rise {theirs['rise']} ns, fall {theirs['fall']} ns, path {arrival} ns, "
+        f"the cells' functions give a {edge}")
+    assert theirs[edge] is not None and abs(arrival - theirs[edge]) < 1e-6, \
+        f"the path's {arrival} ns is not OpenSTA's latest {edge} at {port}, the edge that the path's cells give"
 
 
-def test_each_node_switches_the_right_way(simulated):
+def test_each_node_switches_as_its_cells_function_gives(simulated):
     for stage in simulated["stages"]:
-        wanted = "falls" if stage["falls"] else "rises"
-        say(f"{stage['net']} {stage['sense']}")
-        assert stage["sense"] == wanted, f"{stage['net']} {stage['sense']} but should fall and rise in turn from a rising CLK"
-    assert simulated["stages"][-1]["sense"] == "falls", "the output rises after a rising CLK, so an edge is swapped"
+        say(f"{stage['net']} {stage['sense']} in ngspice, and by {stage['cell']} {stage['output']} = "
+            f"{library_cell(stage['cell']).FUNCTIONS[stage['output']]} it {wanted(stage)}")
+        assert stage["sense"] == wanted(stage), \
+            f"{stage['net']} {stage['sense']}, but after a rising CLK the path's functions make it {wanted(stage).removesuffix('s')}"
 
 
 # delays
@@ -399,7 +468,7 @@ def test_each_node_switches_the_right_way(simulated):
 def test_each_stage_against_opensta(simulated):
     for stage in simulated["stages"]:
         assert "spice" in stage, f"{stage['net']} {stage['sense']}, so it has no delay"
-        say(f"{stage['name']} output slew {stage['slew'] * 1000:.1f} ps")
+        say(f"{stage['name']} ({stage['cell']}) output slew {stage['slew'] * 1000:.1f} ps")
         value = ratio(f"{stage['name']} to {stage['net']}", stage["spice"], stage["delay"])
         assert abs(value - 1) < STAGE_BOUND, f"{stage['name']}: ngspice and OpenSTA differ by {abs(value - 1):.1%}"
 
@@ -411,6 +480,64 @@ def test_insertion_delay_against_opensta(simulated):
     theirs = points[-1][1] - points[0][1]
     value = ratio(f"CLK to {points[-1][0]}", sum(stage["spice"] for stage in found), theirs)
     assert abs(value - 1) < TOTAL_BOUND, f"ngspice and OpenSTA differ by {abs(value - 1):.1%}"
+
+
+# stages from the library's functions
+
+def test_function_gives_each_cells_sense():
+    assert inverts("CLKINV_1", "A", "Y") is True
+    assert inverts("CLKBUF_4", "A", "X") is False
+    with pytest.raises(BlockError, match=re.escape("TIEHL HI = 1 is not a function of A")):
+        inverts("TIEHL", "A", "HI")
+
+
+def test_path_through_the_tree_follows_each_cells_function():
+    instances, outputs = read_netlist(CASES / "netlist_tree.v")
+    found = stages(read_path(CASES / "path_tree.txt"), instances, outputs)
+    say("tree case: " + ", ".join(f"{stage['name']} {stage['cell']} {wanted(stage)}" for stage in found))
+    assert [(stage["cell"], stage["output"], stage["net"], stage["rises"]) for stage in found] == [
+        ("CLKINV_1", "Y", "clk_root", False), ("CLKBUF_4", "X", "clk_branch_0", False), ("CLKINV_1", "Y", "CLK_OUT[0]", True)]
+    assert [round(stage["delay"], 6) for stage in found] == [0.13228, 0.173789, 0.068753]
+
+
+def test_each_stage_is_loaded_by_the_other_inputs_at_its_own_edge():
+    instances, outputs = read_netlist(CASES / "netlist_tree.v")
+    found = stages(read_path(CASES / "path_tree.txt"), instances, outputs)
+    cpin = {("CLKINV_1", "A"): {"rise": 1e-3, "fall": 2e-3}, ("CLKBUF_4", "A"): {"rise": 3e-3, "fall": 5e-3}}
+    lump(found, instances, read_spef(CASES / "spef_tree.spef"), cpin, 6e-3)
+    say("tree case lumped: " + ", ".join(f"{stage['net']} {stage['lumped'] * 1000:.4g} fF" for stage in found))
+    # clk_root and clk_branch_0 fall, so the other branch and leaf count at their falling capacitance
+    assert [stage["loads"] for stage in found] == [[("branch_1", "CLKBUF_4", "A")], [("leaf_1", "CLKINV_1", "A")], []]
+    assert [stage["lumped"] for stage in found] == pytest.approx([2e-3 + 5e-3, 1e-3 + 2e-3, 0.5e-3 + 6e-3], rel=1e-9)
+
+
+def test_pin_capacitance_is_read_by_cell_and_edge():
+    found = read_capacitance(CASES / "liberty_tree.lib", {("CLKINV_1", "A")})
+    say(f"read {found} from liberty_tree.lib")
+    assert found == {("CLKINV_1", "A"): {"rise": 0.0027, "fall": 0.0029}}
+
+
+@pytest.mark.parametrize("case, pin, says", [
+    ("liberty_tree.lib", ("CLKBUF_4", "A"), "CLKBUF_4 pin A has no rise_capacitance or fall_capacitance"),
+    ("liberty_tree.lib", ("TIEHL", "A"), "can't read 'TIEHL A fall_capacitance : 0.00x8'"),
+    ("liberty_tree.lib", ("CLKBUF_9", "A"), "holds 0 groups cell (CLKBUF_9), not one"),
+    ("no_such.lib", ("CLKINV_1", "A"), "no_such.lib: no Liberty"),
+])
+def test_bad_pin_capacitance_is_refused(case, pin, says):
+    say(f"reading {pin[0]} {pin[1]} from {case}")
+    with pytest.raises(BlockError, match=re.escape(says)):
+        read_capacitance(CASES / case, {pin})
+
+
+@pytest.mark.parametrize("case, says", [
+    ("netlist_not_library.v", "CLKBUF_9 is not a library cell (cells: "),
+    ("netlist_no_function.v", "TAP has no function for X, so the path through it has no sense"),
+])
+def test_a_stage_without_a_library_function_is_refused(case, says):
+    say(f"reading {case}")
+    instances, outputs = read_netlist(CASES / case)
+    with pytest.raises(BlockError, match=re.escape(says)):
+        stages(read_path(CASES / "path_tree.txt"), instances, outputs)
 
 
 # readers
@@ -454,7 +581,8 @@ def test_spef_net_lookup():
 def test_netlist_is_read_strictly():
     instances, outputs = read_netlist(CASES / "netlist_good.v")
     say(f"read {len(instances)} instances and outputs {sorted(outputs)} from netlist_good.v")
-    assert loads(instances, "clk_1_0") == 2 and is_port(outputs, "CLK_OUT[1]") and not is_port(outputs, "clk_1_0")
+    assert loads(instances, "clk_1_0") == [("stage2_0", "CLKINV_1", "A"), ("stage2_1", "CLKINV_1", "A")]
+    assert is_port(outputs, "CLK_OUT[1]") and not is_port(outputs, "clk_1_0")
     with pytest.raises(BlockError, match=re.escape("can't read the connection '.Y clk_1_0' of root")):
         read_netlist(CASES / "netlist_garbled.v")
     with pytest.raises(BlockError, match=re.escape("no_such.v: no routed netlist")):

@@ -7,12 +7,13 @@ The cells built so far:
 | Cell | Function | Ports | Sites | Area | Kit cell and its area |
 |---|---|---|---|---|---|
 | CLKINV_1 | Y = !A, one N finger of 0.42 um and two P fingers of 0.71 um | A, Y, VPWR, VGND, VPB, VNB | 3 | 3.2844 um2 | sky130_fd_sc_hd__clkinv_1, 3.7536 um2 |
+| CLKBUF_4 | X = A, a unit inverter driving an inverter of four units (N 4 x 0.42 um, P 8 x 0.71 um) | A, X, VPWR, VGND, VPB, VNB | 11 | 12.0428 um2 | sky130_fd_sc_hd__clkbuf_4, 7.5072 um2 |
 | FILL_1 | filler, rails, n-well and implants only | VPWR, VGND, VPB, VNB | 1 | 1.0948 um2 | sky130_fd_sc_hd__fill_1, 1.2512 um2 |
 | FILL_2 | filler, rails, n-well and implants only | VPWR, VGND, VPB, VNB | 2 | 2.1896 um2 | sky130_fd_sc_hd__fill_2, 2.5024 um2 |
 | TAP | ties the n-well to VPWR and the substrate to VGND | VPWR, VGND | 2 | 2.1896 um2 | sky130_fd_sc_hd__tapvpwrvgnd_1, 1.2512 um2 |
 | TIEHL | HI = 1, LO = 0 | HI, LO, VPWR, VGND, VPB, VNB | 3 | 3.2844 um2 | sky130_fd_sc_hd__conb_1, 3.7536 um2 |
 
-The areas are the figures `CELL.area_um2` of `signoff run signoff/scant.toml` (signoff 1.6c, 2026-12-19, on the commit that moved the columns off the site grid, and for FILL_1 and FILL_2 on the commit that added them). The kit's areas are the SIZE of its LEF, given for comparison only.
+The areas are the figures `CELL.area_um2` of `signoff run signoff/scant.toml` (signoff 1.6c, 2026-12-19, on the commit that moved the columns off the site grid, for FILL_1 and FILL_2 on the commit that added them, and for CLKBUF_4 on 2026-12-20 on the commit that added it). The kit's areas are the SIZE of its LEF, given for comparison only.
 
 FILL_1 and FILL_2 close the gaps that placement leaves in a row, so that the n-wells of neighbouring cells join (nwell.2a asks for 1.27 um between wells, and a gap of one to three sites leaves 0.08 to 1.00 um). Besides the rails and the n-well they carry the row's nsdm, psdm and hvtp across their width, as every cell with devices does. Without the implants, two cells diagonally across a shared rail with a filler beside each meet at a single implant corner. The kit's KLayout deck reports that corner as a width and a spacing of zero (hvtp.1, hvtp.2, psdm.1 and psdm.2), which is what `signoff run` abutment found on a first FILL_1 drawn without implants.
 
@@ -41,12 +42,14 @@ You need these tools on PATH: Magic, Netgen, ngspice 45, KLayout, Icarus Verilog
 | `make block-report` | copies the block's timing report and picture into `reports/` and `doc/` |
 | `make views` | copies `build/views/` into the committed `lef/`, `lib/`, `verilog/` and `cells/spice/`, and the placer's reports into `reports/layout/` |
 | `make div2-width` | places and routes the 28 devices of the DIV2 fit study and writes `reports/layout/DIV2.txt` (see Placement and routing) |
+| `make mu` | fits mu from the bootstrap inverter, checks it with an inverter at beta = mu and writes `cells/sizes/mu.toml` (see Logical effort) |
+| `make starts` | writes the logical-effort start sizes of CLKINV_1 and CLKBUF_4 at the fitted mu into `cells/sizes/` |
 | `make test` | builds the block, whose routed files and extracted cells the block tests read, and runs pytest |
 | `make signoff` | runs `signoff run signoff/scant.toml` on what was just built |
 | `make widest` | draws the cells at the widest fingers (`tests/cases/widest/`) into `build/widest/` and runs the sign-off's drawn checks and logic on them |
-| `make bootstrap` | draws the bootstrap inverter of the mu fit (`tests/cases/bootstrap/`, N 0.42 um and P 0.84 um, one finger each) beside the other cells into `build/bootstrap/` and runs the same checks |
+| `make bootstrap` | draws the bootstrap inverter of the mu fit (`tests/cases/bootstrap/`, N 0.42 um and P 0.84 um, one finger each) into `build/bootstrap/` beside copies of the other cells of `make library` and runs the same checks |
 | `make compare` | measures each library cell beside its nearest kit cell and writes `reports/kit_comparison.md` |
-| `make check` | all of the above but `make views`, `make block-report` and `make compare`, then prints `signoff/pending` |
+| `make check` | all of the above but `make views`, `make block-report`, `make mu`, `make starts`, `make div2-width` and `make compare`, then prints `signoff/pending` |
 
 Generators write only under `build/`. When you change a sizes file or a topology, run `make views` and commit the views it changes. The sign-off's `rebuilt` check compares each committed view with the one just built, so a view you forget to copy fails it. To build a few cells, or from other sizes files, run `.venv/bin/python -m scant.build [--sizes DIR] [CELL ...]`.
 
@@ -112,6 +115,8 @@ In the gate-contact band every gate of either row has poly, so each gate joins o
 
 The model minimises three goals in turn, each proved optimal before the next is minimised with the ones before it held: the width in sites, then the number of breaks, then a wire estimate (the x span of each routed net's contacts and pads, plus the extent of each row, so that a shared diffusion is not stretched). The x of every column is then found by a longest-path pass over the solution's orders: the pitch between row neighbours, the band pitches between every item of neighbouring groups, and one x for an N and a P gate that the solution lines up. Any width left inside the last site moves the columns right, up to 0.04 um, so that the first contact sits at 0.30 um where a net crosses the band at the cell edge.
 
+The fingers of one device are alike, so the model keeps them in their listed order along the row. Without that, every ordering of CLKBUF_4's eight MP2 fingers is a separate solution, and the width goal was still open a minute into its first run. With it the three goals take 9 s.
+
 ### Router
 
 The router's grid has a column at every contact, pad and pin x, and one 0.17 um inside each side, and five levels at the free met1 tracks (y = 0.51, 0.85, 1.19, 1.53 and 1.87 um). The li1 levels are 0.34 um apart, so li1 on neighbouring levels keeps li.3 exactly. Each grid point carries an li1 square, an mcon and a met1 landing (the 0.29 x 0.23 um landing of the kit's L1M1_PR), and li1 and met1 edges join neighbouring points along a level and between levels.
@@ -124,7 +129,7 @@ The router's grid has a column at every contact, pad and pin x, and one 0.17 um 
 | li1 closer than li.3 to another net's contact or pad | li.3 |
 | another net's met1 or any other mcon beside a pin's access point, where a block router drops its own landing | m1.2, ct.2 |
 
-Spacing is measured corner to corner as the larger of the x and y gaps, which is stricter than the Euclidean distance. A notch between two pieces of one net is allowed only where another piece of the net fills it. Each net is a flow of one unit from a root terminal to each other contact and pad, one commodity each. A rail net that drives a gate, or has a contact in the other row, takes its flow from any contact of its own row, and one with no contact in its own row is refused. Each pin asks for two access points on the site grid (x = 0.23 + 0.46 k), each a commodity of its own that reaches the point on li1 from a terminal, so that no small li1 piece under an mcon breaks li.6, and the router minimises, in turn, the pins that get only one, and then the wire length (met1 counted twice and each mcon as 0.5 um of li1). A net may not run more than two sites past its own terminals.
+Spacing is measured corner to corner as the larger of the x and y gaps, which is stricter than the Euclidean distance. A notch between two pieces of one net is allowed only where another piece of the net fills it. Each net is a flow of one unit from a root terminal to each other contact and pad, one commodity each. A rail net that drives a gate, or has a contact in the other row, takes its flow from any contact of its own row, and one with no contact in its own row is refused. Each pin asks for two access points on the site grid (x = 0.23 + 0.46 k), each a commodity of its own that reaches the point on li1 from any contact or pad of the net, so that no small li1 piece under an mcon breaks li.6. The second point is fed only where it is taken, and the router minimises, in turn, the pins that get only one, and then the wire length (met1 counted twice and each mcon as 0.5 um of li1). A net may not run more than two sites past its own terminals.
 
 When the router proves a placement unroutable, it routes the same columns once more with one more site at the right. If that fails too, the placement's orders and orientations are cut from the placement model and the next best placement is tried, up to 12 placements. The report says which of these gave the cell its width.
 
@@ -137,7 +142,10 @@ Every solve runs on one worker with seed 1 and stops after a count of conflicts 
 | Cell | Width | Breaks N / P | Pins and access points | Report |
 |---|---|---|---|---|
 | CLKINV_1 | 3 sites, the least that the placement model allows | 0 / 0 | A 2, Y 2 | `reports/layout/CLKINV_1.txt` |
+| CLKBUF_4 | 11 sites, the least that the placement model allows | 0 / 0 | A 2, X 2 | `reports/layout/CLKBUF_4.txt` |
 | TIEHL | 3 sites, the least that the placement model allows | 0 / 0 | HI 2, LO 2 | `reports/layout/TIEHL.txt` |
+
+CLKBUF_4 takes 11 sites, the P row's 0.26 + 10 x 0.42 + 0.26 = 4.72 um rounded up to whole sites, with VPWR shared between the stages. One pad joins A's three gates and one joins the twelve gates of the internal net an across the band. X joins its four P contacts on li1 along the lane below them (y = 1.53 um), crosses the band at x = 2.40 um and joins its two N contacts on met1, because a VGND contact lies between them. Its placement takes 9 s and its routing about 2 minutes on one core. CLKBUF_4 was the first cell whose pin can be reached on li1 only from a contact other than its net's first. It showed two faults of the router, both now fixed with a test each in `tests/test_solve.py`: access points were fed on li1 only from the net's first terminal, and the flow of the second access point had to end somewhere, so a pin with room for only one point made the cell unroutable.
 
 ### What the models leave out
 
@@ -148,7 +156,7 @@ Each model is optimal only over what it holds, and these are its limits:
 - A net runs at most two sites past its own terminals.
 - A cut removes an order at every width, after its packed columns and the same columns one site wider have failed to route.
 - The router keeps other nets' met1 and every other mcon clear of a pin's access points, but not the pin's own met1, which can come within 0.14 um of the landing that a block router drops there.
-- An access point must be reached on li1 from a contact or pad, never through met1 alone, so a dense cell can lose a pin point that met1 could reach. DIV2's start order is refused in presolve under this rule, where a run without it took 998 conflicts to prove the same.
+- An access point must be reached on li1 from a contact or pad of its net, never through met1 alone, so a dense cell can lose a pin point that met1 could reach. Under this rule DIV2's start order is proved unroutable after 1 733 conflicts (`reports/layout/DIV2.txt`).
 - The router asks for a second access point before it weighs wire, so a pin may carry more li1, and more capacitance, than one point needs. CLKINV_1's A has 2.2 % more pin capacitance than the hand-laid cell had.
 
 The placer refuses a device list it can't take (a device kind other than n or p, a finger count or width outside the template, a terminal on VPB or VNB, a drain and source on one net, a port that touches no device, ports that leave out the rails or name one twice, and limits that are not whole numbers of at least 1) with a message that names the cell.
@@ -157,7 +165,7 @@ The placer refuses a device list it can't take (a device kind other than n or p,
 
 `make div2-width` places and routes the 28 devices of the DIV2 fit study (`tests/cases/layout/DIV2.toml`) with a limit of 100 000 conflicts a solve and writes `reports/layout/DIV2.txt`, even when a solve stops, because the record of where it stopped is the figure. A case file may give a start order for each row (a `[start]` table of device names, `~` marking a flipped finger). The placer first places that order with the orders held, the router routes it, and an order that does not wire is cut before the search over every order begins from it.
 
-| Step, from `make div2-width` on 2026-12-20 (12 minutes on one core) | Result |
+| Step, from `make div2-width` on 2026-12-20 (8 minutes on one core) | Result |
 |---|---|
 | The fit study's order, orders held | 18 sites, the least for that order, three breaks |
 | Routing of that placement | proved unroutable, so the order is cut |
@@ -181,7 +189,7 @@ The measured figures are from `python -m scant.layout.generate` on each case fil
 
 ## Logical effort
 
-`scant.effort` is the library's logical-effort engine. The multi-stage cells are to take their start sizes from it, and the sizing loop is to begin from those sizes. Neither exists yet, so nothing in the library calls it so far. It works in the units of the method: efforts are ratios of capacitance, delays are in tau (the slope of the reference inverter's delay against fan-out), and capacitance is in any unit you keep throughout a path.
+`scant.effort` is the library's logical-effort engine. `scant.start` takes the start sizes of CLKINV_1 and CLKBUF_4 from it at the fitted mu (see Start sizes below), and the sizing loop, which is not built yet, is to begin from those sizes. The engine works in the units of the method: efforts are ratios of capacitance, delays are in tau (the slope of the reference inverter's delay against fan-out), and capacitance is in any unit you keep throughout a path.
 
 | Function | Result |
 |---|---|
@@ -251,6 +259,34 @@ A printed figure differs when the recomputed one, rounded to the printed decimal
 | Logical Effort, Lecture 5, slide 33 | lecture5_slide33_and8_nor_form | c_in.G4 | 7.76 | 7.746 |
 | Logical Effort, Lecture 5, slide 33 | lecture5_slide33_and8_nor_form | c_in.G3 | 3.125 | 3.112 |
 
+### Fitting mu
+
+The start sizes are taken at a fitted mu, the P:N width ratio at which an inverter's rise and fall balance. `make mu` fits it. It draws the bootstrap inverter (`tests/cases/bootstrap/`, N 0.42 um and P 0.84 um, one finger each) into `build/bootstrap/`, extracts it with `signoff extract` and measures it at tt_025C_1v80 in one ngspice run. The inverter is driven by an identical inverter, whose input is a straight ramp of 0.12 ns (20 % to 80 %), and its output is loaded by 5 fF and then by 20 fF. Each delay runs from the inverter's input at 50 % to its output at 50 %. mu is the bootstrap's beta (2) times the slope of the rise delay over load divided by the slope of the fall delay. Slopes are used because a delay at one load also holds the parasitic delay, which does not scale with the P width. `python -m scant.fit` does the work and writes `build/fit/mu.toml`, and `make mu` copies it to `cells/sizes/mu.toml`, which says that it is generated and records the run.
+
+The fit is then checked by an inverter at beta = mu, with N 0.42 um in one finger and P in two equal fingers of mu x 0.21 um on the 0.01 um grid. It is driven by an identical inverter and loaded by four more (a true fan-out of 4) at tt, and it passes where |rise - fall| <= 0.05 x min(rise, fall). The result goes into the `[balance]` table of the mu file. A missed check is printed and recorded there, and the fit is still written.
+
+| Figure at tt_025C_1v80 | Rise | Fall |
+|---|---|---|
+| Bootstrap inverter into 5 fF | 77.42 ps | 55.55 ps |
+| Bootstrap inverter into 20 fF | 209.24 ps | 133.83 ps |
+| Slope over load | 8.788 ps/fF | 5.218 ps/fF |
+| Inverter at beta = mu (P 2 x 0.71 um) at FO4 | 88.28 ps | 73.07 ps |
+
+These figures give mu = 3.368, so the unit inverter's P fingers are 0.71 um (3.368 x 0.21 = 0.707 um on the grid), the width that CLKINV_1 already had. The balance check misses, because at FO4 the rise is 20.8 % slower than the fall. mu balances the slopes of the two delays over load, not the delays themselves, and the kit comparison shows the same sense with a capacitor of FO4 on CLKINV_1 (its rise is 8 % slower than its fall at tt). How much of the gap comes from the parasitic delay and how much from the gate load has not been studied yet, and the miss stands on the pending list with both delays. The figures are from `make mu` on 2026-12-20, on the commit that added the fit.
+
+`tests/test_fit.py` redraws the bootstrap inverter, fits mu again and requires the committed value within 0.002 and each delay within 0.5 ps. It also runs the balance check at the committed mu, which is the second simulation of the fit (a factor of 2 or a swapped edge in mu would fail it by far). That test is a listed expected miss while the check misses, and it fails if the check cannot run.
+
+### Start sizes
+
+`make starts` runs `python -m scant.start`, which reads `cells/sizes/mu.toml`, sizes each cell's stages with `size_path` for equal stage effort from one unit input into the cell's rated load, and writes its sizes file to `build/sizes/`, which `make starts` copies to `cells/sizes/`. The rated load is four unit inputs for each unit of drive (FO4 of the drive). A stage's input comes back as a number of unit inverters, which is rounded to a whole drive k, and a stage of drive k is drawn as k N fingers of 0.42 um and 2k P fingers of the unit P width. The first stage must come back as the unit inverter, because the clock pin of every cell is the unit inverter's. Delays are in tau at the engine's p_inv of 1, as g and p are not fitted yet.
+
+| Cell | Path effort F | Stage efforts | Stage inputs (unit inputs) | Delay | Sizes |
+|---|---|---|---|---|---|
+| CLKINV_1 | 4 | 4 | 1 | 5 tau | MN 1 x 0.42 um, MP 2 x 0.71 um |
+| CLKBUF_4 | 16 | 4 and 4 | 1 and 4 | 10 tau | MN1 1 x 0.42 um, MP1 2 x 0.71 um, MN2 4 x 0.42 um, MP2 8 x 0.71 um |
+
+Each sizes file carries these figures in its header. A mu that asks for a P finger outside the template, a missing or garbled mu file and a cell without a start are refused with a message that names the cause, and nothing is written. `tests/test_start.py` requires the committed sizes files to equal a fresh start at the committed mu.
+
 ## Characterisation
 
 Every figure of the Liberty files is measured on the netlist that `signoff extract signoff/scant.toml CELL` writes (Magic's extraction of the cell's layout, with wiring capacitance), with the kit's combined models (`libs.tech/combined`) at the corners of the specification.
@@ -283,19 +319,19 @@ The Liberty files use the kit's units (ns, pF, V, mA, kohm and nW) and its thres
 
 A run that fails stops the characterisation with a message that names the deck, and so do a missing or garbled waveform, a missing figure in the log, an edge that never crosses a threshold, a pin charge of the wrong sign and an output that has not settled to within 1 % of its rail by the end of the run.
 
-These are the figures of CLKINV_1 at the nominal point, from `make views` on 2026-12-20 on the commit that routed each pin's access points on li1, where CLKINV_1 took its present layout.
+These are the figures of CLKINV_1 and CLKBUF_4 at the nominal point (0.12 ns and 6 fF for CLKINV_1, 0.12 ns and 24 fF for CLKBUF_4), from `make characterise` on 2026-12-20 on the commit that added CLKBUF_4, where the router's change to pins with one access point gave CLKINV_1's Y other access points.
 
-| Figure | tt_025C_1v80 | ss_100C_1v60 |
-|---|---|---|
-| Pin capacitance of A, rise / fall | 2.758 / 2.755 fF | 2.699 / 2.698 fF |
-| Delay, Y rise / fall | 97.7 / 87.3 ps | 120.1 / 124.4 ps |
-| Transition, Y rise / fall | 61.5 / 59.6 ps | 78.4 / 84.3 ps |
-| Energy, Y rise / fall | 7.52 / -2.47 fJ | 6.09 / -1.68 fJ |
-| Leakage, A = 0 / A = 1 | 0.059 / 5.21 pW | 1.67 / 3.34 pW |
+| Figure | CLKINV_1 at tt_025C_1v80 | CLKINV_1 at ss_100C_1v60 | CLKBUF_4 at tt_025C_1v80 | CLKBUF_4 at ss_100C_1v60 |
+|---|---|---|---|---|
+| Pin capacitance of A, rise / fall | 2.755 / 2.753 fF | 2.696 / 2.696 fF | 2.876 / 2.871 fF | 2.813 / 2.811 fF |
+| Delay, output rise / fall | 97.7 / 87.3 ps | 120.0 / 124.3 ps | 181.4 / 197.8 ps | 273.3 / 280.0 ps |
+| Transition, output rise / fall | 61.7 / 59.6 ps | 78.3 / 84.4 ps | 64.2 / 60.1 ps | 95.6 / 96.6 ps |
+| Energy, output rise / fall | 7.51 / -2.47 fJ | 6.08 / -1.68 fJ | 26.16 / 32.65 fJ | 21.05 / 26.19 fJ |
+| Leakage, A = 0 / A = 1 | 0.058 / 5.22 pW | 1.67 / 3.34 pW | 20.9 / 5.45 pW | 15.0 / 6.18 pW |
 
-A falling output gives a negative energy because the input's rise returns the charge of the P gates to VPWR. The sum of both edges is the energy of one cycle. At the typical corner the output rises 12 % slower than it falls at the nominal point, and at the slow corner it falls 4 % slower than it rises. The hand-laid CLKINV_1 that came before the placer gave a pin capacitance 2.2 % lower (2.699 / 2.696 fF at tt) and delays within 0.3 ps of these. The difference is the li1 that now takes A to its second access point (0.23, 0.51), which the router asks for before it weighs wire length.
+A falling output of CLKINV_1 gives a negative energy because the input's rise returns the charge of the P gates to VPWR. The sum of both edges is the energy of one cycle. At the typical corner CLKINV_1's output rises 12 % slower than it falls at the nominal point, and at the slow corner it falls 4 % slower than it rises. CLKBUF_4 falls 9 % slower than it rises at tt and 2 % slower at ss. Its pin capacitance is 4 % above CLKINV_1's although its first stage has the same devices. The extracted wiring on A and the Miller charge of the first stage's load (stage 2's gates rather than a capacitor) both differ between the two, and they have not been separated. The hand-laid CLKINV_1 that came before the placer gave a pin capacitance 2 % lower (2.699 / 2.696 fF at tt) and delays within 0.3 ps of these, the difference being the li1 that takes A to its second access point (0.23, 0.51).
 
-Characterisation took 2.6 to 2.9 s for CLKINV_1 and 0.6 s for TIEHL at each corner, one ngspice process each, and 3.5 s in all on 8 cores, in `make views` on 2026-12-20 on the same commit.
+Characterisation took 1.4 s for CLKINV_1, 3.1 to 3.8 s for CLKBUF_4 and 0.3 s for TIEHL at each corner, one ngspice process each, in the same run.
 
 ### Second method
 
@@ -313,27 +349,30 @@ The test holds the two simulations within 2 % on capacitance and 10 % on energy,
 
 ## Kit comparison
 
-`make compare` runs `python -m scant.compare`, which extracts each library cell and its nearest kit cell with `signoff extract`, measures both with the characterisation benches at both corners and writes `reports/kit_comparison.md`. It measures the pin capacitance and the leakage, then the delay and energy of each edge at a fan-out of 4 (four times the cell's own larger pin capacitance) and at 10 fF, with the nominal input slew of 0.12 ns. The kit's figures are a comparison and never a pass mark.
+`make compare` runs `python -m scant.compare`, which extracts each library cell and its nearest kit cell with `signoff extract`, measures both with the characterisation benches at both corners and writes `reports/kit_comparison.md`. It measures the pin capacitance and the leakage, then the delay and energy of each edge at a fan-out of 4 (four times the cell's own larger pin capacitance) and at 10 fF, with the nominal input slew of 0.12 ns. For each load it also gives the worst edge (the slower of rise and fall) and the rise-fall difference. The kit's figures are a comparison and never a pass mark. You can name the cells to compare (`python -m scant.compare CLKBUF_4`), and a cell with no kit pair is refused.
 
-| CLKINV_1 against sky130_fd_sc_hd__clkinv_1 at tt_025C_1v80 | Ratio |
-|---|---|
-| Area | 0.88 |
-| Pin capacitance of A | 0.86 |
-| Delay at FO4, Y rise / fall | 1.00 / 0.90 |
-| Delay at 10 fF, Y rise / fall | 1.07 / 0.98 |
-| Energy at FO4, Y rise | 0.84 |
+| Figure at tt_025C_1v80, ratio to the kit's cell | CLKINV_1 to clkinv_1 | CLKBUF_4 to clkbuf_4 |
+|---|---|---|
+| Area | 0.88 | 1.60 |
+| Pin capacitance of A | 0.86 | 1.25 |
+| Delay at FO4, output rise / fall | 1.00 / 0.90 | 1.06 / 0.97 |
+| Worst-edge delay at FO4 / at 10 fF | 0.98 / 1.06 | 0.97 / 0.95 |
+| Rise-fall difference at FO4 | 3.12 | 0.52 |
+| Energy at FO4, output rise / fall | 0.84 / 0.97 | 1.24 / 1.21 |
 
-The report holds the figures of both corners and of TIEHL beside sky130_fd_sc_hd__conb_1 (area only, since conb_1 has no transistors and so no leakage to compare). The ratios above are from the report as committed.
+CLKBUF_4's start is 1.6 times clkbuf_4's area and has 1.25 times its clock-pin capacitance, as the plan expected of a start whose stage 2 is balanced with P fingers of 0.71 um, where clkbuf_4's stage 2 has beta 2.4 with P fingers of 1 um. Its worst edge is 3 % faster at FO4 and 5 % faster at 10 fF, its rise and fall are half as far apart (16 against 31 ps at tt), and it draws about 1.2 times the energy per edge. Note that FO4 is four times the cell's own pin capacitance, about 11.5 fF for CLKBUF_4, which is light for a buffer of drive 4. Its Liberty tables run from 4 to 160 fF. Winning back the area and the pin capacitance is the sizing loop's work.
+
+The report holds the figures of both corners, and TIEHL beside sky130_fd_sc_hd__conb_1 (area only, since conb_1 has no transistors and so no leakage to compare). The ratios above are from the report as committed.
 
 ## Routed block
 
-`make block` places and routes a small block of the library's cells with OpenROAD, which shows that the cells abut, take taps and route in a real flow. `block/generate.py` writes the block's structural Verilog from the library's list of cells (`scant.cells.CELLS`). Each cell has a role in the block, and a cell without one stops the generator with an error that names it, so the block always uses every row cell. Until more cells exist, the block is a clock tree and a tie cell.
+`make block` places and routes a small block of the library's cells with OpenROAD, which shows that the cells abut, take taps and route in a real flow. `block/generate.py` writes the block's structural Verilog from the library's list of cells (`scant.cells.CELLS`). Each cell has a role in the block, and a cell without one stops the generator with an error that names it, so the block always uses every row cell. Until more cells exist, the block is a clock tree and a tie cell. The tree is drawn for CLKINV_1 in the inverter role and CLKBUF_4 in the branch role, and the generator stops and names the cells when two cells take one tree role or when the two are swapped. The root inverter drives four branch buffers and each branch drives four leaf inverters, so every output is CLK after two inversions.
 
 | Instance | Cell | Inputs | Outputs |
 |---|---|---|---|
-| root | CLKINV_1 | CLK | clk_1_0 |
-| stage2_0 to stage2_3 | CLKINV_1 | clk_1_0 | clk_2_0 to clk_2_3 |
-| stage3_0 to stage3_15 | CLKINV_1 | clk_2_0 to clk_2_3, four each | CLK_OUT[0] to CLK_OUT[15] |
+| root | CLKINV_1 | CLK | clk_root |
+| branch_0 to branch_3 | CLKBUF_4 | clk_root | clk_branch_0 to clk_branch_3 |
+| leaf_0 to leaf_15 | CLKINV_1 | clk_branch_0 to clk_branch_3, four each | CLK_OUT[0] to CLK_OUT[15] |
 | tie | TIEHL | | TIE_HI, TIE_LO |
 
 The flow places TAP at both ends of every row and every 14 um between, and fills every gap with FILL_1 and FILL_2. A row narrower than the tap distance gets no tap from OpenROAD's `tapcell` checkerboard alone, which is why the row ends take one too. The 15 um tap distance of the kit's latch-up rules (LU.2 and LU.3) is among Magic's full rules, which `signoff run` routed applies to the block's GDS.
@@ -351,15 +390,15 @@ The flow places TAP at both ends of every row and every 14 um between, and fills
 
 Everything is written under `build/block/`. The tools are used where they lie, and every seed is fixed. `make block-report` runs `make block` and copies the timing report and the picture to `reports/block_timing.md` and `doc/block.png`. `signoff/scant.toml` points `[routed]` at `build/block/6_final.odb` and `6_final.gds`, and `signoff run` checks that the block uses every row cell as now drawn and that its GDS passes DRC in KLayout and Magic and LVS.
 
-These are the block's figures from `make block-report` on 2026-12-20, on the commit that routed each pin's access points on li1. The run time is from `make block` on 2026-12-19, on the commit that placed the pins between the two global placements.
+These are the block's figures from `make block-report` on 2026-12-20, on the commit that gave CLKBUF_4 the branch role. The run time is from the same run.
 
 | Figure | Value |
 |---|---|
-| Die | 21.62 x 26.18 um |
-| Core | 12.42 x 16.66 um, 7 rows of 27 sites |
-| Instances | 89: 21 CLKINV_1, 1 TIEHL, 14 TAP, 11 FILL_1 and 42 FILL_2 |
+| Die | 25.76 x 28.56 um |
+| Core | 16.56 x 19.04 um, 8 rows of 36 sites |
+| Instances | 121: 17 CLKINV_1, 4 CLKBUF_4, 1 TIEHL, 21 TAP, 8 FILL_1 and 70 FILL_2 |
 | Router violations | 0 |
-| Run time on 2 cores (`taskset -c 2,3`) | 11 s after characterisation, of which OpenROAD's place and route takes 1.4 s, KLayout's stream 3.5 s, timing at both corners 0.6 s and the picture 3.8 s |
+| Run time on 2 cores (`taskset -c 6,7`) | 8.7 s after characterisation, of which OpenROAD's place and route takes 1.5 s, Magic's cell GDS 0.5 s, KLayout's stream 2.8 s, timing at both corners 0.3 s and the picture 2.7 s |
 
 ![The routed block, drawn by KLayout with the kit's layer colours](doc/block.png)
 
@@ -367,23 +406,23 @@ OpenSTA times the tree from CLK to each output against a virtual clock, because 
 
 | Corner | Output edge | Earliest | Latest | Skew |
 |---|---|---|---|---|
-| tt_025C_1v80 | rise | 345.8 ps | 353.3 ps | 7.6 ps |
-| tt_025C_1v80 | fall | 336.7 ps | 344.0 ps | 7.3 ps |
-| ss_100C_1v60 | rise | 513.6 ps | 527.3 ps | 13.7 ps |
-| ss_100C_1v60 | fall | 525.4 ps | 538.3 ps | 12.9 ps |
+| tt_025C_1v80 | rise | 368.9 ps | 374.8 ps | 5.9 ps |
+| tt_025C_1v80 | fall | 364.9 ps | 370.7 ps | 5.7 ps |
+| ss_100C_1v60 | rise | 572.3 ps | 582.1 ps | 9.8 ps |
+| ss_100C_1v60 | fall | 551.9 ps | 562.4 ps | 10.5 ps |
 
 No pin exceeds its Liberty slew or capacitance limit at either corner. The figures are those of `reports/block_timing.md` as committed.
 
-`tests/test_block_delay.py` checks OpenSTA's insertion delay against ngspice. It takes OpenSTA's latest path from a rising CLK at tt, builds a chain of the three extracted CLKINV_1 on it, and loads each stage with its net's extracted wire capacitance and the Liberty pin capacitance of its other loads. The test holds each stage within 15 % and the whole path within 10 %, and it checks that every node switches in the sense that three inversions give.
+`tests/test_block_delay.py` checks OpenSTA's insertion delay against ngspice. It takes OpenSTA's latest path from a rising CLK at tt, reads each stage's cell from the routed netlist and builds a chain of those extracted cells (here CLKINV_1, CLKBUF_4 and CLKINV_1). Each stage is loaded with its net's extracted wire capacitance and the Liberty pin capacitance of its other loads, at the edge that net sees. The test holds each stage within 15 % and the whole path within 10 %. It also checks that every node switches in the sense that the cells' functions give (CLKINV_1 inverts and CLKBUF_4 does not), so the output rises after a rising CLK. A stage whose cell is not a library cell, or has no function for its output, stops the test with an error that names it.
 
 | Stage at tt_025C_1v80 | OpenSTA | ngspice | Ratio |
 |---|---|---|---|
-| root, clk_1_0 falling | 129.9 ps | 126.8 ps | 0.976 |
-| stage2_3, clk_2_3 rising | 125.7 ps | 134.5 ps | 1.070 |
-| stage3_13, CLK_OUT[13] falling | 88.4 ps | 96.2 ps | 1.088 |
-| CLK to CLK_OUT[13] | 344.0 ps | 357.5 ps | 1.039 |
+| root, clk_root falling | 132.3 ps | 128.7 ps | 0.973 |
+| branch_2, clk_branch_2 falling | 173.8 ps | 182.9 ps | 1.052 |
+| leaf_8, CLK_OUT[8] rising | 68.8 ps | 71.8 ps | 1.044 |
+| CLK to CLK_OUT[8] | 374.8 ps | 383.4 ps | 1.023 |
 
-Stages 2 and 3 come out slower in ngspice because their input is the previous stage's real waveform, whose slow tail switches the next stage later than a straight ramp of the same 20 % to 80 % time, the driver that the Liberty tables were measured with. A one-off run of stage 2 alone on the first placement of the block, driven by a straight ramp of the slew that ngspice gave it, matched its Liberty delay within 0.1 ps. That run is not kept in the test suite. The inverter is nearly balanced at tt, so the falling-CLK path is within 3 % of the rising one, and only the sense checks would catch a swapped edge. The delay bounds alone would not. These figures are from `pytest tests/test_block_delay.py` on 2026-12-20 on the commit that routed each pin's access points on li1.
+The branch and the leaf come out slower in ngspice because their input is the previous stage's real waveform, whose slow tail switches the next stage later than a straight ramp of the same 20 % to 80 % time, the driver that the Liberty tables were measured with. A one-off run of each of the two stages alone, driven by a straight ramp of OpenSTA's slew at its input (108 ps and 41 ps) into the same load, matched its OpenSTA delay within 0.2 ps (173.9 ps and 68.8 ps). That run is not kept in the test suite. The latest rising and falling arrivals at CLK_OUT[8] differ by only 4.1 ps, so only the sense checks would catch a swapped edge, and the delay bounds alone would not. These figures are from `pytest tests/test_block_delay.py` on 2026-12-20, on the commit that gave CLKBUF_4 the branch role.
 
 ## Sign-off
 

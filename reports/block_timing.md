@@ -5,10 +5,10 @@ The tree is timed from CLK to each output CLK_OUT against a virtual clock, at an
 
 | Corner | Output edge | Outputs | Earliest | Latest | Skew |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | rise | 16 | 345.8 ps | 353.3 ps | 7.6 ps |
-| tt_025C_1v80 | fall | 16 | 336.7 ps | 344.0 ps | 7.3 ps |
-| ss_100C_1v60 | rise | 16 | 513.6 ps | 527.3 ps | 13.7 ps |
-| ss_100C_1v60 | fall | 16 | 525.4 ps | 538.3 ps | 12.9 ps |
+| tt_025C_1v80 | rise | 16 | 368.9 ps | 374.8 ps | 5.9 ps |
+| tt_025C_1v80 | fall | 16 | 364.9 ps | 370.7 ps | 5.7 ps |
+| ss_100C_1v60 | rise | 16 | 572.3 ps | 582.1 ps | 9.8 ps |
+| ss_100C_1v60 | fall | 16 | 551.9 ps | 562.4 ps | 10.5 ps |
 
 | Corner | Pins past their Liberty max_transition | Pins past their max_capacitance |
 |---|---|---|
@@ -19,42 +19,7 @@ The tree is timed from CLK to each output CLK_OUT against a virtual clock, at an
 
 ```
 Startpoint: CLK (input port clocked by vclk)
-Endpoint: CLK_OUT[13] (output port clocked by vclk)
-Path Group: vclk
-Path Type: max
-
-Fanout      Cap     Slew    Delay     Time   Description
----------------------------------------------------------------------------------
-                   0.000    0.000    0.000   clock vclk (rise edge)
-                            0.000    0.000   clock network delay (ideal)
-                            0.000    0.000 v input external delay
-     1    0.004    0.120    0.000    0.000 v CLK (in)
-     4    0.014    0.112    0.139    0.139 ^ root/Y (CLKINV_1)
-     4    0.013    0.097    0.120    0.259 v stage2_3/Y (CLKINV_1)
-     1    0.007    0.066    0.094    0.353 ^ stage3_13/Y (CLKINV_1)
-                   0.066    0.000    0.353 ^ CLK_OUT[13] (out)
-                                     0.353   data arrival time
-
-                   0.000    5.000    5.000   clock vclk (rise edge)
-                            0.000    5.000   clock network delay (ideal)
-                            0.000    5.000   clock reconvergence pessimism
-                            0.000    5.000   output external delay
-                                     5.000   data required time
----------------------------------------------------------------------------------
-                                     5.000   data required time
-                                    -0.353   data arrival time
----------------------------------------------------------------------------------
-                                     4.647   slack (MET)
-
-
-slew and capacitance violations: 0 0
-```
-
-## Latest path at ss_100C_1v60
-
-```
-Startpoint: CLK (input port clocked by vclk)
-Endpoint: CLK_OUT[13] (output port clocked by vclk)
+Endpoint: CLK_OUT[8] (output port clocked by vclk)
 Path Group: vclk
 Path Type: max
 
@@ -64,11 +29,11 @@ Fanout      Cap     Slew    Delay     Time   Description
                             0.000    0.000   clock network delay (ideal)
                             0.000    0.000 ^ input external delay
      1    0.004    0.120    0.000    0.000 ^ CLK (in)
-     4    0.014    0.174    0.195    0.195 v root/Y (CLKINV_1)
-     4    0.013    0.147    0.195    0.390 ^ stage2_3/Y (CLKINV_1)
-     1    0.008    0.103    0.148    0.538 v stage3_13/Y (CLKINV_1)
-                   0.103    0.000    0.538 v CLK_OUT[13] (out)
-                                     0.538   data arrival time
+     4    0.014    0.108    0.132    0.132 v root/Y (CLKINV_1)
+     4    0.013    0.041    0.174    0.306 v branch_2/X (CLKBUF_4)
+     1    0.007    0.062    0.069    0.375 ^ leaf_8/Y (CLKINV_1)
+                   0.062    0.000    0.375 ^ CLK_OUT[8] (out)
+                                     0.375   data arrival time
 
                    0.000    5.000    5.000   clock vclk (rise edge)
                             0.000    5.000   clock network delay (ideal)
@@ -77,9 +42,44 @@ Fanout      Cap     Slew    Delay     Time   Description
                                      5.000   data required time
 ---------------------------------------------------------------------------------
                                      5.000   data required time
-                                    -0.538   data arrival time
+                                    -0.375   data arrival time
 ---------------------------------------------------------------------------------
-                                     4.462   slack (MET)
+                                     4.625   slack (MET)
+
+
+slew and capacitance violations: 0 0
+```
+
+## Latest path at ss_100C_1v60
+
+```
+Startpoint: CLK (input port clocked by vclk)
+Endpoint: CLK_OUT[8] (output port clocked by vclk)
+Path Group: vclk
+Path Type: max
+
+Fanout      Cap     Slew    Delay     Time   Description
+---------------------------------------------------------------------------------
+                   0.000    0.000    0.000   clock vclk (rise edge)
+                            0.000    0.000   clock network delay (ideal)
+                            0.000    0.000 ^ input external delay
+     1    0.004    0.120    0.000    0.000 ^ CLK (in)
+     4    0.015    0.179    0.198    0.198 v root/Y (CLKINV_1)
+     4    0.013    0.065    0.279    0.477 v branch_2/X (CLKBUF_4)
+     1    0.008    0.090    0.105    0.582 ^ leaf_8/Y (CLKINV_1)
+                   0.090    0.000    0.582 ^ CLK_OUT[8] (out)
+                                     0.582   data arrival time
+
+                   0.000    5.000    5.000   clock vclk (rise edge)
+                            0.000    5.000   clock network delay (ideal)
+                            0.000    5.000   clock reconvergence pessimism
+                            0.000    5.000   output external delay
+                                     5.000   data required time
+---------------------------------------------------------------------------------
+                                     5.000   data required time
+                                    -0.582   data arrival time
+---------------------------------------------------------------------------------
+                                     4.418   slack (MET)
 
 
 slew and capacitance violations: 0 0
