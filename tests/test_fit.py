@@ -5,7 +5,7 @@ import tomllib
 
 import pytest
 
-from scant import build, fit
+from scant import build, char, fit
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "fit"
@@ -190,3 +190,22 @@ def test_inverter_at_the_committed_mu_balances(monkeypatch):
         if abs(checked[edge] - committed[f"{edge}_ps"]) > 0.5:
             pytest.fail(f"{edge}: fresh {checked[edge]:.2f} ps, committed {committed[f'{edge}_ps']:.2f} ps; run make mu")
     assert checked["passes"], f"rise {checked['rise']:.2f} ps and fall {checked['fall']:.2f} ps are {checked['difference']:.2f} % apart"
+
+
+def test_characteriser_gives_the_same_mu_from_its_own_benches(monkeypatch):
+    # a second simulation by other code: the characteriser's straight ramp into the bootstrap inverter at both loads
+    monkeypatch.chdir(ROOT)
+    bootstrap = RUN / "second"
+    assert build.main(["--build", str(bootstrap), "--sizes", str(ROOT / "tests/cases/bootstrap"), fit.CELL]) == 0
+    netlist, ports = fit.extracted(bootstrap, bootstrap)
+    cell = char.Cell(fit.CELL, ports, {"Y": "!A"}, slews=(fit.SLEW,), loads=fit.LOADS, nominal=(0, 0))
+    corner = fit.corner_named()
+    results, _ = char.characterise([cell], [corner], {fit.CELL: netlist}, bootstrap, cores=1)
+    arc = results[(fit.CELL, corner.name)]["arcs"][0]
+    rise = [1e3 * value for value in arc["cell_rise"][0]]
+    fall = [1e3 * value for value in arc["cell_fall"][0]]
+    mu, _, _ = fit.fit_mu(fit.beta_of(), [load * 1e3 for load in fit.LOADS], rise, fall)
+    committed = fit.read_mu(COMMITTED)
+    print(f"characteriser: rise {rise[0]:.2f} / {rise[1]:.2f} ps, fall {fall[0]:.2f} / {fall[1]:.2f} ps, mu {mu:.3f} "
+          f"against the committed {committed:.3f}", flush=True)
+    assert abs(mu - committed) <= 0.05 * committed

@@ -274,7 +274,7 @@ The fit is then checked by an inverter at beta = mu, with N 0.42 um in one finge
 
 These figures give mu = 3.368, so the unit inverter's P fingers are 0.71 um (3.368 x 0.21 = 0.707 um on the grid), the width that CLKINV_1 already had. The balance check misses, because at FO4 the rise is 20.8 % slower than the fall. mu balances the slopes of the two delays over load, not the delays themselves, and the kit comparison shows the same sense with a capacitor of FO4 on CLKINV_1 (its rise is 8 % slower than its fall at tt). How much of the gap comes from the parasitic delay and how much from the gate load has not been studied yet, and the miss stands on the pending list with both delays. The figures are from `make mu` on 2026-12-20, on the commit that added the fit.
 
-`tests/test_fit.py` redraws the bootstrap inverter, fits mu again and requires the committed value within 0.002 and each delay within 0.5 ps. It also runs the balance check at the committed mu, which is the second simulation of the fit (a factor of 2 or a swapped edge in mu would fail it by far). That test is a listed expected miss while the check misses, and it fails if the check cannot run.
+`tests/test_fit.py` redraws the bootstrap inverter, fits mu again and requires the committed value within 0.002 and each delay within 0.5 ps. As a second simulation by other code, it measures the same extracted inverter with the characteriser's benches (a straight ramp of 0.12 ns into the inverter itself) at both loads, which gives mu = 3.293, and holds that within 5 % of the committed fit, so a factor of 2 or a swapped edge fails. It also runs the balance check at the committed mu and requires the committed `[balance]` figures within 0.5 ps. That test is a listed expected miss while the check misses, and it fails if the check cannot run or its figures are stale.
 
 ### Start sizes
 
