@@ -6,7 +6,7 @@ import math
 import pathlib
 import sys
 
-from . import effort, fit
+from . import char, effort, fit
 from . import template as t
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -40,14 +40,6 @@ class Start:
         return unit_p(self.mu)
 
 
-def drive(name):
-    """The drive in the cell's name (CLKBUF_4 gives 4)."""
-    word = name.rsplit("_", 1)[-1]
-    if not word.isdigit() or int(word) < 1:
-        raise StartError(f"{name}: the name gives no drive")
-    return int(word)
-
-
 def unit_p(mu):
     """Width of each unit-inverter P finger in nm: the N floor times mu over two fingers, on the sizes grid."""
     if not isinstance(mu, (int, float)) or isinstance(mu, bool) or not math.isfinite(mu) or mu <= 0:
@@ -66,7 +58,7 @@ def start(name, mu):
     stages = STAGES[name]
     inverter = effort.skewed_gate(1, 1, mu, mu)
     stage = effort.Stage("inverter", inverter.g, 1.0)
-    ideal = effort.size_path([stage] * len(stages), 1.0, FANOUT * drive(name))
+    ideal = effort.size_path([stage] * len(stages), 1.0, FANOUT * char.drive(name))
 
     # each stage of drive k is k unit inverters in parallel
     drives = tuple(max(1, round(c_in)) for c_in in ideal.c_in)
