@@ -376,7 +376,8 @@ def test_characterise_without_a_layout_fails(tmp_path):
     assert run("scant.build", build, "TAP").returncode == 0
     done = run("scant.char", build)
     assert done.returncode == 1
-    assert "scant.char: signoff extract CLKINV_1 TIEHL failed" in done.stderr
+    measured = " ".join(name for name, module in cells.CELLS.items() if module.DEVICES)
+    assert f"scant.char: signoff extract {measured} failed" in done.stderr
     assert not (build / "views/lib").exists()
 
 
