@@ -428,7 +428,7 @@ The branch and the leaf come out slower in ngspice because their input is the pr
 
 `signoff/scant.toml` configures the sign-off. It includes the locked `signoff/scant.limits.toml` (the specification's kind, kit and corners), which the project never edits. `signoff/pending` is the one list of what is not met or not built: rows keyed `scant:CHECK` are the sign-off's own, rows keyed `unbuilt:` name every cell, fault, specification row, study and second-phase item that does not exist yet, and rows keyed `own:` are the project's own misses. A row whose reason starts with `tool:` names a place where a tool or the kit can't serve the design, with the test that stands in. CI prints the list. The list is empty only when the whole library is built and met.
 
-At this stage the drawn checks (drc, abutment, lvs, pex, lef, original), logic, liberty, arcs and rebuilt pass on all five cells at both corners, and routed passes on the block of `make block`. `make widest` and `make bootstrap` pass drc, abutment, lvs, lef and logic on their size sets. The `spec` check prints the second method's figures as stretch rows and judges none, and no `[[goal]]` or `[[fault]]` exists yet. The verdict of `signoff run signoff/scant.toml` is therefore `SIGNOFF PASS` (signoff 1.6c, 2026-12-19, on the commit that added the block). The pending list still holds the cells, faults, specification rows, parts and studies that are not built, and no release is cut while it holds a row.
+At this stage the drawn checks (drc, abutment, lvs, pex, lef, original), logic, liberty, arcs and rebuilt pass on all six cells at both corners, and routed passes on the block of `make block` with its CLKBUF_4 branches. `make widest` and `make bootstrap` pass drc, abutment, lvs, lef and logic on their size sets. The `spec` check prints the second method's figures as stretch rows and judges none, and no `[[goal]]` or `[[fault]]` exists yet. The verdict of `signoff run signoff/scant.toml` is therefore `SIGNOFF PASS` (signoff 1.6c, 2026-12-20, on the commit that added CLKBUF_4 to the library and the block). The pending list still holds the cells, faults, specification rows, parts and studies that are not built, and no release is cut while it holds a row.
 
 ## CI budget
 

@@ -9,9 +9,9 @@ Each library cell is measured beside its nearest cell of the kit, with the libra
 | Input | straight ramp of 0.12 ns from 20 % to 80 % of VDD, the library's nominal slew |
 | Pin capacitance | charge over swing of each input edge at the nominal slew and load (6 fF times the drive) |
 | Loads | FO4 (4 times the cell's larger rise or fall pin capacitance at the corner) and 10 fF on every cell |
-| Netlists | `signoff extract signoff/scant.toml -D mag=build/mine/mag CLKINV_1 sky130_fd_sc_hd__clkinv_1 CLKBUF_4 sky130_fd_sc_hd__clkbuf_4 TIEHL sky130_fd_sc_hd__conb_1` (signoff 1.6c, Magic, capacitance only), the library's cells from their drawn layouts and the kit's from its own layouts |
+| Netlists | `signoff extract signoff/scant.toml -D mag=build/mag CLKINV_1 sky130_fd_sc_hd__clkinv_1 CLKBUF_4 sky130_fd_sc_hd__clkbuf_4 TIEHL sky130_fd_sc_hd__conb_1` (signoff 1.6c, Magic, capacitance only), the library's cells from their drawn layouts and the kit's from its own layouts |
 | Simulator | ngspice-45, 20 runs of one process and one thread each |
-| Run | `python -m scant.compare` on commit 6de80ca with local changes, 2026-12-20, 6.3 s on 3 cores |
+| Run | `python -m scant.compare` on commit e83852e, 2026-12-20, 5.2 s on 4 cores |
 
 Energy per edge is the energy drawn from the supplies less leakage and, on a rising output, less the load's C V². On a falling output the input's edge couples charge back into VPWR, so that figure can be negative. Rise and fall name the output's edge, except in the pin capacitance, where they name the input's. The worst edge is the slower of the two delays, and the rise-fall difference is their difference without its sign.
 
