@@ -432,19 +432,19 @@ At this stage the drawn checks (drc, abutment, lvs, pex, lef, original), logic, 
 
 ## CI budget
 
-CI must end within 60 minutes on 2 cores, and the plan sets 45. These are the stages of `.ci/run` at this landing, read from the time stamps of one `taskset -c 0,1` run of `.ci/run` on a clean clone on 2026-12-20, on commit 3a3cd1c, which placed and routed CLKINV_1 and TIEHL with the placer and router.
+CI must end within 60 minutes on 2 cores, and the plan sets 45. These are the stages of `.ci/run` at this landing, read from the modification times of the files that each stage writes last, in one `taskset -c 0,1` run of `.ci/run` on a clean clone on 2026-12-20, on commit 15e971a, which added CLKBUF_4 to the library and the block.
 
 | Stage | What it runs | Measured on 2 cores | Planned for the whole library |
 |---|---|---|---|
-| Install | apt, the virtual environment and pip | 58 s | 2 min |
-| `make library` | places, routes and draws 5 cells | 10 s | 1 min |
-| `make characterise` | extracts 2 cells and runs 4 ngspice processes (2 cells at 2 corners, 50 transients and 2 operating points each for CLKINV_1) | 8 s | 8 min |
-| `make block` | places and routes the block of 89 instances, streams its GDS, times it at 2 corners and draws its picture | 12 s | 5 min |
-| `make test` | 482 tests, several of which place and route, draw, extract and simulate | 183 s | 10 min with proof and loop check |
-| `make widest` and `make bootstrap` | place, route, draw and check 2 more size sets | 60 s | 3 min |
-| `make signoff` | `signoff run`, with arcs, routed, the supply-charge bench at 2 corners and no faults yet | 24 s | 15 min with faults |
-| `.ci/run` in all | | 357 s | 45 min |
+| Install | apt, the virtual environment and pip | 34 s | 2 min |
+| `make library` | places, routes and draws 6 cells, one after another | 153 s | 1 min |
+| `make characterise` | extracts 3 cells and runs 6 ngspice processes (3 cells at 2 corners) | 11 s | 8 min |
+| `make block` | places and routes the block of 121 instances, streams its GDS, times it at 2 corners and draws its picture | 8 s | 5 min |
+| `make test` | 566 tests and one listed expected miss, several of which place and route, draw, extract and simulate | 393 s | 10 min with proof and loop check |
+| `make widest` and `make bootstrap` | place, route, draw and check the widest size set, and draw the bootstrap inverter beside copies of the library's cells | about 155 s | 3 min |
+| `make signoff` | `signoff run`, with arcs, routed, the supply-charge bench at 2 corners and no faults yet | about 20 s | 15 min with faults |
+| `.ci/run` in all | | 776 s | 45 min |
 
-The placer and router take most of the new test time. The five cases of a known optimum take about 80 s on two cores, and each build of CLKINV_1 and TIEHL solves about 5 s of CP-SAT. The DIV2 study (`make div2-width`, 12 minutes on one core) is not part of CI.
+The placer and router take most of the time. CLKBUF_4 alone takes about 145 s to place and route on one core, and CI does it three times: in `make library`, once for the tests (`tests/drawn_cells.py` draws each cell once for every test module) and at the widest sizes. `make library` is therefore already past its planned minute for the whole library, and it stands on the pending list. The five cases of a known optimum take 10 s on two cores, and each build of CLKINV_1 and TIEHL solves about 5 s of CP-SAT. The DIV2 study (`make div2-width`, 8 minutes on one core) is not part of CI.
 
 One transient of CLKINV_1 takes about 40 ms, so its 50 transients and the model load of about 0.5 s fit in 2.5 to 3 s a corner. The plan's 8 minutes for characterisation assume that a transient costs in proportion to the device count (about 0.4 s for DIV2's 28 devices and 0.8 s for the mux's 60) and that DIV2 and the mux need about 300 transients a corner each with their constraint bisections, which is 5 to 6 minutes of one core for the two of them and leaves the rest for the other ten cells. The block's 5 minutes assume a netlist of every cell with a few hundred instances, whose detailed route and DRC in `signoff` grow with the block. The plan is measured again when the first sequential cell is characterised.
