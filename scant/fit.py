@@ -53,8 +53,8 @@ def slope(loads, delays, edge="delay"):
     """The delay's slope over load, (d1 - d0) / (l1 - l0), refusing equal loads."""
     if len(loads) != 2 or len(delays) != 2:
         raise FitError(f"{edge}: a slope needs exactly two loads and two delays, not {len(loads)} and {len(delays)}")
-    values = [float(value) for value in (*loads, *delays)]
-    if not all(math.isfinite(value) for value in values):
+    values = [*loads, *delays]
+    if not all(isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value) for value in values):
         raise FitError(f"{edge}: a load or delay is not a finite number: {values}")
     (l0, l1), (d0, d1) = values[:2], values[2:]
     if l0 == l1:

@@ -53,6 +53,12 @@ def test_a_slope_that_is_not_positive_is_refused(rise, fall):
         fit.fit_mu(2, LOADS, rise, fall)
 
 
+@pytest.mark.parametrize("delays", [("81.9", 213.8), (float("nan"), 213.8), (None, 213.8), (True, 213.8)])
+def test_a_garbled_delay_is_refused(delays):
+    with pytest.raises(fit.FitError, match="not a finite number"):
+        fit.slope(LOADS, delays, "rise")
+
+
 def test_a_slope_needs_two_points():
     with pytest.raises(fit.FitError, match="exactly two"):
         fit.slope((5.0, 20.0, 40.0), (1.0, 2.0, 3.0))
