@@ -157,7 +157,7 @@ Each model is optimal only over what it holds, and these are its limits:
 - A cut removes an order at every width, after its packed columns and the same columns one site wider have failed to route.
 - The router keeps other nets' met1 and every other mcon clear of a pin's access points, but not the pin's own met1, which can come within 0.14 um of the landing that a block router drops there.
 - An access point must be reached on li1 from a contact or pad of its net, never through met1 alone, so a dense cell can lose a pin point that met1 could reach. Under this rule DIV2's start order is proved unroutable after 1 733 conflicts (`reports/layout/DIV2.txt`).
-- The router asks for a second access point before it weighs wire, so a pin may carry more li1, and more capacitance, than one point needs. CLKINV_1's A has 2.2 % more pin capacitance than the hand-laid cell had.
+- The router asks for a second access point before it weighs wire, so a pin may carry more li1, and more capacitance, than one point needs. CLKINV_1's A has 2 % more pin capacitance than the hand-laid cell had.
 
 The placer refuses a device list it can't take (a device kind other than n or p, a finger count or width outside the template, a terminal on VPB or VNB, a drain and source on one net, a port that touches no device, ports that leave out the rails or name one twice, and limits that are not whole numbers of at least 1) with a message that names the cell.
 
@@ -339,13 +339,13 @@ Characterisation took 1.4 s for CLKINV_1, 3.1 to 3.8 s for CLKBUF_4 and 0.3 s fo
 
 | Figure at tt_025C_1v80 | Bench | Characteriser | Hand |
 |---|---|---|---|
-| Pin capacitance of A, rise | 2.761 fF | 2.756 fF | 3.403 fF |
-| Pin capacitance of A, fall | 2.761 fF | 2.757 fF | 3.403 fF |
-| Energy of Y rising into 40 fF | 8.00 fJ | 7.95 fJ | |
+| Pin capacitance of A, rise | 2.758 fF | 2.754 fF | 3.400 fF |
+| Pin capacitance of A, fall | 2.758 fF | 2.754 fF | 3.400 fF |
+| Energy of Y rising into 40 fF | 8.00 fJ | 7.94 fJ | |
 | Energy of Y falling into 40 fF | -1.76 fJ | -1.80 fJ | |
 | Supply energy of Y rising, before the load's C V^2 is taken off | 137.6 fJ | | 129.6 fJ (C V^2) |
 
-The test holds the two simulations within 2 % on capacitance and 10 % on energy, and each within 25 % of its hand figure, which catches a factor of 2 or a swapped edge. The simulated capacitance is 0.81 of the hand figure, because the channel charge of a full swing is less than the gate area times the oxide capacitance. These figures are from `pytest tests/test_benches.py` on 2026-12-20 on the commit that routed each pin's access points on li1.
+The test holds the two simulations within 2 % on capacitance and 10 % on energy, and each within 25 % of its hand figure, which catches a factor of 2 or a swapped edge. The simulated capacitance is 0.81 of the hand figure, because the channel charge of a full swing is less than the gate area times the oxide capacitance. These figures are from `pytest tests/test_benches.py` on 2026-12-20 on commit e05f25a, after the router change that came with CLKBUF_4 gave CLKINV_1's Y other access points.
 
 ## Kit comparison
 
