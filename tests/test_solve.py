@@ -250,10 +250,9 @@ def test_least_sites_of_the_placer_is_kept():
 
 # access points the router may give a pin
 
-def access_only(placement, pin, points):
+def access_only(placement, ports, pin, points):
     """The routing model of the placement with pin's access points held to the given points; (status, objective) of its access goal."""
-    model = route.Model(placement, [port for port in ("A", "X", "Y") if port in {net for _, _, net in placement.contacts()}
-                                    | {pad.net for pad in placement.pads}])
+    model = route.Model(placement, ports)
     for (net, point), literal in model.access.items():
         if net == pin and point not in points:
             model.model.add(literal == 0)
@@ -264,9 +263,9 @@ def access_only(placement, pin, points):
 
 def test_pin_takes_one_access_point_where_no_second_fits():
     placed = place.place("INV", inverter(), ["A", "Y"])
-    assert access_only(placed, "A", [(230, 510), (230, 850)]) == ("OPTIMAL", 0)
+    assert access_only(placed, ["A", "Y"], "A", [(230, 510), (230, 850)]) == ("OPTIMAL", 0)
     # one point left: the pin takes it and the access goal counts the missing second
-    assert access_only(placed, "A", [(230, 510)]) == ("OPTIMAL", 1)
+    assert access_only(placed, ["A", "Y"], "A", [(230, 510)]) == ("OPTIMAL", 1)
 
 
 def test_access_point_may_be_fed_from_a_contact_that_is_not_the_nets_first():
@@ -276,4 +275,4 @@ def test_access_point_may_be_fed_from_a_contact_that_is_not_the_nets_first():
     print(f"X's first terminal: {first}")
     assert first[1] == "n"
     # beside X's P contact at 1.56 um, which li1 can't join to the N row across the band
-    assert access_only(placed, "X", [(1610, 1870)]) == ("OPTIMAL", 1)
+    assert access_only(placed, ["A", "X"], "X", [(1610, 1870)]) == ("OPTIMAL", 1)
