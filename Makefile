@@ -1,13 +1,18 @@
 # scant: build, views, tests and sign-off
 
-PYTHON ?= python3
+# Python 3.11 where it is on PATH, so that a newer python3 does not stop the build
+PYTHON ?= $(shell command -v python3.11 2>/dev/null || echo python3)
 VENV := .venv
 PY := $(VENV)/bin/python
 BUILD := build
 CELLS := CLKINV_1 CLKBUF_4 FILL_1 FILL_2 TAP TIEHL
 SIGNOFF ?= signoff
+# cells laid out at once, one process each
+JOBS ?= $(shell nproc)
 
-.PHONY: all library characterise views div2-width test widest bootstrap mu starts compare block block-report signoff check pending clean
+.DELETE_ON_ERROR:
+.PHONY: all library layouts characterise views div2-width test widest widest-layouts bootstrap mu starts compare block block-report \
+	layout-bench signoff check pending clean
 
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
@@ -21,12 +26,27 @@ $(VENV)/installed: pyproject.toml
 	$(VENV)/bin/pip install --quiet -e '.[test]'
 	touch $@
 
-# draw every cell and write its views under build/
+# A cell is laid out again only when its sizes or the code that draws it change. The drawn form is written
+# last, so a cell whose build failed is built again on the next run.
+LAYOUT_SOURCES := $(wildcard scant/layout/*.py scant/cells/*.py) scant/template.py scant/build.py
+LAYOUTS := $(CELLS:%=$(BUILD)/layout/%.json)
+
+# draw every cell and write its views under build/, the cells in parallel
 library: $(VENV)/installed
-	$(PY) -m scant.build --build $(BUILD) $(CELLS)
+	@$(MAKE) --no-print-directory -j$(JOBS) layouts
+
+layouts: $(LAYOUTS)
+
+$(BUILD)/layout/%.json: cells/sizes/%.toml $(LAYOUT_SOURCES) $(VENV)/installed
+	$(PY) -m scant.build --build $(BUILD) --jobs 1 $*
 
 # extract every cell, characterise it at each corner and write Liberty and Verilog
+CHAR_SOURCES := $(wildcard scant/char/*.py) scant/spice.py
+LIBERTY := $(BUILD)/views/lib/scant_tt_025C_1v80.lib $(BUILD)/views/lib/scant_ss_100C_1v60.lib
 characterise: library
+	@$(MAKE) --no-print-directory $(LIBERTY)
+
+$(LIBERTY) &: $(LAYOUTS) $(CHAR_SOURCES)
 	$(PY) -m scant.char --build $(BUILD)
 
 # copy the built views and the placer's reports into the committed folders
@@ -56,11 +76,23 @@ test: block
 drawn = $(SIGNOFF) run signoff/scant.toml --only drc,abutment,lvs,lef,logic \
 	-D mag=$(1)/mag -D spice=$(1)/views/spice -D lef=$(1)/views/lef
 
-# the cells at the widest fingers of the template
+# the cells at the widest fingers of the template, beside copies of the library's other cells
 WIDEST := $(BUILD)/widest
-widest: $(VENV)/installed
-	$(PY) -m scant.build --build $(WIDEST) --sizes tests/cases/widest $(CELLS)
+WIDEST_CELLS := CLKINV_1 TIEHL CLKBUF_4
+WIDEST_LAYOUTS := $(WIDEST_CELLS:%=$(WIDEST)/layout/%.json)
+widest: library
+	@$(MAKE) --no-print-directory -j$(JOBS) widest-layouts
+	mkdir -p $(WIDEST)/mag $(WIDEST)/views/spice $(WIDEST)/views/lef
+	for cell in $(filter-out $(WIDEST_CELLS),$(CELLS)); do \
+		cp $(BUILD)/mag/$$cell.mag $(WIDEST)/mag/ && cp $(BUILD)/views/lef/$$cell.lef $(WIDEST)/views/lef/ && \
+		cp $(BUILD)/views/spice/$$cell.spice $(WIDEST)/views/spice/ || exit 1; \
+	done
 	$(call drawn,$(WIDEST))
+
+widest-layouts: $(WIDEST_LAYOUTS)
+
+$(WIDEST)/layout/%.json: tests/cases/widest/%.toml $(LAYOUT_SOURCES) $(VENV)/installed
+	$(PY) -m scant.build --build $(WIDEST) --sizes tests/cases/widest --jobs 1 $*
 
 # the bootstrap inverter of the mu fit, beside the other cells as committed
 BOOTSTRAP := $(BUILD)/bootstrap
@@ -84,6 +116,10 @@ starts: $(VENV)/installed
 	$(PY) -m scant.start --out $(BUILD)/sizes
 	cp $(BUILD)/sizes/*.toml cells/sizes/
 
+# time the layout of the library's placed cells and the bench cases, one process each, on one core at a time
+layout-bench: $(VENV)/installed
+	$(PY) -m scant.layout.bench --out $(BUILD)/reports/layout_bench.md
+
 # measure each library cell beside its nearest kit cell into reports/kit_comparison.md
 compare: library
 	$(PY) -m scant.compare --build $(BUILD)/compare -D mag=$(BUILD)/mag
@@ -103,6 +139,10 @@ define timing
 endef
 
 block: characterise
+	@$(MAKE) --no-print-directory $(BLOCK)/done
+
+$(BLOCK)/done: $(LAYOUTS) $(LIBERTY) $(wildcard block/*)
+	rm -f $@
 	@echo "== block: netlist from the built cells"
 	$(PY) block/generate.py --out $(BLOCK)
 	set -o pipefail; cd $(BLOCK) && BLOCK=$(abspath $(BLOCK)) VIEWS=$(abspath $(BUILD)/views) \
@@ -118,6 +158,7 @@ block: characterise
 	$(foreach corner,$(CORNERS),$(call timing,$(corner)))
 	$(PY) block/report.py --block $(BLOCK) --out $(BLOCK)/block_timing.md $(CORNERS)
 	klayout -b -r block/picture.py -rd gds=$(BLOCK)/6_final.gds -rd lyp=$(KIT)/libs.tech/klayout/tech/sky130A.lyp -rd out=$(BLOCK)/block.png
+	touch $@
 
 # copy the block's timing report and picture into the committed folders
 block-report: block

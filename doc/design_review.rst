@@ -414,3 +414,55 @@ ss. Its rows go in here as the cell that each one concerns is built.
        (``reports/layout/CLKBUF_4.txt``, held equal to a fresh run by
        ``tests/test_solve.py``). ``make compare`` measures 1.60 times
        clkbuf_4's area.
+
+Rows of the layout review
+-------------------------
+
+A probe of the placer and router found that a flat model does not scale past
+about a dozen devices, and the plan gained folded units, blocks, a routing
+start and layout budgets. A review then worked cases through the change. Its
+rows go in here as the part that each one concerns is built. F2 and F3 concern
+blocks and DIV2, and F5 the two-corner mu and the buffers' balance rows, and
+they go in with those parts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 36 28 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - F1
+     - serious
+     - The placer accepted one site wider as soon as that route succeeded,
+       after cutting only some orders of the narrower width. DIV2's master
+       latch block packed at 8 sites in 8 tries and routed at 9, and its
+       record said other orders at 8 sites were not tried, so the least width
+       was not proved.
+     - A width is the least only when the placement model at the narrower
+       width is proved infeasible under the cuts. Otherwise it is the least
+       found within that many placements, the report says so, and the cell
+       stays on the pending list as ``own:layout:CELL``.
+     - ``scant.layout.generate`` keeps a route one site wider as found and
+       goes on placing at the narrower width. It calls the width the least
+       only when the placement model has no uncut order of the narrower
+       width left, and otherwise writes "the least found within N
+       placements, not proved" on the report's ``width:`` line. The
+       ``placements:`` line gives the count. ``tests/test_solve.py`` covers
+       both outcomes with a router that refuses chosen widths.
+   * - F4
+     - serious
+     - The CI layout row counted one layout a cell, but CI lays out three
+       size sets (the library, the widest fingers, the start sizes of
+       ``make proof``), about 46 minutes of core time at the budgets, which
+       brought CI to about 63 minutes.
+     - The widest set is limited to CLKINV_1, TIEHL and CLKBUF_4, which reach
+       every finger limit, each size set is laid out once a run, and the
+       budget table is summed again.
+     - ``make library`` and ``make widest`` lay each cell out once, in
+       parallel, and again only when its sizes or the code that draws it
+       change. The tests read the cells from ``build/`` (``tests/drawn_cells.py``)
+       instead of drawing them again. The README's CI budget table gives the
+       widest set a row of its own from a timed run.

@@ -3,11 +3,10 @@
 import os
 import pathlib
 import re
-import subprocess
-import sys
 
 import pytest
 
+import drawn_cells
 from scant import bench, cells, char, spice
 from scant import template as t
 
@@ -27,10 +26,8 @@ def say(text):
 @pytest.fixture(scope="module")
 def measured():
     """The bench's figures and the characteriser's at the bench's slew and load, each run once on one layout."""
-    say(f"drawing {CELL} into {BUILD}")
-    done = subprocess.run([sys.executable, "-m", "scant.build", "--build", BUILD, CELL], cwd=bench.ROOT, capture_output=True, text=True)
-    if done.returncode:
-        pytest.fail(f"scant.build {CELL} failed: {spice.tail(done.stdout + done.stderr)}")
+    say(f"copying {CELL} as make library drew it into {BUILD}")
+    drawn_cells.copy_built([CELL], BUILD)
 
     say(f"running {bench.DECK} on {CELL} at {CORNER} through signoff sim")
     figures, seconds = bench.run(CORNER, BUILD, [f"mag={BUILD}/mag"])

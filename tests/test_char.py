@@ -8,6 +8,7 @@ import sys
 import numpy as np
 import pytest
 
+import drawn_cells
 from scant import cells, char, spice
 from scant.char import liberty, logic, measure, verilog
 from scant.char.measure import MeasureError
@@ -359,8 +360,8 @@ def committed():
 def test_characterise_writes_views_under_build_only(tmp_path):
     before = committed()
     build = tmp_path / "build"
-    assert run("scant.build", build).returncode == 0
-    print("built the cells; characterising them")
+    drawn_cells.copy_built(cells.CELLS, build)
+    print("copied the cells as make library drew them; characterising them")
     done = run("scant.char", build, "-j", "2")
     assert done.returncode == 0, done.stderr
     for name in ("scant_tt_025C_1v80.lib", "scant_ss_100C_1v60.lib"):

@@ -1,6 +1,7 @@
 """Placer and router on hand-derived cases."""
 
 import concurrent.futures
+import itertools
 import pathlib
 import time
 import tomllib
@@ -8,7 +9,7 @@ import tomllib
 import pytest
 
 from scant import template as t
-from scant.layout import generate, geometry, route
+from scant.layout import generate, geometry, place, route
 from scant.layout.form import LayoutError
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -110,3 +111,102 @@ def test_bad_case_file_is_refused_naming_the_file(case, device):
     assert str(path) in str(error.value)
     if device:
         assert f"devices.{device}" in str(error.value)
+
+
+# folded units against the flat model
+
+FOLDED = ["BALANCED_INV", "FOLDED_INV"]
+
+
+@pytest.mark.parametrize("name", FOLDED)
+def test_folding_costs_no_width_against_the_flat_model(name):
+    cell, devices, ports = generate.read_case(CASES / f"{name}.toml")
+    pins = generate.signal_ports(ports)
+    widths = {}
+    for model, unfolded in (("folded", ()), ("flat", [device.name for device in devices])):
+        built = place.Model(cell, devices, pins, unfolded=unfolded)
+        solver, runs = place.optimise(built.model, model, built.goals[:1], 200_000, cell, place.LINEARIZATION, place.SEARCH)
+        print(runs[-1].line())
+        widths[model] = runs[-1].objective
+    print(f"{name}: {widths}")
+    assert widths["folded"] == widths["flat"] == expected(name)["sites"]
+
+
+def test_report_names_the_folded_model():
+    cell, devices, ports = generate.read_case(CASES / "FOLDED_INV.toml")
+    text = generate.generate(cell, devices, ports).report("FOLDED_INV.toml")
+    print(text)
+    assert "model: folded units, each device of several fingers one unit whose fingers alternate drain and source (MN 2, MP 4 fingers)" in text
+    assert "placements: 1 tried" in text
+
+
+# island and shared-column bounds of the placement model
+
+def islands(sequence):
+    """Islands of a row order: (unit, flipped) pairs, split where the touching ends differ or the widths do."""
+    count = 1
+    for (one, flip_one), (other, flip_other) in zip(sequence, sequence[1:]):
+        if one.ends(flip_one)[1] != other.ends(flip_other)[0] or one.width != other.width:
+            count += 1
+    return count
+
+
+def shares_at(sequence):
+    out = {}
+    for (one, flip_one), (other, flip_other) in zip(sequence, sequence[1:]):
+        net = one.ends(flip_one)[1]
+        if net == other.ends(flip_other)[0] and one.width == other.width:
+            out[net] = out.get(net, 0) + 1
+    return out
+
+
+def every_order(members):
+    for order in itertools.permutations(members):
+        for flips in itertools.product((False, True), repeat=len(order)):
+            yield list(zip(order, flips))
+
+
+def small_rows():
+    """Every row of one to three units on three nets, two widths and one or two fingers, each set of units once."""
+    kinds = [(drain, source, width, fingers) for drain, source in itertools.permutations(("a", "b", "VGND"), 2)
+             for width in (420, 450) for fingers in (1, 2)]
+    for count in (1, 2, 3):
+        for chosen in itertools.combinations_with_replacement(kinds, count):
+            yield [place.Unit(f"M{index}", "n", "g", *kind) for index, kind in enumerate(chosen)]
+
+
+def test_least_islands_never_exceeds_the_islands_of_any_order():
+    rows = tight = 0
+    for row in small_rows():
+        fewest = min(islands(sequence) for sequence in every_order(row))
+        bound = place.least_islands(row)
+        assert bound <= fewest, (row, bound, fewest)
+        rows, tight = rows + 1, tight + (bound == fewest)
+    print(f"the bound is the fewest islands in {tight} of {rows} rows")
+
+
+def test_shares_at_a_net_never_exceed_half_its_ends():
+    for row in small_rows():
+        most = place.end_counts(row)
+        for sequence in every_order(row):
+            for net, count in shares_at(sequence).items():
+                assert count <= most[net] // 2, (row, sequence, net)
+
+
+@pytest.mark.parametrize("row, islands_wanted", [
+    # d1, d2, d3 and X each end one finger: two islands at least
+    ([("d1", "VGND", 1), ("d2", "s1", 1), ("s1", "s2", 1), ("s2", "VGND", 1), ("d3", "t1", 1), ("t1", "t2", 1),
+      ("t2", "VGND", 1), ("X", "VGND", 1)], 2),
+    # one net of odd degree short of that: one island
+    ([("d1", "VGND", 1), ("d2", "s1", 1), ("s1", "VGND", 1)], 1),
+    # an even unit is a loop and changes no degree
+    ([("Y", "VPWR", 2), ("Y", "VPWR", 4)], 1),
+])
+def test_least_islands_of_worked_rows(row, islands_wanted):
+    members = [place.Unit(f"M{index}", "n", "g", drain, source, 420, fingers) for index, (drain, source, fingers) in enumerate(row)]
+    assert place.least_islands(members) == islands_wanted
+
+
+def test_two_widths_are_two_islands_in_either_order():
+    narrow, wide = place.Unit("MA", "p", "g", "Y", "VPWR", 420, 1), place.Unit("MB", "p", "g", "Y", "VPWR", 710, 1)
+    assert place.least_islands([narrow, wide]) == place.least_islands([wide, narrow]) == 2

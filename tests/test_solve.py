@@ -56,6 +56,64 @@ def test_unroutable_placements_stop_at_the_placement_limit(monkeypatch):
     assert tried[::2] == sorted(tried[::2])
 
 
+def refuse_below(monkeypatch, least):
+    """Make the router prove every placement of fewer than least sites unroutable; (sites tried)."""
+    plain, tried = route.route, []
+
+    def router(placement, pins, conflicts):
+        tried.append(placement.sites)
+        if placement.sites < least:
+            return None, [Run("routing wire", 0, 0, "INFEASIBLE", 0, 0, 0, conflicts)]
+        return plain(placement, pins, conflicts)
+
+    monkeypatch.setattr(route, "route", router)
+    return tried
+
+
+def test_width_one_site_wider_is_least_once_the_narrower_orders_are_all_cut(monkeypatch):
+    devices, ports = tie()
+    tried = refuse_below(monkeypatch, 4)
+    result = generate.generate("TIEHL", devices, ports)
+    text = result.report("x")
+    print(text, tried)
+    assert result.layout.sites == 4 and result.least
+    # the first order routed one site wider; every other order of 3 sites was tried packed and cut
+    assert tried[:2] == [3, 4] and set(tried[2:]) == {3}
+    assert f"placements: {result.placements} tried" in text and result.placements == len(tried) - 1
+    assert "the least, because the placement model has no other order of 3 sites" in text
+
+
+def test_width_one_site_wider_is_only_found_when_the_count_runs_out(monkeypatch):
+    devices, ports = tie()
+    tried = refuse_below(monkeypatch, 4)
+    result = generate.generate("TIEHL", devices, ports, placements=2)
+    text = result.report("x")
+    print(text, tried)
+    assert result.layout.sites == 4 and not result.least and tried == [3, 4, 3]
+    assert "the least found within 2 placements, not proved" in text and "placements: 2 tried" in text
+
+
+def test_wider_placement_after_cuts_is_the_least_of_the_model_under_them(monkeypatch):
+    name, devices, ports = generate.read_case(ROOT / "tests" / "cases" / "layout" / "CLOCKED_INV.toml")
+    plain, tried = route.route, []
+
+    def router(placement, pins, conflicts):
+        # every order that packs into 4 sites is unroutable, however wide it is drawn
+        tried.append((placement.sites, placement.packed))
+        if placement.packed <= 4 * 460:
+            return None, [Run("routing wire", 0, 0, "INFEASIBLE", 0, 0, 0, conflicts)]
+        return plain(placement, pins, conflicts)
+
+    monkeypatch.setattr(route, "route", router)
+    result = generate.generate(name, devices, ports)
+    text = result.report("x")
+    print(text, tried)
+    assert result.least and result.layout.sites == 5 and tried[-1] == (5, result.placement.packed)
+    # each cut order was tried packed and one site wider
+    assert [sites for sites, _ in tried[:-1]] == [4, 5] * (result.placements - 1)
+    assert f"the least that the placement model allows once the {result.placements - 1} placements proved unroutable are cut" in text
+
+
 def test_build_stopped_by_its_limit_writes_nothing(tmp_path):
     build = tmp_path / "build"
     done = subprocess.run([sys.executable, "-m", "scant.build", "--build", str(build), "--conflicts", "10", "TIEHL"],
@@ -106,8 +164,7 @@ PLACED = [name for name, module in cells.CELLS.items() if not hasattr(module, "l
 
 @pytest.mark.parametrize("name", PLACED)
 def test_committed_layout_report_is_what_the_placer_and_router_give(name):
-    _, record = drawn_cells.drawn(name)
-    fresh = record.report(f"cells/sizes/{name}.toml")
+    _, fresh = drawn_cells.drawn(name)
     print(fresh)
     assert fresh == (ROOT / "reports" / "layout" / f"{name}.txt").read_text()
 
@@ -183,19 +240,33 @@ def test_port_on_no_device_and_no_devices_are_refused():
 
 def test_start_order_is_only_a_start():
     devices, ports = inverter(), ["VGND", "VNB", "VPB", "VPWR", "A", "Y"]
-    result = generate.generate("INV", devices, ports, start={"n": ["MN~"], "p": ["MP", "MP~"]})
+    result = generate.generate("INV", devices, ports, start={"n": ["MN~"], "p": ["MP"]})
     print("\n".join(result.log))
     assert result.log[0].startswith("start order width: ") and result.layout.sites == 3
 
 
-@pytest.mark.parametrize("start, says", [
-    ({"n": ["MN"], "p": ["MP", "MP", "MP"]}, "names MP more often than it has fingers"),
-    ({"n": ["MN"], "p": ["MP", "MX"]}, "names MX more often than it has fingers, or a device that is not in the row"),
-    ({"n": ["MN"], "p": ["MP"]}, r"the start order of the p row leaves out \['MP'\]"),
+def test_start_order_names_each_finger_of_a_device_kept_unfolded():
+    devices, ports = inverter(), ["VGND", "VNB", "VPB", "VPWR", "A", "Y"]
+    result = generate.generate("INV", devices, ports, start={"n": ["MN~"], "p": ["MP", "MP~"]}, unfolded=["MP"])
+    print(result.report("x"))
+    assert "MP kept as separate fingers" in result.report("x") and result.layout.sites == 3
+
+
+@pytest.mark.parametrize("start, unfolded, says", [
+    ({"n": ["MN"], "p": ["MP", "MP"]}, (), "names MP more often than it has units"),
+    ({"n": ["MN"], "p": ["MP", "MP", "MP"]}, ("MP",), "names MP more often than it has units"),
+    ({"n": ["MN"], "p": ["MX"]}, (), "names MX more often than it has units, or a device that is not in the row"),
+    ({"n": ["MN"], "p": []}, (), r"the start order of the p row leaves out \['MP'\]"),
+    ({"n": ["MN"], "p": ["MP"]}, ("MP",), r"the start order of the p row leaves out \['MP'\]"),
 ])
-def test_bad_start_order_is_refused(start, says):
+def test_bad_start_order_is_refused(start, unfolded, says):
     with pytest.raises(LayoutError, match=f"INV: .*{says}"):
-        generate.generate("INV", inverter(), ["VGND", "VPWR", "A", "Y"], start=start)
+        generate.generate("INV", inverter(), ["VGND", "VPWR", "A", "Y"], start=start, unfolded=unfolded)
+
+
+def test_unfolded_device_that_is_not_in_the_cell_is_refused():
+    with pytest.raises(LayoutError, match=r"INV: the devices \['MX'\] to keep unfolded are not in the cell"):
+        generate.generate("INV", inverter(), ["VGND", "VPWR", "A", "Y"], unfolded=["MX"])
 
 
 @pytest.mark.parametrize("text", ['[start]\nn = "MN"\n', '[start]\nq = ["MN"]\n'])
@@ -263,9 +334,13 @@ def access_only(placement, ports, pin, points):
 
 def test_pin_takes_one_access_point_where_no_second_fits():
     placed = place.place("INV", inverter(), ["A", "Y"])
-    assert access_only(placed, ["A", "Y"], "A", [(230, 510), (230, 850)]) == ("OPTIMAL", 0)
+    routed, _ = route.route(placed, ["A", "Y"])
+    points = routed.pins["A"]
+    print(f"A's access points: {points}")
+    assert len(points) == 2
+    assert access_only(placed, ["A", "Y"], "A", points) == ("OPTIMAL", 0)
     # one point left: the pin takes it and the access goal counts the missing second
-    assert access_only(placed, ["A", "Y"], "A", [(230, 510)]) == ("OPTIMAL", 1)
+    assert access_only(placed, ["A", "Y"], "A", points[:1]) == ("OPTIMAL", 1)
 
 
 def test_access_point_may_be_fed_from_a_contact_that_is_not_the_nets_first():

@@ -64,7 +64,8 @@ def draw(name, devices, conflicts=generate.CONFLICTS):
     module = CELLS[name]
     if hasattr(module, "layout"):
         return module.layout(name, devices), None
-    result = generate.generate(name, devices, module.PORTS, module.OUTPUTS, conflicts=conflicts)
+    result = generate.generate(name, devices, module.PORTS, module.OUTPUTS, conflicts=conflicts,
+                               unfolded=getattr(module, "UNFOLDED", ()))
     return result.layout, result
 
 

@@ -1,6 +1,7 @@
 """Cell layout data form."""
 
 import dataclasses
+import json
 
 from .. import template as t
 
@@ -108,3 +109,29 @@ class Layout:
             if one.name == name:
                 return one
         raise LayoutError(self.name, f"a strip names device {name}, which the cell does not have")
+
+
+# the drawn cell as JSON, which the tests read back instead of drawing again
+
+def dumps(cell):
+    """The cell as JSON text."""
+    data = dataclasses.asdict(cell)
+    data["pins"] = {port: list(point) for port, point in cell.pins.items()}
+    return json.dumps(data, indent=1) + "\n"
+
+
+def loads(text, source="JSON"):
+    """The Layout written by dumps; anything else is refused naming the source."""
+    try:
+        data = json.loads(text)
+        devices = [Device(**one) for one in data.pop("devices")]
+        strips = [Strip(one["kind"], tuple(one["nets"]), tuple(one["gates"]), tuple(one["x"]), tuple(one["bare"]))
+                  for one in data.pop("strips")]
+        contacts = [GateContact(one["x"], one["net"], tuple(tuple(gate) for gate in one["gates"])) for one in data.pop("contacts")]
+        wires = [Wire(one["layer"], tuple(one["box"]), one["net"]) for one in data.pop("wires")]
+        taps = [Tap(one["kind"], tuple(one["box"]), one["net"]) for one in data.pop("taps")]
+        pins = {port: tuple(point) for port, point in data.pop("pins").items()}
+        outputs = tuple(data.pop("outputs"))
+        return Layout(devices=devices, strips=strips, contacts=contacts, wires=wires, taps=taps, pins=pins, outputs=outputs, **data)
+    except (ValueError, KeyError, TypeError, AttributeError) as error:
+        raise LayoutError(source, f"not a drawn cell: {type(error).__name__}: {error}") from None

@@ -2,6 +2,7 @@
 
 import dataclasses
 import math
+import time
 
 from ortools.sat.python import cp_model
 
@@ -10,6 +11,8 @@ from .form import LayoutError
 SEED = 1
 # CP-SAT has no limit on branches, so the count that stops a search is its conflicts (backtracks)
 CONFLICTS = 2_000_000
+# callables told (cell, run) as each solve ends, so that a long layout shows its progress
+WATCHERS = []
 
 
 class SolveError(LayoutError):
@@ -28,6 +31,7 @@ class Run:
     conflicts: int
     objective: int
     limit: int
+    seconds: float = 0.0  # wall time, which the reports leave out because it is not repeatable
 
     def line(self):
         return (f"{self.variables} variables, {self.constraints} constraints, {self.status} "
@@ -35,18 +39,26 @@ class Run:
                 f"objective {self.objective}")
 
 
-def solve(model, cell, what, conflicts=CONFLICTS, linearization=1):
-    """Solve with one worker and a fixed seed; anything but OPTIMAL raises SolveError naming the cell and limit."""
+def solve(model, cell, what, conflicts=CONFLICTS, linearization=1, search=None):
+    """Solve with one worker and a fixed seed; anything but OPTIMAL raises SolveError naming the cell and limit.
+
+    search holds further CP-SAT parameters of the search, by name.
+    """
     solver = cp_model.CpSolver()
     solver.parameters.num_workers = 1
     solver.parameters.random_seed = SEED
     solver.parameters.max_number_of_conflicts = conflicts
     solver.parameters.linearization_level = linearization
+    for key, value in (search or {}).items():
+        setattr(solver.parameters, key, value)
+    began = time.monotonic()
     status = solver.solve(model)
     proto = model.proto
     run = Run(what, len(proto.variables), len(proto.constraints), solver.status_name(status), solver.num_branches,
               solver.num_conflicts, round(solver.objective_value) if status in (cp_model.OPTIMAL, cp_model.FEASIBLE) else 0,
-              conflicts)
+              conflicts, time.monotonic() - began)
+    for watcher in WATCHERS:
+        watcher(cell, run)
     if status == cp_model.INFEASIBLE:
         return solver, run
     if status != cp_model.OPTIMAL:

@@ -1,1 +1,0 @@
-# FILL_1 has no devices.

@@ -1,1 +1,0 @@
-# FILL_2 has no devices.

@@ -1,1 +1,0 @@
-# TAP has no devices.

@@ -28,7 +28,9 @@ make          # builds the library and the routed block under build/
 make check    # runs the tests and the sign-off
 ```
 
-`make` creates a Python 3.11 virtual environment in `.venv` with the pinned packages of `pyproject.toml`, then draws and characterises every cell and places and routes the block. `make check` also runs pytest and `signoff run signoff/scant.toml`, and prints the pending list.
+`make` creates a Python 3.11 virtual environment in `.venv` with the pinned packages of `pyproject.toml`, then draws and characterises every cell and places and routes the block. `make check` also runs pytest and `signoff run signoff/scant.toml`, and prints the pending list. The Makefile takes `python3.11` from PATH where there is one, and `python3` otherwise, which it refuses unless it is 3.11. To use another interpreter, set `PYTHON` (`make PYTHON=/opt/python3.11/bin/python3`).
+
+`make check` after `make` reuses what is up to date. A cell is laid out again only when its sizes file or the code that draws it (`scant/layout/`, `scant/cells/`, `scant/template.py`, `scant/build.py`) is newer than its drawn form `build/layout/CELL.json`, which the build writes after every other view of the cell. The Liberty is written again only when a layout or the characteriser changed, and the block only when a layout, the Liberty or `block/` changed. The tests read the cells from `build/` as `make library` drew them, and a test fails with the command to run when they are missing or were drawn from other sizes.
 
 You need these tools on PATH: Magic, Netgen, ngspice 45, KLayout, Icarus Verilog, OpenROAD and `signoff`, and the SKY130 kit under `$PDK_ROOT` (sky130A). `signoff` is the project's sign-off and a tool the project needs. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that fails is on the pending list, and `make check` fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`.
 
@@ -36,7 +38,7 @@ You need these tools on PATH: Magic, Netgen, ngspice 45, KLayout, Icarus Verilog
 
 | Command | What it does |
 |---|---|
-| `make library` | draws each cell into `build/mag/CELL.mag` and writes its LEF and schematic to `build/views/` |
+| `make library` | places and routes each cell, draws it into `build/mag/CELL.mag` and writes its LEF, schematic, layout report and drawn form under `build/`, the cells in parallel over the machine's cores (`JOBS`, default `nproc`) |
 | `make characterise` | also extracts and characterises every cell and writes the Liberty of each corner and the Verilog models to `build/views/` |
 | `make` or `make block` | also places and routes a block of every row cell under `build/block/` (see Routed block) |
 | `make block-report` | copies the block's timing report and picture into `reports/` and `doc/` |
@@ -46,12 +48,13 @@ You need these tools on PATH: Magic, Netgen, ngspice 45, KLayout, Icarus Verilog
 | `make starts` | writes the logical-effort start sizes of CLKINV_1 and CLKBUF_4 at the fitted mu into `cells/sizes/` |
 | `make test` | builds the block, whose routed files and extracted cells the block tests read, and runs pytest |
 | `make signoff` | runs `signoff run signoff/scant.toml` on what was just built |
-| `make widest` | draws the cells at the widest fingers (`tests/cases/widest/`) into `build/widest/` and runs the sign-off's drawn checks and logic on them |
+| `make widest` | draws CLKINV_1, TIEHL and CLKBUF_4 at the widest fingers (`tests/cases/widest/`) into `build/widest/`, beside copies of the library's other cells, and runs the sign-off's drawn checks and logic on them |
 | `make bootstrap` | draws the bootstrap inverter of the mu fit (`tests/cases/bootstrap/`, N 0.42 um and P 0.84 um, one finger each) into `build/bootstrap/` beside copies of the other cells of `make library` and runs the same checks |
 | `make compare` | measures each library cell beside its nearest kit cell and writes `reports/kit_comparison.md` |
-| `make check` | all of the above but `make views`, `make block-report`, `make mu`, `make starts`, `make div2-width` and `make compare`, then prints `signoff/pending` |
+| `make layout-bench` | lays out the bench's cells and cases one after another, one process each, prints each solve's time, branches and conflicts, and writes `build/reports/layout_bench.md` (see Layout time) |
+| `make check` | all of the above but `make views`, `make block-report`, `make mu`, `make starts`, `make div2-width`, `make compare` and `make layout-bench`, then prints `signoff/pending` |
 
-Generators write only under `build/`. When you change a sizes file or a topology, run `make views` and commit the views it changes. The sign-off's `rebuilt` check compares each committed view with the one just built, so a view you forget to copy fails it. To build a few cells, or from other sizes files, run `.venv/bin/python -m scant.build [--sizes DIR] [CELL ...]`.
+Generators write only under `build/`. When you change a sizes file or a topology, run `make views` and commit the views it changes. The sign-off's `rebuilt` check compares each committed view with the one just built, so a view you forget to copy fails it. To build a few cells, or from other sizes files, run `.venv/bin/python -m scant.build [--sizes DIR] [--jobs N] [CELL ...]`. It prints each placement and routing solve as it ends, with its time, branches and conflicts, so that a layout that runs for minutes shows its progress.
 
 A cell's widths are in `cells/sizes/CELL.toml`, one table per device with its finger count and the width of one finger in um, on a 0.01 um grid:
 
@@ -109,13 +112,15 @@ Every cell with devices is placed and routed from its device list by two OR-Tool
 
 ### Placer
 
-Each device gives as many fingers as its sizes file says, and every finger takes a slot in its row (N below the band, P above) and an orientation. The row order is a circuit through a depot, so the model holds any order of the fingers. Two neighbours share a diffusion column when their touching ends are the same net and their widths are equal. A shared column is contacted (gates 0.42 um apart) unless the net joins only those two ends and nothing else, in which case it is left uncontacted (0.36 um). Any other pair of neighbours is split by a break (0.94 um between the gates).
+A device of several fingers of one width is placed as one folded unit, whose fingers alternate drain and source, so that they share every inner column. A unit of an even finger count has both ends on its drain or both on its source, and one of an odd count has one end on each. The placer orders units, not fingers, so a stage of drive k is two units (its N and its P device) whatever k is. A topology can keep a device unfolded by naming it in `UNFOLDED` (a case file in `unfolded`), and each of its fingers is then a unit of its own that keeps its listed order along the row. The layout report names the model on its `model:` line.
 
-In the gate-contact band every gate of either row has poly, so each gate joins one pad of its net by a poly strap, and the model chooses which gates share a pad. A pad and the gates it joins form a group whose strap spans them, and the groups keep poly.2 to each other across both rows. This holds 0.36 um between gates of different nets, 0.42 um from a pad to other poly and 0.48 um between pads of different nets. A pad may sit off its gates.
+Every unit takes a slot in its row (N below the band, P above) and an orientation. The row order is a circuit through a depot, so the model holds any order of the units. Two neighbours share a diffusion column when their touching ends are the same net and their widths are equal. A shared column is contacted (gates 0.42 um apart) unless the net joins only two one-finger device ends and nothing else, in which case it is left uncontacted (0.36 um). Any other pair of neighbours is split by a break (0.94 um between the gates).
 
-The model minimises three goals in turn, each proved optimal before the next is minimised with the ones before it held: the width in sites, then the number of breaks, then a wire estimate (the x span of each routed net's contacts and pads, plus the extent of each row, so that a shared diffusion is not stretched). The x of every column is then found by a longest-path pass over the solution's orders: the pitch between row neighbours, the band pitches between every item of neighbouring groups, and one x for an N and a P gate that the solution lines up. Any width left inside the last site moves the columns right, up to 0.04 um, so that the first contact sits at 0.30 um where a net crosses the band at the cell edge.
+In the gate-contact band every gate of either row has poly, so each unit joins one pad of its net by a poly strap, and the model chooses which units share a pad. A pad and the gates it joins form a group whose strap spans them, and the groups keep poly.2 to each other across both rows. This holds 0.36 um between gates of different nets, 0.42 um from a pad to other poly and 0.48 um between pads of different nets. A pad may sit off its gates.
 
-The fingers of one device are alike, so the model keeps them in their listed order along the row. Without that, every ordering of CLKBUF_4's eight MP2 fingers is a separate solution, and the width goal was still open a minute into its first run. With it the three goals take 9 s.
+The model minimises three goals in turn, each proved optimal before the next is minimised with the ones before it held: the width in sites, then the number of breaks, then a wire estimate (the x span of each routed net's columns and pads, plus the extent of each row, so that a shared diffusion is not stretched). The x of every column is then found by a longest-path pass over the solution's orders: the pitch between row neighbours, the band pitches between every item of neighbouring groups, and one offset for N and P gates of a group that the solution lines up. Any width left inside the last site moves the columns right, up to 0.04 um, so that the first contact sits at 0.30 um where a net crosses the band at the cell edge.
+
+Two bounds hold for every order, and the model states them so that its linear relaxation sees them, because the relaxation of a circuit can close sub-tours. The units of one width form a trail through their nets, each unit an edge between its end nets (an even unit is a loop), so a row has at least one island a width, and at least half as many as the nets of odd degree among that width's units. And a net can be shared at most half as many times as there are unit ends that can lie on it. With them the relaxation proves the least width at once, and the width goal searches upwards from that bound (CP-SAT's `use_objective_lb_search`), where the default search began at the start placement and improved it one site at a time. `tests/test_place_route.py` checks both bounds against every order of every row of one to three units on three nets, two widths and one or two fingers.
 
 ### Router
 
