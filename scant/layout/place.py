@@ -265,7 +265,7 @@ class Model:
         present = [pad[0] for pads in self.groups.values() for pad in pads]
         model.add(width >= 2 * (t.PAD_SIDE - PAD_HALF - POLY_SPACE // 2) + t.PAD_PITCH * sum(present))
 
-        # wire estimate: the x span of each routed net's columns and pads
+        # wire estimate: the x span of each routed net's columns and gates
         terminals = {}
         for row, members in self.rows.items():
             for index, unit in enumerate(members):
@@ -277,9 +277,14 @@ class Model:
                     for end in (0, 1):
                         offset = plain[end] + (flipped[end] - plain[end]) * self.flipped[key]
                         terminals.setdefault(net, []).append((self.x[key] + offset, None))
-        for net, pads in self.groups.items():
+        # A pad sits anywhere in its group, and its x in the model only bounds where the longest-path pass may put it,
+        # so the estimate takes the gates that the pads join. With the pads in it, every solution came in a range of
+        # equal ones a nanometre apart, and the proof of the least estimate searched them all.
+        for net, members in gates.items():
             if net not in RAILS:
-                terminals.setdefault(net, []).extend((x, present) for present, x, *_ in pads)
+                for key in members:
+                    span = self.rows[key[0]][key[1]].span
+                    terminals.setdefault(net, []).extend([(self.x[key], None), (self.x[key] + span, None)])
         for net, points in sorted(terminals.items()):
             low, high = model.new_int_var(0, top, f"lo_{net}"), model.new_int_var(0, top, f"hi_{net}")
             for x, present in points:

@@ -118,7 +118,7 @@ Every unit takes a slot in its row (N below the band, P above) and an orientatio
 
 In the gate-contact band every gate of either row has poly, so each unit joins one pad of its net by a poly strap, and the model chooses which units share a pad. A pad and the gates it joins form a group whose strap spans them, and the groups keep poly.2 to each other across both rows. This holds 0.36 um between gates of different nets, 0.42 um from a pad to other poly and 0.48 um between pads of different nets. A pad may sit off its gates.
 
-The model minimises three goals in turn, each proved optimal before the next is minimised with the ones before it held: the width in sites, then the number of breaks, then a wire estimate (the x span of each routed net's columns and pads, plus the extent of each row, so that a shared diffusion is not stretched). The x of every column is then found by a longest-path pass over the solution's orders: the pitch between row neighbours, the band pitches between every item of neighbouring groups, and one offset for N and P gates of a group that the solution lines up. Any width left inside the last site moves the columns right, up to 0.04 um, so that the first contact sits at 0.30 um where a net crosses the band at the cell edge.
+The model minimises three goals in turn, each proved optimal before the next is minimised with the ones before it held: the width in sites, then the number of breaks, then a wire estimate (the x span of each routed net's diffusion columns and gates, plus the extent of each row, so that a shared diffusion is not stretched). The estimate leaves the pads out, because a pad may sit anywhere in its group and the longest-path pass places it anyway. With the pads in it, the proof of the least estimate searched ranges of equal placements a nanometre apart. In a `make layout-bench` run with the pads in the estimate, DELAY_CHAIN spent 17.6 s of its 19.4 s placement on that goal. The x of every column is then found by a longest-path pass over the solution's orders: the pitch between row neighbours, the band pitches between every item of neighbouring groups, and one offset for N and P gates of a group that the solution lines up. Any width left inside the last site moves the columns right, up to 0.04 um, so that the first contact sits at 0.30 um where a net crosses the band at the cell edge.
 
 Two bounds hold for every order, and the model states them so that its linear relaxation sees them, because the relaxation of a circuit can close sub-tours. The units of one width form a trail through their nets, each unit an edge between its end nets (an even unit is a loop), so a row has at least one island a width, and at least half as many as the nets of odd degree among that width's units. And a net can be shared at most half as many times as there are unit ends that can lie on it. With them the relaxation proves the least width at once, and the width goal searches upwards from that bound (CP-SAT's `use_objective_lb_search`), where the default search began at the start placement and improved it one site at a time. `tests/test_place_route.py` checks both bounds against every order of every row of one to three units on three nets, two widths and one or two fingers.
 
