@@ -135,13 +135,18 @@ class Model:
                 self.use[(net, index)] = model.new_bool_var(f"{net}_{index}")
                 bridged += [(net, index, self.bridges(element.layer, gap_region(element.box, box))) for box in notches]
 
-        # one net an element, and spacing between elements
+        # one net an element, and spacing between elements; the pairs that clash are kept for the start route
+        self.clashes = {}
         users = {}
         for (net, index), literal in self.use.items():
             users.setdefault(index, []).append((net, literal))
         for index, members in users.items():
             if len(members) > 1:
                 model.add_at_most_one(literal for _, literal in members)
+                for net, _ in members:
+                    for other, _ in members:
+                        if other != net:
+                            self.clash((net, index), (other, index))
         by_layer = {}
         for index, element in enumerate(elements):
             if index in users:
@@ -158,20 +163,29 @@ class Model:
                     if layer == "mcon":
                         # cuts never merge, so two mcons closer than ct.2 conflict whatever their nets
                         model.add(sum(literal for _, literal in users[a]) + sum(literal for _, literal in users[b]) <= 1)
+                        for net, _ in users[a]:
+                            for other, _ in users[b]:
+                                self.clash((net, a), (other, b))
                         continue
                     for net, literal in users[a]:
                         others = [other for name, other in users[b] if name != net]
                         if others:
                             model.add(literal + sum(others) <= 1)
+                            for name, _ in users[b]:
+                                if name != net:
+                                    self.clash((net, a), (name, b))
                     if gap > 0:
                         fill = self.bridges(layer, gap_region(elements[a].box, elements[b].box))
                         for net, literal in users[a]:
                             mine = self.use.get((net, b))
                             if mine is not None:
                                 bridged.append((net, (a, b), fill))
+        self.notches = []  # (keys that leave a notch, keys that fill it)
         for net, which, fill in bridged:
-            parts = [self.use[(net, index)] for index in (which if isinstance(which, tuple) else (which,))]
-            model.add_bool_or([part.Not() for part in parts] + [self.use[(net, c)] for c in fill if (net, c) in self.use])
+            parts = [(net, index) for index in (which if isinstance(which, tuple) else (which,))]
+            fills = [(net, c) for c in fill if (net, c) in self.use]
+            self.notches.append((parts, fills))
+            model.add_bool_or([self.use[part].Not() for part in parts] + [self.use[key] for key in fills])
 
         # nodes, edges and vias of one net hang together
         self.node = {}
@@ -187,6 +201,9 @@ class Model:
                 for layer in ("li", "m1"):
                     incident.setdefault((layer, element.ends[0]), []).append(index)
         self.access = {}
+        self.clear = {}  # (net, access point): keys that its landing and mcon keep out
+        self.lone = {}  # (net, node index): edge keys of which one must be drawn when the node is
+        self.ends = {}  # net: (roots, sinks, rail)
         lacking = []
         for net in self.nets:
             literal = lambda index: self.use.get((net, index))
@@ -211,15 +228,19 @@ class Model:
             self.connect(net, wanted[net], incident, lacking)
 
         # pins with two access points first, then wire
-        cost = []
+        self.cost = {}
         for (net, index), literal in self.use.items():
             element = elements[index]
             if element.kind == "edge":
                 length = max(element.box[2] - element.box[0], element.box[3] - element.box[1]) - 2 * HALF
-                cost.append(COST[element.layer] * (length + STEP) * literal)
+                self.cost[(net, index)] = COST[element.layer] * (length + STEP)
             elif element.kind == "via":
-                cost.append(COST["mcon"] * literal)
-        self.goals = [("access", sum(lacking)), ("wire", sum(cost))]
+                self.cost[(net, index)] = COST["mcon"]
+        self.goals = [("access", sum(lacking)), ("wire", sum(cost * self.use[key] for key, cost in self.cost.items()))]
+
+    def clash(self, one, other):
+        self.clashes.setdefault(one, set()).add(other)
+        self.clashes.setdefault(other, set()).add(one)
 
     def bridges(self, layer, region):
         """Elements of the layer whose box covers the region between two facing shapes."""
@@ -251,6 +272,7 @@ class Model:
                 model.add(node == 1)
         # (demand, supply, on li1 only) of each commodity
         commodities = [({("li", point): 1}, 1, False) for point in sinks]
+        self.ends[net] = (roots, sinks, rail)
 
         # a pin asks for two access points and takes one where no second fits
         if net in self.ports:
@@ -333,21 +355,25 @@ class Model:
             key = (layer, point)
             if key in source and not rail or key in {("li", sink) for sink in sinks}:
                 continue
-            touching = [literal(other) for other in incident.get(key, [])
+            touching = [other for other in incident.get(key, [])
                         if literal(other) is not None and elements[other].kind == "edge"]
-            model.add_bool_or(touching).only_enforce_if(used)
+            self.lone[(net, self.node[key])] = [(net, other) for other in touching]
+            model.add_bool_or([literal(other) for other in touching]).only_enforce_if(used)
 
     def keep_clear(self, net, point, access):
         """A block router's landing and mcon at an access point keep met1 and mcon spacing to the cell's own."""
         x, y = point
         landing = (x - KEEPOUT, y - KEEPOUT, x + KEEPOUT, y + KEEPOUT)
         via = geometry.square(point, t.MCON)
+        kept = self.clear[(net, point)] = []
         for (other, index), literal in self.use.items():
             element = self.grid.elements[index]
             if element.layer == "m1" and other != net and chebyshev(element.box, landing) < SPACE["m1"]:
                 self.model.add_implication(access, literal.Not())
+                kept.append((other, index))
             elif element.layer == "mcon" and element.ends[0] != point and chebyshev(element.box, via) < SPACE["mcon"]:
                 self.model.add_implication(access, literal.Not())
+                kept.append((other, index))
 
 
 def route(placement, ports, conflicts=CONFLICTS):
