@@ -28,20 +28,26 @@ class Run:
     conflicts: int
     objective: int
     limit: int
+    note: str = ""  # where the search started, if not from scratch
 
     def line(self):
         return (f"{self.variables} variables, {self.constraints} constraints, {self.status} "
                 f"after {self.branches} branches and {self.conflicts} conflicts (limit {self.limit} conflicts), "
-                f"objective {self.objective}")
+                f"objective {self.objective}" + (f"; {self.note}" if self.note else ""))
 
 
-def solve(model, cell, what, conflicts=CONFLICTS, linearization=1):
-    """Solve with one worker and a fixed seed; anything but OPTIMAL raises SolveError naming the cell and limit."""
+def solve(model, cell, what, conflicts=CONFLICTS, linearization=1, parameters=None):
+    """Solve with one worker and a fixed seed; anything but OPTIMAL raises SolveError naming the cell and limit.
+
+    parameters sets further CP-SAT parameters by name.
+    """
     solver = cp_model.CpSolver()
     solver.parameters.num_workers = 1
     solver.parameters.random_seed = SEED
     solver.parameters.max_number_of_conflicts = conflicts
     solver.parameters.linearization_level = linearization
+    for name, value in (parameters or {}).items():
+        setattr(solver.parameters, name, value)
     status = solver.solve(model)
     proto = model.proto
     run = Run(what, len(proto.variables), len(proto.constraints), solver.status_name(status), solver.num_branches,
