@@ -8,9 +8,9 @@ from ortools.sat.python import cp_model
 
 from .. import template as t
 from . import geometry
+from . import greedy
 from .form import Layout, LayoutError, Wire
-from .place import optimise
-from .solve import CONFLICTS
+from .solve import CONFLICTS, SolveError, solve
 
 HALF = t.RULE["li.1"] // 2
 LANDING = (145, 115)  # half sizes of the kit's L1M1_PR met1 landing
@@ -23,6 +23,9 @@ COST = {"li": 1, "m1": 2, "mcon": 500}
 STEP = 20  # a cost on every edge, so that of two equal lengths the one with fewer pieces wins
 # the flows' full relaxation proves the least wire in far fewer conflicts
 LINEARIZATION = 2
+# Presolve skips probing, because from a complete hint the search then proves the least wire of CLKBUF_4 in about
+# half the time; probing takes no conflicts, so the conflict limit bounds the same search.
+SEARCH = {"cp_model_probing_level": 0}
 
 
 @dataclasses.dataclass(frozen=True)
@@ -376,11 +379,77 @@ class Model:
                 kept.append((other, index))
 
 
-def route(placement, ports, conflicts=CONFLICTS):
-    """li1, mcon and met1 wires that join every net of the placement, and each pin's access points."""
+def warm(model, conflicts):
+    """Hold the start route in a copy of the model and solve that for the access goal; where the model accepts it,
+    its whole assignment hints the model: (run of the held solve or None, note of what was done)."""
+    begun = greedy.start(model)
+    if begun.broken:
+        return None, f"{begun.line()}, so the search starts without a hint"
+    held = model.model.clone()
+    for key, literal in model.use.items():
+        held.add(literal == int(key in begun.used))
+    for key, literal in model.access.items():
+        held.add(literal == int(key in begun.access))
+    access = model.goals[0][1]
+    if not isinstance(access, int):
+        held.minimize(access)
+    try:
+        solver, run = solve(held, model.placement.name, "routing access", conflicts, LINEARIZATION, SEARCH)
+    except SolveError:
+        return None, f"{begun.line()}, which the model did not settle within its limit, so the search starts without a hint"
+    if run.status == "INFEASIBLE":
+        return None, f"{begun.line()}, which the model refuses, so the search starts without a hint"
+    model.model.clear_hints()
+    model.model.proto.solution_hint.vars.extend(range(len(model.model.proto.variables)))
+    model.model.proto.solution_hint.values.extend(solver.response_proto.solution)
+    return run, f"{begun.line()}, which the model accepts and takes as its whole hint"
+
+
+def optimise(model, goals, conflicts, name, runs, held=()):
+    """Minimise each goal in turn with the ones before it held at their optimum, each phase hinted with the last:
+    (solver or None, runs)."""
+    solver, held = None, list(held)
+    try:
+        for goal, term in goals:
+            if isinstance(term, int):
+                continue
+            phase = model.clone()
+            for before, value in held:
+                phase.add(before == value)
+            phase.minimize(term)
+            if solver is not None:
+                phase.clear_hints()
+                phase.proto.solution_hint.vars.extend(range(len(phase.proto.variables)))
+                phase.proto.solution_hint.values.extend(solver.response_proto.solution)
+            solver, run = solve(phase, name, f"routing {goal}", conflicts, LINEARIZATION, SEARCH)
+            runs.append(run)
+            if run.status == "INFEASIBLE":
+                return None, runs
+            held.append((term, run.objective))
+    except SolveError as error:
+        # keep the record of the phases that ended before the one that stopped
+        error.runs = [f"{run.what}: {run.line()}" for run in runs]
+        raise
+    return solver, runs
+
+
+def route(placement, ports, conflicts=CONFLICTS, start=True):
+    """li1, mcon and met1 wires that join every net of the placement, and each pin's access points.
+
+    start begins the search from the router's own start route; CP-SAT proves the answer either way.
+    """
     name = placement.name
     model = Model(placement, ports)
-    solver, runs = optimise(model.model, "routing", model.goals, conflicts, name, LINEARIZATION)
+    held, note = warm(model, conflicts) if start else (None, "")
+    (access, term), goals = model.goals[0], model.goals[1:]
+    if held is not None and held.objective == 0 and not isinstance(term, int):
+        # no pin of the start lacks a second access point, which is the access goal's least, so that goal is not searched
+        note += "; access 0 is the goal's least, so it is not searched"
+        solver, runs = optimise(model.model, goals, conflicts, name, [dataclasses.replace(held, note=note)], [(term, 0)])
+    else:
+        solver, runs = optimise(model.model, model.goals, conflicts, name, [])
+        if note and runs:
+            runs[0] = dataclasses.replace(runs[0], note=note)
     if solver is None:
         return None, runs
     wires, pins = [], {}
