@@ -23,8 +23,8 @@ COST = {"li": 1, "m1": 2, "mcon": 500}
 STEP = 20  # a cost on every edge, so that of two equal lengths the one with fewer pieces wins
 # the flows' full relaxation proves the least wire in far fewer conflicts
 LINEARIZATION = 2
-# Presolve skips probing, because from a complete hint the search then proves the least wire of CLKBUF_4 in about
-# half the time; probing takes no conflicts, so the conflict limit bounds the same search.
+# Presolve skips probing, because from the start route's hint the search then proves the least wire of CLKBUF_4
+# sooner (6.6 s against 9.1 s). Presolve counts no conflicts, so the conflict limit bounds the same search.
 SEARCH = {"cp_model_probing_level": 0}
 
 
@@ -441,11 +441,12 @@ def route(placement, ports, conflicts=CONFLICTS, start=True):
     name = placement.name
     model = Model(placement, ports)
     held, note = warm(model, conflicts) if start else (None, "")
-    (access, term), goals = model.goals[0], model.goals[1:]
-    if held is not None and held.objective == 0 and not isinstance(term, int):
+    access = model.goals[0][1]
+    if held is not None and held.objective == 0 and not isinstance(access, int):
         # no pin of the start lacks a second access point, which is the access goal's least, so that goal is not searched
         note += "; access 0 is the goal's least, so it is not searched"
-        solver, runs = optimise(model.model, goals, conflicts, name, [dataclasses.replace(held, note=note)], [(term, 0)])
+        solver, runs = optimise(model.model, model.goals[1:], conflicts, name, [dataclasses.replace(held, note=note)],
+                                [(access, 0)])
     else:
         solver, runs = optimise(model.model, model.goals, conflicts, name, [])
         if note and runs:
