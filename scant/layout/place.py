@@ -560,12 +560,14 @@ def grid(value):
     return value - value % t.GRID
 
 
-def optimise(model, what, goals, conflicts, name, linearization=1, search=None):
-    """Minimise each goal in turn with the ones before it held at their optimum: (solver or None, runs).
+def optimise(model, what, goals, conflicts, name, linearization=1, search=None, held=(), runs=()):
+    """Minimise each goal in turn with the ones before it held at their optimum, each phase hinted with the last:
+    (solver or None, runs).
 
-    search maps a goal to further parameters of its solve.
+    search maps a goal to further parameters of its solve. held gives goals already settled, with their values, and
+    runs the record of the solves that settled them.
     """
-    held, runs = [], []
+    held, runs = list(held), list(runs)
     try:
         return phases(model, what, goals, conflicts, name, linearization, held, runs, search or {})
     except SolveError as error:

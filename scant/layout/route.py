@@ -8,9 +8,10 @@ from ortools.sat.python import cp_model
 
 from .. import template as t
 from . import geometry
+from . import greedy
 from .form import Layout, LayoutError, Wire
 from .place import optimise
-from .solve import CONFLICTS
+from .solve import CONFLICTS, SolveError, solve
 
 HALF = t.RULE["li.1"] // 2
 LANDING = (145, 115)  # half sizes of the kit's L1M1_PR met1 landing
@@ -23,6 +24,10 @@ COST = {"li": 1, "m1": 2, "mcon": 500}
 STEP = 20  # a cost on every edge, so that of two equal lengths the one with fewer pieces wins
 # the flows' full relaxation proves the least wire in far fewer conflicts
 LINEARIZATION = 2
+# Presolve skips probing, because from the start route's hint the search then proves the least wire of CLKBUF_4
+# sooner (6.6 s against 9.1 s). Presolve counts no conflicts, so the conflict limit bounds the same search.
+SEARCH = {"cp_model_probing_level": 0}
+GOAL_SEARCH = {"access": SEARCH, "wire": SEARCH}
 
 
 @dataclasses.dataclass(frozen=True)
@@ -135,13 +140,18 @@ class Model:
                 self.use[(net, index)] = model.new_bool_var(f"{net}_{index}")
                 bridged += [(net, index, self.bridges(element.layer, gap_region(element.box, box))) for box in notches]
 
-        # one net an element, and spacing between elements
+        # one net an element, and spacing between elements; the pairs that clash are kept for the start route
+        self.clashes = {}
         users = {}
         for (net, index), literal in self.use.items():
             users.setdefault(index, []).append((net, literal))
         for index, members in users.items():
             if len(members) > 1:
                 model.add_at_most_one(literal for _, literal in members)
+                for net, _ in members:
+                    for other, _ in members:
+                        if other != net:
+                            self.clash((net, index), (other, index))
         by_layer = {}
         for index, element in enumerate(elements):
             if index in users:
@@ -158,20 +168,29 @@ class Model:
                     if layer == "mcon":
                         # cuts never merge, so two mcons closer than ct.2 conflict whatever their nets
                         model.add(sum(literal for _, literal in users[a]) + sum(literal for _, literal in users[b]) <= 1)
+                        for net, _ in users[a]:
+                            for other, _ in users[b]:
+                                self.clash((net, a), (other, b))
                         continue
                     for net, literal in users[a]:
                         others = [other for name, other in users[b] if name != net]
                         if others:
                             model.add(literal + sum(others) <= 1)
+                            for name, _ in users[b]:
+                                if name != net:
+                                    self.clash((net, a), (name, b))
                     if gap > 0:
                         fill = self.bridges(layer, gap_region(elements[a].box, elements[b].box))
                         for net, literal in users[a]:
                             mine = self.use.get((net, b))
                             if mine is not None:
                                 bridged.append((net, (a, b), fill))
+        self.notches = []  # (keys that leave a notch, keys that fill it)
         for net, which, fill in bridged:
-            parts = [self.use[(net, index)] for index in (which if isinstance(which, tuple) else (which,))]
-            model.add_bool_or([part.Not() for part in parts] + [self.use[(net, c)] for c in fill if (net, c) in self.use])
+            parts = [(net, index) for index in (which if isinstance(which, tuple) else (which,))]
+            fills = [(net, c) for c in fill if (net, c) in self.use]
+            self.notches.append((parts, fills))
+            model.add_bool_or([self.use[part].Not() for part in parts] + [self.use[key] for key in fills])
 
         # nodes, edges and vias of one net hang together
         self.node = {}
@@ -187,6 +206,9 @@ class Model:
                 for layer in ("li", "m1"):
                     incident.setdefault((layer, element.ends[0]), []).append(index)
         self.access = {}
+        self.clear = {}  # (net, access point): keys that its landing and mcon keep out
+        self.lone = {}  # (net, node index): edge keys of which one must be drawn when the node is
+        self.ends = {}  # net: (roots, sinks, rail)
         lacking = []
         for net in self.nets:
             literal = lambda index: self.use.get((net, index))
@@ -211,15 +233,19 @@ class Model:
             self.connect(net, wanted[net], incident, lacking)
 
         # pins with two access points first, then wire
-        cost = []
+        self.cost = {}
         for (net, index), literal in self.use.items():
             element = elements[index]
             if element.kind == "edge":
                 length = max(element.box[2] - element.box[0], element.box[3] - element.box[1]) - 2 * HALF
-                cost.append(COST[element.layer] * (length + STEP) * literal)
+                self.cost[(net, index)] = COST[element.layer] * (length + STEP)
             elif element.kind == "via":
-                cost.append(COST["mcon"] * literal)
-        self.goals = [("access", sum(lacking)), ("wire", sum(cost))]
+                self.cost[(net, index)] = COST["mcon"]
+        self.goals = [("access", sum(lacking)), ("wire", sum(cost * self.use[key] for key, cost in self.cost.items()))]
+
+    def clash(self, one, other):
+        self.clashes.setdefault(one, set()).add(other)
+        self.clashes.setdefault(other, set()).add(one)
 
     def bridges(self, layer, region):
         """Elements of the layer whose box covers the region between two facing shapes."""
@@ -251,6 +277,7 @@ class Model:
                 model.add(node == 1)
         # (demand, supply, on li1 only) of each commodity
         commodities = [({("li", point): 1}, 1, False) for point in sinks]
+        self.ends[net] = (roots, sinks, rail)
 
         # a pin asks for two access points and takes one where no second fits
         if net in self.ports:
@@ -333,28 +360,71 @@ class Model:
             key = (layer, point)
             if key in source and not rail or key in {("li", sink) for sink in sinks}:
                 continue
-            touching = [literal(other) for other in incident.get(key, [])
+            touching = [other for other in incident.get(key, [])
                         if literal(other) is not None and elements[other].kind == "edge"]
-            model.add_bool_or(touching).only_enforce_if(used)
+            self.lone[(net, self.node[key])] = [(net, other) for other in touching]
+            model.add_bool_or([literal(other) for other in touching]).only_enforce_if(used)
 
     def keep_clear(self, net, point, access):
         """A block router's landing and mcon at an access point keep met1 and mcon spacing to the cell's own."""
         x, y = point
         landing = (x - KEEPOUT, y - KEEPOUT, x + KEEPOUT, y + KEEPOUT)
         via = geometry.square(point, t.MCON)
+        kept = self.clear[(net, point)] = []
         for (other, index), literal in self.use.items():
             element = self.grid.elements[index]
             if element.layer == "m1" and other != net and chebyshev(element.box, landing) < SPACE["m1"]:
                 self.model.add_implication(access, literal.Not())
+                kept.append((other, index))
             elif element.layer == "mcon" and element.ends[0] != point and chebyshev(element.box, via) < SPACE["mcon"]:
                 self.model.add_implication(access, literal.Not())
+                kept.append((other, index))
 
 
-def route(placement, ports, conflicts=CONFLICTS):
-    """li1, mcon and met1 wires that join every net of the placement, and each pin's access points."""
+def warm(model, conflicts):
+    """Hold the start route in a copy of the model and solve that for the access goal; where the model accepts it,
+    its whole assignment hints the model: (run of the held solve or None, note of what was done)."""
+    begun = greedy.start(model)
+    if begun.broken:
+        return None, f"{begun.line()}, so the search starts without a hint"
+    held = model.model.clone()
+    for key, literal in model.use.items():
+        held.add(literal == int(key in begun.used))
+    for key, literal in model.access.items():
+        held.add(literal == int(key in begun.access))
+    access = model.goals[0][1]
+    if not isinstance(access, int):
+        held.minimize(access)
+    try:
+        solver, run = solve(held, model.placement.name, "routing access", conflicts, LINEARIZATION, SEARCH)
+    except SolveError:
+        return None, f"{begun.line()}, which the model did not settle within its limit, so the search starts without a hint"
+    if run.status == "INFEASIBLE":
+        return None, f"{begun.line()}, which the model refuses, so the search starts without a hint"
+    model.model.clear_hints()
+    model.model.proto.solution_hint.vars.extend(range(len(model.model.proto.variables)))
+    model.model.proto.solution_hint.values.extend(solver.response_proto.solution)
+    return run, f"{begun.line()}, which the model accepts and takes as its whole hint"
+
+
+def route(placement, ports, conflicts=CONFLICTS, start=True):
+    """li1, mcon and met1 wires that join every net of the placement, and each pin's access points.
+
+    start begins the search from the router's own start route; CP-SAT proves the answer either way.
+    """
     name = placement.name
     model = Model(placement, ports)
-    solver, runs = optimise(model.model, "routing", model.goals, conflicts, name, LINEARIZATION)
+    held, note = warm(model, conflicts) if start else (None, "")
+    access = model.goals[0][1]
+    if held is not None and held.objective == 0 and not isinstance(access, int):
+        # no pin of the start lacks a second access point, which is the access goal's least, so that goal is not searched
+        note += "; access 0 is the goal's least, so it is not searched"
+        solver, runs = optimise(model.model, "routing", model.goals[1:], conflicts, name, LINEARIZATION, GOAL_SEARCH,
+                                held=[(access, 0)], runs=[dataclasses.replace(held, note=note)])
+    else:
+        solver, runs = optimise(model.model, "routing", model.goals, conflicts, name, LINEARIZATION, GOAL_SEARCH)
+        if note and runs:
+            runs[0] = dataclasses.replace(runs[0], note=note)
     if solver is None:
         return None, runs
     wires, pins = [], {}

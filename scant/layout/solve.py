@@ -32,11 +32,12 @@ class Run:
     objective: int
     limit: int
     seconds: float = 0.0  # wall time, which the reports leave out because it is not repeatable
+    note: str = ""  # where the search started, if not from scratch
 
     def line(self):
         return (f"{self.variables} variables, {self.constraints} constraints, {self.status} "
                 f"after {self.branches} branches and {self.conflicts} conflicts (limit {self.limit} conflicts), "
-                f"objective {self.objective}")
+                f"objective {self.objective}" + (f"; {self.note}" if self.note else ""))
 
 
 def solve(model, cell, what, conflicts=CONFLICTS, linearization=1, search=None):
