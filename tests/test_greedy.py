@@ -27,7 +27,7 @@ def placed_case(name):
 def test_start_route_of_a_cell_is_accepted_by_the_model(name):
     placement, pins = placed_cell(name)
     model = route.Model(placement, pins)
-    held, note = route.warm(model, CONFLICTS)
+    held, tried, note = route.warm(model, CONFLICTS)
     print(f"{name}: {note}")
     assert held is not None and held.status == "OPTIMAL" and "the model accepts" in note
     assert held.objective == 0
@@ -55,7 +55,7 @@ def test_first_pass_that_breaks_rules_is_repaired():
     begun = greedy.start(model)
     print(begun.line())
     assert begun.first > 0 and begun.passes > 1 and not begun.broken
-    held, note = route.warm(model, CONFLICTS)
+    held, tried, note = route.warm(model, CONFLICTS)
     print(note)
     assert held is not None and held.status == "OPTIMAL"
 
@@ -70,4 +70,25 @@ def test_crowded_cell_with_no_route_ends_infeasible():
     for run in runs:
         print(f"{placement.sites} sites, {run.what}: {run.line()}")
     assert placement.sites == 3 and routed is None
-    assert runs[-1].status == "INFEASIBLE" and "so the search starts without a hint" in runs[0].note
+    # the repairs round the broken rules find nothing either, and the search from scratch proves it
+    assert runs[-1].status == "INFEASIBLE" and runs[-1].what == "routing access"
+    assert "so the search starts without a hint" in runs[-1].note
+    assert all(run.what.startswith("routing start repair") and run.status == "INFEASIBLE" for run in runs[:-1])
+
+
+def test_start_that_still_breaks_rules_is_repaired_by_the_model_round_them():
+    # a cell of the random draw whose start keeps breaking the keep-clear rule round access points
+    devices = [Device("M0", "n", "E", "C", "VGND", 1, 420), Device("M1", "p", "D", "B", "C", 1, 420),
+               Device("M2", "p", "F", "C", "D", 1, 420)]
+    pins = ["B", "C", "D", "E", "F"]
+    placement = place.place("REPAIR", devices, pins)
+    model = route.Model(placement, pins)
+    begun = greedy.start(model)
+    print(begun.line())
+    assert begun.broken
+    held, tried, note = route.warm(model, CONFLICTS)
+    print(note, [run.line() for run in tried])
+    assert held is not None and held.status == "OPTIMAL" and "repaired by the model within 0.46 um" in note
+    _, started = route.route(placement, pins)
+    _, scratch = route.route(placement, pins, start=False)
+    assert started[-1].status == scratch[-1].status == "OPTIMAL" and started[-1].objective == scratch[-1].objective

@@ -14,11 +14,13 @@ from scant.layout.form import LayoutError
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "layout"
-NAMES = ["BALANCED_INV", "NAND2_STACK", "FOLDED_INV", "SPLIT_BUF", "CLOCKED_INV"]
+NAMES = ["BALANCED_INV", "NAND2_STACK", "FOLDED_INV", "SPLIT_BUF", "CLOCKED_INV", "DELAY_CHAIN", "BUF_8",
+         "CLKBUF_4_DRAW_1", "CLKBUF_4_DRAW_2", "CLKBUF_4_DRAW_3"]
 # Each solve runs on one worker, so two cases at a time keep the file to two cores. The slowest
 # cases start first, so that both processes finish at about the same time.
 WORKERS = 2
-SLOWEST_FIRST = ["CLOCKED_INV", "NAND2_STACK", "FOLDED_INV", "SPLIT_BUF", "BALANCED_INV"]
+SLOWEST_FIRST = ["DELAY_CHAIN", "BUF_8", "CLKBUF_4_DRAW_3", "CLKBUF_4_DRAW_2", "CLKBUF_4_DRAW_1", "CLOCKED_INV",
+                 "NAND2_STACK", "FOLDED_INV", "SPLIT_BUF", "BALANCED_INV"]
 
 # listed misses, with what was measured (none at present)
 MISSES = {}

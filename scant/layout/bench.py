@@ -56,7 +56,14 @@ def lay_out(item):
 
     solve.WATCHERS[:] = [watch]
     began, cpu = time.monotonic(), time.process_time()
-    result = generate.generate(name, devices, ports, outputs, unfolded=unfolded)
+    try:
+        result = generate.generate(name, devices, ports, outputs, unfolded=unfolded)
+    except LayoutError as error:
+        # a layout that stops is a figure of the bench too: where it stopped and after how long
+        record = {"item": item, "error": str(error), "seconds": time.monotonic() - began, "cpu": time.process_time() - cpu,
+                  "expected": expected, "runs": [vars(run) for run in runs]}
+        print("RESULT " + json.dumps(record), flush=True)
+        return
     seconds, cpu = time.monotonic() - began, time.process_time() - cpu
 
     # the flat model's least width, for comparison only and outside the time
@@ -67,9 +74,7 @@ def lay_out(item):
     flat_sites = flat_runs[-1].objective if flat_runs[-1].status == "OPTIMAL" else None
     record = {"item": item, "sites": result.layout.sites, "expected": expected, "least": result.least,
               "placements": result.placements, "seconds": seconds, "cpu": cpu, "flat_sites": flat_sites,
-              "model": result.placement.model,
-              "runs": [{"what": run.what, "status": run.status, "seconds": run.seconds, "branches": run.branches,
-                        "conflicts": run.conflicts} for run in runs]}
+              "model": result.placement.model, "runs": [vars(run) for run in runs]}
     print("RESULT " + json.dumps(record), flush=True)
 
 
@@ -109,8 +114,12 @@ def table(records):
         runs = record["runs"]
         placing = sum(run["seconds"] for run in runs if run["what"].startswith(("placement", "start order")))
         routing = sum(run["seconds"] for run in runs if run["what"].startswith("routing"))
+        verdict = "met" if record["seconds"] <= record["budget"] and "error" not in record else "missed"
+        if "error" in record:
+            lines.append(f"| {record['item']} | stopped: {record['error']} | | | | {placing:.1f} s | {routing:.1f} s | "
+                         f"{record['seconds']:.1f} s | {record['budget']} s, {verdict} |")
+            continue
         flat = f"{record['flat_sites']} sites" if record["flat_sites"] else f"not proved in {FLAT_CONFLICTS} conflicts"
-        verdict = "met" if record["seconds"] <= record["budget"] else "missed"
         lines.append(f"| {record['item']} | {record['sites']} sites | {'yes' if record['least'] else 'no'} | {flat} | "
                      f"{record['placements']} | {placing:.1f} s | {routing:.1f} s | {record['seconds']:.1f} s | "
                      f"{record['budget']} s, {verdict} |")
@@ -130,12 +139,12 @@ def check_pending(records, rows):
     problems = []
     for record in records:
         key = budget_key(record["item"])
-        missed = record["seconds"] > record["budget"]
+        missed = record["seconds"] > record["budget"] or "error" in record
         if missed and key not in rows:
             problems.append(f"{record['item']} took {record['seconds']:.1f} s of its {record['budget']} s budget, and signoff/pending has no {key}")
         if not missed and key in rows:
             problems.append(f"{record['item']} took {record['seconds']:.1f} s, within its {record['budget']} s budget, but signoff/pending still lists {key}")
-        if record["expected"] is not None and record["sites"] != record["expected"]:
+        if record["expected"] is not None and record.get("sites", record["expected"]) != record["expected"]:
             problems.append(f"{record['item']} took {record['sites']} sites where its case works out {record['expected']}")
     return problems
 
@@ -168,8 +177,11 @@ def main(argv=None):
             record = run_item(item, sys.executable)
             record["budget"] = ITEMS[item]
             records.append(record)
-            print(f"== {item}: {record['sites']} sites after {record['placements']} placements in {record['seconds']:.1f} s "
-                  f"({record['cpu']:.1f} s of processor time)", flush=True)
+            if "error" in record:
+                print(f"== {item}: stopped after {record['seconds']:.1f} s: {record['error']}", flush=True)
+            else:
+                print(f"== {item}: {record['sites']} sites after {record['placements']} placements in {record['seconds']:.1f} s "
+                      f"({record['cpu']:.1f} s of processor time)", flush=True)
     except (BenchError, OSError) as error:
         print(f"scant.layout.bench: {error}", file=sys.stderr)
         return 1

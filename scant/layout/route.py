@@ -28,6 +28,8 @@ LINEARIZATION = 2
 # sooner (6.6 s against 9.1 s). Presolve counts no conflicts, so the conflict limit bounds the same search.
 SEARCH = {"cp_model_probing_level": 0}
 GOAL_SEARCH = {"access": SEARCH, "wire": SEARCH}
+# how far past the rules that the start breaks the model may move its route, each tried in turn
+REPAIR_MARGINS = (t.SITE_WIDTH, 2 * t.SITE_WIDTH, 4 * t.SITE_WIDTH)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -314,18 +316,24 @@ class Model:
                 a, b = (element.layer, element.ends[0]), (element.layer, element.ends[1])
             else:
                 a, b = ("li", element.ends[0]), ("m1", element.ends[0])
-            arcs += [(a, b, mine), (b, a, mine)]
+            # each edge carries the terminals' flows one way only, away from the root, which the relaxation of an
+            # undirected edge does not see
+            forward, backward = model.new_bool_var(""), model.new_bool_var("")
+            model.add_implication(forward, mine)
+            model.add_implication(backward, mine)
+            model.add_at_most_one([forward, backward])
+            arcs += [(a, b, mine, forward), (b, a, mine, backward)]
         nodes = [(element.layer, element.ends[0], literal(index)) for index, element in enumerate(elements)
                  if element.kind == "node" and literal(index) is not None]
         source = {("li", point) for point in roots}
         ends = {("li", point) for point in roots + sinks}
         for demand, supply, li_only in commodities:
             flow_in, flow_out = {}, {}
-            for a, b, mine in arcs:
+            for a, b, mine, way in arcs:
                 if li_only and (a[0] != "li" or b[0] != "li"):
                     continue
                 flow = model.new_bool_var("")
-                model.add_implication(flow, mine)
+                model.add_implication(flow, mine if li_only else way)
                 flow_out.setdefault(a, []).append(flow)
                 flow_in.setdefault(b, []).append(flow)
             feeds = []
@@ -383,28 +391,60 @@ class Model:
 
 def warm(model, conflicts):
     """Hold the start route in a copy of the model and solve that for the access goal; where the model accepts it,
-    its whole assignment hints the model: (run of the held solve or None, note of what was done)."""
+    its whole assignment hints the model: (run of the accepted solve or None, runs of every held solve, note).
+
+    Where the start still breaks rules, the copy frees every literal within a window round them and holds the rest,
+    the window growing until the model finds a route there.
+    """
     begun = greedy.start(model)
+    windows, elements, tried, stopped = repair_windows(model, begun.broken), model.grid.elements, [], ""
+    for margin in REPAIR_MARGINS if begun.broken else (None,):
+        held = model.model.clone()
+        spans = [(low - margin, high + margin) for low, high in windows] if margin is not None else []
+        free = lambda low, high: any(low <= right and high >= left for left, right in spans)
+        for key, literal in model.use.items():
+            box = elements[key[1]].box
+            if not free(box[0], box[2]):
+                held.add(literal == int(key in begun.used))
+        for key, literal in model.access.items():
+            if not free(key[1][0], key[1][0]):
+                held.add(literal == int(key in begun.access))
+        access = model.goals[0][1]
+        if not isinstance(access, int):
+            held.minimize(access)
+        what = "routing access" if margin is None else f"routing start repair within {margin / 1000:g} um"
+        try:
+            solver, run = solve(held, model.placement.name, what, conflicts, LINEARIZATION, SEARCH)
+        except SolveError:
+            stopped += f"; the {what} stopped at its limit"
+            continue
+        tried.append(run)
+        if run.status == "INFEASIBLE":
+            continue
+        model.model.clear_hints()
+        model.model.proto.solution_hint.vars.extend(range(len(model.model.proto.variables)))
+        model.model.proto.solution_hint.values.extend(solver.response_proto.solution)
+        if margin is None:
+            return run, tried, f"{begun.line()}, which the model accepts and takes as its whole hint"
+        return run, tried, (f"{begun.line()}, repaired by the model within {margin / 1000:g} um of them{stopped}, "
+                            f"whose route is the whole hint")
     if begun.broken:
-        return None, f"{begun.line()}, so the search starts without a hint"
-    held = model.model.clone()
-    for key, literal in model.use.items():
-        held.add(literal == int(key in begun.used))
-    for key, literal in model.access.items():
-        held.add(literal == int(key in begun.access))
-    access = model.goals[0][1]
-    if not isinstance(access, int):
-        held.minimize(access)
-    try:
-        solver, run = solve(held, model.placement.name, "routing access", conflicts, LINEARIZATION, SEARCH)
-    except SolveError:
-        return None, f"{begun.line()}, which the model did not settle within its limit, so the search starts without a hint"
-    if run.status == "INFEASIBLE":
-        return None, f"{begun.line()}, which the model refuses, so the search starts without a hint"
-    model.model.clear_hints()
-    model.model.proto.solution_hint.vars.extend(range(len(model.model.proto.variables)))
-    model.model.proto.solution_hint.values.extend(solver.response_proto.solution)
-    return run, f"{begun.line()}, which the model accepts and takes as its whole hint"
+        return None, tried, f"{begun.line()}, which the model could not repair round them{stopped}, so the search starts without a hint"
+    return None, tried, f"{begun.line()}, which the model refuses{stopped}, so the search starts without a hint"
+
+
+def repair_windows(model, broken):
+    """(low x, high x) of what each broken rule of the start names."""
+    elements, out = model.grid.elements, []
+    for _, keys in broken:
+        for key in keys:
+            if isinstance(key, str):
+                out.append((0, model.grid.width))
+            elif isinstance(key[1], int):
+                out.append((elements[key[1]].box[0], elements[key[1]].box[2]))
+            else:
+                out.append((key[1][0], key[1][0]))
+    return out
 
 
 def route(placement, ports, conflicts=CONFLICTS, start=True):
@@ -414,17 +454,19 @@ def route(placement, ports, conflicts=CONFLICTS, start=True):
     """
     name = placement.name
     model = Model(placement, ports)
-    held, note = warm(model, conflicts) if start else (None, "")
+    held, tried, note = warm(model, conflicts) if start else (None, [], "")
+    # the held solves that the model refused or that led nowhere stay in the record
+    before = [run for run in tried if run is not held]
     access = model.goals[0][1]
     if held is not None and held.objective == 0 and not isinstance(access, int):
         # no pin of the start lacks a second access point, which is the access goal's least, so that goal is not searched
         note += "; access 0 is the goal's least, so it is not searched"
         solver, runs = optimise(model.model, "routing", model.goals[1:], conflicts, name, LINEARIZATION, GOAL_SEARCH,
-                                held=[(access, 0)], runs=[dataclasses.replace(held, note=note)])
+                                held=[(access, 0)], runs=before + [dataclasses.replace(held, note=note)])
     else:
-        solver, runs = optimise(model.model, "routing", model.goals, conflicts, name, LINEARIZATION, GOAL_SEARCH)
+        solver, runs = optimise(model.model, "routing", model.goals, conflicts, name, LINEARIZATION, GOAL_SEARCH, runs=before)
         if note and runs:
-            runs[0] = dataclasses.replace(runs[0], note=note)
+            runs[len(before)] = dataclasses.replace(runs[len(before)], note=note)
     if solver is None:
         return None, runs
     wires, pins = [], {}

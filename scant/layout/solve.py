@@ -10,7 +10,7 @@ from .form import LayoutError
 
 SEED = 1
 # CP-SAT has no limit on branches, so the count that stops a search is its conflicts (backtracks)
-CONFLICTS = 2_000_000
+CONFLICTS = 100_000
 # callables told (cell, run) as each solve ends, so that a long layout shows its progress
 WATCHERS = []
 
