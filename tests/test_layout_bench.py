@@ -12,7 +12,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 
 
 def record(item="CLKBUF_4", seconds=10.0, budget=30, sites=11, expected=None, **more):
-    run = {"what": "routing wire", "status": "OPTIMAL", "seconds": seconds, "branches": 5, "conflicts": 2}
+    run = {"what": "routing wire", "status": "OPTIMAL", "seconds": seconds, "branches": 5, "conflicts": 2, "objective": 900}
     return {"item": item, "seconds": seconds, "budget": budget, "sites": sites, "expected": expected, "least": True,
             "placements": 1, "flat_sites": sites, "runs": [run], **more}
 
@@ -85,4 +85,19 @@ def test_bench_lays_out_a_cell_in_its_own_process_and_writes_its_table(tmp_path)
     assert done.returncode == 0
     assert "  CLKINV_1: placement width OPTIMAL in " in done.stdout and "  CLKINV_1: routing wire OPTIMAL in " in done.stdout
     text = out.read_text()
-    assert "| CLKINV_1 | 3 sites | yes | 3 sites | 1 |" in text and "| CLKINV_1 | routing wire | OPTIMAL |" in text
+    assert "| CLKINV_1 | 3 sites | yes | 3 sites | 1 | accepted, wire 2010 | 2010 |" in text and "| CLKINV_1 | routing wire | OPTIMAL |" in text
+
+
+@pytest.mark.parametrize("note, says", [
+    ("start route after 1 pass (0 rules broken after the first), access 0, wire 2010, which the model accepts and takes as its whole hint",
+     "accepted, wire 2010"),
+    ("start route breaks 24 rules after 24 passes (spacing), repaired by the model within 0.92 um of them, whose route is the whole hint",
+     "repaired within 0.92 um"),
+    ("start route breaks 2 rules after 16 passes (notch), which the model could not repair round them, so the search starts without a hint",
+     "none, searched from scratch"),
+    ("", "no start"),
+])
+def test_routing_start_is_read_from_the_notes(note, says):
+    log = [f"routing access, try 1: 1610 variables, OPTIMAL, objective 0{'; ' + note if note else ''}",
+           "routing wire, try 1: 1610 variables, OPTIMAL, objective 2010"]
+    assert bench.start_of(log) == says

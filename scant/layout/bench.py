@@ -3,6 +3,7 @@
 import argparse
 import json
 import pathlib
+import re
 import subprocess
 import sys
 import time
@@ -61,7 +62,7 @@ def lay_out(item):
     except LayoutError as error:
         # a layout that stops is a figure of the bench too: where it stopped and after how long
         record = {"item": item, "error": str(error), "seconds": time.monotonic() - began, "cpu": time.process_time() - cpu,
-                  "expected": expected, "runs": [vars(run) for run in runs]}
+                  "expected": expected, "runs": [vars(run) for run in runs], "log": getattr(error, "log", [])}
         print("RESULT " + json.dumps(record), flush=True)
         return
     seconds, cpu = time.monotonic() - began, time.process_time() - cpu
@@ -74,7 +75,7 @@ def lay_out(item):
     flat_sites = flat_runs[-1].objective if flat_runs[-1].status == "OPTIMAL" else None
     record = {"item": item, "sites": result.layout.sites, "expected": expected, "least": result.least,
               "placements": result.placements, "seconds": seconds, "cpu": cpu, "flat_sites": flat_sites,
-              "model": result.placement.model, "runs": [vars(run) for run in runs]}
+              "model": result.placement.model, "runs": [vars(run) for run in runs], "log": result.log}
     print("RESULT " + json.dumps(record), flush=True)
 
 
@@ -107,22 +108,38 @@ def budget_key(item):
     return f"own:budget:layout_{item}"
 
 
+def start_of(log):
+    """How the last routing of an item began, from the note on the record of its first routing solve."""
+    notes = [line.split("; ", 1)[1] for line in log if line.startswith("routing") and "; " in line]
+    if not notes:
+        return "no start"
+    note = notes[-1]
+    if "which the model accepts" in note:
+        wire = re.search(r"wire (\d+)", note)
+        return f"accepted, wire {wire.group(1)}" if wire else "accepted"
+    if repaired := re.search(r"repaired by the model within ([0-9.]+) um", note):
+        return f"repaired within {repaired.group(1)} um"
+    return "none, searched from scratch"
+
+
 def table(records):
-    lines = ["| Cell or case | Width | Least proved | Flat model | Placements | Placement | Routing | Whole layout | Budget |",
-             "|---|---|---|---|---|---|---|---|---|"]
+    lines = ["| Cell or case | Width | Least proved | Flat model | Placements | Routing start | Least wire | Placement | Routing | "
+             "Whole layout | Budget |",
+             "|---|---|---|---|---|---|---|---|---|---|---|"]
     for record in records:
         runs = record["runs"]
         placing = sum(run["seconds"] for run in runs if run["what"].startswith(("placement", "start order")))
         routing = sum(run["seconds"] for run in runs if run["what"].startswith("routing"))
         verdict = "met" if record["seconds"] <= record["budget"] and "error" not in record else "missed"
         if "error" in record:
-            lines.append(f"| {record['item']} | stopped: {record['error']} | | | | {placing:.1f} s | {routing:.1f} s | "
-                         f"{record['seconds']:.1f} s | {record['budget']} s, {verdict} |")
+            lines.append(f"| {record['item']} | stopped: {record['error']} | | | | {start_of(record.get('log', []))} | | {placing:.1f} s | "
+                         f"{routing:.1f} s | {record['seconds']:.1f} s | {record['budget']} s, {verdict} |")
             continue
         flat = f"{record['flat_sites']} sites" if record["flat_sites"] else f"not proved in {FLAT_CONFLICTS} conflicts"
+        wire = [run["objective"] for run in runs if run["what"] == "routing wire" and run["status"] == "OPTIMAL"]
         lines.append(f"| {record['item']} | {record['sites']} sites | {'yes' if record['least'] else 'no'} | {flat} | "
-                     f"{record['placements']} | {placing:.1f} s | {routing:.1f} s | {record['seconds']:.1f} s | "
-                     f"{record['budget']} s, {verdict} |")
+                     f"{record['placements']} | {start_of(record.get('log', []))} | {wire[-1] if wire else ''} | {placing:.1f} s | "
+                     f"{routing:.1f} s | {record['seconds']:.1f} s | {record['budget']} s, {verdict} |")
     return "\n".join(lines) + "\n"
 
 

@@ -136,6 +136,16 @@ The router's grid has a column at every contact, pad and pin x, and one 0.17 um 
 
 Spacing is measured corner to corner as the larger of the x and y gaps, which is stricter than the Euclidean distance. A notch between two pieces of one net is allowed only where another piece of the net fills it. Each net is a flow of one unit from a root terminal to each other contact and pad, one commodity each. A rail net that drives a gate, or has a contact in the other row, takes its flow from any contact of its own row, and one with no contact in its own row is refused. Each pin asks for two access points on the site grid (x = 0.23 + 0.46 k), each a commodity of its own that reaches the point on li1 from any contact or pad of the net, so that no small li1 piece under an mcon breaks li.6. The second point is fed only where it is taken, and the router minimises, in turn, the pins that get only one, and then the wire length (met1 counted twice and each mcon as 0.5 um of li1). A net may not run more than two sites past its own terminals.
 
+Every edge and mcon of a net has a forward and a backward literal, at most one of them set, and the flows of the net's contacts and pads may use an edge only in its set direction. Every route allows this (orient a tree of the net away from its root), so nothing is cut, but the linear relaxation becomes that of a directed Steiner tree, whose bound is far tighter than that of undirected edges. On BUF_8's placement, from the same start of 20 400, the wire goal without the directions stopped at a limit of 2 000 conflicts after 55 s with its bound at 16 110, and with them it was proved at 19 990 after 841 conflicts in 42 s (runs of the wire goal alone on one core during this change). The flows to access points may still take an edge either way, because they start at any terminal.
+
+### Routing start
+
+The router begins from a route of its own (`scant.layout.greedy`). It routes net by net with shortest paths on the model's own grid and costs, growing each tree one terminal at a time, and repairs the rules that this first pass breaks by negotiation: every pass raises the price of each rule still broken, and a rule that stays broken costs more on every later pass. It keeps the rules that the model keeps (the spacing pairs, the notches, the keep-clear round access points and the lone nodes) and gives each pin two access points where it can. A legal start is then shortened by routing each net, and each pair of nets, again against the others. The passes are counted (at most 30, ending after 5 without progress), never timed.
+
+The model then holds every use and access literal at the start's values and solves that copy for the access goal. Where the model accepts the start, the copy's whole assignment is the hint of the searches. Where the start still breaks rules, the copy frees every literal within 0.46 um of what the broken rules name and holds the rest, and then within 0.92 and 1.84 um, until the model finds a route there. Where neither works, the search begins without a hint. A start that leaves no pin short of a second access point meets the access goal's least, 0, and that goal is not searched again. The report's `routing access` or `routing start repair` line says which of these happened. Either way the answer is the one that CP-SAT proves OPTIMAL or INFEASIBLE, and the start only changes where its search begins.
+
+| Cell or case | Start wire | Proved least wire |
+|---|---|---|
 When the router proves a placement unroutable, it routes the same columns once more with one more site at the right. If that fails too, the placement's orders and orientations are cut from the placement model and the next best placement is tried, up to 12 placements. The report says which of these gave the cell its width.
 
 ### Solver use and reports
