@@ -144,15 +144,31 @@ The router begins from a route of its own (`scant.layout.greedy`). It routes net
 
 The model then holds every use and access literal at the start's values and solves that copy for the access goal. Where the model accepts the start, the copy's whole assignment is the hint of the searches. Where the start still breaks rules, the copy frees every literal within 0.46 um of what the broken rules name and holds the rest, and then within 0.92 and 1.84 um, until the model finds a route there. Where neither works, the search begins without a hint. A start that leaves no pin short of a second access point meets the access goal's least, 0, and that goal is not searched again. The report's `routing access` or `routing start repair` line says which of these happened. Either way the answer is the one that CP-SAT proves OPTIMAL or INFEASIBLE, and the start only changes where its search begins.
 
-| Cell or case | Start wire | Proved least wire |
-|---|---|---|
-When the router proves a placement unroutable, it routes the same columns once more with one more site at the right. If that fails too, the placement's orders and orientations are cut from the placement model and the next best placement is tried, up to 12 placements. The report says which of these gave the cell its width.
+The start's wire against the least that CP-SAT proves, from the `make layout-bench` run of the Layout time section:
+
+| Cell or case | Start | Start wire | Proved least wire |
+|---|---|---|---|
+| CLKINV_1 | accepted | 2 010 | 2 010 |
+| TIEHL | accepted | 2 400 | 2 400 |
+| CLKBUF_4 | accepted | 11 430 | 11 430 |
+| DELAY_CHAIN | breaks 24 spacing rules, repaired within 0.92 um | | 33 340 |
+| BUF_8 | accepted | 20 400 | 19 990 |
+| CLKBUF_4_DRAW_1 | accepted | 9 000 | 9 000 |
+| CLKBUF_4_DRAW_2 and _3 | accepted | 18 210 | 15 400 |
+
+Where the start is the optimum, the search only proves its bound. CLKBUF_4's routing took 139 s on one core from no start in a run of the router as it was before the start (most of it spent finding routes from one 6 times longer than the optimum), and takes about 9 s from the start. The start is furthest from the optimum on the two CLKBUF_4 size sets whose stage 2 has five P fingers (18 % above it), and their routing takes the longest of the cells of about 15 fingers.
+
+### Widths that are proved
+
+When the router proves a placement unroutable, it routes the same columns once more with one more site at the right. If that routes, the route is kept as found, and the search goes on at the narrower width: the placement's order is cut and the next best placement is tried packed. The route one site wider is the least width only once the placement model has no uncut order of the narrower width left, and otherwise, when the count of 12 placements runs out, the report calls it the least found within that many placements, not proved, and the cell goes on the pending list as `own:layout:CELL`. A placement that does not route one site wider either is cut, and the next is tried. The report's `width:` line says which of these gave the cell its width, and its `placements:` line how many placements were tried. Every cell and case of the layout bench routes at its first placement, so no bound on the nets that cross each column has been added to the placement model. Such a bound is meant to cut placements that the router must refuse, and none is refused here.
 
 ### Solver use and reports
 
-Every solve runs on one worker with seed 1 and stops after a count of conflicts (2 000 000 by default, `--conflicts` of `scant.build`). CP-SAT offers no limit on search branches, so its conflict count is the limit, and the report gives the branches beside it. Both models use CP-SAT's full linear relaxation (linearization level 2), which bounds the width of a large cell and the wire of a routing far sooner than the default. A solve that ends anything but OPTIMAL or INFEASIBLE stops the build with the cell's name and the limit, and nothing of the cell is written.
+Every solve runs on one worker with seed 1 and stops after a count of conflicts (100 000 by default, `--conflicts` of `scant.build`). CP-SAT offers no limit on search branches, so its conflict count is the limit, and the report gives the branches beside it. Both models use CP-SAT's full linear relaxation (linearization level 2), which bounds the width of a large cell and the wire of a routing far sooner than the default. The placer's width goal searches upwards from its bound (`use_objective_lb_search`), and the router skips CP-SAT's probing in presolve (`cp_model_probing_level = 0`), which proved CLKBUF_4's least wire from the start's hint in 6.6 s where probing took 9.1 s. Neither changes what a conflict is, because both run the same search and presolve counts no conflicts. `optimize_with_lb_tree_search` was not taken: it proved CLKBUF_4's wire in 139 conflicts against 404, but each of its conflicts carries a tree of linear programs, and it took 17.9 s against 9.1 s.
 
-`scant.build` writes each placed cell's record to `build/reports/layout/CELL.txt`, and `make views` copies it into `reports/layout/`. It gives the width, the breaks, every solve with its model size, branches, conflicts and objective, each pin's access points and the order of each row.
+The limit of 100 000 conflicts bounds the work of one solve. The most that a solve of the layout bench needs is about 2 000 (see Layout time), so the limit leaves a margin of 50, and at the slowest rate the bench measures, about 20 conflicts a second on BUF_8's routing, it stops a solve within about 90 minutes on one core. `make div2-width` uses the same limit. A solve that ends anything but OPTIMAL or INFEASIBLE stops the build with the cell's name and the limit, and nothing of the cell is written.
+
+`scant.build` writes each placed cell's record to `build/reports/layout/CELL.txt`, and `make views` copies it into `reports/layout/`. It names the placement model, gives the width and whether it is proved least, the placements tried, the breaks, every solve with its model size, branches, conflicts and objective (with a note where the routing began from a start), each pin's access points and the order of each row. The solve times are left out, because they are not repeatable, and `scant.build` prints them instead as each solve ends.
 
 | Cell | Width | Breaks N / P | Pins and access points | Report |
 |---|---|---|---|---|
@@ -160,7 +176,7 @@ Every solve runs on one worker with seed 1 and stops after a count of conflicts 
 | CLKBUF_4 | 11 sites, the least that the placement model allows | 0 / 0 | A 2, X 2 | `reports/layout/CLKBUF_4.txt` |
 | TIEHL | 3 sites, the least that the placement model allows | 0 / 0 | HI 2, LO 2 | `reports/layout/TIEHL.txt` |
 
-CLKBUF_4 takes 11 sites, the P row's 0.26 + 10 x 0.42 + 0.26 = 4.72 um rounded up to whole sites, with VPWR shared between the stages. One pad joins A's three gates and one joins the twelve gates of the internal net an across the band. X joins its four P contacts on li1 along the lane below them (y = 1.53 um), crosses the band at x = 2.40 um and joins its two N contacts on met1, because a VGND contact lies between them. Its placement takes 9 s and its routing about 2 minutes on one core. CLKBUF_4 was the first cell whose pin can be reached on li1 only from a contact other than its net's first. It showed two faults of the router, both now fixed with a test each in `tests/test_solve.py`: access points were fed on li1 only from the net's first terminal, and the flow of the second access point had to end somewhere, so a pin with room for only one point made the cell unroutable.
+CLKBUF_4 takes 11 sites, the P row's 0.26 + 10 x 0.42 + 0.26 = 4.72 um rounded up to whole sites, with VPWR shared between the stages. Its devices are three folded units (MP1 of 2 fingers, MN2 of 4 and MP2 of 8) and MN1. One pad joins A's three gates and one joins the twelve gates of the internal net an across the band. X joins its four P contacts on li1 along the lane below them (y = 1.53 um), crosses the band on li1 at x = 2.40 um, where one of its N contacts lies, and joins its other N contact on met1 along y = 0.51 um, because a VGND contact lies between them. Its placement takes 0.1 s and its routing about 9 s on one core (see Layout time), where the flat placer and the router without a start took 9 s and about 2.3 minutes. CLKBUF_4 was the first cell whose pin can be reached on li1 only from a contact other than its net's first. It showed two faults of the router, both now fixed with a test each in `tests/test_solve.py`: access points were fed on li1 only from the net's first terminal, and the flow of the second access point had to end somewhere, so a pin with room for only one point made the cell unroutable.
 
 ### What the models leave out
 
@@ -169,16 +185,17 @@ Each model is optimal only over what it holds, and these are its limits:
 - The pads stay where the longest-path pass puts them (the least x that their groups allow), and the router does not move them.
 - The router's grid has no column at a gate, so li1 never crosses the band between two uncontacted nodes.
 - A net runs at most two sites past its own terminals.
+- Every finger of a device stays in its folded unit, unless the topology keeps the device unfolded. The layout bench compares each cell's and case's width with the flat model's, and folding has cost no width on any of them.
 - A cut removes an order at every width, after its packed columns and the same columns one site wider have failed to route.
 - The router keeps other nets' met1 and every other mcon clear of a pin's access points, but not the pin's own met1, which can come within 0.14 um of the landing that a block router drops there.
 - An access point must be reached on li1 from a contact or pad of its net, never through met1 alone, so a dense cell can lose a pin point that met1 could reach. Under this rule DIV2's start order is proved unroutable after 1 733 conflicts (`reports/layout/DIV2.txt`).
-- The router asks for a second access point before it weighs wire, so a pin may carry more li1, and more capacitance, than one point needs. CLKINV_1's A has 2 % more pin capacitance than the hand-laid cell had.
+- The router asks for a second access point before it weighs wire, so a pin may carry more li1, and more capacitance, than one point needs. CLKINV_1's A has 1 % more pin capacitance than the hand-laid cell had (2.727 against 2.699 fF at tt).
 
-The placer refuses a device list it can't take (a device kind other than n or p, a finger count or width outside the template, a terminal on VPB or VNB, a drain and source on one net, a port that touches no device, ports that leave out the rails or name one twice, and limits that are not whole numbers of at least 1) with a message that names the cell.
+The placer refuses a device list it can't take (a device kind other than n or p, a finger count or width outside the template, a terminal on VPB or VNB, a drain and source on one net, a port that touches no device, ports that leave out the rails or name one twice, a device to keep unfolded that the cell does not have, and limits that are not whole numbers of at least 1) with a message that names the cell.
 
 ### DIV2's width
 
-`make div2-width` places and routes the 28 devices of the DIV2 fit study (`tests/cases/layout/DIV2.toml`) with a limit of 100 000 conflicts a solve and writes `reports/layout/DIV2.txt`, even when a solve stops, because the record of where it stopped is the figure. A case file may give a start order for each row (a `[start]` table of device names, `~` marking a flipped finger). The placer first places that order with the orders held, the router routes it, and an order that does not wire is cut before the search over every order begins from it.
+`make div2-width` places and routes the 28 devices of the DIV2 fit study (`tests/cases/layout/DIV2.toml`) with a limit of 100 000 conflicts a solve and writes `reports/layout/DIV2.txt`, even when a solve stops, because the record of where it stopped is the figure. A case file may give a start order for each row (a `[start]` table of device names, one a unit, `~` marking a flipped unit). The placer first places that order with the orders held, the router routes it, and an order that does not wire is cut before the search over every order begins from it.
 
 | Step, from `make div2-width` on 2026-12-20 (8 minutes on one core) | Result |
 |---|---|
@@ -190,7 +207,7 @@ DIV2's least width is therefore not proved, and it stays on the pending list.
 
 ### Cases with a known optimum
 
-`tests/cases/layout/` holds small cells whose optimum is worked out from the pitches in each file's comments, and `tests/test_place_route.py` requires that exact optimum of each.
+`tests/cases/layout/` holds cells whose optimum is worked out from the pitches in each file's comments, and `tests/test_place_route.py` requires that exact optimum of each. It also checks that folding costs no width against the flat model on the cases with a device of several fingers.
 
 | Case | Devices | Worked optimum | Measured width, breaks N / P | Access points |
 |---|---|---|---|---|
@@ -199,8 +216,73 @@ DIV2's least width is therefore not proved, and it stays on the pending list.
 | `FOLDED_INV` | drive 2: N 2 fingers, P 4 fingers | 5 sites, no break, 2 a pin | 5 sites, 0 / 0 | A 2, Y 2 |
 | `SPLIT_BUF` | two stages of unequal finger widths | 5 sites, one break a row | 5 sites, 1 / 1 | A 2, Y 2 |
 | `CLOCKED_INV` | clocked inverter, CK on the N row and CKB on the P row, both on the rail side | 4 sites, no break | 4 sites, 0 / 0 | A 2, CK 2, CKB 2, Y 2 |
+| `DELAY_CHAIN` | DLY4's topology, 18 fingers | 11 sites, one break a row | 11 sites, 1 / 1 | A 2, X 2 |
+| `BUF_8` | buffer of drive 8, 30 fingers | 20 sites, no break | 20 sites, 0 / 0 | A 2, X 2 |
+| `CLKBUF_4_DRAW_1` | CLKBUF_4 with MN1 1 x 0.42, MP1 2 x 0.52, MN2 4 x 0.44, MP2 8 x 0.79 um | 12 sites, one break a row | 12 sites, 1 / 1 | A 2, X 2 |
+| `CLKBUF_4_DRAW_2` | CLKBUF_4 with MN1 1 x 0.43, MP1 2 x 0.58, MN2 3 x 0.45, MP2 5 x 0.44 um | 9 sites, one break a row | 9 sites, 1 / 1 | A 2, X 2 |
+| `CLKBUF_4_DRAW_3` | CLKBUF_4 with MN1 1 x 0.44, MP1 2 x 0.85, MN2 3 x 0.43, MP2 5 x 0.72 um | 9 sites, one break a row | 9 sites, 1 / 1 | A 2, X 2 |
 
-The measured figures are from `python -m scant.layout.generate` on each case file on 2026-12-20, on the commit that added this table. The first runs of `NAND2_STACK` and `CLOCKED_INV` missed their optimum, because a met1 run between landings on neighbouring tracks was narrower than the landings and left a notch that the router would not draw, so no net could cross the band on met1. The run is now as wide as a landing.
+The measured figures are from `pytest -s tests/test_place_route.py` on 2026-12-20 on commit 6549424. The first runs of `NAND2_STACK` and `CLOCKED_INV`, on the commit that added them, missed their optimum, because a met1 run between landings on neighbouring tracks was narrower than the landings and left a notch that the router would not draw, so no net could cross the band on met1. The run is now as wide as a landing.
+
+### Layout time
+
+`make layout-bench` lays out the library's placed cells (CLKINV_1, TIEHL and CLKBUF_4) from their sizes files and five cases of `tests/cases/layout/`: `DELAY_CHAIN`, a chain of DLY4's topology (stages 1 and 4 as CLKINV_1, stages 2 and 3 three-high N and P stacks of 0.42 um, 18 fingers), `BUF_8`, a buffer of drive 8 (stage 1 N 2 x 0.42 um and P 4 x 0.71 um, stage 2 N 8 x 0.42 um and P 16 x 0.71 um, 30 fingers), and `CLKBUF_4_DRAW_1` to `_3`, the three size sets of a random width draw of CLKBUF_4 that took 33 to 34 minutes each with the placer and router as they were before the folded units and the start. Each is laid out in a process of its own, one after another, and the bench prints every solve as it ends. It writes the tables below to `build/reports/layout_bench.md`. It fails where a missed budget has no `own:budget:layout_CELL` row on the pending list, where a met budget still has one, and where a case's width is not its worked optimum. The flat model's least width is solved after the timed layout, for comparison only.
+
+The budgets are the plan's, in seconds of placement and routing on one core. These figures are from `taskset -c 7 make layout-bench` on commit 6549424 on 2026-12-20, while other jobs ran on the machine's other cores. Every budget is met.
+
+| Cell or case | Width | Least proved | Flat model | Placements | Routing start | Least wire | Placement | Routing | Whole layout | Budget |
+|---|---|---|---|---|---|---|---|---|---|---|
+| CLKINV_1 | 3 sites | yes | 3 sites | 1 | accepted, wire 2010 | 2010 | 0.0 s | 0.3 s | 0.4 s | 15 s, met |
+| TIEHL | 3 sites | yes | 3 sites | 1 | accepted, wire 2400 | 2400 | 0.0 s | 1.3 s | 1.7 s | 15 s, met |
+| CLKBUF_4 | 11 sites | yes | 11 sites | 1 | accepted, wire 11430 | 11430 | 0.1 s | 8.8 s | 10.7 s | 30 s, met |
+| DELAY_CHAIN | 11 sites | yes | 11 sites | 1 | repaired within 0.92 um | 33340 | 3.7 s | 61.5 s | 69.0 s | 90 s, met |
+| BUF_8 | 20 sites | yes | 20 sites | 1 | accepted, wire 20400 | 19990 | 0.0 s | 30.4 s | 33.9 s | 90 s, met |
+| CLKBUF_4_DRAW_1 | 12 sites | yes | 12 sites | 1 | accepted, wire 9000 | 9000 | 0.0 s | 4.8 s | 5.8 s | 30 s, met |
+| CLKBUF_4_DRAW_2 | 9 sites | yes | 9 sites | 1 | accepted, wire 18210 | 15400 | 0.0 s | 20.8 s | 21.8 s | 30 s, met |
+| CLKBUF_4_DRAW_3 | 9 sites | yes | 9 sites | 1 | accepted, wire 18210 | 15400 | 0.0 s | 22.9 s | 24.1 s | 30 s, met |
+
+The solves of the same run:
+
+| Cell or case | Solve | Status | Time | Branches | Conflicts |
+|---|---|---|---|---|---|
+| CLKINV_1 | placement width | OPTIMAL | 0.01 s | 30 | 2 |
+| CLKINV_1 | placement wire | OPTIMAL | 0.00 s | 15 | 0 |
+| CLKINV_1 | routing access | OPTIMAL | 0.02 s | 7 | 0 |
+| CLKINV_1 | routing wire | OPTIMAL | 0.25 s | 912 | 59 |
+| TIEHL | placement width | OPTIMAL | 0.01 s | 18 | 0 |
+| TIEHL | placement wire | OPTIMAL | 0.01 s | 105 | 52 |
+| TIEHL | routing access | OPTIMAL | 0.06 s | 5 | 0 |
+| TIEHL | routing wire | OPTIMAL | 1.26 s | 10777 | 717 |
+| CLKBUF_4 | placement width | OPTIMAL | 0.03 s | 226 | 19 |
+| CLKBUF_4 | placement breaks | OPTIMAL | 0.01 s | 29 | 0 |
+| CLKBUF_4 | placement wire | OPTIMAL | 0.02 s | 146 | 7 |
+| CLKBUF_4 | routing access | OPTIMAL | 0.38 s | 2 | 0 |
+| CLKBUF_4 | routing wire | OPTIMAL | 8.39 s | 35842 | 357 |
+| DELAY_CHAIN | placement width | OPTIMAL | 0.19 s | 2557 | 27 |
+| DELAY_CHAIN | placement breaks | OPTIMAL | 1.98 s | 20894 | 1822 |
+| DELAY_CHAIN | placement wire | OPTIMAL | 1.50 s | 18004 | 561 |
+| DELAY_CHAIN | routing start repair within 0.46 um | INFEASIBLE | 5.68 s | 18394 | 207 |
+| DELAY_CHAIN | routing start repair within 0.92 um | OPTIMAL | 9.03 s | 24788 | 573 |
+| DELAY_CHAIN | routing wire | OPTIMAL | 46.84 s | 76996 | 1335 |
+| BUF_8 | placement width | OPTIMAL | 0.02 s | 230 | 8 |
+| BUF_8 | placement breaks | OPTIMAL | 0.01 s | 29 | 0 |
+| BUF_8 | placement wire | OPTIMAL | 0.01 s | 97 | 13 |
+| BUF_8 | routing access | OPTIMAL | 0.49 s | 32 | 0 |
+| BUF_8 | routing wire | OPTIMAL | 29.94 s | 69515 | 841 |
+| CLKBUF_4_DRAW_1 | placement width | OPTIMAL | 0.01 s | 76 | 5 |
+| CLKBUF_4_DRAW_1 | placement wire | OPTIMAL | 0.02 s | 242 | 7 |
+| CLKBUF_4_DRAW_1 | routing access | OPTIMAL | 0.14 s | 13 | 0 |
+| CLKBUF_4_DRAW_1 | routing wire | OPTIMAL | 4.66 s | 37315 | 297 |
+| CLKBUF_4_DRAW_2 | placement width | OPTIMAL | 0.01 s | 62 | 0 |
+| CLKBUF_4_DRAW_2 | placement wire | OPTIMAL | 0.02 s | 374 | 8 |
+| CLKBUF_4_DRAW_2 | routing access | OPTIMAL | 0.09 s | 0 | 0 |
+| CLKBUF_4_DRAW_2 | routing wire | OPTIMAL | 20.67 s | 67773 | 1718 |
+| CLKBUF_4_DRAW_3 | placement width | OPTIMAL | 0.01 s | 62 | 0 |
+| CLKBUF_4_DRAW_3 | placement wire | OPTIMAL | 0.02 s | 374 | 8 |
+| CLKBUF_4_DRAW_3 | routing access | OPTIMAL | 0.15 s | 0 | 0 |
+| CLKBUF_4_DRAW_3 | routing wire | OPTIMAL | 22.71 s | 67773 | 1718 |
+
+Every cell and case routes at its first placement, and every width is proved least. The bench's slowest item is DELAY_CHAIN, whose start breaks 24 spacing rules that the model repairs within 0.92 um of them, and whose least wire then takes 47 s to prove. For comparison, CLKBUF_4 took 161 s on one core on the commit before this change (67f7ada, 11 s of placement and the rest routing). With the folded placer but the router before its start and its directed flows, DELAY_CHAIN took 60 s, and BUF_8's access goal took 593 s and its wire goal had not ended 7 minutes later, when the run was stopped.
 
 ## Logical effort
 
@@ -334,19 +416,19 @@ The Liberty files use the kit's units (ns, pF, V, mA, kohm and nW) and its thres
 
 A run that fails stops the characterisation with a message that names the deck, and so do a missing or garbled waveform, a missing figure in the log, an edge that never crosses a threshold, a pin charge of the wrong sign and an output that has not settled to within 1 % of its rail by the end of the run.
 
-These are the figures of CLKINV_1 and CLKBUF_4 at the nominal point (0.12 ns and 6 fF for CLKINV_1, 0.12 ns and 24 fF for CLKBUF_4), from `make characterise` on 2026-12-20 on the commit that added CLKBUF_4, where the router's change to pins with one access point gave CLKINV_1's Y other access points.
+These are the figures of CLKINV_1 and CLKBUF_4 at the nominal point (0.12 ns and 6 fF for CLKINV_1, 0.12 ns and 24 fF for CLKBUF_4), from `make characterise` on 2026-12-20 on a clean clone of commit 6549424, whose router drew other routes of equal wire for CLKINV_1's Y and CLKBUF_4's X.
 
 | Figure | CLKINV_1 at tt_025C_1v80 | CLKINV_1 at ss_100C_1v60 | CLKBUF_4 at tt_025C_1v80 | CLKBUF_4 at ss_100C_1v60 |
 |---|---|---|---|---|
-| Pin capacitance of A, rise / fall | 2.755 / 2.753 fF | 2.696 / 2.696 fF | 2.876 / 2.871 fF | 2.813 / 2.811 fF |
-| Delay, output rise / fall | 97.7 / 87.3 ps | 120.0 / 124.3 ps | 181.4 / 197.8 ps | 273.3 / 280.0 ps |
-| Transition, output rise / fall | 61.7 / 59.6 ps | 78.3 / 84.4 ps | 64.2 / 60.1 ps | 95.6 / 96.6 ps |
-| Energy, output rise / fall | 7.51 / -2.47 fJ | 6.08 / -1.68 fJ | 26.16 / 32.65 fJ | 21.05 / 26.19 fJ |
+| Pin capacitance of A, rise / fall | 2.727 / 2.725 fF | 2.668 / 2.664 fF | 2.876 / 2.871 fF | 2.813 / 2.811 fF |
+| Delay, output rise / fall | 97.6 / 87.2 ps | 119.9 / 124.2 ps | 181.4 / 197.8 ps | 273.3 / 280.0 ps |
+| Transition, output rise / fall | 61.8 / 59.5 ps | 78.3 / 84.4 ps | 64.2 / 60.1 ps | 95.6 / 96.6 ps |
+| Energy, output rise / fall | 7.49 / -2.48 fJ | 6.06 / -1.68 fJ | 26.16 / 32.65 fJ | 21.05 / 26.19 fJ |
 | Leakage, A = 0 / A = 1 | 0.058 / 5.22 pW | 1.67 / 3.34 pW | 20.9 / 5.45 pW | 15.0 / 6.18 pW |
 
-A falling output of CLKINV_1 gives a negative energy because the input's rise returns the charge of the P gates to VPWR. The sum of both edges is the energy of one cycle. At the typical corner CLKINV_1's output rises 12 % slower than it falls at the nominal point, and at the slow corner it falls 4 % slower than it rises. CLKBUF_4 falls 9 % slower than it rises at tt and 2 % slower at ss. Its pin capacitance is 4 % above CLKINV_1's although its first stage has the same devices. The extracted wiring on A and the Miller charge of the first stage's load (stage 2's gates rather than a capacitor) both differ between the two, and they have not been separated. The hand-laid CLKINV_1 that came before the placer gave a pin capacitance 2 % lower (2.699 / 2.696 fF at tt) and delays within 0.3 ps of these, the difference being the li1 that takes A to its second access point (0.23, 0.51).
+A falling output of CLKINV_1 gives a negative energy because the input's rise returns the charge of the P gates to VPWR. The sum of both edges is the energy of one cycle. At the typical corner CLKINV_1's output rises 12 % slower than it falls at the nominal point, and at the slow corner it falls 4 % slower than it rises. CLKBUF_4 falls 9 % slower than it rises at tt and 2 % slower at ss. Its pin capacitance is 5 % above CLKINV_1's although its first stage has the same devices. The extracted wiring on A and the Miller charge of the first stage's load (stage 2's gates rather than a capacitor) both differ between the two, and they have not been separated. The hand-laid CLKINV_1 that came before the placer gave a pin capacitance 1 % lower (2.699 / 2.696 fF at tt) and delays within 0.3 ps of these. The difference lies in the li1 of A, which the placed cell takes to two access points, (0.23, 0.85) and (0.23, 1.19), and which was not measured apart.
 
-Characterisation took 1.4 s for CLKINV_1, 3.1 to 3.8 s for CLKBUF_4 and 0.3 s for TIEHL at each corner, one ngspice process each, in the same run.
+Characterisation took 2.6 to 2.7 s for CLKINV_1, 4.5 to 5.4 s for CLKBUF_4 and 0.9 to 1.1 s for TIEHL at each corner, one ngspice process each, in the same run on 2 cores, while other jobs ran on the machine's other cores.
 
 ### Second method
 
@@ -354,13 +436,13 @@ Characterisation took 1.4 s for CLKINV_1, 3.1 to 3.8 s for CLKBUF_4 and 0.3 s fo
 
 | Figure at tt_025C_1v80 | Bench | Characteriser | Hand |
 |---|---|---|---|
-| Pin capacitance of A, rise | 2.758 fF | 2.754 fF | 3.400 fF |
-| Pin capacitance of A, fall | 2.758 fF | 2.754 fF | 3.400 fF |
-| Energy of Y rising into 40 fF | 8.00 fJ | 7.94 fJ | |
-| Energy of Y falling into 40 fF | -1.76 fJ | -1.80 fJ | |
+| Pin capacitance of A, rise | 2.730 fF | 2.728 fF | 3.372 fF |
+| Pin capacitance of A, fall | 2.730 fF | 2.726 fF | 3.372 fF |
+| Energy of Y rising into 40 fF | 7.97 fJ | 7.91 fJ | |
+| Energy of Y falling into 40 fF | -1.78 fJ | -1.82 fJ | |
 | Supply energy of Y rising, before the load's C V^2 is taken off | 137.6 fJ | | 129.6 fJ (C V^2) |
 
-The test holds the two simulations within 2 % on capacitance and 10 % on energy, and each within 25 % of its hand figure, which catches a factor of 2 or a swapped edge. The simulated capacitance is 0.81 of the hand figure, because the channel charge of a full swing is less than the gate area times the oxide capacitance. These figures are from `pytest tests/test_benches.py` on 2026-12-20 on commit e05f25a, after the router change that came with CLKBUF_4 gave CLKINV_1's Y other access points.
+The test holds the two simulations within 2 % on capacitance and 10 % on energy, and each within 25 % of its hand figure, which catches a factor of 2 or a swapped edge. The simulated capacitance is 0.81 of the hand figure, because the channel charge of a full swing is less than the gate area times the oxide capacitance. These figures are from `pytest -s tests/test_benches.py` on 2026-12-20 on a clean clone of commit 6549424, whose router drew CLKINV_1's Y on another route of equal wire.
 
 ## Kit comparison
 
@@ -369,11 +451,11 @@ The test holds the two simulations within 2 % on capacitance and 10 % on energy,
 | Figure at tt_025C_1v80, ratio to the kit's cell | CLKINV_1 to clkinv_1 | CLKBUF_4 to clkbuf_4 |
 |---|---|---|
 | Area | 0.88 | 1.60 |
-| Pin capacitance of A | 0.86 | 1.25 |
+| Pin capacitance of A | 0.85 | 1.25 |
 | Delay at FO4, output rise / fall | 1.00 / 0.90 | 1.06 / 0.97 |
-| Worst-edge delay at FO4 / at 10 fF | 0.98 / 1.06 | 0.97 / 0.95 |
+| Worst-edge delay at FO4 / at 10 fF | 0.97 / 1.06 | 0.97 / 0.95 |
 | Rise-fall difference at FO4 | 3.12 | 0.52 |
-| Energy at FO4, output rise / fall | 0.84 / 0.97 | 1.24 / 1.21 |
+| Energy at FO4, output rise / fall | 0.83 / 0.98 | 1.24 / 1.21 |
 
 CLKBUF_4's start is 1.6 times clkbuf_4's area and has 1.25 times its clock-pin capacitance, as the plan expected of a start whose stage 2 is balanced with P fingers of 0.71 um, where clkbuf_4's stage 2 has beta 2.4 with P fingers of 1 um. Its worst edge is 3 % faster at FO4 and 5 % faster at 10 fF, its rise and fall are half as far apart (16 against 31 ps at tt), and it draws about 1.2 times the energy per edge. Note that FO4 is four times the cell's own pin capacitance, about 11.5 fF for CLKBUF_4, which is light for a buffer of drive 4. Its Liberty tables run from 4 to 160 fF. Winning back the area and the pin capacitance is the sizing loop's work.
 
@@ -405,7 +487,7 @@ The flow places TAP at both ends of every row and every 14 um between, and fills
 
 Everything is written under `build/block/`. The tools are used where they lie, and every seed is fixed. `make block-report` runs `make block` and copies the timing report and the picture to `reports/block_timing.md` and `doc/block.png`. `signoff/scant.toml` points `[routed]` at `build/block/6_final.odb` and `6_final.gds`, and `signoff run` checks that the block uses every row cell as now drawn and that its GDS passes DRC in KLayout and Magic and LVS.
 
-These are the block's figures from `make block-report` on 2026-12-20, on the commit that gave CLKBUF_4 the branch role. The run time is from the same run.
+These are the block's figures from `make block-report` on 2026-12-20 on a clean clone of commit 6549424. The run time is from an earlier run, on the commit that gave CLKBUF_4 the branch role, and was not measured again.
 
 | Figure | Value |
 |---|---|
@@ -421,10 +503,10 @@ OpenSTA times the tree from CLK to each output against a virtual clock, because 
 
 | Corner | Output edge | Earliest | Latest | Skew |
 |---|---|---|---|---|
-| tt_025C_1v80 | rise | 368.9 ps | 374.8 ps | 5.9 ps |
-| tt_025C_1v80 | fall | 364.9 ps | 370.7 ps | 5.7 ps |
-| ss_100C_1v60 | rise | 572.3 ps | 582.1 ps | 9.8 ps |
-| ss_100C_1v60 | fall | 551.9 ps | 562.4 ps | 10.5 ps |
+| tt_025C_1v80 | rise | 369.2 ps | 376.2 ps | 7.0 ps |
+| tt_025C_1v80 | fall | 365.2 ps | 372.0 ps | 6.9 ps |
+| ss_100C_1v60 | rise | 573.0 ps | 584.2 ps | 11.2 ps |
+| ss_100C_1v60 | fall | 552.2 ps | 564.6 ps | 12.4 ps |
 
 No pin exceeds its Liberty slew or capacitance limit at either corner. The figures are those of `reports/block_timing.md` as committed.
 
@@ -432,12 +514,12 @@ No pin exceeds its Liberty slew or capacitance limit at either corner. The figur
 
 | Stage at tt_025C_1v80 | OpenSTA | ngspice | Ratio |
 |---|---|---|---|
-| root, clk_root falling | 132.3 ps | 128.7 ps | 0.973 |
-| branch_2, clk_branch_2 falling | 173.8 ps | 182.9 ps | 1.052 |
-| leaf_8, CLK_OUT[8] rising | 68.8 ps | 71.8 ps | 1.044 |
-| CLK to CLK_OUT[8] | 374.8 ps | 383.4 ps | 1.023 |
+| root, clk_root falling | 132.6 ps | 129.0 ps | 0.973 |
+| branch_2, clk_branch_2 falling | 173.8 ps | 183.0 ps | 1.053 |
+| leaf_11, CLK_OUT[11] rising | 69.8 ps | 72.9 ps | 1.044 |
+| CLK to CLK_OUT[11] | 376.2 ps | 384.9 ps | 1.023 |
 
-The branch and the leaf come out slower in ngspice because their input is the previous stage's real waveform, whose slow tail switches the next stage later than a straight ramp of the same 20 % to 80 % time, the driver that the Liberty tables were measured with. A one-off run of each of the two stages alone, driven by a straight ramp of OpenSTA's slew at its input (108 ps and 41 ps) into the same load, matched its OpenSTA delay within 0.2 ps (173.9 ps and 68.8 ps). That run is not kept in the test suite. The latest rising and falling arrivals at CLK_OUT[8] differ by only 4.1 ps, so only the sense checks would catch a swapped edge, and the delay bounds alone would not. These figures are from `pytest tests/test_block_delay.py` on 2026-12-20, on the commit that gave CLKBUF_4 the branch role.
+The branch and the leaf come out slower in ngspice because their input is the previous stage's real waveform, whose slow tail switches the next stage later than a straight ramp of the same 20 % to 80 % time, the driver that the Liberty tables were measured with. A one-off run of each of the two stages alone on the layouts of the commit that gave CLKBUF_4 the branch role, driven by a straight ramp of OpenSTA's slew at its input (108 ps and 41 ps) into the same load, matched its OpenSTA delay within 0.2 ps (173.9 ps and 68.8 ps). That run is not kept in the test suite and was not repeated on the present layouts. The latest rising and falling arrivals at tt differ by only 4.2 ps, so only the sense checks would catch a swapped edge, and the delay bounds alone would not. These figures are from `pytest -s tests/test_block_delay.py` on 2026-12-20 on a clean clone of commit 6549424.
 
 ## Sign-off
 

@@ -5,10 +5,10 @@ The tree is timed from CLK to each output CLK_OUT against a virtual clock, at an
 
 | Corner | Output edge | Outputs | Earliest | Latest | Skew |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | rise | 16 | 368.9 ps | 374.8 ps | 5.9 ps |
-| tt_025C_1v80 | fall | 16 | 364.9 ps | 370.7 ps | 5.7 ps |
-| ss_100C_1v60 | rise | 16 | 572.3 ps | 582.1 ps | 9.8 ps |
-| ss_100C_1v60 | fall | 16 | 551.9 ps | 562.4 ps | 10.5 ps |
+| tt_025C_1v80 | rise | 16 | 369.2 ps | 376.2 ps | 7.0 ps |
+| tt_025C_1v80 | fall | 16 | 365.2 ps | 372.0 ps | 6.9 ps |
+| ss_100C_1v60 | rise | 16 | 573.0 ps | 584.2 ps | 11.2 ps |
+| ss_100C_1v60 | fall | 16 | 552.2 ps | 564.6 ps | 12.4 ps |
 
 | Corner | Pins past their Liberty max_transition | Pins past their max_capacitance |
 |---|---|---|
@@ -19,7 +19,7 @@ The tree is timed from CLK to each output CLK_OUT against a virtual clock, at an
 
 ```
 Startpoint: CLK (input port clocked by vclk)
-Endpoint: CLK_OUT[8] (output port clocked by vclk)
+Endpoint: CLK_OUT[11] (output port clocked by vclk)
 Path Group: vclk
 Path Type: max
 
@@ -29,11 +29,11 @@ Fanout      Cap     Slew    Delay     Time   Description
                             0.000    0.000   clock network delay (ideal)
                             0.000    0.000 ^ input external delay
      1    0.004    0.120    0.000    0.000 ^ CLK (in)
-     4    0.014    0.108    0.132    0.132 v root/Y (CLKINV_1)
+     4    0.015    0.109    0.133    0.133 v root/Y (CLKINV_1)
      4    0.013    0.041    0.174    0.306 v branch_2/X (CLKBUF_4)
-     1    0.007    0.062    0.069    0.375 ^ leaf_8/Y (CLKINV_1)
-                   0.062    0.000    0.375 ^ CLK_OUT[8] (out)
-                                     0.375   data arrival time
+     1    0.008    0.064    0.070    0.376 ^ leaf_11/Y (CLKINV_1)
+                   0.064    0.000    0.376 ^ CLK_OUT[11] (out)
+                                     0.376   data arrival time
 
                    0.000    5.000    5.000   clock vclk (rise edge)
                             0.000    5.000   clock network delay (ideal)
@@ -42,9 +42,9 @@ Fanout      Cap     Slew    Delay     Time   Description
                                      5.000   data required time
 ---------------------------------------------------------------------------------
                                      5.000   data required time
-                                    -0.375   data arrival time
+                                    -0.376   data arrival time
 ---------------------------------------------------------------------------------
-                                     4.625   slack (MET)
+                                     4.624   slack (MET)
 
 
 slew and capacitance violations: 0 0
@@ -54,7 +54,7 @@ slew and capacitance violations: 0 0
 
 ```
 Startpoint: CLK (input port clocked by vclk)
-Endpoint: CLK_OUT[8] (output port clocked by vclk)
+Endpoint: CLK_OUT[11] (output port clocked by vclk)
 Path Group: vclk
 Path Type: max
 
@@ -64,11 +64,11 @@ Fanout      Cap     Slew    Delay     Time   Description
                             0.000    0.000   clock network delay (ideal)
                             0.000    0.000 ^ input external delay
      1    0.004    0.120    0.000    0.000 ^ CLK (in)
-     4    0.015    0.179    0.198    0.198 v root/Y (CLKINV_1)
-     4    0.013    0.065    0.279    0.477 v branch_2/X (CLKBUF_4)
-     1    0.008    0.090    0.105    0.582 ^ leaf_8/Y (CLKINV_1)
-                   0.090    0.000    0.582 ^ CLK_OUT[8] (out)
-                                     0.582   data arrival time
+     4    0.015    0.180    0.199    0.199 v root/Y (CLKINV_1)
+     4    0.013    0.064    0.279    0.478 v branch_2/X (CLKBUF_4)
+     1    0.008    0.092    0.106    0.584 ^ leaf_11/Y (CLKINV_1)
+                   0.092    0.000    0.584 ^ CLK_OUT[11] (out)
+                                     0.584   data arrival time
 
                    0.000    5.000    5.000   clock vclk (rise edge)
                             0.000    5.000   clock network delay (ideal)
@@ -77,9 +77,9 @@ Fanout      Cap     Slew    Delay     Time   Description
                                      5.000   data required time
 ---------------------------------------------------------------------------------
                                      5.000   data required time
-                                    -0.582   data arrival time
+                                    -0.584   data arrival time
 ---------------------------------------------------------------------------------
-                                     4.418   slack (MET)
+                                     4.416   slack (MET)
 
 
 slew and capacitance violations: 0 0

@@ -11,7 +11,7 @@ Each library cell is measured beside its nearest cell of the kit, with the libra
 | Loads | FO4 (4 times the cell's larger rise or fall pin capacitance at the corner) and 10 fF on every cell |
 | Netlists | `signoff extract signoff/scant.toml -D mag=build/mag CLKINV_1 sky130_fd_sc_hd__clkinv_1 CLKBUF_4 sky130_fd_sc_hd__clkbuf_4 TIEHL sky130_fd_sc_hd__conb_1` (signoff 1.6c, Magic, capacitance only), the library's cells from their drawn layouts and the kit's from its own layouts |
 | Simulator | ngspice-45, 20 runs of one process and one thread each |
-| Run | `python -m scant.compare` on commit e83852e, 2026-12-20, 5.2 s on 4 cores |
+| Run | `python -m scant.compare` on commit 6549424, 2026-12-20, 6.7 s on 8 cores |
 
 Energy per edge is the energy drawn from the supplies less leakage and, on a rising output, less the load's C V². On a falling output the input's edge couples charge back into VPWR, so that figure can be negative. Rise and fall name the output's edge, except in the pin capacitance, where they name the input's. The worst edge is the slower of the two delays, and the rise-fall difference is their difference without its sign.
 
@@ -20,36 +20,36 @@ Energy per edge is the energy drawn from the supplies less leakage and, on a ris
 | Figure | Corner | CLKINV_1 | sky130_fd_sc_hd__clkinv_1 | Ratio |
 |---|---|---|---|---|
 | Area (um2) | all | 3.284 | 3.754 | 0.88 |
-| A capacitance, rise (fF) | tt_025C_1v80 | 2.755 | 3.211 | 0.86 |
-| A capacitance, rise (fF) | ss_100C_1v60 | 2.696 | 3.152 | 0.86 |
-| A capacitance, fall (fF) | tt_025C_1v80 | 2.753 | 3.211 | 0.86 |
-| A capacitance, fall (fF) | ss_100C_1v60 | 2.696 | 3.155 | 0.85 |
-| FO4 load (fF) | tt_025C_1v80 | 11.02 | 12.85 | 0.86 |
-| FO4 load (fF) | ss_100C_1v60 | 10.79 | 12.62 | 0.85 |
-| A to Y delay, rise, FO4 (ps) | tt_025C_1v80 | 124 | 123.8 | 1.00 |
-| A to Y delay, rise, FO4 (ps) | ss_100C_1v60 | 155.6 | 154.2 | 1.01 |
-| A to Y delay, fall, FO4 (ps) | tt_025C_1v80 | 114.6 | 126.8 | 0.90 |
-| A to Y delay, fall, FO4 (ps) | ss_100C_1v60 | 166.2 | 186.9 | 0.89 |
-| A to Y delay, worst edge, FO4 (ps) | tt_025C_1v80 | 124 | 126.8 | 0.98 |
-| A to Y delay, worst edge, FO4 (ps) | ss_100C_1v60 | 166.2 | 186.9 | 0.89 |
-| A to Y rise-fall difference, FO4 (ps) | tt_025C_1v80 | 9.348 | 2.994 | 3.12 |
-| A to Y rise-fall difference, FO4 (ps) | ss_100C_1v60 | 10.57 | 32.69 | 0.32 |
-| A to Y energy, rise, FO4 (fJ) | tt_025C_1v80 | 7.658 | 9.154 | 0.84 |
-| A to Y energy, rise, FO4 (fJ) | ss_100C_1v60 | 6.179 | 7.376 | 0.84 |
-| A to Y energy, fall, FO4 (fJ) | tt_025C_1v80 | -2.239 | -2.302 | 0.97 |
-| A to Y energy, fall, FO4 (fJ) | ss_100C_1v60 | -1.501 | -1.51 | 0.99 |
-| A to Y delay, rise, 10 fF (ps) | tt_025C_1v80 | 118.6 | 111.4 | 1.07 |
-| A to Y delay, rise, 10 fF (ps) | ss_100C_1v60 | 149.8 | 138.1 | 1.08 |
-| A to Y delay, fall, 10 fF (ps) | tt_025C_1v80 | 109.3 | 111.9 | 0.98 |
-| A to Y delay, fall, 10 fF (ps) | ss_100C_1v60 | 159.4 | 164 | 0.97 |
+| A capacitance, rise (fF) | tt_025C_1v80 | 2.727 | 3.211 | 0.85 |
+| A capacitance, rise (fF) | ss_100C_1v60 | 2.668 | 3.152 | 0.85 |
+| A capacitance, fall (fF) | tt_025C_1v80 | 2.725 | 3.211 | 0.85 |
+| A capacitance, fall (fF) | ss_100C_1v60 | 2.664 | 3.155 | 0.84 |
+| FO4 load (fF) | tt_025C_1v80 | 10.91 | 12.85 | 0.85 |
+| FO4 load (fF) | ss_100C_1v60 | 10.67 | 12.62 | 0.85 |
+| A to Y delay, rise, FO4 (ps) | tt_025C_1v80 | 123.3 | 123.8 | 1.00 |
+| A to Y delay, rise, FO4 (ps) | ss_100C_1v60 | 154.6 | 154.2 | 1.00 |
+| A to Y delay, fall, FO4 (ps) | tt_025C_1v80 | 113.9 | 126.8 | 0.90 |
+| A to Y delay, fall, FO4 (ps) | ss_100C_1v60 | 165 | 186.9 | 0.88 |
+| A to Y delay, worst edge, FO4 (ps) | tt_025C_1v80 | 123.3 | 126.8 | 0.97 |
+| A to Y delay, worst edge, FO4 (ps) | ss_100C_1v60 | 165 | 186.9 | 0.88 |
+| A to Y rise-fall difference, FO4 (ps) | tt_025C_1v80 | 9.342 | 2.994 | 3.12 |
+| A to Y rise-fall difference, FO4 (ps) | ss_100C_1v60 | 10.4 | 32.69 | 0.32 |
+| A to Y energy, rise, FO4 (fJ) | tt_025C_1v80 | 7.635 | 9.154 | 0.83 |
+| A to Y energy, rise, FO4 (fJ) | ss_100C_1v60 | 6.155 | 7.376 | 0.83 |
+| A to Y energy, fall, FO4 (fJ) | tt_025C_1v80 | -2.246 | -2.302 | 0.98 |
+| A to Y energy, fall, FO4 (fJ) | ss_100C_1v60 | -1.512 | -1.51 | 1.00 |
+| A to Y delay, rise, 10 fF (ps) | tt_025C_1v80 | 118.6 | 111.4 | 1.06 |
+| A to Y delay, rise, 10 fF (ps) | ss_100C_1v60 | 149.7 | 138.1 | 1.08 |
+| A to Y delay, fall, 10 fF (ps) | tt_025C_1v80 | 109.2 | 111.9 | 0.98 |
+| A to Y delay, fall, 10 fF (ps) | ss_100C_1v60 | 159.2 | 164 | 0.97 |
 | A to Y delay, worst edge, 10 fF (ps) | tt_025C_1v80 | 118.6 | 111.9 | 1.06 |
-| A to Y delay, worst edge, 10 fF (ps) | ss_100C_1v60 | 159.4 | 164 | 0.97 |
-| A to Y rise-fall difference, 10 fF (ps) | tt_025C_1v80 | 9.336 | 0.5876 | 15.89 |
-| A to Y rise-fall difference, 10 fF (ps) | ss_100C_1v60 | 9.567 | 25.93 | 0.37 |
-| A to Y energy, rise, 10 fF (fJ) | tt_025C_1v80 | 7.636 | 9.087 | 0.84 |
-| A to Y energy, rise, 10 fF (fJ) | ss_100C_1v60 | 6.167 | 7.338 | 0.84 |
-| A to Y energy, fall, 10 fF (fJ) | tt_025C_1v80 | -2.274 | -2.421 | 0.94 |
-| A to Y energy, fall, 10 fF (fJ) | ss_100C_1v60 | -1.523 | -1.593 | 0.96 |
+| A to Y delay, worst edge, 10 fF (ps) | ss_100C_1v60 | 159.2 | 164 | 0.97 |
+| A to Y rise-fall difference, 10 fF (ps) | tt_025C_1v80 | 9.358 | 0.5876 | 15.93 |
+| A to Y rise-fall difference, 10 fF (ps) | ss_100C_1v60 | 9.522 | 25.93 | 0.37 |
+| A to Y energy, rise, 10 fF (fJ) | tt_025C_1v80 | 7.616 | 9.087 | 0.84 |
+| A to Y energy, rise, 10 fF (fJ) | ss_100C_1v60 | 6.146 | 7.338 | 0.84 |
+| A to Y energy, fall, 10 fF (fJ) | tt_025C_1v80 | -2.281 | -2.421 | 0.94 |
+| A to Y energy, fall, 10 fF (fJ) | ss_100C_1v60 | -1.528 | -1.593 | 0.96 |
 | Leakage, !A (pW) | tt_025C_1v80 | 0.0585 | 0.0586 | 1.00 |
 | Leakage, !A (pW) | ss_100C_1v60 | 1.669 | 1.669 | 1.00 |
 | Leakage, A (pW) | tt_025C_1v80 | 5.215 | 5.304 | 0.98 |
@@ -73,10 +73,10 @@ Energy per edge is the energy drawn from the supplies less leakage and, on a ris
 | A to X delay, worst edge, FO4 (ps) | tt_025C_1v80 | 177.2 | 182.9 | 0.97 |
 | A to X delay, worst edge, FO4 (ps) | ss_100C_1v60 | 246.5 | 252.1 | 0.98 |
 | A to X rise-fall difference, FO4 (ps) | tt_025C_1v80 | 16.02 | 31.08 | 0.52 |
-| A to X rise-fall difference, FO4 (ps) | ss_100C_1v60 | 4.369 | 26.74 | 0.16 |
+| A to X rise-fall difference, FO4 (ps) | ss_100C_1v60 | 4.37 | 26.74 | 0.16 |
 | A to X energy, rise, FO4 (fJ) | tt_025C_1v80 | 25.58 | 20.6 | 1.24 |
 | A to X energy, rise, FO4 (fJ) | ss_100C_1v60 | 20.58 | 16.83 | 1.22 |
-| A to X energy, fall, FO4 (fJ) | tt_025C_1v80 | 31.73 | 26.32 | 1.21 |
+| A to X energy, fall, FO4 (fJ) | tt_025C_1v80 | 31.74 | 26.32 | 1.21 |
 | A to X energy, fall, FO4 (fJ) | ss_100C_1v60 | 25.38 | 21.04 | 1.21 |
 | A to X delay, rise, 10 fF (ps) | tt_025C_1v80 | 158.5 | 153.5 | 1.03 |
 | A to X delay, rise, 10 fF (ps) | ss_100C_1v60 | 238.6 | 228.4 | 1.04 |
@@ -85,7 +85,7 @@ Energy per edge is the energy drawn from the supplies less leakage and, on a ris
 | A to X delay, worst edge, 10 fF (ps) | tt_025C_1v80 | 174.4 | 184.5 | 0.95 |
 | A to X delay, worst edge, 10 fF (ps) | ss_100C_1v60 | 242.8 | 255 | 0.95 |
 | A to X rise-fall difference, 10 fF (ps) | tt_025C_1v80 | 15.97 | 30.93 | 0.52 |
-| A to X rise-fall difference, 10 fF (ps) | ss_100C_1v60 | 4.215 | 26.61 | 0.16 |
+| A to X rise-fall difference, 10 fF (ps) | ss_100C_1v60 | 4.217 | 26.61 | 0.16 |
 | A to X energy, rise, 10 fF (fJ) | tt_025C_1v80 | 25.48 | 20.66 | 1.23 |
 | A to X energy, rise, 10 fF (fJ) | ss_100C_1v60 | 20.52 | 16.88 | 1.22 |
 | A to X energy, fall, 10 fF (fJ) | tt_025C_1v80 | 31.59 | 26.39 | 1.20 |
