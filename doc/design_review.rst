@@ -38,10 +38,10 @@ Rows of the design review
        ``test_widest_p_finger_from_well_and_psdm``,
        ``test_narrowest_fingers_from_the_kits_model_bins``) and ``signoff
        run`` drc on TIEHL, which is drawn at the least fingers (N 0.42 um,
-       P 0.42 um). ``make widest`` draws CLKINV_1 (with two P fingers) and
-       TIEHL at the widest fingers on the 0.01 um sizes grid (N 0.45 um,
-       P 0.86 um) and runs ``signoff run`` drc, abutment, lvs, lef and logic
-       on them.
+       P 0.42 um). ``make widest`` draws CLKINV_1 (with two P fingers), TIEHL
+       and CLKBUF_4 at the widest fingers on the 0.01 um sizes grid (N
+       0.45 um, P 0.86 um) and runs ``signoff run`` drc, abutment, lvs, lef
+       and logic on them.
    * - R2
      - serious
      - A total width cannot always be split into legal fingers. One N finger
@@ -411,8 +411,8 @@ ss. Its rows go in here as the cell that each one concerns is built.
      - ``scant.start`` writes CLKBUF_4's start as MP1 2 x 0.71 um and MP2
        8 x 0.71 um (``tests/test_start.py``). The placer and router prove
        11 sites, the least that the placement model allows, with no break
-       (``reports/layout/CLKBUF_4.txt``, held equal to a fresh run by
-       ``tests/test_solve.py``). ``make compare`` measures 1.60 times
+       (``reports/layout/CLKBUF_4.txt``, held equal to the record of
+       ``make library`` by ``tests/test_solve.py``). ``make compare`` measures 1.60 times
        clkbuf_4's area.
 
 Rows of the layout review

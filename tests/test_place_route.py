@@ -212,3 +212,19 @@ def test_least_islands_of_worked_rows(row, islands_wanted):
 def test_two_widths_are_two_islands_in_either_order():
     narrow, wide = place.Unit("MA", "p", "g", "Y", "VPWR", 420, 1), place.Unit("MB", "p", "g", "Y", "VPWR", 710, 1)
     assert place.least_islands([narrow, wide]) == place.least_islands([wide, narrow]) == 2
+
+
+@pytest.mark.parametrize("fingers", [1, 2, 3, 4, 5])
+def test_reach_of_a_unit_is_where_its_fingers_put_each_net(fingers):
+    unit = place.Unit("M", "n", "g", "D", "S", 420, fingers)
+    for flipped in (False, True):
+        # the columns that the unit's fingers give, finger k flipped every other time, as the extraction lays them
+        columns = {}
+        for k in range(fingers):
+            left, right = unit.finger().ends(flipped != (k % 2 == 1))
+            gate = k * t.CONTACTED_PITCH
+            columns.setdefault(left, []).append(gate - t.CONTACT_TO_GATE)
+            columns.setdefault(right, []).append(gate + t.CONTACT_TO_GATE)
+        for net in ("D", "S"):
+            expected = (min(columns[net]), max(columns[net]))
+            assert unit.reach(net)[flipped] == expected, (fingers, flipped, net)

@@ -40,15 +40,9 @@ class Finger:
 
 
 @dataclasses.dataclass(frozen=True)
-class Unit:
+class Unit(Finger):
     """The fingers of one device side by side, alternating drain and source, so that they share every inner column."""
 
-    device: str
-    kind: str
-    gate: str
-    drain: str
-    source: str
-    width: int
     fingers: int
 
     @property
@@ -66,9 +60,11 @@ class Unit:
 
     def reach(self, net):
         """(first, last) offset from the first gate of the columns of net, for the unit unflipped and flipped."""
-        even = (-t.CONTACT_TO_GATE, t.CONTACTED_PITCH * (self.fingers // 2) - t.CONTACT_TO_GATE)
-        odd = (t.CONTACT_TO_GATE, t.CONTACTED_PITCH * ((self.fingers - 1) // 2) + t.CONTACT_TO_GATE)
-        # the left end, column 0, is the drain unless the unit is flipped
+        # column k lies k contacted pitches past the first contact, and the even ones hold the left end's net
+        column = lambda k: t.CONTACTED_PITCH * k - t.CONTACT_TO_GATE
+        even = (column(0), column(2 * (self.fingers // 2)))
+        odd = (column(1), column(2 * ((self.fingers - 1) // 2) + 1))
+        # the left end is the drain unless the unit is flipped
         return (even, odd) if net == self.drain else (odd, even)
 
 

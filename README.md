@@ -56,6 +56,8 @@ You need these tools on PATH: Magic, Netgen, ngspice 45, KLayout, Icarus Verilog
 
 Generators write only under `build/`. When you change a sizes file or a topology, run `make views` and commit the views it changes. The sign-off's `rebuilt` check compares each committed view with the one just built, so a view you forget to copy fails it. To build a few cells, or from other sizes files, run `.venv/bin/python -m scant.build [--sizes DIR] [--jobs N] [CELL ...]`. It prints each placement and routing solve as it ends, with its time, branches and conflicts, so that a layout that runs for minutes shows its progress.
 
+The widest set of `make widest` is CLKINV_1, TIEHL and CLKBUF_4 (`tests/cases/widest/`). Each is drawn with N fingers of 0.45 um and P fingers of 0.86 um, the widest on the 0.01 um sizes grid under the template's limits of 0.45 and 0.865 um, so each reaches N + P = 1.31 of the 1.315 um that a column with a contact in the band allows. CLKINV_1 reaches them with its two P fingers folded about a shared contact, TIEHL with single fingers whose gates reach the band from opposite rows, and CLKBUF_4 with folded units of 2, 4 and 8 fingers and VPWR shared between its stages. The library's TIEHL is drawn at the least fingers (N 0.42 um, P 0.42 um), so the two sets together reach both ends of both limits. FILL_1, FILL_2 and TAP have no devices, and the widest set takes them from the library as they are.
+
 A cell's widths are in `cells/sizes/CELL.toml`, one table per device with its finger count and the width of one finger in um, on a 0.01 um grid:
 
 ```
