@@ -340,8 +340,8 @@ the first cells, D5 to D9 from a review of the changed plan.
        from it on its extracted netlist and commits ``cells/sizes/mu.toml``,
        which ``scant.start`` reads, and ``tests/test_fit.py`` fits it again
        and requires the committed value. The same file's balance check of an
-       inverter at beta = mu at FO4 misses (rise 88.28 ps, fall 73.07 ps,
-       20.8 % apart against 5 %), so it is a listed expected miss and
+       inverter at beta = mu at FO4 misses (rise 87.76 ps, fall 72.54 ps,
+       21.0 % apart against 5 %), so it is a listed expected miss and
        ``own:spec:mu_balance`` on the pending list.
 
 Cases from the second review of the plan

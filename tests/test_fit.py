@@ -182,7 +182,7 @@ def test_committed_mu_matches_a_fresh_fit(monkeypatch):
 
 # Only the assertion is the expected miss, so a run that crashes still fails.
 @pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="the inverter at beta = mu (P 2 x 0.71 um) rises in 88.28 ps and falls in 73.07 ps at FO4 at tt, 20.8 % apart")
+                   reason="the inverter at beta = mu (P 2 x 0.71 um) rises in 87.76 ps and falls in 72.54 ps at FO4 at tt, 21.0 % apart")
 def test_inverter_at_the_committed_mu_balances(monkeypatch):
     monkeypatch.chdir(ROOT)
     mu = fit.read_mu(COMMITTED)
