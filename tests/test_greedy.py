@@ -27,7 +27,7 @@ def placed_case(name):
 def test_start_route_of_a_cell_is_accepted_by_the_model(name):
     placement, pins = placed_cell(name)
     model = route.Model(placement, pins)
-    held, tried, note = route.warm(model, CONFLICTS)
+    held, tried, note, unroutable = route.warm(model, CONFLICTS)
     print(f"{name}: {note}")
     assert held is not None and held.status == "OPTIMAL" and "the model accepts" in note
     assert held.objective == 0
@@ -55,38 +55,38 @@ def test_first_pass_that_breaks_rules_is_repaired():
     begun = greedy.start(model)
     print(begun.line())
     assert begun.first > 0 and begun.passes > 1 and not begun.broken
-    held, tried, note = route.warm(model, CONFLICTS)
+    held, tried, note, unroutable = route.warm(model, CONFLICTS)
     print(note)
     assert held is not None and held.status == "OPTIMAL"
 
 
 def test_crowded_cell_with_no_route_ends_infeasible():
-    # five pins on four fingers in three sites
-    devices = [Device("MN0", "n", "D", "B", "F", 1, 420), Device("MN1", "n", "E", "C", "D", 1, 420),
-               Device("MP0", "p", "D", "C", "VPWR", 1, 420), Device("MP1", "p", "C", "B", "VPWR", 1, 420)]
-    pins = ["B", "C", "D", "E", "F"]
+    # four pins on four fingers, three of them N, in five sites, from the random draw of cells that do not route
+    devices = [Device("M0", "n", "F", "C", "VGND", 1, 420), Device("M1", "n", "A", "C", "VGND", 1, 420),
+               Device("M2", "n", "D", "A", "VGND", 1, 420), Device("M3", "p", "F", "D", "VPWR", 1, 420)]
+    pins = ["A", "C", "D", "F"]
     placement = place.place("CROWD", devices, pins)
     routed, runs = route.route(placement, pins)
     for run in runs:
         print(f"{placement.sites} sites, {run.what}: {run.line()}")
-    assert placement.sites == 3 and routed is None
-    # the repairs round the broken rules find nothing either, and the search from scratch proves it
-    assert runs[-1].status == "INFEASIBLE" and runs[-1].what == "routing access"
-    assert "so the search starts without a hint" in runs[-1].note
-    assert all(run.what.startswith("routing start repair") and run.status == "INFEASIBLE" for run in runs[:-1])
+    assert routed is None and runs[-1].status == "INFEASIBLE"
+    # the repair's window held nothing, so the model itself has no route, and a search from scratch agrees
+    assert runs[-1].what.startswith("routing start repair") and "with nothing held, has no route" in runs[-1].note
+    scratch, again = route.route(placement, pins, start=False)
+    assert scratch is None and again[-1].status == "INFEASIBLE" and again[-1].what == "routing access"
 
 
 def test_start_that_still_breaks_rules_is_repaired_by_the_model_round_them():
     # a cell of the random draw whose start keeps breaking the keep-clear rule round access points
-    devices = [Device("M0", "n", "E", "C", "VGND", 1, 420), Device("M1", "p", "D", "B", "C", 1, 420),
-               Device("M2", "p", "F", "C", "D", 1, 420)]
-    pins = ["B", "C", "D", "E", "F"]
+    devices = [Device("M0", "n", "F", "D", "VGND", 1, 420), Device("M1", "p", "C", "B", "F", 1, 420),
+               Device("M2", "p", "D", "A", "VPWR", 1, 420), Device("M3", "p", "C", "D", "VPWR", 1, 420)]
+    pins = ["A", "B", "C", "D", "F"]
     placement = place.place("REPAIR", devices, pins)
     model = route.Model(placement, pins)
     begun = greedy.start(model)
     print(begun.line())
     assert begun.broken
-    held, tried, note = route.warm(model, CONFLICTS)
+    held, tried, note, unroutable = route.warm(model, CONFLICTS)
     print(note, [run.line() for run in tried])
     assert held is not None and held.status == "OPTIMAL" and "repaired by the model within 0.46 um" in note
     _, started = route.route(placement, pins)

@@ -273,14 +273,16 @@ class Model:
                     for end in (0, 1):
                         offset = plain[end] + (flipped[end] - plain[end]) * self.flipped[key]
                         terminals.setdefault(net, []).append((self.x[key] + offset, None))
-        # A pad sits anywhere in its group, and its x in the model only bounds where the longest-path pass may put it,
-        # so the estimate takes the gates that the pads join. With the pads in it, every solution came in a range of
-        # equal ones a nanometre apart, and the proof of the least estimate searched them all.
+        # The longest-path pass puts each pad at the least x that its group allows, near the group's left end, so the
+        # estimate takes the gates that the pads join and the left end of each group, not the pad's own x. With the
+        # pads' x in it, every solution came in a range of equal ones a nanometre apart, and the proof of the least
+        # estimate searched them all.
         for net, members in gates.items():
             if net not in RAILS:
                 for key in members:
                     span = self.rows[key[0]][key[1]].span
                     terminals.setdefault(net, []).extend([(self.x[key], None), (self.x[key] + span, None)])
+                terminals[net].extend((low, present) for present, x, low, high in self.groups[net])
         for net, points in sorted(terminals.items()):
             low, high = model.new_int_var(0, top, f"lo_{net}"), model.new_int_var(0, top, f"hi_{net}")
             for x, present in points:

@@ -391,10 +391,12 @@ class Model:
 
 def warm(model, conflicts):
     """Hold the start route in a copy of the model and solve that for the access goal; where the model accepts it,
-    its whole assignment hints the model: (run of the accepted solve or None, runs of every held solve, note).
+    its whole assignment hints the model: (run of the accepted solve or None, runs of every held solve, note, whether
+    a window that held nothing proved the placement unroutable).
 
     Where the start still breaks rules, the copy frees every literal within a window round them and holds the rest,
-    the window growing until the model finds a route there.
+    the window growing until the model finds a route there. A window that holds nothing is the whole model, so no
+    larger one is tried, and where it finds no route the placement is unroutable.
     """
     begun = greedy.start(model)
     windows, elements, tried, stopped = repair_windows(model, begun.broken), model.grid.elements, [], ""
@@ -402,13 +404,16 @@ def warm(model, conflicts):
         held = model.model.clone()
         spans = [(low - margin, high + margin) for low, high in windows] if margin is not None else []
         free = lambda low, high: any(low <= right and high >= left for left, right in spans)
+        holds = 0
         for key, literal in model.use.items():
             box = elements[key[1]].box
             if not free(box[0], box[2]):
                 held.add(literal == int(key in begun.used))
+                holds += 1
         for key, literal in model.access.items():
             if not free(key[1][0], key[1][0]):
                 held.add(literal == int(key in begun.access))
+                holds += 1
         access = model.goals[0][1]
         if not isinstance(access, int):
             held.minimize(access)
@@ -419,18 +424,20 @@ def warm(model, conflicts):
             stopped += f"; the {what} stopped at its limit"
             continue
         tried.append(run)
+        if run.status == "INFEASIBLE" and margin is not None and not holds:
+            return None, tried, f"{begun.line()}, and the model, with nothing held, has no route{stopped}", True
         if run.status == "INFEASIBLE":
             continue
         model.model.clear_hints()
         model.model.proto.solution_hint.vars.extend(range(len(model.model.proto.variables)))
         model.model.proto.solution_hint.values.extend(solver.response_proto.solution)
         if margin is None:
-            return run, tried, f"{begun.line()}, which the model accepts and takes as its whole hint"
+            return run, tried, f"{begun.line()}, which the model accepts and takes as its whole hint", False
         return run, tried, (f"{begun.line()}, repaired by the model within {margin / 1000:g} um of them{stopped}, "
-                            f"whose route is the whole hint")
+                            f"whose route is the whole hint"), False
     if begun.broken:
-        return None, tried, f"{begun.line()}, which the model could not repair round them{stopped}, so the search starts without a hint"
-    return None, tried, f"{begun.line()}, which the model refuses{stopped}, so the search starts without a hint"
+        return None, tried, f"{begun.line()}, which the model could not repair round them{stopped}, so the search starts without a hint", False
+    return None, tried, f"{begun.line()}, which the model refuses{stopped}, so the search starts without a hint", False
 
 
 def repair_windows(model, broken):
@@ -454,9 +461,11 @@ def route(placement, ports, conflicts=CONFLICTS, start=True):
     """
     name = placement.name
     model = Model(placement, ports)
-    held, tried, note = warm(model, conflicts) if start else (None, [], "")
-    # the held solves that the model refused or that led nowhere stay in the record
-    before = [run for run in tried if run is not held]
+    held, tried, note, unroutable = warm(model, conflicts) if start else (None, [], "", False)
+    if unroutable:
+        return None, tried[:-1] + [dataclasses.replace(tried[-1], note=note)]
+    # the held solves stay in the record, and the accepted one stands in for the access goal where it meets its least
+    before = [run for run in tried if run is not held or held.objective]
     access = model.goals[0][1]
     if held is not None and held.objective == 0 and not isinstance(access, int):
         # no pin of the start lacks a second access point, which is the access goal's least, so that goal is not searched
