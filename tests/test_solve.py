@@ -351,3 +351,11 @@ def test_access_point_may_be_fed_from_a_contact_that_is_not_the_nets_first():
     assert first[1] == "n"
     # beside X's P contact at 1.56 um, which li1 can't join to the N row across the band
     assert access_only(placed, ["A", "X"], "X", [(1610, 1870)]) == ("OPTIMAL", 1)
+
+
+@pytest.mark.parametrize("text", ['unfolded = "MP"\n', 'unfolded = [1]\n'])
+def test_garbled_unfolded_list_is_refused(tmp_path, text):
+    case = tmp_path / "INV.toml"
+    case.write_text(text)
+    with pytest.raises(LayoutError, match=r"INV: case file .*unfolded = .* is not a list of device names"):
+        generate.read_unfolded(case)

@@ -120,7 +120,7 @@ Every unit takes a slot in its row (N below the band, P above) and an orientatio
 
 In the gate-contact band every gate of either row has poly, so each unit joins one pad of its net by a poly strap, and the model chooses which units share a pad. A pad and the gates it joins form a group whose strap spans them, and the groups keep poly.2 to each other across both rows. This holds 0.36 um between gates of different nets, 0.42 um from a pad to other poly and 0.48 um between pads of different nets. A pad may sit off its gates.
 
-The model minimises three goals in turn, each proved optimal before the next is minimised with the ones before it held: the width in sites, then the number of breaks, then a wire estimate (the x span of each routed net's diffusion columns and gates, plus the extent of each row, so that a shared diffusion is not stretched). The estimate leaves the pads out, because a pad may sit anywhere in its group and the longest-path pass places it anyway. With the pads in it, the proof of the least estimate searched ranges of equal placements a nanometre apart. In a `make layout-bench` run with the pads in the estimate, DELAY_CHAIN spent 17.6 s of its 19.4 s placement on that goal. The x of every column is then found by a longest-path pass over the solution's orders: the pitch between row neighbours, the band pitches between every item of neighbouring groups, and one offset for N and P gates of a group that the solution lines up. Any width left inside the last site moves the columns right, up to 0.04 um, so that the first contact sits at 0.30 um where a net crosses the band at the cell edge.
+The model minimises three goals in turn, each proved optimal before the next is minimised with the ones before it held: the width in sites, then the number of breaks, then a wire estimate (the x span of each routed net's diffusion columns, its gates and the left end of each of its pad groups, plus the extent of each row, so that a shared diffusion is not stretched). The longest-path pass puts every pad at the least x that its group allows, near the group's left end, so the estimate takes that end and not the pad's own x in the model. With the pads' x in it, the proof of the least estimate searched ranges of equal placements a nanometre apart, and in a `make layout-bench` run DELAY_CHAIN spent 17.6 s of its 19.4 s placement on that goal. Without the groups' left ends, the estimate could not tell BUF_8 from its mirror image, whose pad for an lies at the far end of stage 2, 7 um from an's contacts, and whose start route was 38 530 long against 20 400. The x of every column is then found by a longest-path pass over the solution's orders: the pitch between row neighbours, the band pitches between every item of neighbouring groups, and one offset for N and P gates of a group that the solution lines up. Any width left inside the last site moves the columns right, up to 0.04 um, so that the first contact sits at 0.30 um where a net crosses the band at the cell edge.
 
 Two bounds hold for every order, and the model states them so that its linear relaxation sees them, because the relaxation of a circuit can close sub-tours. The units of one width form a trail through their nets, each unit an edge between its end nets (an even unit is a loop), so a row has at least one island a width, and at least half as many as the nets of odd degree among that width's units. And a net can be shared at most half as many times as there are unit ends that can lie on it. With them the relaxation proves the least width at once, and the width goal searches upwards from that bound (CP-SAT's `use_objective_lb_search`), where the default search began at the start placement and improved it one site at a time. `tests/test_place_route.py` checks both bounds against every order of every row of one to three units on three nets, two widths and one or two fingers.
 
@@ -144,7 +144,7 @@ Every edge and mcon of a net has a forward and a backward literal, at most one o
 
 The router begins from a route of its own (`scant.layout.greedy`). It routes net by net with shortest paths on the model's own grid and costs, growing each tree one terminal at a time, and repairs the rules that this first pass breaks by negotiation: every pass raises the price of each rule still broken, and a rule that stays broken costs more on every later pass. It keeps the rules that the model keeps (the spacing pairs, the notches, the keep-clear round access points and the lone nodes) and gives each pin two access points where it can. A legal start is then shortened by routing each net, and each pair of nets, again against the others. The passes are counted (at most 30, ending after 5 without progress), never timed.
 
-The model then holds every use and access literal at the start's values and solves that copy for the access goal. Where the model accepts the start, the copy's whole assignment is the hint of the searches. Where the start still breaks rules, the copy frees every literal within 0.46 um of what the broken rules name and holds the rest, and then within 0.92 and 1.84 um, until the model finds a route there. Where neither works, the search begins without a hint. A start that leaves no pin short of a second access point meets the access goal's least, 0, and that goal is not searched again. The report's `routing access` or `routing start repair` line says which of these happened. Either way the answer is the one that CP-SAT proves OPTIMAL or INFEASIBLE, and the start only changes where its search begins.
+The model then holds every use and access literal at the start's values and solves that copy for the access goal. Where the model accepts the start, the copy's whole assignment is the hint of the searches. Where the start still breaks rules, the copy frees every literal within 0.46 um of what the broken rules name and holds the rest, and then within 0.92 and 1.84 um, until the model finds a route there. A window that holds nothing is the whole model, so no larger one is tried, and where it finds no route the placement is proved unroutable by that solve. Where no window works, the search begins without a hint. A start that leaves no pin short of a second access point meets the access goal's least, 0, and that goal is not searched again. The report's `routing access` or `routing start repair` line says which of these happened. Either way the answer is the one that CP-SAT proves OPTIMAL or INFEASIBLE, and the start only changes where its search begins.
 
 The start's wire against the least that CP-SAT proves, from the `make layout-bench` run of the Layout time section:
 
@@ -168,7 +168,7 @@ When the router proves a placement unroutable, it routes the same columns once m
 
 Every solve runs on one worker with seed 1 and stops after a count of conflicts (100 000 by default, `--conflicts` of `scant.build`). CP-SAT offers no limit on search branches, so its conflict count is the limit, and the report gives the branches beside it. Both models use CP-SAT's full linear relaxation (linearization level 2), which bounds the width of a large cell and the wire of a routing far sooner than the default. The placer's width goal searches upwards from its bound (`use_objective_lb_search`), and the router skips CP-SAT's probing in presolve (`cp_model_probing_level = 0`), which proved CLKBUF_4's least wire from the start's hint in 6.6 s where probing took 9.1 s. Neither changes what a conflict is, because both run the same search and presolve counts no conflicts. `optimize_with_lb_tree_search` was not taken: it proved CLKBUF_4's wire in 139 conflicts against 404, but each of its conflicts carries a tree of linear programs, and it took 17.9 s against 9.1 s.
 
-The limit of 100 000 conflicts bounds the work of one solve. The most that a solve of the layout bench needs is about 2 000 (see Layout time), so the limit leaves a margin of 50, and at the slowest rate the bench measures, about 20 conflicts a second on BUF_8's routing, it stops a solve within about 90 minutes on one core. `make div2-width` uses the same limit. A solve that ends anything but OPTIMAL or INFEASIBLE stops the build with the cell's name and the limit, and nothing of the cell is written.
+The limit of 100 000 conflicts bounds the work of one solve. The most that a solve of the layout bench needs is about 2 000 (see Layout time), so the limit leaves a margin of 50, and at the slowest rate the bench measures, about 28 conflicts a second on the routing of DELAY_CHAIN and BUF_8, it stops a solve within about an hour on one core. Under the width goal's upward search the count that CP-SAT reports can pass the limit: DIV2's width goal stopped with 191 231 conflicts counted against a limit of 100 000, so there the limit bounded the work at about twice its value. `make div2-width` uses the same limit. A solve that ends anything but OPTIMAL or INFEASIBLE stops the build with the cell's name and the limit, and nothing of the cell is written.
 
 `scant.build` writes each placed cell's record to `build/reports/layout/CELL.txt`, and `make views` copies it into `reports/layout/`. It names the placement model, gives the width and whether it is proved least, the placements tried, the breaks, every solve with its model size, branches, conflicts and objective (with a note where the routing began from a start), each pin's access points and the order of each row. The solve times are left out, because they are not repeatable, and `scant.build` prints them instead as each solve ends.
 
