@@ -336,7 +336,7 @@ the first cells, D5 to D9 from a review of the changed plan.
        0.84 um, one finger each) and committed.
      - ``tests/cases/bootstrap/CLKINV_1.toml`` holds the bootstrap sizes.
        ``make bootstrap`` draws it and runs ``signoff run`` drc, abutment,
-       lvs, lef and logic on it, and all pass. ``make mu`` fits mu = 3.368
+       lvs, lef and logic on it, and all pass. ``make mu`` fits mu = 3.364
        from it on its extracted netlist and commits ``cells/sizes/mu.toml``,
        which ``scant.start`` reads, and ``tests/test_fit.py`` fits it again
        and requires the committed value. The same file's balance check of an

@@ -366,12 +366,12 @@ The fit is then checked by an inverter at beta = mu, with N 0.42 um in one finge
 
 | Figure at tt_025C_1v80 | Rise | Fall |
 |---|---|---|
-| Bootstrap inverter into 5 fF | 77.44 ps | 55.57 ps |
-| Bootstrap inverter into 20 fF | 209.26 ps | 133.84 ps |
-| Slope over load | 8.788 ps/fF | 5.218 ps/fF |
+| Bootstrap inverter into 5 fF | 78.57 ps | 56.52 ps |
+| Bootstrap inverter into 20 fF | 210.38 ps | 134.88 ps |
+| Slope over load | 8.788 ps/fF | 5.225 ps/fF |
 | Inverter at beta = mu (P 2 x 0.71 um) at FO4 | 87.76 ps | 72.54 ps |
 
-These figures give mu = 3.368, so the unit inverter's P fingers are 0.71 um (3.368 x 0.21 = 0.707 um on the grid), the width that CLKINV_1 already had. The balance check misses, because at FO4 the rise is 21.0 % slower than the fall. mu balances the slopes of the two delays over load, not the delays themselves, and the kit comparison shows the same sense with a capacitor of FO4 on CLKINV_1 (its rise is 8 % slower than its fall at tt). How much of the gap comes from the parasitic delay and how much from the gate load has not been studied yet, and the miss stands on the pending list with both delays. The figures are from `make mu` on 2026-12-20 on commit 0b0eeaf, whose router drew CLKINV_1 and the bootstrap inverter on other routes of equal wire. mu is 3.368 as on the commit that added the fit.
+These figures give mu = 3.364, so the unit inverter's P fingers are 0.71 um (3.364 x 0.21 = 0.706 um on the grid), the width that CLKINV_1 already had. The balance check misses, because at FO4 the rise is 21.0 % slower than the fall. mu balances the slopes of the two delays over load, not the delays themselves, and the kit comparison shows the same sense with a capacitor of FO4 on CLKINV_1 (its rise is 8 % slower than its fall at tt). How much of the gap comes from the parasitic delay and how much from the gate load has not been studied yet, and the miss stands on the pending list with both delays. The figures are from `make mu` on 2026-12-20 on commit d3100d9, whose placer and router drew the bootstrap inverter and CLKINV_1 on other routes. The fit gave 3.368 on the commit that added it, and the start sizes that `make starts` takes from mu are the same at both values.
 
 `tests/test_fit.py` redraws the bootstrap inverter, fits mu again and requires the committed value within 0.002 and each delay within 0.5 ps. As a second simulation by other code, it measures the same extracted inverter with the characteriser's benches (a straight ramp of 0.12 ns into the inverter itself) at both loads, which gives mu = 3.293, and holds that within 5 % of the committed fit, so a factor of 2 or a swapped edge fails. It also runs the balance check at the committed mu and requires the committed `[balance]` figures within 0.5 ps. That test is a listed expected miss while the check misses, and it fails if the check cannot run or its figures are stale.
 
