@@ -153,12 +153,12 @@ The start's wire against the least that CP-SAT proves, from the `make layout-ben
 | CLKINV_1 | accepted | 2 010 | 2 010 |
 | TIEHL | accepted | 2 400 | 2 400 |
 | CLKBUF_4 | accepted | 11 430 | 11 430 |
-| DELAY_CHAIN | breaks 24 spacing rules, repaired within 0.92 um | | 33 340 |
+| DELAY_CHAIN | accepted | 30 070 | 28 510 |
 | BUF_8 | accepted | 20 400 | 19 990 |
 | CLKBUF_4_DRAW_1 | accepted | 9 000 | 9 000 |
-| CLKBUF_4_DRAW_2 and _3 | accepted | 18 210 | 15 400 |
+| CLKBUF_4_DRAW_2 and _3 | accepted | 7 720 | 7 720 |
 
-Where the start is the optimum, the search only proves its bound. CLKBUF_4's routing took 139 s on one core from no start in a run of the router as it was before the start (most of it spent finding routes from one 6 times longer than the optimum), and takes about 9 s from the start. The start is furthest from the optimum on the two CLKBUF_4 size sets whose stage 2 has five P fingers (18 % above it), and their routing takes the longest of the cells of about 15 fingers.
+Where the start is the optimum, the search only proves its bound. CLKBUF_4's routing took 139 s on one core from no start in a run of the router as it was before the start (most of it spent finding routes from one 6 times longer than the optimum), and takes about 9 s from the start. The start is furthest from the optimum on DELAY_CHAIN (5 % above it). On the mirror image of the present placement of the two CLKBUF_4 size sets whose stage 2 has five P fingers, which an earlier estimate chose, the start was 18 % above the optimum and the routing took about 20 s.
 
 ### Widths that are proved
 
@@ -224,67 +224,66 @@ DIV2's least width is therefore not proved, and it stays on the pending list.
 | `CLKBUF_4_DRAW_2` | CLKBUF_4 with MN1 1 x 0.43, MP1 2 x 0.58, MN2 3 x 0.45, MP2 5 x 0.44 um | 9 sites, one break a row | 9 sites, 1 / 1 | A 2, X 2 |
 | `CLKBUF_4_DRAW_3` | CLKBUF_4 with MN1 1 x 0.44, MP1 2 x 0.85, MN2 3 x 0.43, MP2 5 x 0.72 um | 9 sites, one break a row | 9 sites, 1 / 1 | A 2, X 2 |
 
-The measured figures are from `pytest -s tests/test_place_route.py` on 2026-12-20 on commit 6549424. The first runs of `NAND2_STACK` and `CLOCKED_INV`, on the commit that added them, missed their optimum, because a met1 run between landings on neighbouring tracks was narrower than the landings and left a notch that the router would not draw, so no net could cross the band on met1. The run is now as wide as a landing.
+The measured figures are from `pytest -s tests/test_place_route.py` on 2026-12-20 on commit 3c7d531. The first runs of `NAND2_STACK` and `CLOCKED_INV`, on the commit that added them, missed their optimum, because a met1 run between landings on neighbouring tracks was narrower than the landings and left a notch that the router would not draw, so no net could cross the band on met1. The run is now as wide as a landing.
 
 ### Layout time
 
 `make layout-bench` lays out the library's placed cells (CLKINV_1, TIEHL and CLKBUF_4) from their sizes files and five cases of `tests/cases/layout/`: `DELAY_CHAIN`, a chain of DLY4's topology (stages 1 and 4 as CLKINV_1, stages 2 and 3 three-high N and P stacks of 0.42 um, 18 fingers), `BUF_8`, a buffer of drive 8 (stage 1 N 2 x 0.42 um and P 4 x 0.71 um, stage 2 N 8 x 0.42 um and P 16 x 0.71 um, 30 fingers), and `CLKBUF_4_DRAW_1` to `_3`, the three size sets of a random width draw of CLKBUF_4 that took 33 to 34 minutes each with the placer and router as they were before the folded units and the start. Each is laid out in a process of its own, one after another, and the bench prints every solve as it ends. It writes the tables below to `build/reports/layout_bench.md`. It fails where a missed budget has no `own:budget:layout_CELL` row on the pending list, where a met budget still has one, and where a case's width is not its worked optimum. The flat model's least width is solved after the timed layout, for comparison only.
 
-The budgets are the plan's, in seconds of placement and routing on one core. These figures are from `taskset -c 7 make layout-bench` on commit 6549424 on 2026-12-20, while other jobs ran on the machine's other cores. Every budget is met.
+The budgets are the plan's, in seconds of placement and routing on one core. These figures are from `taskset -c 5 make layout-bench` on commit 3c7d531 on 2026-12-20, while other jobs ran on the machine's other cores. Every budget is met.
 
 | Cell or case | Width | Least proved | Flat model | Placements | Routing start | Least wire | Placement | Routing | Whole layout | Budget |
 |---|---|---|---|---|---|---|---|---|---|---|
-| CLKINV_1 | 3 sites | yes | 3 sites | 1 | accepted, wire 2010 | 2010 | 0.0 s | 0.3 s | 0.4 s | 15 s, met |
-| TIEHL | 3 sites | yes | 3 sites | 1 | accepted, wire 2400 | 2400 | 0.0 s | 1.3 s | 1.7 s | 15 s, met |
-| CLKBUF_4 | 11 sites | yes | 11 sites | 1 | accepted, wire 11430 | 11430 | 0.1 s | 8.8 s | 10.7 s | 30 s, met |
-| DELAY_CHAIN | 11 sites | yes | 11 sites | 1 | repaired within 0.92 um | 33340 | 3.7 s | 61.5 s | 69.0 s | 90 s, met |
-| BUF_8 | 20 sites | yes | 20 sites | 1 | accepted, wire 20400 | 19990 | 0.0 s | 30.4 s | 33.9 s | 90 s, met |
-| CLKBUF_4_DRAW_1 | 12 sites | yes | 12 sites | 1 | accepted, wire 9000 | 9000 | 0.0 s | 4.8 s | 5.8 s | 30 s, met |
-| CLKBUF_4_DRAW_2 | 9 sites | yes | 9 sites | 1 | accepted, wire 18210 | 15400 | 0.0 s | 20.8 s | 21.8 s | 30 s, met |
-| CLKBUF_4_DRAW_3 | 9 sites | yes | 9 sites | 1 | accepted, wire 18210 | 15400 | 0.0 s | 22.9 s | 24.1 s | 30 s, met |
+| CLKINV_1 | 3 sites | yes | 3 sites | 1 | accepted, wire 2010 | 2010 | 0.0 s | 0.4 s | 0.6 s | 15 s, met |
+| TIEHL | 3 sites | yes | 3 sites | 1 | accepted, wire 2400 | 2400 | 0.1 s | 1.3 s | 1.8 s | 15 s, met |
+| CLKBUF_4 | 11 sites | yes | 11 sites | 1 | accepted, wire 11430 | 11430 | 0.1 s | 5.8 s | 6.9 s | 30 s, met |
+| DELAY_CHAIN | 11 sites | yes | 11 sites | 1 | accepted, wire 30070 | 28510 | 9.1 s | 59.8 s | 71.5 s | 90 s, met |
+| BUF_8 | 20 sites | yes | 20 sites | 1 | accepted, wire 20400 | 19990 | 0.0 s | 33.9 s | 39.6 s | 90 s, met |
+| CLKBUF_4_DRAW_1 | 12 sites | yes | 12 sites | 1 | accepted, wire 9000 | 9000 | 0.0 s | 6.9 s | 8.0 s | 30 s, met |
+| CLKBUF_4_DRAW_2 | 9 sites | yes | 9 sites | 1 | accepted, wire 7720 | 7720 | 0.0 s | 4.6 s | 5.3 s | 30 s, met |
+| CLKBUF_4_DRAW_3 | 9 sites | yes | 9 sites | 1 | accepted, wire 7720 | 7720 | 0.0 s | 5.4 s | 6.4 s | 30 s, met |
 
 The solves of the same run:
 
 | Cell or case | Solve | Status | Time | Branches | Conflicts |
 |---|---|---|---|---|---|
 | CLKINV_1 | placement width | OPTIMAL | 0.01 s | 30 | 2 |
-| CLKINV_1 | placement wire | OPTIMAL | 0.00 s | 15 | 0 |
-| CLKINV_1 | routing access | OPTIMAL | 0.02 s | 7 | 0 |
-| CLKINV_1 | routing wire | OPTIMAL | 0.25 s | 912 | 59 |
+| CLKINV_1 | placement wire | OPTIMAL | 0.00 s | 14 | 0 |
+| CLKINV_1 | routing access | OPTIMAL | 0.03 s | 7 | 0 |
+| CLKINV_1 | routing wire | OPTIMAL | 0.35 s | 912 | 59 |
 | TIEHL | placement width | OPTIMAL | 0.01 s | 18 | 0 |
-| TIEHL | placement wire | OPTIMAL | 0.01 s | 105 | 52 |
+| TIEHL | placement wire | OPTIMAL | 0.05 s | 531 | 190 |
 | TIEHL | routing access | OPTIMAL | 0.06 s | 5 | 0 |
-| TIEHL | routing wire | OPTIMAL | 1.26 s | 10777 | 717 |
+| TIEHL | routing wire | OPTIMAL | 1.21 s | 10777 | 717 |
 | CLKBUF_4 | placement width | OPTIMAL | 0.03 s | 226 | 19 |
 | CLKBUF_4 | placement breaks | OPTIMAL | 0.01 s | 29 | 0 |
-| CLKBUF_4 | placement wire | OPTIMAL | 0.02 s | 146 | 7 |
-| CLKBUF_4 | routing access | OPTIMAL | 0.38 s | 2 | 0 |
-| CLKBUF_4 | routing wire | OPTIMAL | 8.39 s | 35842 | 357 |
-| DELAY_CHAIN | placement width | OPTIMAL | 0.19 s | 2557 | 27 |
-| DELAY_CHAIN | placement breaks | OPTIMAL | 1.98 s | 20894 | 1822 |
-| DELAY_CHAIN | placement wire | OPTIMAL | 1.50 s | 18004 | 561 |
-| DELAY_CHAIN | routing start repair within 0.46 um | INFEASIBLE | 5.68 s | 18394 | 207 |
-| DELAY_CHAIN | routing start repair within 0.92 um | OPTIMAL | 9.03 s | 24788 | 573 |
-| DELAY_CHAIN | routing wire | OPTIMAL | 46.84 s | 76996 | 1335 |
+| CLKBUF_4 | placement wire | OPTIMAL | 0.02 s | 143 | 5 |
+| CLKBUF_4 | routing access | OPTIMAL | 0.26 s | 2 | 0 |
+| CLKBUF_4 | routing wire | OPTIMAL | 5.53 s | 35842 | 357 |
+| DELAY_CHAIN | placement width | OPTIMAL | 0.11 s | 2557 | 27 |
+| DELAY_CHAIN | placement breaks | OPTIMAL | 1.36 s | 20894 | 1822 |
+| DELAY_CHAIN | placement wire | OPTIMAL | 7.65 s | 229080 | 3401 |
+| DELAY_CHAIN | routing access | OPTIMAL | 0.18 s | 13 | 0 |
+| DELAY_CHAIN | routing wire | OPTIMAL | 59.61 s | 86610 | 2140 |
 | BUF_8 | placement width | OPTIMAL | 0.02 s | 230 | 8 |
 | BUF_8 | placement breaks | OPTIMAL | 0.01 s | 29 | 0 |
-| BUF_8 | placement wire | OPTIMAL | 0.01 s | 97 | 13 |
-| BUF_8 | routing access | OPTIMAL | 0.49 s | 32 | 0 |
-| BUF_8 | routing wire | OPTIMAL | 29.94 s | 69515 | 841 |
+| BUF_8 | placement wire | OPTIMAL | 0.02 s | 175 | 14 |
+| BUF_8 | routing access | OPTIMAL | 0.74 s | 32 | 0 |
+| BUF_8 | routing wire | OPTIMAL | 33.12 s | 69515 | 841 |
 | CLKBUF_4_DRAW_1 | placement width | OPTIMAL | 0.01 s | 76 | 5 |
-| CLKBUF_4_DRAW_1 | placement wire | OPTIMAL | 0.02 s | 242 | 7 |
-| CLKBUF_4_DRAW_1 | routing access | OPTIMAL | 0.14 s | 13 | 0 |
-| CLKBUF_4_DRAW_1 | routing wire | OPTIMAL | 4.66 s | 37315 | 297 |
+| CLKBUF_4_DRAW_1 | placement wire | OPTIMAL | 0.02 s | 315 | 21 |
+| CLKBUF_4_DRAW_1 | routing access | OPTIMAL | 0.15 s | 13 | 0 |
+| CLKBUF_4_DRAW_1 | routing wire | OPTIMAL | 6.75 s | 37315 | 297 |
 | CLKBUF_4_DRAW_2 | placement width | OPTIMAL | 0.01 s | 62 | 0 |
-| CLKBUF_4_DRAW_2 | placement wire | OPTIMAL | 0.02 s | 374 | 8 |
-| CLKBUF_4_DRAW_2 | routing access | OPTIMAL | 0.09 s | 0 | 0 |
-| CLKBUF_4_DRAW_2 | routing wire | OPTIMAL | 20.67 s | 67773 | 1718 |
+| CLKBUF_4_DRAW_2 | placement wire | OPTIMAL | 0.02 s | 419 | 14 |
+| CLKBUF_4_DRAW_2 | routing access | OPTIMAL | 0.10 s | 13 | 0 |
+| CLKBUF_4_DRAW_2 | routing wire | OPTIMAL | 4.46 s | 30351 | 274 |
 | CLKBUF_4_DRAW_3 | placement width | OPTIMAL | 0.01 s | 62 | 0 |
-| CLKBUF_4_DRAW_3 | placement wire | OPTIMAL | 0.02 s | 374 | 8 |
-| CLKBUF_4_DRAW_3 | routing access | OPTIMAL | 0.15 s | 0 | 0 |
-| CLKBUF_4_DRAW_3 | routing wire | OPTIMAL | 22.71 s | 67773 | 1718 |
+| CLKBUF_4_DRAW_3 | placement wire | OPTIMAL | 0.02 s | 419 | 14 |
+| CLKBUF_4_DRAW_3 | routing access | OPTIMAL | 0.13 s | 13 | 0 |
+| CLKBUF_4_DRAW_3 | routing wire | OPTIMAL | 5.31 s | 30351 | 274 |
 
-Every cell and case routes at its first placement, and every width is proved least. The bench's slowest item is DELAY_CHAIN, whose start breaks 24 spacing rules that the model repairs within 0.92 um of them, and whose least wire then takes 47 s to prove. For comparison, CLKBUF_4 took 161 s on one core on the commit before this change (67f7ada, 11 s of placement and the rest routing). With the folded placer but the router before its start and its directed flows, DELAY_CHAIN took 60 s, and BUF_8's access goal took 593 s and its wire goal had not ended 7 minutes later, when the run was stopped.
+Every cell and case routes at its first placement, and every width is proved least. The bench's slowest item is DELAY_CHAIN, whose least wire takes 60 s to prove from a start 5 % above it. On the placement of an earlier estimate, which left out the left ends of the pad groups, DELAY_CHAIN's start broke 24 spacing rules, and the model repaired it within 0.92 um of them. For comparison, CLKBUF_4 took 161 s on one core on the commit before this change (67f7ada, 11 s of placement and the rest routing). With the folded placer but the router before its start and its directed flows, DELAY_CHAIN took 60 s, and BUF_8's access goal took 593 s and its wire goal had not ended 7 minutes later, when the run was stopped.
 
 ## Logical effort
 
@@ -373,7 +372,7 @@ The fit is then checked by an inverter at beta = mu, with N 0.42 um in one finge
 
 These figures give mu = 3.364, so the unit inverter's P fingers are 0.71 um (3.364 x 0.21 = 0.706 um on the grid), the width that CLKINV_1 already had. The balance check misses, because at FO4 the rise is 21.0 % slower than the fall. mu balances the slopes of the two delays over load, not the delays themselves, and the kit comparison shows the same sense with a capacitor of FO4 on CLKINV_1 (its rise is 8 % slower than its fall at tt). How much of the gap comes from the parasitic delay and how much from the gate load has not been studied yet, and the miss stands on the pending list with both delays. The figures are from `make mu` on 2026-12-20 on commit d3100d9, whose placer and router drew the bootstrap inverter and CLKINV_1 on other routes. The fit gave 3.368 on the commit that added it, and the start sizes that `make starts` takes from mu are the same at both values.
 
-`tests/test_fit.py` redraws the bootstrap inverter, fits mu again and requires the committed value within 0.002 and each delay within 0.5 ps. As a second simulation by other code, it measures the same extracted inverter with the characteriser's benches (a straight ramp of 0.12 ns into the inverter itself) at both loads, which gives mu = 3.293, and holds that within 5 % of the committed fit, so a factor of 2 or a swapped edge fails. It also runs the balance check at the committed mu and requires the committed `[balance]` figures within 0.5 ps. That test is a listed expected miss while the check misses, and it fails if the check cannot run or its figures are stale.
+`tests/test_fit.py` redraws the bootstrap inverter, fits mu again and requires the committed value within 0.002 and each delay within 0.5 ps. As a second simulation by other code, it measures the same extracted inverter with the characteriser's benches (a straight ramp of 0.12 ns into the inverter itself) at both loads, which gives mu = 3.299 (`pytest -s tests/test_fit.py` on commit 080c69b on 2026-12-20), and holds that within 5 % of the committed fit, so a factor of 2 or a swapped edge fails. It also runs the balance check at the committed mu and requires the committed `[balance]` figures within 0.5 ps. That test is a listed expected miss while the check misses, and it fails if the check cannot run or its figures are stale.
 
 ### Start sizes
 
