@@ -79,7 +79,7 @@ Rows of the design review
        their own at their worked optimum (``tests/test_place_route.py``).
        ``reports/layout/DIV2.txt`` records DIV2 on the placer and router:
        the study's order places at 18 sites and is proved unroutable, and the
-       placement model stops at its conflict limit with a lower bound of 15
+       placement model stops at its conflict limit with a lower bound of 16
        sites. DIV2's width and DIV2 drawn as a cell are open.
    * - R4
      - moderate

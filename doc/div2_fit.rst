@@ -543,9 +543,10 @@ Placed and routed
 columns, with a limit of 100 000 conflicts a solve, and writes
 ``reports/layout/DIV2.txt``. The search starts from this study's order of
 20 sites (the Placement section), given in the case file as a start that the
-placer may leave. The run on 2026-12-20, on the router that feeds an access
-point from any contact or pad, took 8 minutes on one core and gave the
-following.
+placer may leave. The run on 2026-12-20 on commit 3c7d531, with the routing start and the
+placer's upward width search, took 9 minutes on one core and gave the
+following. An earlier run, on the router that feeds an access point from
+any contact or pad, took 8 minutes and proved a lower bound of 15 sites.
 
 .. list-table::
    :header-rows: 1
@@ -556,14 +557,16 @@ following.
      - 18 sites, proved the least for that order, with three breaks. The
        dense columns take the order two sites narrower than the site grid.
    * - Routing of that placement
-     - proved unroutable after 1 733 conflicts, so its order is cut from the
-       placement model. The router before it gave the same, in presolve
+     - proved unroutable after 1 669 conflicts, so its order is cut from the
+       placement model. The start route still breaks 2 569 rules, and the
+       model, with nothing of it held, finds no route. The earlier runs gave
+       the same
    * - Placement model, every order
      - stopped at the limit of 100 000 conflicts with no other placement
-       found and a lower bound of 15 sites
+       found and a lower bound of 16 sites
 
 DIV2's least width is therefore not proved. The models show that no
-placement is narrower than 15 sites and that the study's order does not wire
+placement is narrower than 16 sites and that the study's order does not wire
 at its least width of 18 sites. No wired DIV2 has been found yet, so the
 22 sites of the plan are neither confirmed nor refuted, and
 ``own:study:div2_fit`` stays on the pending list with these figures.

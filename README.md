@@ -106,7 +106,7 @@ The narrowest N finger is 0.42 um, not the 0.36 um that areaid.sc allows, becaus
 
 A cell is described in the data form of `scant.layout.form`, which the placer and router fill (see Placement and routing): its devices as fingers times width, diffusion strips with the x of each contact and gate column, gate contacts with the gate columns they join, and li1, mcon and met1 wires. `scant.layout.geometry` holds the geometry of contacts, pads, gates and pins, derives every shape of the cell from the form and checks the cell against the template. `scant.layout.magic` paints the shapes that the geometry gives it. It writes a Magic Tcl script that paints it with the kit's layers (`scnfet`, `scpfethvt`, `ndiff`, `pc`, `li`, `mcon`, `m1`, `nwell` and so on), labels the ports, sets `FIXED_BBOX` and the LEF properties, saves the `.mag` and writes the LEF with plain `lef write`. The implants are written as mask hints into the saved `.mag`, because Magic 8.3.629 drops mask hints set through its `property` command.
 
-The fit study of DIV2 on this template is in `doc/div2_fit.rst`. It was made on the site-grid template that came first, and it led to the single contact a finger and the lower li1 pad. It found no wired order of DIV2's 28 devices at 20 to 26 sites. `make div2-width` runs the placer and router on the same 28 devices: the study's order places at 18 sites on the dense columns and is proved unroutable there, and at the limit of 100 000 conflicts the placement model proves no more than a lower bound of 15 sites and finds no other placement (`reports/layout/DIV2.txt`). DIV2's width, planned at 22 sites, therefore stays open. The design review's faults with what covers each are in `doc/design_review.rst`.
+The fit study of DIV2 on this template is in `doc/div2_fit.rst`. It was made on the site-grid template that came first, and it led to the single contact a finger and the lower li1 pad. It found no wired order of DIV2's 28 devices at 20 to 26 sites. `make div2-width` runs the placer and router on the same 28 devices: the study's order places at 18 sites on the dense columns and is proved unroutable there, and at the limit of 100 000 conflicts the placement model proves no more than a lower bound of 16 sites and finds no other placement (`reports/layout/DIV2.txt`). DIV2's width, planned at 22 sites, therefore stays open. The design review's faults with what covers each are in `doc/design_review.rst`.
 
 ## Placement and routing
 
@@ -168,7 +168,7 @@ When the router proves a placement unroutable, it routes the same columns once m
 
 Every solve runs on one worker with seed 1 and stops after a count of conflicts (100 000 by default, `--conflicts` of `scant.build`). CP-SAT offers no limit on search branches, so its conflict count is the limit, and the report gives the branches beside it. Both models use CP-SAT's full linear relaxation (linearization level 2), which bounds the width of a large cell and the wire of a routing far sooner than the default. The placer's width goal searches upwards from its bound (`use_objective_lb_search`), and the router skips CP-SAT's probing in presolve (`cp_model_probing_level = 0`), which proved CLKBUF_4's least wire from the start's hint in 6.6 s where probing took 9.1 s. Neither changes what a conflict is, because both run the same search and presolve counts no conflicts. `optimize_with_lb_tree_search` was not taken: it proved CLKBUF_4's wire in 139 conflicts against 404, but each of its conflicts carries a tree of linear programs, and it took 17.9 s against 9.1 s.
 
-The limit of 100 000 conflicts bounds the work of one solve. The most that a solve of the layout bench needs is about 2 000 (see Layout time), so the limit leaves a margin of 50, and at the slowest rate the bench measures, about 28 conflicts a second on the routing of DELAY_CHAIN and BUF_8, it stops a solve within about an hour on one core. Under the width goal's upward search the count that CP-SAT reports can pass the limit: DIV2's width goal stopped with 191 231 conflicts counted against a limit of 100 000, so there the limit bounded the work at about twice its value. `make div2-width` uses the same limit. A solve that ends anything but OPTIMAL or INFEASIBLE stops the build with the cell's name and the limit, and nothing of the cell is written.
+The limit of 100 000 conflicts bounds the work of one solve. The most that a solve of the layout bench needs is about 2 000 (see Layout time), so the limit leaves a margin of 50, and at the slowest rate the bench measures, about 28 conflicts a second on the routing of DELAY_CHAIN and BUF_8, it stops a solve within about an hour on one core. Under the width goal's upward search the count that CP-SAT reports can pass the limit: in `make div2-width` on commit 6549424 DIV2's width goal stopped with 191 231 conflicts counted against a limit of 100 000, so there the limit bounded the work at about twice its value. On commit 3c7d531 it stopped at 100 010. `make div2-width` uses the same limit. A solve that ends anything but OPTIMAL or INFEASIBLE stops the build with the cell's name and the limit, and nothing of the cell is written.
 
 `scant.build` writes each placed cell's record to `build/reports/layout/CELL.txt`, and `make views` copies it into `reports/layout/`. It names the placement model, gives the width and whether it is proved least, the placements tried, the breaks, every solve with its model size, branches, conflicts and objective (with a note where the routing began from a start), each pin's access points and the order of each row. The solve times are left out, because they are not repeatable, and `scant.build` prints them instead as each solve ends.
 
@@ -190,7 +190,7 @@ Each model is optimal only over what it holds, and these are its limits:
 - Every finger of a device stays in its folded unit, unless the topology keeps the device unfolded. The layout bench compares each cell's and case's width with the flat model's, and folding has cost no width on any of them.
 - A cut removes an order at every width, after its packed columns and the same columns one site wider have failed to route.
 - The router keeps other nets' met1 and every other mcon clear of a pin's access points, but not the pin's own met1, which can come within 0.14 um of the landing that a block router drops there.
-- An access point must be reached on li1 from a contact or pad of its net, never through met1 alone, so a dense cell can lose a pin point that met1 could reach. Under this rule DIV2's start order is proved unroutable after 1 733 conflicts (`reports/layout/DIV2.txt`).
+- An access point must be reached on li1 from a contact or pad of its net, never through met1 alone, so a dense cell can lose a pin point that met1 could reach. Under this rule DIV2's start order is proved unroutable after 1 669 conflicts (`reports/layout/DIV2.txt`).
 - The router asks for a second access point before it weighs wire, so a pin may carry more li1, and more capacitance, than one point needs. CLKINV_1's A has 1 % more pin capacitance than the hand-laid cell had (2.727 against 2.699 fF at tt).
 
 The placer refuses a device list it can't take (a device kind other than n or p, a finger count or width outside the template, a terminal on VPB or VNB, a drain and source on one net, a port that touches no device, ports that leave out the rails or name one twice, a device to keep unfolded that the cell does not have, and limits that are not whole numbers of at least 1) with a message that names the cell.
@@ -199,11 +199,11 @@ The placer refuses a device list it can't take (a device kind other than n or p,
 
 `make div2-width` places and routes the 28 devices of the DIV2 fit study (`tests/cases/layout/DIV2.toml`) with a limit of 100 000 conflicts a solve and writes `reports/layout/DIV2.txt`, even when a solve stops, because the record of where it stopped is the figure. A case file may give a start order for each row (a `[start]` table of device names, one a unit, `~` marking a flipped unit). The placer first places that order with the orders held, the router routes it, and an order that does not wire is cut before the search over every order begins from it.
 
-| Step, from `make div2-width` on 2026-12-20 (8 minutes on one core) | Result |
+| Step, from `make div2-width` on 2026-12-20 on commit 3c7d531 (9 minutes on one core) | Result |
 |---|---|
 | The fit study's order, orders held | 18 sites, the least for that order, three breaks |
-| Routing of that placement | proved unroutable, so the order is cut |
-| Placement over every order | stopped at 100 000 conflicts, lower bound 15 sites, no other placement found |
+| Routing of that placement | the start route still breaks 2 569 rules, and the model, with nothing held, finds no route after 1 669 conflicts, so the order is cut |
+| Placement over every order | stopped at 100 000 conflicts, lower bound 16 sites, no other placement found |
 
 DIV2's least width is therefore not proved, and it stays on the pending list.
 
@@ -526,23 +526,24 @@ The branch and the leaf come out slower in ngspice because their input is the pr
 
 `signoff/scant.toml` configures the sign-off. It includes the locked `signoff/scant.limits.toml` (the specification's kind, kit and corners), which the project never edits. `signoff/pending` is the one list of what is not met or not built: rows keyed `scant:CHECK` are the sign-off's own, rows keyed `unbuilt:` name every cell, fault, specification row, study and second-phase item that does not exist yet, and rows keyed `own:` are the project's own misses. A row whose reason starts with `tool:` names a place where a tool or the kit can't serve the design, with the test that stands in. CI prints the list. The list is empty only when the whole library is built and met.
 
-At this stage the drawn checks (drc, abutment, lvs, pex, lef, original), logic, liberty, arcs and rebuilt pass on all six cells at both corners, and routed passes on the block of `make block` with its CLKBUF_4 branches. `make widest` and `make bootstrap` pass drc, abutment, lvs, lef and logic on their size sets. The `spec` check prints the second method's figures as stretch rows and judges none, and no `[[goal]]` or `[[fault]]` exists yet. The verdict of `signoff run signoff/scant.toml` is therefore `SIGNOFF PASS` (signoff 1.6c, 2026-12-20, on the commit that added CLKBUF_4 to the library and the block). The pending list still holds the cells, faults, specification rows, parts and studies that are not built, and no release is cut while it holds a row.
+At this stage the drawn checks (drc, abutment, lvs, pex, lef, original), logic, liberty, arcs and rebuilt pass on all six cells at both corners, and routed passes on the block of `make block` with its CLKBUF_4 branches. `make widest` and `make bootstrap` pass drc, abutment, lvs, lef and logic on their size sets. The `spec` check prints the second method's figures as stretch rows and judges none, and no `[[goal]]` or `[[fault]]` exists yet. The verdict of `signoff run signoff/scant.toml` is therefore `SIGNOFF PASS` (signoff 1.6c, 2026-12-20, in the CI run on a clean clone of commit c40cfac that the CI budget gives). The pending list still holds the cells, faults, specification rows, parts and studies that are not built, and no release is cut while it holds a row.
 
 ## CI budget
 
-CI must end within 60 minutes on 2 cores, and the plan sets 45. These are the stages of `.ci/run` at this landing, read from the modification times of the files that each stage writes last, in one `taskset -c 0,1` run of `.ci/run` on a clean clone on 2026-12-20, on commit 15e971a, which added CLKBUF_4 to the library and the block.
+CI must end within 60 minutes on 2 cores, and the plan sets 54. These are the stages of `.ci/run`, read from the modification times of the files that each stage writes last, in one `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone beside the project, on 2026-12-20 on commit c40cfac. The run took 320 s and ended `SIGNOFF PASS`.
 
 | Stage | What it runs | Measured on 2 cores | Planned for the whole library |
 |---|---|---|---|
-| Install | apt, the virtual environment and pip | 34 s | 2 min |
-| `make library` | places, routes and draws 6 cells, one after another | 153 s | 1 min |
-| `make characterise` | extracts 3 cells and runs 6 ngspice processes (3 cells at 2 corners) | 11 s | 8 min |
-| `make block` | places and routes the block of 121 instances, streams its GDS, times it at 2 corners and draws its picture | 8 s | 5 min |
-| `make test` | 566 tests and one listed expected miss, several of which place and route, draw, extract and simulate | 393 s | 10 min with proof and loop check |
-| `make widest` and `make bootstrap` | place, route, draw and check the widest size set, and draw the bootstrap inverter beside copies of the library's cells | about 155 s | 3 min |
-| `make signoff` | `signoff run`, with arcs, routed, the supply-charge bench at 2 corners and no faults yet | about 20 s | 15 min with faults |
-| `.ci/run` in all | | 776 s | 45 min |
+| Install | apt, the virtual environment and pip | 38 s | 3 min |
+| `make library` | places, routes and draws 6 cells, one process a cell, two at a time | 9 s | 8 min (the 930 s of layout budgets of the 12 cells over 2 cores) |
+| `make characterise` | extracts 3 cells and runs 6 ngspice processes (3 cells at 2 corners) | 11 s | 10 min with extraction |
+| `make block` | places and routes the block of 121 instances, streams its GDS, times it at 2 corners and draws its picture | 9 s | 5 min |
+| `make test` | 616 tests and one listed expected miss; the cells come from `build/`, and the ten layout cases of a worked optimum take about 80 s of it | 204 s | 10 min with proof and loop check |
+| `make widest` | places, routes and draws CLKINV_1, TIEHL and CLKBUF_4 at the widest fingers, and runs drc, abutment, lvs, lef and logic on them beside the library's other cells | 21 s | 1 min (30 s of layout budgets over 2 cores, and the checks) |
+| `make bootstrap` | draws the bootstrap inverter beside copies of the library's cells and runs the same checks | 12 s | in the tests' 10 min |
+| `make signoff` | `signoff run`, with arcs, routed, the supply-charge bench at 2 corners and no faults yet | 16 s | 10 min with faults |
+| `.ci/run` in all | | 320 s | 54 min |
 
-The placer and router take most of the time. CLKBUF_4 alone takes about 145 s to place and route on one core, and CI does it three times: in `make library`, once for the tests (`tests/drawn_cells.py` draws each cell once for every test module) and at the widest sizes. `make library` is therefore already past its planned minute for the whole library, and it stands on the pending list. The five cases of a known optimum take 10 s on two cores, and each build of CLKINV_1 and TIEHL solves about 5 s of CP-SAT. The DIV2 study (`make div2-width`, 8 minutes on one core) is not part of CI.
+Each cell of each size set is laid out once a run: the library by `make library`, the widest set by `make widest` and the bootstrap inverter by `make bootstrap`. The tests read the library's cells from `build/`. The start sizes of `make proof` are the third size set of the plan, and they come with the sizing loop. The layout budgets add up to 930 s for the library's twelve cells, 60 s for the widest set and 915 s for the starts of the eight sized cells, about 16 minutes on 2 cores, and the layout bench measures them cell by cell (see Layout time). The DIV2 study (`make div2-width`, 9 minutes on one core) is not part of CI.
 
 One transient of CLKINV_1 takes about 40 ms, so its 50 transients and the model load of about 0.5 s fit in 2.5 to 3 s a corner. The plan's 8 minutes for characterisation assume that a transient costs in proportion to the device count (about 0.4 s for DIV2's 28 devices and 0.8 s for the mux's 60) and that DIV2 and the mux need about 300 transients a corner each with their constraint bisections, which is 5 to 6 minutes of one core for the two of them and leaves the rest for the other ten cells. The block's 5 minutes assume a netlist of every cell with a few hundred instances, whose detailed route and DRC in `signoff` grow with the block. The plan is measured again when the first sequential cell is characterised.
