@@ -34,16 +34,20 @@ def build_cell(name, build, sizes=None, conflicts=generate.CONFLICTS):
 
 
 def say_solve(cell, run):
-    print(f"  {cell}: {run.what} {run.status} in {run.seconds:.1f} s, {run.branches} branches, {run.conflicts} conflicts", flush=True)
+    print(run.progress(cell), flush=True)
 
 
 def build_one(name, build, sizes, conflicts):
-    """(name, message, failed) of one cell, for a worker process."""
+    """(name, message, failed) of one cell, for a worker process or the caller's own."""
+    # the watchers are put back, because a test may build in its own process
+    before = list(solve.WATCHERS)
     solve.WATCHERS[:] = [say_solve]
     try:
         drawing = build_cell(name, build, pathlib.Path(sizes) / f"{name}.toml" if sizes else None, conflicts)
     except LayoutError as error:
         return name, f"scant: {error}", True
+    finally:
+        solve.WATCHERS[:] = before
     return name, f"built {name}: {drawing.sites} sites, {drawing.width / 1000:g} x {template.ROW / 1000:g} um", False
 
 

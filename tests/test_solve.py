@@ -359,3 +359,13 @@ def test_garbled_unfolded_list_is_refused(tmp_path, text):
     case.write_text(text)
     with pytest.raises(LayoutError, match=r"INV: case file .*unfolded = .* is not a list of device names"):
         generate.read_unfolded(case)
+
+
+def test_build_in_the_callers_process_leaves_no_watcher(tmp_path, capsys):
+    from scant import build
+    from scant.layout import solve
+    assert build.main(["--build", str(tmp_path / "build"), "--jobs", "1", "TIEHL"]) == 0
+    out = capsys.readouterr().out
+    print(out)
+    assert "  TIEHL: placement width OPTIMAL in " in out and "built TIEHL: 3 sites" in out
+    assert solve.WATCHERS == []

@@ -53,7 +53,7 @@ def lay_out(item):
 
     def watch(cell, run):
         runs.append(run)
-        print(f"  {item}: {run.what} {run.status} in {run.seconds:.2f} s, {run.branches} branches, {run.conflicts} conflicts", flush=True)
+        print(run.progress(item), flush=True)
 
     solve.WATCHERS[:] = [watch]
     began, cpu = time.monotonic(), time.process_time()

@@ -39,6 +39,10 @@ class Run:
                 f"after {self.branches} branches and {self.conflicts} conflicts (limit {self.limit} conflicts), "
                 f"objective {self.objective}" + (f"; {self.note}" if self.note else ""))
 
+    def progress(self, cell):
+        """The line printed as the solve ends, with its time."""
+        return f"  {cell}: {self.what} {self.status} in {self.seconds:.2f} s, {self.branches} branches, {self.conflicts} conflicts"
+
 
 def solve(model, cell, what, conflicts=CONFLICTS, linearization=1, search=None):
     """Solve with one worker and a fixed seed; anything but OPTIMAL raises SolveError naming the cell and limit.
