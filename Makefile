@@ -58,14 +58,16 @@ views: characterise
 	cp $(BUILD)/views/spice/*.spice cells/spice/
 	cp $(BUILD)/reports/layout/*.txt reports/layout/
 
-# the least width of the fit study's DIV2 that the placer and router prove, or where their search stops
-DIV2_CONFLICTS := 100000
+# DIV2 laid out by its blocks and drawn under build/div2 beside the tap, its report copied, and the drawn checks
+# run on it alone; where the layout stops, the report says where
+DIV2 := $(BUILD)/div2
 div2-width: $(VENV)/installed
-	mkdir -p $(BUILD)/reports/layout reports/layout
-	rm -f $(BUILD)/reports/layout/DIV2.txt
-	$(PY) -m scant.layout.generate tests/cases/layout/DIV2.toml --conflicts $(DIV2_CONFLICTS) --report $(BUILD)/reports/layout/DIV2.txt \
-		|| echo "div2-width: the search stopped; its report says where"
-	cp $(BUILD)/reports/layout/DIV2.txt reports/layout/
+	rm -rf $(DIV2)
+	mkdir -p reports/layout
+	$(PY) -m scant.build --build $(DIV2) --jobs 2 --record-stopped DIV2 TAP; status=$$?; \
+		cp $(DIV2)/reports/layout/DIV2.txt reports/layout/ || exit 1; \
+		if [ $$status != 0 ]; then echo "div2-width: DIV2 was not laid out; reports/layout/DIV2.txt says where it stopped"; exit 1; fi
+	$(SIGNOFF) run signoff/div2.toml --only drc,lvs,lef
 
 # the block tests read the routed block and the extracted cells
 test: block

@@ -421,9 +421,8 @@ Rows of the layout review
 A probe of the placer and router found that a flat model does not scale past
 about a dozen devices, and the plan gained folded units, blocks, a routing
 start and layout budgets. A review then worked cases through the change. Its
-rows go in here as the part that each one concerns is built. F2 and F3 concern
-blocks and DIV2, and F5 the two-corner mu and the buffers' balance rows, and
-they go in with those parts.
+rows are below, each with what covers it now, or "open" where the part it
+concerns is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -452,6 +451,38 @@ they go in with those parts.
        placements, not proved" on the report's ``width:`` line. The
        ``placements:`` line gives the count. ``tests/test_solve.py`` covers
        both outcomes with a router that refuses chosen widths.
+   * - F2
+     - serious
+     - With DIV2 in four blocks, the 12-device master routed at its 10th
+       placement and the 10-device slave only at its 25th, past the default
+       of 12, so DIV2 would not build in CI, and at about a minute a
+       placement it would take 35 minutes against a 3-minute budget. The
+       loop's estimate also left out layout.
+     - DIV2's latches are blocks of at most 6 devices. Larger blocks only
+       where they route within two placements. The loop's evaluation
+       includes layout, and a poll's candidates run in parallel.
+     - ``BLOCKS`` in ``scant/cells/div2.py`` names six blocks of 2 to 6
+       devices. ``scant.layout.blocks`` refuses a block of more than 6
+       devices unless the topology gives its reason, which
+       ``tests/test_blocks.py`` tests just past the limit. DIV2's row of
+       ``make layout-bench`` gives its time. The loop is open, because the
+       sizing loop is not written yet.
+   * - F3
+     - serious
+     - Blocks routed alone with their own pins cannot be joined: five nets
+       cross between DIV2's master and slave, the master's only RESET_B
+       point is on the lowest met1 track, and where the slave's RESET_B
+       lands a sixth track is needed.
+     - Blocks are placed alone and the assembled cell is routed whole, every
+       net in one model, after the nets that cross each block boundary are
+       counted against the tracks there.
+     - ``scant.layout.blocks`` routes a block alone only to choose a
+       placement that routes, then abuts the blocks and routes the cell
+       whole. The ``BLOCK_PAIR`` case gives its hand optimum, the
+       ``CROSSING_OVER`` case is refused by its crossing count without a
+       solve, and the ``CROSSING_FULL`` case, whose blocks route alone,
+       fails whole with the cell named (``tests/test_blocks.py``). DIV2's
+       whole route is in ``make div2-width``.
    * - F4
      - serious
      - The CI layout row counted one layout a cell, but CI lays out three
@@ -466,3 +497,17 @@ they go in with those parts.
        change. The tests read the cells from ``build/`` (``tests/drawn_cells.py``)
        instead of drawing them again. The README's CI budget table gives the
        widest set a row of its own from a timed run.
+   * - F5
+     - serious
+     - Keeping beta = mu put the unit inverter's FO4 difference on the
+       pending list for good. The stated gain at a single mu gave inverters
+       with N at the floor a gain of 0, although the ss slopes let P narrow
+       about 11 %. A capacitor load also reports the reverse sense of what a
+       tree sees at ss.
+     - mu is fitted at both corners and the stated gain uses both. Balance
+       gets a spec row per buffer, driving four copies of its own input, at
+       5 % of its worst edge, and the kit comparison gives both the
+       capacitor and the gate-load difference.
+     - Open. mu is fitted at tt only (``unbuilt:part:mu_ss``), the stated
+       gains are not computed, and CLKBUF_4's balance row is not a spec row
+       yet (``unbuilt:spec:balance_CLKBUF_4``).

@@ -124,6 +124,19 @@ def test_build_stopped_by_its_limit_writes_nothing(tmp_path):
     assert not (build / "views" / "lef" / "TIEHL.lef").exists() and not (build / "views" / "spice" / "TIEHL.spice").exists()
 
 
+def test_build_asked_for_the_record_of_a_stopped_layout_writes_only_that(tmp_path):
+    build = tmp_path / "build"
+    done = subprocess.run([sys.executable, "-m", "scant.build", "--build", str(build), "--conflicts", "10", "--record-stopped", "TIEHL"],
+                          cwd=ROOT, capture_output=True, text=True, timeout=300)
+    print(done.stderr)
+    assert done.returncode == 1 and "conflict limit of 10 (" in done.stderr
+    text = (build / "reports" / "layout" / "TIEHL.txt").read_text()
+    print(text)
+    assert "width: not proved" in text and "stopped: TIEHL: the " in text
+    assert not list(build.glob("mag/*")) and not list(build.glob("layout/*.json"))
+    assert not (build / "views" / "lef" / "TIEHL.lef").exists() and not (build / "views" / "spice" / "TIEHL.spice").exists()
+
+
 def test_study_command_reports_where_its_search_stopped(tmp_path):
     report = tmp_path / "TIEHL.txt"
     case = tmp_path / "TIEHL.toml"

@@ -10,7 +10,7 @@ import time
 import tomllib
 
 from .. import cells
-from . import generate, place, solve
+from . import blocks, generate, place, solve
 from .form import LayoutError
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
@@ -25,6 +25,7 @@ ITEMS = {
     "CLKBUF_4_DRAW_1": 30,
     "CLKBUF_4_DRAW_2": 30,
     "CLKBUF_4_DRAW_3": 30,
+    "DIV2": 180,
 }
 FLAT_CONFLICTS = 200_000
 
@@ -34,21 +35,23 @@ class BenchError(Exception):
 
 
 def devices_of(item):
-    """(name, devices, ports, outputs, unfolded, expected sites or None) of a library cell or a case file."""
-    if item in cells.CELLS:
-        module = cells.CELLS[item]
+    """(name, devices, ports, outputs, unfolded, blocks, reasons, expected sites or None) of a cell or a case file."""
+    if item in cells.DRAWN:
+        module = cells.DRAWN[item]
         if hasattr(module, "layout"):
             raise BenchError(f"{item} is drawn without the placer and router, so it has no layout time")
-        return item, cells.devices(item, cells.read_sizes(item)), module.PORTS, module.OUTPUTS, getattr(module, "UNFOLDED", ()), None
+        return (item, cells.devices(item, cells.read_sizes(item)), module.PORTS, module.OUTPUTS, getattr(module, "UNFOLDED", ()),
+                getattr(module, "BLOCKS", None), getattr(module, "REASONS", None), None)
     path = CASES / f"{item}.toml"
     name, devices, ports = generate.read_case(path)
     expect = tomllib.loads(path.read_text()).get("expect", {})
-    return name, devices, ports, (), generate.read_unfolded(path), expect.get("sites")
+    partition, reasons = generate.read_blocks(path)
+    return name, devices, ports, (), generate.read_unfolded(path), partition, reasons, expect.get("sites")
 
 
 def lay_out(item):
     """Lay one item out in this process and print one JSON line of what it cost, after a line for each solve."""
-    name, devices, ports, outputs, unfolded, expected = devices_of(item)
+    name, devices, ports, outputs, unfolded, partition, reasons, expected = devices_of(item)
     runs = []
 
     def watch(cell, run):
@@ -58,7 +61,10 @@ def lay_out(item):
     solve.WATCHERS[:] = [watch]
     began, cpu = time.monotonic(), time.process_time()
     try:
-        result = generate.generate(name, devices, ports, outputs, unfolded=unfolded)
+        if partition:
+            result = blocks.generate(name, devices, ports, partition, outputs, unfolded=unfolded, reasons=reasons)
+        else:
+            result = generate.generate(name, devices, ports, outputs, unfolded=unfolded)
     except LayoutError as error:
         # a layout that stops is a figure of the bench too: where it stopped and after how long
         record = {"item": item, "error": str(error), "seconds": time.monotonic() - began, "cpu": time.process_time() - cpu,
@@ -67,15 +73,18 @@ def lay_out(item):
         return
     seconds, cpu = time.monotonic() - began, time.process_time() - cpu
 
-    # the flat model's least width, for comparison only and outside the time
+    # the flat model's least width, for comparison only and outside the time; a cell of blocks has none, because
+    # the flat model of such a cell is what the blocks stand in for
     solve.WATCHERS[:] = []
-    pins = generate.signal_ports(ports)
-    flat = place.Model(name, devices, pins, unfolded=[device.name for device in devices])
-    solver, flat_runs = place.optimise(flat.model, "flat placement", flat.goals[:1], FLAT_CONFLICTS, name, place.LINEARIZATION, place.SEARCH)
-    flat_sites = flat_runs[-1].objective if flat_runs[-1].status == "OPTIMAL" else None
+    flat_sites = None
+    if not partition:
+        pins = generate.signal_ports(ports)
+        flat = place.Model(name, devices, pins, unfolded=[device.name for device in devices])
+        solver, flat_runs = place.optimise(flat.model, "flat placement", flat.goals[:1], FLAT_CONFLICTS, name, place.LINEARIZATION, place.SEARCH)
+        flat_sites = flat_runs[-1].objective if flat_runs[-1].status == "OPTIMAL" else None
     record = {"item": item, "sites": result.layout.sites, "expected": expected, "least": result.least,
               "placements": result.placements, "seconds": seconds, "cpu": cpu, "flat_sites": flat_sites,
-              "model": result.placement.model, "runs": [vars(run) for run in runs], "log": result.log}
+              "blocks": bool(partition), "model": result.placement.model, "runs": [vars(run) for run in runs], "log": result.log}
     print("RESULT " + json.dumps(record), flush=True)
 
 
@@ -135,7 +144,10 @@ def table(records):
             lines.append(f"| {record['item']} | stopped: {record['error']} | | | | {start_of(record.get('log', []))} | | {placing:.1f} s | "
                          f"{routing:.1f} s | {record['seconds']:.1f} s | {record['budget']} s, {verdict} |")
             continue
-        flat = f"{record['flat_sites']} sites" if record["flat_sites"] else f"not proved in {FLAT_CONFLICTS} conflicts"
+        if record.get("blocks"):
+            flat = "not solved, laid out by blocks"
+        else:
+            flat = f"{record['flat_sites']} sites" if record["flat_sites"] else f"not proved in {FLAT_CONFLICTS} conflicts"
         wire = [run["objective"] for run in runs if run["what"] == "routing wire" and run["status"] == "OPTIMAL"]
         lines.append(f"| {record['item']} | {record['sites']} sites | {'yes' if record['least'] else 'no'} | {flat} | "
                      f"{record['placements']} | {start_of(record.get('log', []))} | {wire[-1] if wire else ''} | {placing:.1f} s | "

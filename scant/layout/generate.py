@@ -227,6 +227,22 @@ def read_case(path):
     return name, devices, ["VGND", "VNB", "VPB", "VPWR"] + ports
 
 
+def read_blocks(path):
+    """(blocks, reasons) of a case file, each {name: ...}, or (None, None) where it names no blocks."""
+    case = tomllib.loads(pathlib.Path(path).read_text())
+    blocks, reasons = case.get("blocks"), case.get("reasons", {})
+    cell = pathlib.Path(path).stem
+    if blocks is None:
+        if reasons:
+            raise LayoutError(cell, f"case file {path} gives [reasons] but no [blocks]")
+        return None, None
+    if not isinstance(blocks, dict) or not all(isinstance(members, list) for members in blocks.values()):
+        raise LayoutError(cell, f"case file {path}: [blocks] needs a list of device names for each block")
+    if not isinstance(reasons, dict) or not all(isinstance(reason, str) for reason in reasons.values()):
+        raise LayoutError(cell, f"case file {path}: [reasons] needs a sentence for each block that it names")
+    return blocks, reasons
+
+
 def read_start(path):
     """{row: [device, ...]} of a case file's start order, None where it gives none."""
     start = tomllib.loads(pathlib.Path(path).read_text()).get("start")
@@ -249,8 +265,17 @@ def main(argv=None):
     failed = 0
     try:
         name, devices, ports = read_case(args.case)
-        text = generate(name, devices, ports, conflicts=args.conflicts, placements=args.placements,
-                        start=read_start(args.case), unfolded=read_unfolded(args.case)).report(args.case)
+        partition, reasons = read_blocks(args.case)
+        if partition and read_start(args.case):
+            raise LayoutError(name, f"case file {args.case} gives both [blocks] and [start]; a cell of blocks starts from its blocks")
+        if partition:
+            from .blocks import generate as by_blocks
+            result = by_blocks(name, devices, ports, partition, conflicts=args.conflicts, placements=args.placements,
+                               unfolded=read_unfolded(args.case), reasons=reasons)
+        else:
+            result = generate(name, devices, ports, conflicts=args.conflicts, placements=args.placements,
+                              start=read_start(args.case), unfolded=read_unfolded(args.case))
+        text = result.report(args.case)
     except LayoutError as error:
         print(f"scant: {error}", file=sys.stderr)
         if not hasattr(error, "log"):

@@ -16,6 +16,8 @@ POLY_SPACE = t.RULE["poly.2"]
 FIRST_GATE = t.FIRST_CONTACT + t.CONTACT_TO_GATE
 BREAK_PITCH = 2 * t.CONTACT_TO_GATE + t.ISLAND_PITCH  # gates either side of a diffusion break
 EDGE_ROOM = t.EDGE_CROSSING_CONTACT - t.FIRST_CONTACT
+# pitch from one unit's last gate to the next unit's first, by what their touching ends share
+JUNCTION_PITCH = {"contact": t.CONTACTED_PITCH, "bare": t.GATE_PITCH, "break": BREAK_PITCH}
 # the full relaxation of the row circuits bounds the width far sooner on a large cell
 LINEARIZATION = 2
 # The relaxation proves the least width at once, while the first solutions are far wider and improve a site at a
@@ -87,6 +89,7 @@ class Placement:
     packed: int  # the least width in nm before rounding up to sites
     devices: list
     model: str = ""  # the placement model, in words
+    solution: "Solution" = None  # the orders and least x that drew it
 
     @property
     def width(self):
@@ -466,13 +469,9 @@ def extract(model, solver, runs):
         kinds = []
         for (a, flip_a), (b, flip_b) in zip(sequence, sequence[1:]):
             one, other = model.rows[row][a], model.rows[row][b]
-            net = one.ends(flip_a)[1]
-            if net == other.ends(flip_b)[0] and one.width == other.width:
-                kind, pitch = ("bare", t.GATE_PITCH) if net in model.bare else ("contact", t.CONTACTED_PITCH)
-            else:
-                kind, pitch = "break", BREAK_PITCH
+            kind = junction_kind(model.bare, one, flip_a, other, flip_b)
             kinds.append(kind)
-            edges.append((("gate", row, a), ("gate", row, b), one.span + pitch))
+            edges.append((("gate", row, a), ("gate", row, b), one.span + JUNCTION_PITCH[kind]))
         junctions[row] = kinds
 
     # band groups in the solution's order along x
@@ -485,10 +484,11 @@ def extract(model, solver, runs):
                 groups.append((solver.value(low), net, p, members))
                 items[("pad", net, p)] = t.PAD_SIDE
     groups.sort(key=lambda group: group[0])
+    groups = [(net, p, members) for _, net, p, members in groups]
     reach = lambda item: (PAD_HALF, PAD_HALF) if item[0] == "pad" else (GATE_HALF, unit(item[1:]).span + GATE_HALF)
-    for index, (_, net, p, members) in enumerate(groups):
+    for index, (net, p, members) in enumerate(groups):
         mine = [("pad", net, p)] + [("gate",) + key for key in members]
-        for _, other_net, q, others in groups[index + 1:]:
+        for other_net, q, others in groups[index + 1:]:
             theirs = [("pad", other_net, q)] + [("gate",) + key for key in others]
             for a in mine:
                 for b in theirs:
@@ -500,11 +500,44 @@ def extract(model, solver, runs):
                 if a[0] != b[0] and offset % t.CONTACTED_PITCH == 0 and -unit(b).span <= offset <= unit(a).span:
                     edges.append((("gate",) + a, ("gate",) + b, offset))
     x = longest_path(name, items, edges)
-    packed = max([x[key] + unit(key[1:]).span + FIRST_GATE for key in x if key[0] == "gate"] +
-                 [x[key] + t.PAD_SIDE for key in x if key[0] == "pad"])
+    packed = extent(model, x)
     sites = solver.value(model.sites)
     if math.ceil(packed / t.SITE_WIDTH) > sites:
         raise LayoutError(name, f"the longest-path pass needs {math.ceil(packed / t.SITE_WIDTH)} sites where the model proved {sites}")
+    return lay(model, Solution(rows, junctions, x, groups), sites, runs)
+
+
+def junction_kind(bare, one, flip_one, other, flip_other):
+    """How unit one, and other to its right, meet: a shared contact, a shared uncontacted node, or a break."""
+    net = one.ends(flip_one)[1]
+    if net == other.ends(flip_other)[0] and one.width == other.width:
+        return "bare" if net in bare else "contact"
+    return "break"
+
+
+@dataclasses.dataclass
+class Solution:
+    """A placement before it is drawn: each row's units, the junctions between them, the least x of every gate
+    and pad, and the band groups from left to right."""
+
+    rows: dict  # row: [(unit index, flipped)] from left to right
+    junctions: dict  # row: ["contact" | "bare" | "break"] between neighbours
+    x: dict  # ("gate", row, index) of a unit's first gate, ("pad", net, p) of a pad
+    groups: list  # [(net, p, [(row, index)])] from left to right
+
+
+def extent(model, x):
+    """The least width in nm that holds every unit and pad at x."""
+    return max([x[key] + model.rows[key[1]][key[2]].span + FIRST_GATE for key in x if key[0] == "gate"] +
+               [x[key] + t.PAD_SIDE for key in x if key[0] == "pad"])
+
+
+def lay(model, solution, sites, runs):
+    """The fingers, strips and pads of a solution in a cell of the given sites; model gives the name, units and
+    devices."""
+    name, rows, x = model.name, solution.rows, solution.x
+    unit = lambda key: model.rows[key[0]][key[1]]
+    packed = extent(model, x)
 
     # spare width inside the last site first moves the first contact out for an edge crossing
     shift = min(EDGE_ROOM, sites * t.SITE_WIDTH - packed)
@@ -517,7 +550,7 @@ def extract(model, solver, runs):
         for position, (index, flipped) in enumerate(sequence):
             one = model.rows[row][index]
             if position:
-                kinds.append(junctions[row][position - 1])
+                kinds.append(solution.junctions[row][position - 1])
             for k in range(one.fingers):
                 if k:
                     kinds.append("contact")
@@ -550,8 +583,9 @@ def extract(model, solver, runs):
             start = cut
     pads = [Pad(net, x[("pad", net, p)], tuple(sorted((key[0], x[("gate",) + key] + k * t.CONTACTED_PITCH)
                                                       for key in members for k in range(unit(key).fingers))))
-            for _, net, p, members in groups]
-    return Placement(name, sites, placed, finger_junctions, pads, strips, runs, packed, model.devices, model.description)
+            for net, p, members in solution.groups]
+    return Placement(name, sites, placed, finger_junctions, pads, strips, runs, packed, model.devices, model.description,
+                     solution)
 
 
 def grid(value):

@@ -164,6 +164,18 @@ Where the start is the optimum, the search only proves its bound. CLKBUF_4's rou
 
 When the router proves a placement unroutable, it routes the same columns once more with one more site at the right. If that routes, the route is kept as found, and the search goes on at the narrower width: the placement's order is cut and the next best placement is tried packed. The route one site wider is the least width only once the placement model has no uncut order of the narrower width left, and otherwise, when the count of 12 placements runs out, the report calls it the least found within that many placements, not proved, and the cell goes on the pending list as `own:layout:CELL`. A placement that does not route one site wider either is cut, and the next is tried. The report's `width:` line says which of these gave the cell its width, and its `placements:` line how many placements were tried. Every cell and case of the layout bench routes at its first placement, so no bound on the nets that cross each column has been added to the placement model. Such a bound is meant to cut placements that the router must refuse, and none is refused here.
 
+### Cells by blocks
+
+A flat model does not scale past about a dozen devices, so a larger cell is laid out by blocks. Its topology names them (`BLOCKS` in its module, or a `[blocks]` table in a case file), each a list of its devices, and every device must be in exactly one. A block holds at most 6 devices, unless the topology gives the reason for a larger one (`REASONS`, or `[reasons]`). A cell without blocks is laid out as above. `scant.layout.blocks` then works in three steps.
+
+1. Each block is placed alone by the placer, with the nets that leave it as its pins, and routed alone with those pins, only to choose a placement that routes. A placement that does not is cut and the next is placed, under the rules of the section above, so each block has a width that is proved least or found within 12 placements.
+2. The top level takes every order of the blocks and each block as placed or mirrored, and abuts them. Each block keeps its own placement, and the next one starts as near as poly.2 to the last block's poly and the pitch in each row allow. Where the touching ends of a row are the same net and width, the blocks share that column (0.42 um between their gates), and otherwise a break lies between them (0.94 um). The orders are sorted by the cell's width.
+3. At each boundary, the nets with a contact or pad on both sides, less a net that a shared column joins there, are counted against the five met1 tracks and the li1 levels that no contact or pad of another net closes at the cut, midway between the last diffusion column of the one block and the first of the next. An order with a boundary that more nets cross than it has tracks is refused without a solve. The others are routed whole, narrowest first, every net in one model, from the router's start and under the same rules and conflict limit, until one routes or 12 have been tried.
+
+A whole route is needed because a block routed alone cannot see the others. Pins chosen block by block can't be joined where the crossing nets need a track that another block's pin took.
+
+The cell's width is the least within its partition only when every narrower order was refused or proved unroutable and every block's width is proved least. Otherwise the report calls it the least found. Either way it is the least of the blocks' placements and the orders and orientations that the top level tries, not the least of the flat model. The report adds a line for each block (its devices, its width and whether that is proved), the order of the blocks (`~` marking a mirrored one) and the count of orders refused by their crossings, and each order tried has its own lines with the nets across each of its boundaries against their tracks. A cell whose orders are all refused, or whose tried orders do not route, fails with its name and nothing of it is written, and `scant.build` writes the record of where it stopped to `build/reports/layout/CELL.txt`.
+
 ### Solver use and reports
 
 Every solve runs on one worker with seed 1 and stops after a count of conflicts (100 000 by default, `--conflicts` of `scant.build`). CP-SAT offers no limit on search branches, so its conflict count is the limit, and the report gives the branches beside it. Both models use CP-SAT's full linear relaxation (linearization level 2), which bounds the width of a large cell and the wire of a routing far sooner than the default. The placer's width goal searches upwards from its bound (`use_objective_lb_search`), and the router skips CP-SAT's probing in presolve (`cp_model_probing_level = 0`), which proved CLKBUF_4's least wire from the start's hint in 6.6 s where probing took 9.1 s. Neither changes what a conflict is, because both run the same search and presolve counts no conflicts. `optimize_with_lb_tree_search` was not taken: it proved CLKBUF_4's wire in 139 conflicts against 404, but each of its conflicts carries a tree of linear programs, and it took 17.9 s against 9.1 s.
