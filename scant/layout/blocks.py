@@ -141,6 +141,8 @@ def place_blocks(name, devices, ports, blocks, conflicts, placements, unfolded, 
             alone = attempts(model, name, list(RAILS_AND_WELLS) + edge, edge, mine, (), conflicts, placements, record)
         finally:
             log += [f"block {block} {line}" for line in record]
+        log.append(f"block {block}: {len(mine)} devices, {alone.placement.sites} sites, {alone.proved}; pins {' '.join(edge)}; "
+                   f"{model.description}")
         placed.append(Block(block, mine, model, alone))
     return placed
 
@@ -398,8 +400,7 @@ class BlockResult(Result):
 
     def report(self, source):
         text = super().report(source)
-        lines = [f"block {block.name}: {len(block.devices)} devices, {block.sites} sites, {block.alone.proved}"
-                 for block in self.blocks]
+        lines = [f"blocks: {' '.join(f'{block.name} {block.sites}' for block in self.blocks)} sites alone"]
         lines.append(f"block order: {self.order.words(self.blocks)}, ~ where a block is mirrored")
         lines.append(f"orders refused by their crossings before a solve: {self.refused}")
         head, _, tail = text.partition("placements:")
