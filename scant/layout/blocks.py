@@ -5,9 +5,9 @@ import itertools
 import math
 
 from .. import template as t
-from . import geometry, place, route
-from .form import Layout, LayoutError
-from .generate import PLACEMENTS, RAILS_AND_WELLS, Result, attempts, check_devices, signal_ports
+from . import place, route
+from .form import LayoutError
+from .generate import PLACEMENTS, RAILS_AND_WELLS, Result, attempts, check_devices, drawn, signal_ports
 from .route import HALF, SPACE, chebyshev
 from .solve import CONFLICTS, SolveError
 
@@ -361,10 +361,7 @@ def top(name, ports, pins, devices, outputs, conflicts, placements, placed, log)
         log += [f"{run.what}, order {tried}: {run.line()}" for run in runs]
         log.append(f"order {tried} at {placement.sites} sites: {'routed' if routed else 'proved unroutable'}")
         if routed:
-            layout = Layout(name, placement.sites, list(ports), list(devices), strips=placement.strips,
-                            contacts=placement.gate_contacts(), wires=routed.wires,
-                            pins={port: routed.pins[port][0] for port in pins}, outputs=tuple(outputs))
-            geometry.check(layout)
+            layout = drawn(name, placement, routed, ports, pins, devices, outputs)
             return BlockResult(layout, placement, routed, log, proof(placed, orders, one, tried), tried,
                                all(block.alone.least for block in placed), placed, one, len(refused))
     if len(refused) > REFUSALS_LOGGED:

@@ -149,10 +149,7 @@ def attempts(model, name, ports, pins, devices, outputs, conflicts, placements, 
             log += [f"{run.what}, try {attempt}{' one site wider' if extra else ''}: {run.line()}" for run in runs]
             log.append(f"try {attempt} at {tried.sites} sites: {'routed' if routed else 'proved unroutable'}")
             if routed:
-                layout = Layout(name, tried.sites, list(ports), list(devices), strips=tried.strips,
-                                contacts=tried.gate_contacts(), wires=routed.wires,
-                                pins={port: routed.pins[port][0] for port in pins}, outputs=tuple(outputs))
-                geometry.check(layout)
+                layout = drawn(name, tried, routed, ports, pins, devices, outputs)
                 if not extra:
                     if placement.sites == first:
                         proved = "the least that the placement model allows"
@@ -167,6 +164,15 @@ def attempts(model, name, ports, pins, devices, outputs, conflicts, placements, 
         return finish(found, log, placements, False)
     raise SolveError(name, f"no routable placement within the limit of {placements} placements "
                            f"(widths {first} sites and up); nothing was written")
+
+
+def drawn(name, placement, routed, ports, pins, devices, outputs):
+    """The cell's layout from its placement and route, checked."""
+    layout = Layout(name, placement.sites, list(ports), list(devices), strips=placement.strips,
+                    contacts=placement.gate_contacts(), wires=routed.wires,
+                    pins={port: routed.pins[port][0] for port in pins}, outputs=tuple(outputs))
+    geometry.check(layout)
+    return layout
 
 
 def finish(found, log, placements, least):
