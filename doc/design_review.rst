@@ -450,7 +450,11 @@ concerns is not built yet.
        width left, and otherwise writes "the least found within N
        placements, not proved" on the report's ``width:`` line. The
        ``placements:`` line gives the count. ``tests/test_solve.py`` covers
-       both outcomes with a router that refuses chosen widths.
+       both outcomes with a router that refuses chosen widths. A cell of
+       blocks has a line for each block in the same words, and its own width
+       is called the least within its partition only when every block's
+       width is proved and every narrower order of the blocks was refused or
+       proved unroutable (``scant.layout.blocks``).
    * - F2
      - serious
      - With DIV2 in four blocks, the 12-device master routed at its 10th
@@ -463,8 +467,9 @@ concerns is not built yet.
        includes layout, and a poll's candidates run in parallel.
      - ``BLOCKS`` in ``scant/cells/div2.py`` names six blocks of 2 to 6
        devices. ``scant.layout.blocks`` refuses a block of more than 6
-       devices unless the topology gives its reason, which
-       ``tests/test_blocks.py`` tests just past the limit. DIV2's row of
+       devices unless the topology gives its reason, and gives such a block
+       two placements to route in, which ``tests/test_blocks.py`` tests just
+       past the limit. DIV2's row of
        ``make layout-bench`` gives its time. The loop is open, because the
        sizing loop is not written yet.
    * - F3

@@ -151,3 +151,18 @@ def test_div2_output_inverter_has_clkinv_1_sizes_and_the_rest_one_finger():
     assert (div2["MN14"], div2["MP14"]) == (clkinv["MN"], clkinv["MP"])
     rest = {size for name, size in div2.items() if name not in ("MN14", "MP14")}
     assert rest == {(1, t.N_MIN), (1, 840)}
+
+
+def test_a_block_past_six_devices_gets_two_placements_and_a_small_one_the_count(monkeypatch):
+    counts = {}
+
+    def attempts(model, name, ports, pins, devices, outputs, conflicts, placements, log):
+        counts[len(devices)] = placements
+        raise LayoutError(name, "stopped here by the test")
+    monkeypatch.setattr(blocks, "attempts", attempts)
+    names = [f"M{k}" for k in range(1, 8)]
+    for partition, reasons in (({"big": names}, {"big": "routes at its first placement"}), ({"small": names[:6], "one": names[6:]}, None)):
+        with pytest.raises(LayoutError, match="stopped here by the test"):
+            blocks.place_blocks("nokit_cell", devices_of(*names), [], partition, 100, 12, (), [])
+    print(f"placements by block size: {counts}")
+    assert counts == {7: 2, 6: 12}

@@ -11,8 +11,10 @@ from .generate import PLACEMENTS, RAILS_AND_WELLS, Result, attempts, check_devic
 from .route import HALF, SPACE, chebyshev
 from .solve import CONFLICTS, SolveError
 
-# devices a block may hold unless its topology says why it needs more
+# devices a block may hold unless its topology says why it needs more, and the placements that a larger block
+# gets to route in
 BLOCK_DEVICES = 6
+LARGE_BLOCK_PLACEMENTS = 2
 # refused orders named one by one in the record; the rest are counted
 REFUSALS_LOGGED = 10
 
@@ -127,7 +129,8 @@ def check_blocks(name, devices, blocks, reasons=None):
 
 def place_blocks(name, devices, ports, blocks, conflicts, placements, unfolded, log):
     """Each block placed and routed alone, its own nets that leave it as pins, at the least width whose placement
-    routes; a placement that does not route is cut and the next is placed."""
+    routes; a placement that does not route is cut and the next is placed. A block larger than the limit must
+    route within two placements."""
     placed = []
     for block, members in blocks.items():
         mine = [device for device in devices if device.name in members]
@@ -137,8 +140,9 @@ def place_blocks(name, devices, ports, blocks, conflicts, placements, unfolded, 
         edge = sorted((own & (others | set(ports))) - set(place.RAILS))
         model = place.Model(name, mine, edge, unfolded=[device for device in unfolded if device in members])
         record = []
+        count = placements if len(mine) <= BLOCK_DEVICES else min(placements, LARGE_BLOCK_PLACEMENTS)
         try:
-            alone = attempts(model, name, list(RAILS_AND_WELLS) + edge, edge, mine, (), conflicts, placements, record)
+            alone = attempts(model, name, list(RAILS_AND_WELLS) + edge, edge, mine, (), conflicts, count, record)
         finally:
             log += [f"block {block} {line}" for line in record]
         log.append(f"block {block}: {len(mine)} devices, {alone.placement.sites} sites, {alone.proved}; pins {' '.join(edge)}; "

@@ -43,7 +43,7 @@ You need these tools on PATH: Magic, Netgen, ngspice 45, KLayout, Icarus Verilog
 | `make` or `make block` | also places and routes a block of every row cell under `build/block/` (see Routed block) |
 | `make block-report` | copies the block's timing report and picture into `reports/` and `doc/` |
 | `make views` | copies `build/views/` into the committed `lef/`, `lib/`, `verilog/` and `cells/spice/`, and the placer's reports into `reports/layout/` |
-| `make div2-width` | places and routes the 28 devices of the DIV2 fit study and writes `reports/layout/DIV2.txt` (see Placement and routing) |
+| `make div2-width` | lays DIV2 out by its blocks, draws it beside TAP under `build/div2/`, copies its record to `reports/layout/DIV2.txt` and runs the sign-off's drc, lvs and lef on it (see DIV2's width) |
 | `make mu` | fits mu from the bootstrap inverter, checks it with an inverter at beta = mu and writes `cells/sizes/mu.toml` (see Logical effort) |
 | `make starts` | writes the logical-effort start sizes of CLKINV_1 and CLKBUF_4 at the fitted mu into `cells/sizes/` |
 | `make test` | builds the block, whose routed files and extracted cells the block tests read, and runs pytest |
@@ -54,7 +54,7 @@ You need these tools on PATH: Magic, Netgen, ngspice 45, KLayout, Icarus Verilog
 | `make layout-bench` | lays out the bench's cells and cases one after another, one process each, prints each solve's time, branches and conflicts, and writes `build/reports/layout_bench.md` (see Layout time) |
 | `make check` | all of the above but `make views`, `make block-report`, `make mu`, `make starts`, `make div2-width`, `make compare` and `make layout-bench`, then prints `signoff/pending` |
 
-Generators write only under `build/`. When you change a sizes file or a topology, run `make views` and commit the views it changes. The sign-off's `rebuilt` check compares each committed view with the one just built, so a view you forget to copy fails it. To build a few cells, or from other sizes files, run `.venv/bin/python -m scant.build [--sizes DIR] [--jobs N] [CELL ...]`. It prints each placement and routing solve as it ends, with its time, branches and conflicts, so that a layout that runs for minutes shows its progress.
+Generators write only under `build/`. When you change a sizes file or a topology, run `make views` and commit the views it changes. The sign-off's `rebuilt` check compares each committed view with the one just built, so a view you forget to copy fails it. To build a few cells, or from other sizes files, run `.venv/bin/python -m scant.build [--sizes DIR] [--jobs N] [--record-stopped] [CELL ...]`. With `--record-stopped`, a cell whose layout stops leaves the record of where it stopped in `build/reports/layout/CELL.txt`, and nothing else. It prints each placement and routing solve as it ends, with its time, branches and conflicts, so that a layout that runs for minutes shows its progress.
 
 The widest set of `make widest` is CLKINV_1, TIEHL and CLKBUF_4 (`tests/cases/widest/`). Each is drawn with N fingers of 0.45 um and P fingers of 0.86 um, the widest on the 0.01 um sizes grid under the template's limits of 0.45 and 0.865 um, so each reaches N + P = 1.31 of the 1.315 um that a column with a contact in the band allows. CLKINV_1 reaches them with its two P fingers folded about a shared contact, TIEHL with single fingers whose gates reach the band from opposite rows, and CLKBUF_4 with folded units of 2, 4 and 8 fingers and VPWR shared between its stages. The library's TIEHL is drawn at the least fingers (N 0.42 um, P 0.42 um), so the two sets together reach both ends of both limits. FILL_1, FILL_2 and TAP have no devices, and the widest set takes them from the library as they are.
 
@@ -166,7 +166,7 @@ When the router proves a placement unroutable, it routes the same columns once m
 
 ### Cells by blocks
 
-A flat model does not scale past about a dozen devices, so a larger cell is laid out by blocks. Its topology names them (`BLOCKS` in its module, or a `[blocks]` table in a case file), each a list of its devices, and every device must be in exactly one. A block holds at most 6 devices, unless the topology gives the reason for a larger one (`REASONS`, or `[reasons]`). A cell without blocks is laid out as above. `scant.layout.blocks` then works in three steps.
+A flat model does not scale past about a dozen devices, so a larger cell is laid out by blocks. Its topology names them (`BLOCKS` in its module, or a `[blocks]` table in a case file), each a list of its devices, and every device must be in exactly one. A block holds at most 6 devices, unless the topology gives the reason for a larger one (`REASONS`, or `[reasons]`), and a larger block must route alone within 2 placements. A cell without blocks is laid out as above. `scant.layout.blocks` then works in three steps.
 
 1. Each block is placed alone by the placer, with the nets that leave it as its pins, and routed alone with those pins, only to choose a placement that routes. A placement that does not is cut and the next is placed, under the rules of the section above, so each block has a width that is proved least or found within 12 placements.
 2. The top level takes every order of the blocks and each block as placed or mirrored, and abuts them. Each block keeps its own placement, and the next one starts as near as poly.2 to the last block's poly and the pitch in each row allow. Where the touching ends of a row are the same net and width, the blocks share that column (0.42 um between their gates), and otherwise a break lies between them (0.94 um). The orders are sorted by the cell's width.
@@ -203,21 +203,30 @@ Each model is optimal only over what it holds, and these are its limits:
 - A cut removes an order at every width, after its packed columns and the same columns one site wider have failed to route.
 - The router keeps other nets' met1 and every other mcon clear of a pin's access points, but not the pin's own met1, which can come within 0.14 um of the landing that a block router drops there.
 - An access point must be reached on li1 from a contact or pad of its net, never through met1 alone, so a dense cell can lose a pin point that met1 could reach. Under this rule DIV2's start order is proved unroutable after 1 669 conflicts (`reports/layout/DIV2.txt`).
+- A block keeps the one placement that routed alone, and the cell's route can't move a device into another block or reorder a block. A block's width is the least that routes alone with its own pins, which is not the least that lets other nets pass through it in the whole cell.
+- Two blocks share a column only where their touching columns in both rows carry the same net at one x and their poly keeps poly.2. Of one width, the orders with the fewest nets across their boundaries are tried first, which orders the search and bounds nothing.
 - The router asks for a second access point before it weighs wire, so a pin may carry more li1, and more capacitance, than one point needs. CLKINV_1's A has 1 % more pin capacitance than the hand-laid cell had (2.727 against 2.699 fF at tt).
 
 The placer refuses a device list it can't take (a device kind other than n or p, a finger count or width outside the template, a terminal on VPB or VNB, a drain and source on one net, a port that touches no device, ports that leave out the rails or name one twice, a device to keep unfolded that the cell does not have, and limits that are not whole numbers of at least 1) with a message that names the cell.
 
 ### DIV2's width
 
-`make div2-width` places and routes the 28 devices of the DIV2 fit study (`tests/cases/layout/DIV2.toml`) with a limit of 100 000 conflicts a solve and writes `reports/layout/DIV2.txt`, even when a solve stops, because the record of where it stopped is the figure. A case file may give a start order for each row (a `[start]` table of device names, one a unit, `~` marking a flipped unit). The placer first places that order with the orders held, the router routes it, and an order that does not wire is cut before the search over every order begins from it.
+DIV2 is laid out by the six blocks that its topology names (`BLOCKS` in `scant/cells/div2.py`), none of more than 6 devices:
 
-| Step, from `make div2-width` on 2026-12-20 on commit 3c7d531 (9 minutes on one core) | Result |
-|---|---|
-| The fit study's order, orders held | 18 sites, the least for that order, three breaks |
-| Routing of that placement | the start route still breaks 2 569 rules, and the model, with nothing held, finds no route after 1 669 conflicts, so the order is cut |
-| Placement over every order | stopped at 100 000 conflicts, lower bound 16 sites, no other placement found |
+| Block | Devices | What it is |
+|---|---|---|
+| `clock` | MN1, MP1, MN2, MP2 | the two inverters that make ckb and ck from CLK |
+| `master_in` | MN3, MN4, MP3, MP4, MN5, MP5 | the master's clocked inverter from qn and its inverter from m1 to m2 |
+| `master_back` | MN6, MN7, MN8, MP6, MP7, MP8 | the master's clocked NAND2 of m2 and RESET_B back to m1 |
+| `slave_in` | MN9, MP9, MN10, MN11, MP10, MP11 | the transmission gate from m2 to s1 and the NAND2 of s1 and RESET_B to qn |
+| `slave_back` | MN12, MN13, MP12, MP13 | the slave's clocked inverter from qn back to s1 |
+| `output` | MN14, MP14 | the inverter from qn to Q, at CLKINV_1's sizes |
 
-DIV2's least width is therefore not proved, and it stays on the pending list.
+Its sizes file (`cells/sizes/DIV2.toml`) gives every other device one finger, N 0.42 um and P 0.84 um. `make div2-width` lays DIV2 out with the library's limits (100 000 conflicts a solve, 12 placements a block and 12 orders whole), draws it beside TAP under `build/div2/`, copies its record to `reports/layout/DIV2.txt` and runs `signoff run signoff/div2.toml --only drc,lvs,lef`. That configuration lists DIV2 and TAP and includes the locked limits, and the library's own configuration does not list DIV2 yet. Where the layout stops, the target copies the record of where and fails before the sign-off.
+
+@@DIV2RESULT@@
+
+The flat model of the fit study's 28 devices (`tests/cases/layout/DIV2.toml`, laid out with `.venv/bin/python -m scant.layout.generate tests/cases/layout/DIV2.toml`) found no routed placement either. Its figures, from the run on commit 3c7d531 that `make div2-width` made before DIV2 had blocks, are in the DIV2 fit study (`doc/div2_fit.rst`, section Placed and routed).
 
 ### Cases with a known optimum
 
@@ -235,12 +244,15 @@ DIV2's least width is therefore not proved, and it stays on the pending list.
 | `CLKBUF_4_DRAW_1` | CLKBUF_4 with MN1 1 x 0.42, MP1 2 x 0.52, MN2 4 x 0.44, MP2 8 x 0.79 um | 12 sites, one break a row | 12 sites, 1 / 1 | A 2, X 2 |
 | `CLKBUF_4_DRAW_2` | CLKBUF_4 with MN1 1 x 0.43, MP1 2 x 0.58, MN2 3 x 0.45, MP2 5 x 0.44 um | 9 sites, one break a row | 9 sites, 1 / 1 | A 2, X 2 |
 | `CLKBUF_4_DRAW_3` | CLKBUF_4 with MN1 1 x 0.44, MP1 2 x 0.85, MN2 3 x 0.43, MP2 5 x 0.72 um | 9 sites, one break a row | 9 sites, 1 / 1 | A 2, X 2 |
+| `BLOCK_PAIR` | two inverters in blocks of their own, joined by the net mid | 3 sites, no break, the second block mirrored onto the first block's rails | 3 sites, 0 / 0 | A 2, X 2 |
 
-The measured figures are from `pytest -s tests/test_place_route.py` on 2026-12-20 on commit 3c7d531. The first runs of `NAND2_STACK` and `CLOCKED_INV`, on the commit that added them, missed their optimum, because a met1 run between landings on neighbouring tracks was narrower than the landings and left a notch that the router would not draw, so no net could cross the band on met1. The run is now as wide as a landing.
+Two more cases of blocks have no width to reach. In `CROSSING_OVER` eleven nets cross between two blocks, one more than the ten tracks of a cut at a break between them, and ten where a shared column joins one of them, one more than the nine left beside that column's contact, so every order is refused before any solve. In `CROSSING_FULL` ten nets cross, as many as the tracks, both blocks route alone, and the router proves the order that it routes whole unroutable, so the cell fails with its name and nothing written. `tests/test_blocks.py` runs the three, with a router that records every whole route, so that it checks that the refused orders were never routed.
+
+The measured figures are from `pytest -s tests/test_place_route.py` on 2026-12-20 on commit 3c7d531, and those of `BLOCK_PAIR` from `pytest -s tests/test_blocks.py` @@BLOCKRUN@@. The first runs of `NAND2_STACK` and `CLOCKED_INV`, on the commit that added them, missed their optimum, because a met1 run between landings on neighbouring tracks was narrower than the landings and left a notch that the router would not draw, so no net could cross the band on met1. The run is now as wide as a landing.
 
 ### Layout time
 
-`make layout-bench` lays out the library's placed cells (CLKINV_1, TIEHL and CLKBUF_4) from their sizes files and five cases of `tests/cases/layout/`: `DELAY_CHAIN`, a chain of DLY4's topology (stages 1 and 4 as CLKINV_1, stages 2 and 3 three-high N and P stacks of 0.42 um, 18 fingers), `BUF_8`, a buffer of drive 8 (stage 1 N 2 x 0.42 um and P 4 x 0.71 um, stage 2 N 8 x 0.42 um and P 16 x 0.71 um, 30 fingers), and `CLKBUF_4_DRAW_1` to `_3`, the three size sets of a random width draw of CLKBUF_4 that took 33 to 34 minutes each with the placer and router as they were before the folded units and the start. Each is laid out in a process of its own, one after another, and the bench prints every solve as it ends. It writes the tables below to `build/reports/layout_bench.md`. It fails where a missed budget has no `own:budget:layout_CELL` row on the pending list, where a met budget still has one, and where a case's width is not its worked optimum. The flat model's least width is solved after the timed layout, for comparison only.
+`make layout-bench` lays out the library's placed cells (CLKINV_1, TIEHL and CLKBUF_4) and DIV2, by its blocks, from their sizes files, and five cases of `tests/cases/layout/`: `DELAY_CHAIN`, a chain of DLY4's topology (stages 1 and 4 as CLKINV_1, stages 2 and 3 three-high N and P stacks of 0.42 um, 18 fingers), `BUF_8`, a buffer of drive 8 (stage 1 N 2 x 0.42 um and P 4 x 0.71 um, stage 2 N 8 x 0.42 um and P 16 x 0.71 um, 30 fingers), and `CLKBUF_4_DRAW_1` to `_3`, the three size sets of a random width draw of CLKBUF_4 that took 33 to 34 minutes each with the placer and router as they were before the folded units and the start. Each is laid out in a process of its own, one after another, and the bench prints every solve as it ends. It writes the tables below to `build/reports/layout_bench.md`. It fails where a missed budget has no `own:budget:layout_CELL` row on the pending list, where a met budget still has one, and where a case's width is not its worked optimum. The flat model's least width is solved after the timed layout, for comparison only, except for DIV2, whose flat model is what its blocks stand in for.
 
 The budgets are the plan's, in seconds of placement and routing on one core. These figures are from `taskset -c 5 make layout-bench` on commit 3c7d531 on 2026-12-20, while other jobs ran on the machine's other cores. Every budget is met.
 
