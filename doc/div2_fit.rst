@@ -538,15 +538,21 @@ dfrtp_1 and should instead reopen the choice of row height.
 Placed and routed
 -----------------
 
-``make div2-width`` gives the 28 devices of the table above
-(``tests/cases/layout/DIV2.toml``) to the placer and router of the dense
-columns, with a limit of 100 000 conflicts a solve, and writes
-``reports/layout/DIV2.txt``. The search starts from this study's order of
-20 sites (the Placement section), given in the case file as a start that the
-placer may leave. The run on 2026-12-20 on commit 3c7d531, with the routing start and the
-placer's upward width search, took 9 minutes on one core and gave the
-following. An earlier run, on the router that feeds an access point from
-any contact or pad, took 8 minutes and proved a lower bound of 15 sites.
+The placer and router of the dense columns have laid this study's DIV2 out
+twice, first as one flat model and then by blocks. Neither found a routed
+DIV2.
+
+The flat model
+~~~~~~~~~~~~~~
+
+The 28 devices of the table above (``tests/cases/layout/DIV2.toml``) were
+given to the placer and router as one cell, with a limit of 100 000
+conflicts a solve, in ``make div2-width`` as it stood on commit 3c7d531. The
+search started from this study's order of 20 sites (the Placement section),
+given in the case file as a start that the placer may leave. The run took 9
+minutes on one core and gave the following. An earlier run, on the router
+that feeds an access point from any contact or pad, took 8 minutes and
+proved a lower bound of 15 sites.
 
 .. list-table::
    :header-rows: 1
@@ -565,11 +571,19 @@ any contact or pad, took 8 minutes and proved a lower bound of 15 sites.
      - stopped at the limit of 100 000 conflicts with no other placement
        found and a lower bound of 16 sites
 
-DIV2's least width is therefore not proved. The models show that no
-placement is narrower than 16 sites and that the study's order does not wire
-at its least width of 18 sites. No wired DIV2 has been found yet, so the
-22 sites of the plan are neither confirmed nor refuted, and
-``own:study:div2_fit`` stays on the pending list with these figures.
+By blocks
+~~~~~~~~~
+
+DIV2's topology (``scant/cells/div2.py``) splits these devices into six
+blocks of at most 6 devices: the clock inverters, the master's input half
+(its clocked inverter and the inverter to m2) and feedback half (the clocked
+NAND2), the slave's input half (the transmission gate and the NAND2) and
+feedback half (the clocked inverter), and the output inverter, which has
+CLKINV_1's sizes. ``make div2-width`` places and routes each block alone,
+abuts the blocks in every order and orientation, and routes the cell whole
+(see the README, section Cells by blocks).
+
+@@DIV2FIT@@
 
 Rules from this study
 ---------------------

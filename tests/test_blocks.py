@@ -77,7 +77,7 @@ def test_blocks_that_do_not_route_whole_fail_naming_the_cell(monkeypatch, tmp_pa
     cell, devices, ports, partition, reasons = case("CROSSING_FULL")
     routed = whole_routes(monkeypatch, devices)
     with pytest.raises(LayoutError) as error:
-        blocks.generate(cell, devices, ports, partition, reasons=reasons, placements=1)
+        blocks.generate(cell, devices, ports, partition, reasons=reasons, orders=1)
     print("\n".join(error.value.log))
     assert error.value.cell == "CROSSING_FULL"
     assert "nothing was written" in str(error.value)
@@ -92,6 +92,13 @@ def test_a_boundary_holds_as_many_nets_as_its_tracks(count, fits):
     line = blocks.Boundary(tuple(f"n{k}" for k in range(count)), 5, 5)
     assert line.tracks == 10
     assert line.fits is fits
+
+
+@pytest.mark.parametrize("orders", [0, -1, 1.5, True])
+def test_a_count_of_orders_that_is_not_a_whole_number_is_refused(orders):
+    cell, devices, ports, partition, reasons = case("BLOCK_PAIR")
+    with pytest.raises(LayoutError, match="the limit orders = .* is not a whole number of at least 1"):
+        blocks.generate(cell, devices, ports, partition, orders=orders)
 
 
 # partitions

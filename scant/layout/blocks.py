@@ -15,6 +15,9 @@ from .solve import CONFLICTS, SolveError
 # gets to route in
 BLOCK_DEVICES = 6
 LARGE_BLOCK_PLACEMENTS = 2
+# Orders routed whole before the search gives up. A whole route of DIV2 takes 3 to 8 minutes on one core to prove
+# unroutable, so 4 orders keep its layout within about half an hour.
+ORDERS = 4
 # refused orders named one by one in the record; the rest are counted
 REFUSALS_LOGGED = 10
 
@@ -291,23 +294,25 @@ def terminal_nets(block):
 
 
 def generate(name, devices, ports, blocks, outputs=(), conflicts=CONFLICTS, placements=PLACEMENTS, unfolded=(),
-             reasons=None):
+             reasons=None, orders=ORDERS):
     """Place each block alone, abut them in the order and orientations that give the narrowest cell whose
     boundaries hold their crossing nets, and route the cell whole; an order that does not route is cut and the
     next is tried."""
     check_devices(name, devices, ports, outputs, conflicts, placements)
+    if not isinstance(orders, int) or isinstance(orders, bool) or orders < 1:
+        raise LayoutError(name, f"the limit orders = {orders!r} is not a whole number of at least 1")
     check_blocks(name, devices, blocks, reasons)
     pins = signal_ports(ports)
     log = []
     try:
         placed = place_blocks(name, devices, pins, blocks, conflicts, placements, unfolded, log)
-        return top(name, ports, pins, devices, outputs, conflicts, placements, placed, log)
+        return top(name, ports, pins, devices, outputs, conflicts, orders, placed, log)
     except LayoutError as error:
         error.log = log + getattr(error, "runs", []) + [f"stopped: {error}"]
         raise
 
 
-def top(name, ports, pins, devices, outputs, conflicts, placements, placed, log):
+def top(name, ports, pins, devices, outputs, conflicts, count, placed, log):
     """Orders and orientations of the placed blocks, narrowest first, each routed whole until one routes."""
     frame = Frame(name, placed, f"blocks placed alone and abutted, routed whole ({len(placed)} blocks: "
                                 f"{', '.join(f'{block.name} {len(block.devices)}' for block in placed)} devices)")
@@ -352,7 +357,7 @@ def top(name, ports, pins, devices, outputs, conflicts, placements, placed, log)
                            f"boundary of {over[0].tracks} tracks ({over[0].met1} met1, {over[0].li1} li1), "
                            f"{' '.join(over[0].nets)}")
             continue
-        if tried == placements:
+        if tried == count:
             break
         tried += 1
         placement = assemble(frame, forms, one.chain, one.origins, one.joins, one.packed)
@@ -371,7 +376,7 @@ def top(name, ports, pins, devices, outputs, conflicts, placements, placed, log)
     if len(refused) > REFUSALS_LOGGED:
         log.append(f"and {len(refused) - REFUSALS_LOGGED} more orders refused by their crossings")
     if tried:
-        stopped = (f"no order of the blocks routed within the limit of {placements} placements (widths "
+        stopped = (f"no order of the blocks routed within the limit of {count} orders (widths "
                    f"{orders[0].sites} sites and up, {len(refused)} orders refused by their crossings)")
     else:
         stopped = f"every order of the blocks has a boundary that more nets cross than it has tracks ({len(refused)} refused)"

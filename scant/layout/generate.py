@@ -267,6 +267,7 @@ def main(argv=None):
     parser.add_argument("--report", help="where to write the report (default: print it)")
     parser.add_argument("--conflicts", type=int, default=CONFLICTS, help=f"conflict limit of each solve (default {CONFLICTS})")
     parser.add_argument("--placements", type=int, default=PLACEMENTS, help=f"placements to try (default {PLACEMENTS})")
+    parser.add_argument("--orders", type=int, help="orders of a cell's blocks to route whole (default: the blocks' own)")
     args = parser.parse_args(argv)
     failed = 0
     try:
@@ -276,8 +277,9 @@ def main(argv=None):
             raise LayoutError(name, f"case file {args.case} gives both [blocks] and [start]; a cell of blocks starts from its blocks")
         if partition:
             from .blocks import generate as by_blocks
+            limits = {} if args.orders is None else {"orders": args.orders}
             result = by_blocks(name, devices, ports, partition, conflicts=args.conflicts, placements=args.placements,
-                               unfolded=read_unfolded(args.case), reasons=reasons)
+                               unfolded=read_unfolded(args.case), reasons=reasons, **limits)
         else:
             result = generate(name, devices, ports, conflicts=args.conflicts, placements=args.placements,
                               start=read_start(args.case), unfolded=read_unfolded(args.case))
