@@ -77,10 +77,13 @@ Rows of the design review
        li.3 as conflicts, and the ``NAND2_STACK`` and ``CLOCKED_INV`` cases in
        ``tests/cases/layout/`` place and route neighbouring gates with pads of
        their own at their worked optimum (``tests/test_place_route.py``).
-       ``reports/layout/DIV2.txt`` records DIV2 on the placer and router:
-       the study's order places at 18 sites and is proved unroutable, and the
-       placement model stops at its conflict limit with a lower bound of 16
-       sites. DIV2's width and DIV2 drawn as a cell are open.
+       The flat placer and router placed the study's order at 18 sites and
+       proved it unroutable, and their placement model stopped at its
+       conflict limit with a lower bound of 16 sites (the DIV2 fit study,
+       section Placed and routed). By blocks, ``reports/layout/DIV2.txt``
+       records that the blocks route alone at 27 sites in all and that the
+       orders tried whole were proved unroutable. DIV2's width and DIV2 drawn
+       as a cell are open.
    * - R4
      - moderate
      - With met1 tracks at y = 0.34 j, a 0.14 um wire on the track at 0.34 um
@@ -197,8 +200,9 @@ Rows of the design review
        placed as sub-blocks, each solved to optimality, and then abutted. One
        DIV2 evaluation is timed before its loop's numbers are set.
      - Open. The loop log of DIV2 and the placer tests on the mux's sub-blocks
-       will cover it. The placer and router take DIV2's 28 devices flat, and
-       ``reports/layout/DIV2.txt`` records how far their models got.
+       will cover it. ``scant.layout.blocks`` places DIV2 as six blocks of at
+       most 6 devices, whose every solve ends OPTIMAL or INFEASIBLE, abuts
+       them and routes the cell whole, and ``reports/layout/DIV2.txt`` records how far it got.
 
 Rows of the dense-column review
 -------------------------------
@@ -301,7 +305,7 @@ the first cells, D5 to D9 from a review of the changed plan.
        last site has room, which puts the first contact at 0.30 um, and the
        router's grid has a column 0.17 um inside each side for an edge
        crossing. DIV2 placed and routed at its least width is open, because
-       the placement model stops at its conflict limit
+       no routed DIV2 has been found, flat or by blocks
        (``reports/layout/DIV2.txt``).
    * - D7
      - serious
@@ -487,7 +491,9 @@ concerns is not built yet.
        ``CROSSING_OVER`` case is refused by its crossing count without a
        solve, and the ``CROSSING_FULL`` case, whose blocks route alone,
        fails whole with the cell named (``tests/test_blocks.py``). DIV2's
-       whole route is in ``make div2-width``.
+       whole route is in ``make div2-width``, which proved the 4 orders it
+       tried unroutable (``reports/layout/DIV2.txt``), so DIV2 routed whole
+       is open.
    * - F4
      - serious
      - The CI layout row counted one layout a cell, but CI lays out three

@@ -583,7 +583,40 @@ CLKINV_1's sizes. ``make div2-width`` places and routes each block alone,
 abuts the blocks in every order and orientation, and routes the cell whole
 (see the README, section Cells by blocks).
 
-@@DIV2FIT@@
+The run on 2026-12-20 on commit 417c716 took about 25 minutes on one core
+and gave the following.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Result
+   * - Each block placed and routed alone
+     - clock 3 sites, master_in 6, master_back 5, slave_in 6, slave_back 4
+       and output 3, 27 sites in all (29.6 um², 1.18 times dfrtp_1). Every
+       width is the least that its placement model allows, except
+       master_in's, whose 12 placements at 5 sites each proved unroutable and
+       whose first routed one site wider, so that width is only the least
+       found
+   * - Blocks abutted
+     - no two blocks can share a column, because at every touching pair the
+       nets differ or a block's two rows end at different x, so all 46 080
+       orders and orientations are 27 sites wide. No boundary is crossed by
+       more than 5 nets, against 10 tracks
+   * - Whole route
+     - the four orders tried, the blocks in the circuit's order (clock,
+       master, slave, output) with the slave feedback and output blocks each
+       as placed or mirrored, were each proved unroutable, and the count of 4
+       orders ran out
+
+DIV2 therefore has no routed layout, and its least width is not proved. In
+the routes of the blocks alone, the master's two blocks and the slave's input
+block each join an output net's N and P contacts by a met1 jumper across the
+band, which closes all five met1 tracks at its x (see Wiring across the
+band). The nets that pass through such a block in the whole cell then have
+only li1 there. That is the likely reason, not a proved one. The 22 sites of
+the plan are neither confirmed nor refuted, and ``own:study:div2_fit`` stays
+on the pending list with these figures.
 
 Rules from this study
 ---------------------

@@ -106,7 +106,7 @@ The narrowest N finger is 0.42 um, not the 0.36 um that areaid.sc allows, becaus
 
 A cell is described in the data form of `scant.layout.form`, which the placer and router fill (see Placement and routing): its devices as fingers times width, diffusion strips with the x of each contact and gate column, gate contacts with the gate columns they join, and li1, mcon and met1 wires. `scant.layout.geometry` holds the geometry of contacts, pads, gates and pins, derives every shape of the cell from the form and checks the cell against the template. `scant.layout.magic` paints the shapes that the geometry gives it. It writes a Magic Tcl script that paints it with the kit's layers (`scnfet`, `scpfethvt`, `ndiff`, `pc`, `li`, `mcon`, `m1`, `nwell` and so on), labels the ports, sets `FIXED_BBOX` and the LEF properties, saves the `.mag` and writes the LEF with plain `lef write`. The implants are written as mask hints into the saved `.mag`, because Magic 8.3.629 drops mask hints set through its `property` command.
 
-The fit study of DIV2 on this template is in `doc/div2_fit.rst`. It was made on the site-grid template that came first, and it led to the single contact a finger and the lower li1 pad. It found no wired order of DIV2's 28 devices at 20 to 26 sites. `make div2-width` runs the placer and router on the same 28 devices: the study's order places at 18 sites on the dense columns and is proved unroutable there, and at the limit of 100 000 conflicts the placement model proves no more than a lower bound of 16 sites and finds no other placement (`reports/layout/DIV2.txt`). DIV2's width, planned at 22 sites, therefore stays open. The design review's faults with what covers each are in `doc/design_review.rst`.
+The fit study of DIV2 on this template is in `doc/div2_fit.rst`. It was made on the site-grid template that came first, and it led to the single contact a finger and the lower li1 pad. It found no wired order of DIV2's 28 devices at 20 to 26 sites. The placer and router have since laid the same 28 devices out as one flat model, whose search found no routed placement, and by DIV2's six blocks, which route alone at 27 sites in all but not whole in the orders tried (see DIV2's width and `reports/layout/DIV2.txt`). DIV2's width, planned at 22 sites, therefore stays open. The design review's faults with what covers each are in `doc/design_review.rst`.
 
 ## Placement and routing
 
@@ -162,7 +162,7 @@ Where the start is the optimum, the search only proves its bound. CLKBUF_4's rou
 
 ### Widths that are proved
 
-When the router proves a placement unroutable, it routes the same columns once more with one more site at the right. If that routes, the route is kept as found, and the search goes on at the narrower width: the placement's order is cut and the next best placement is tried packed. The route one site wider is the least width only once the placement model has no uncut order of the narrower width left, and otherwise, when the count of 12 placements runs out, the report calls it the least found within that many placements, not proved, and the cell goes on the pending list as `own:layout:CELL`. A placement that does not route one site wider either is cut, and the next is tried. The report's `width:` line says which of these gave the cell its width, and its `placements:` line how many placements were tried. Every cell and case of the layout bench routes at its first placement, so no bound on the nets that cross each column has been added to the placement model. Such a bound is meant to cut placements that the router must refuse, and none is refused here.
+When the router proves a placement unroutable, it routes the same columns once more with one more site at the right. If that routes, the route is kept as found, and the search goes on at the narrower width: the placement's order is cut and the next best placement is tried packed. The route one site wider is the least width only once the placement model has no uncut order of the narrower width left, and otherwise, when the count of 12 placements runs out, the report calls it the least found within that many placements, not proved, and the cell goes on the pending list as `own:layout:CELL`. A placement that does not route one site wider either is cut, and the next is tried. The report's `width:` line says which of these gave the cell its width, and its `placements:` line how many placements were tried. Every cell and case of the layout bench but DIV2 routes at its first placement. No bound on the nets that cross each column has been added to the placement model yet. Such a bound is meant to cut placements that the router must refuse, and DIV2's blocks, each placed without the nets that pass through it in the whole cell, are where it is wanted (`unbuilt:part:crossing_bound` on the pending list).
 
 ### Cells by blocks
 
@@ -170,7 +170,7 @@ A flat model does not scale past about a dozen devices, so a larger cell is laid
 
 1. Each block is placed alone by the placer, with the nets that leave it as its pins, and routed alone with those pins, only to choose a placement that routes. A placement that does not is cut and the next is placed, under the rules of the section above, so each block has a width that is proved least or found within 12 placements.
 2. The top level takes every order of the blocks and each block as placed or mirrored, and abuts them. Each block keeps its own placement, and the next one starts as near as poly.2 to the last block's poly and the pitch in each row allow. Where the touching ends of a row are the same net and width, the blocks share that column (0.42 um between their gates), and otherwise a break lies between them (0.94 um). The orders are sorted by the cell's width.
-3. At each boundary, the nets with a contact or pad on both sides, less a net that a shared column joins there, are counted against the five met1 tracks and the li1 levels that no contact or pad of another net closes at the cut, midway between the last diffusion column of the one block and the first of the next. An order with a boundary that more nets cross than it has tracks is refused without a solve. The others are routed whole, narrowest first, every net in one model, from the router's start and under the same rules and conflict limit, until one routes or 12 have been tried.
+3. At each boundary, the nets with a contact or pad on both sides, less a net that a shared column joins there, are counted against the five met1 tracks and the li1 levels that no contact or pad of another net closes at the cut, midway between the last diffusion column of the one block and the first of the next. An order with a boundary that more nets cross than it has tracks is refused without a solve. The others are routed whole, narrowest first, every net in one model, from the router's start and under the same rules and conflict limit, until one routes or 4 have been tried (`ORDERS`, `--orders` of `scant.layout.generate`). A whole route of DIV2 takes 3 to 8 minutes on one core, so a count of 12 would hold DIV2 for over an hour.
 
 A whole route is needed because a block routed alone cannot see the others. Pins chosen block by block can't be joined where the crossing nets need a track that another block's pin took.
 
@@ -180,7 +180,7 @@ The cell's width is the least within its partition only when every narrower orde
 
 Every solve runs on one worker with seed 1 and stops after a count of conflicts (100 000 by default, `--conflicts` of `scant.build`). CP-SAT offers no limit on search branches, so its conflict count is the limit, and the report gives the branches beside it. Both models use CP-SAT's full linear relaxation (linearization level 2), which bounds the width of a large cell and the wire of a routing far sooner than the default. The placer's width goal searches upwards from its bound (`use_objective_lb_search`), and the router skips CP-SAT's probing in presolve (`cp_model_probing_level = 0`), which proved CLKBUF_4's least wire from the start's hint in 6.6 s where probing took 9.1 s. Neither changes what a conflict is, because both run the same search and presolve counts no conflicts. `optimize_with_lb_tree_search` was not taken: it proved CLKBUF_4's wire in 139 conflicts against 404, but each of its conflicts carries a tree of linear programs, and it took 17.9 s against 9.1 s.
 
-The limit of 100 000 conflicts bounds the work of one solve. The most that a solve of the layout bench needs is about 2 000 (see Layout time), so the limit leaves a margin of 50, and at the slowest rate the bench measures, about 28 conflicts a second on the routing of DELAY_CHAIN and BUF_8, it stops a solve within about an hour on one core. Under the width goal's upward search the count that CP-SAT reports can pass the limit: in `make div2-width` on commit 6549424 DIV2's width goal stopped with 191 231 conflicts counted against a limit of 100 000, so there the limit bounded the work at about twice its value. On commit 3c7d531 it stopped at 100 010. `make div2-width` uses the same limit. A solve that ends anything but OPTIMAL or INFEASIBLE stops the build with the cell's name and the limit, and nothing of the cell is written.
+The limit of 100 000 conflicts bounds the work of one solve. The most that a solve of the layout bench needs is about 2 000 (see Layout time), so the limit leaves a margin of 50, and at the slowest rate the bench measures, about 28 conflicts a second on the routing of DELAY_CHAIN and BUF_8, it stops a solve within about an hour on one core. Under the width goal's upward search the count that CP-SAT reports can pass the limit: in the flat DIV2 run of commit 6549424 the width goal stopped with 191 231 conflicts counted against a limit of 100 000, so there the limit bounded the work at about twice its value. On commit 3c7d531 it stopped at 100 010. `make div2-width` uses the same limit. A solve that ends anything but OPTIMAL or INFEASIBLE stops the build with the cell's name and the limit, and nothing of the cell is written.
 
 `scant.build` writes each placed cell's record to `build/reports/layout/CELL.txt`, and `make views` copies it into `reports/layout/`. It names the placement model, gives the width and whether it is proved least, the placements tried, the breaks, every solve with its model size, branches, conflicts and objective (with a note where the routing began from a start), each pin's access points and the order of each row. The solve times are left out, because they are not repeatable, and `scant.build` prints them instead as each solve ends.
 
@@ -202,7 +202,7 @@ Each model is optimal only over what it holds, and these are its limits:
 - Every finger of a device stays in its folded unit, unless the topology keeps the device unfolded. The layout bench compares each cell's and case's width with the flat model's, and folding has cost no width on any of them.
 - A cut removes an order at every width, after its packed columns and the same columns one site wider have failed to route.
 - The router keeps other nets' met1 and every other mcon clear of a pin's access points, but not the pin's own met1, which can come within 0.14 um of the landing that a block router drops there.
-- An access point must be reached on li1 from a contact or pad of its net, never through met1 alone, so a dense cell can lose a pin point that met1 could reach. Under this rule DIV2's start order is proved unroutable after 1 669 conflicts (`reports/layout/DIV2.txt`).
+- An access point must be reached on li1 from a contact or pad of its net, never through met1 alone, so a dense cell can lose a pin point that met1 could reach. Under this rule the flat DIV2's start order was proved unroutable after 1 669 conflicts (the run of commit 3c7d531 in the DIV2 fit study).
 - A block keeps the one placement that routed alone, and the cell's route can't move a device into another block or reorder a block. A block's width is the least that routes alone with its own pins, which is not the least that lets other nets pass through it in the whole cell.
 - Two blocks share a column only where their touching columns in both rows carry the same net at one x and their poly keeps poly.2. Of one width, the orders with the fewest nets across their boundaries are tried first, which orders the search and bounds nothing.
 - The router asks for a second access point before it weighs wire, so a pin may carry more li1, and more capacitance, than one point needs. CLKINV_1's A has 1 % more pin capacitance than the hand-laid cell had (2.727 against 2.699 fF at tt).
@@ -222,9 +222,22 @@ DIV2 is laid out by the six blocks that its topology names (`BLOCKS` in `scant/c
 | `slave_back` | MN12, MN13, MP12, MP13 | the slave's clocked inverter from qn back to s1 |
 | `output` | MN14, MP14 | the inverter from qn to Q, at CLKINV_1's sizes |
 
-Its sizes file (`cells/sizes/DIV2.toml`) gives every other device one finger, N 0.42 um and P 0.84 um. `make div2-width` lays DIV2 out with the library's limits (100 000 conflicts a solve, 12 placements a block and 12 orders whole), draws it beside TAP under `build/div2/`, copies its record to `reports/layout/DIV2.txt` and runs `signoff run signoff/div2.toml --only drc,lvs,lef`. That configuration lists DIV2 and TAP and includes the locked limits, and the library's own configuration does not list DIV2 yet. Where the layout stops, the target copies the record of where and fails before the sign-off.
+Its sizes file (`cells/sizes/DIV2.toml`) gives every other device one finger, N 0.42 um and P 0.84 um. `make div2-width` lays DIV2 out with the library's limits (100 000 conflicts a solve, 12 placements a block and 4 orders routed whole), draws it beside TAP under `build/div2/`, copies its record to `reports/layout/DIV2.txt` and runs `signoff run signoff/div2.toml --only drc,lvs,lef`. That configuration lists DIV2 and TAP and includes the locked limits, and the library's own configuration does not list DIV2 yet. Where the layout stops, the target copies the record of where and fails before the sign-off.
 
-@@DIV2RESULT@@
+`make div2-width` on commit 417c716 on 2026-12-20 took about 25 minutes on one core, while the layout bench ran on another, and gave the following. DIV2 has no layout yet, so the target stopped before the sign-off, and no drc, lvs or lef has judged DIV2.
+
+| Block | Devices | Pins alone | Width alone | Proof |
+|---|---|---|---|---|
+| `clock` | 4 | CLK, ck, ckb | 3 sites | the least that the placement model allows |
+| `master_in` | 6 | ck, ckb, m1, m2, qn | 6 sites | the least found within 12 placements, not proved: 12 placements at 5 sites each proved unroutable, and the first one routed one site wider |
+| `master_back` | 6 | RESET_B, ck, ckb, m1, m2 | 5 sites | the least that the placement model allows |
+| `slave_in` | 6 | RESET_B, ck, ckb, m2, qn, s1 | 6 sites | the least that the placement model allows once 2 placements that did not route at 6 or 7 sites were cut |
+| `slave_back` | 4 | ck, ckb, qn, s1 | 4 sites | the least that the placement model allows |
+| `output` | 2 | Q, qn | 3 sites | the least that the placement model allows |
+
+The blocks add up to 27 sites (29.6 um², 1.18 times dfrtp_1), as the plan measured. No two blocks can share a column: over all 120 ordered pairs of blocks in either orientation, the touching nets differ or a block's two rows end at different x (a one-off count on these placements, not part of the project). Every one of the 46 080 orders and orientations is therefore 27 sites wide, and none has a boundary that more nets cross than it holds (at most 5 nets against 10 tracks). The four orders routed whole were the plan's order (clock, master_in, master_back, slave_in, slave_back, output) with slave_back and output each as placed or mirrored. Each was proved unroutable, after 550 to 2 721 conflicts a solve, and the count of 4 orders ran out. DIV2 therefore has no width, and it stays on the pending list.
+
+The routes of the blocks alone show where the room goes. A one-off reading of the wires of master_in, master_back and slave_in as routed alone (on commit f7d832e, whose block placements `make div2-width` repeats) found that each joins an output net's N and P contacts by a met1 jumper across the band (m1 in master_in and master_back, qn and s1 in slave_in). Such a jumper closes all five met1 tracks at its x, as the fit study found, so the nets that pass through the block in the whole cell have only li1 there, and above the band li1 has one lane. That is the likely reason that no order routes whole. It is not proved, and the whole route itself was not read for it.
 
 The flat model of the fit study's 28 devices (`tests/cases/layout/DIV2.toml`, laid out with `.venv/bin/python -m scant.layout.generate tests/cases/layout/DIV2.toml`) found no routed placement either. Its figures, from the run on commit 3c7d531 that `make div2-width` made before DIV2 had blocks, are in the DIV2 fit study (`doc/div2_fit.rst`, section Placed and routed).
 
@@ -248,66 +261,67 @@ The flat model of the fit study's 28 devices (`tests/cases/layout/DIV2.toml`, la
 
 Two more cases of blocks have no width to reach. In `CROSSING_OVER` eleven nets cross between two blocks, one more than the ten tracks of a cut at a break between them, and ten where a shared column joins one of them, one more than the nine left beside that column's contact, so every order is refused before any solve. In `CROSSING_FULL` ten nets cross, as many as the tracks, both blocks route alone, and the router proves the order that it routes whole unroutable, so the cell fails with its name and nothing written. `tests/test_blocks.py` runs the three, with a router that records every whole route, so that it checks that the refused orders were never routed.
 
-The measured figures are from `pytest -s tests/test_place_route.py` on 2026-12-20 on commit 3c7d531, and those of `BLOCK_PAIR` from `pytest -s tests/test_blocks.py` @@BLOCKRUN@@. The first runs of `NAND2_STACK` and `CLOCKED_INV`, on the commit that added them, missed their optimum, because a met1 run between landings on neighbouring tracks was narrower than the landings and left a notch that the router would not draw, so no net could cross the band on met1. The run is now as wide as a landing.
+The measured figures are from `pytest -s tests/test_place_route.py` on 2026-12-20 on commit 3c7d531, and those of `BLOCK_PAIR` from `pytest -s tests/test_blocks.py` on 2026-12-20 on commit 417c716. The first runs of `NAND2_STACK` and `CLOCKED_INV`, on the commit that added them, missed their optimum, because a met1 run between landings on neighbouring tracks was narrower than the landings and left a notch that the router would not draw, so no net could cross the band on met1. The run is now as wide as a landing.
 
 ### Layout time
 
 `make layout-bench` lays out the library's placed cells (CLKINV_1, TIEHL and CLKBUF_4) and DIV2, by its blocks, from their sizes files, and five cases of `tests/cases/layout/`: `DELAY_CHAIN`, a chain of DLY4's topology (stages 1 and 4 as CLKINV_1, stages 2 and 3 three-high N and P stacks of 0.42 um, 18 fingers), `BUF_8`, a buffer of drive 8 (stage 1 N 2 x 0.42 um and P 4 x 0.71 um, stage 2 N 8 x 0.42 um and P 16 x 0.71 um, 30 fingers), and `CLKBUF_4_DRAW_1` to `_3`, the three size sets of a random width draw of CLKBUF_4 that took 33 to 34 minutes each with the placer and router as they were before the folded units and the start. Each is laid out in a process of its own, one after another, and the bench prints every solve as it ends. It writes the tables below to `build/reports/layout_bench.md`. It fails where a missed budget has no `own:budget:layout_CELL` row on the pending list, where a met budget still has one, and where a case's width is not its worked optimum. The flat model's least width is solved after the timed layout, for comparison only, except for DIV2, whose flat model is what its blocks stand in for.
 
-The budgets are the plan's, in seconds of placement and routing on one core. These figures are from `taskset -c 5 make layout-bench` on commit 3c7d531 on 2026-12-20, while other jobs ran on the machine's other cores. Every budget is met.
+The budgets are the plan's, in seconds of placement and routing on one core. These figures are from `taskset -c 5 .venv/bin/python -m scant.layout.bench`, the command of `make layout-bench`, on commit 417c716 on 2026-12-20, while other jobs ran on the machine's other cores. Every budget is met but DIV2's, which stopped after 1 029.9 s without a routed cell (see DIV2's width) and is on the pending list as `own:budget:layout_DIV2`. Its placement column counts the solves of the blocks' placements, and its routing column the solves of the blocks' routes alone (165 s of the 869.4 s) and of its four whole routes.
 
 | Cell or case | Width | Least proved | Flat model | Placements | Routing start | Least wire | Placement | Routing | Whole layout | Budget |
 |---|---|---|---|---|---|---|---|---|---|---|
-| CLKINV_1 | 3 sites | yes | 3 sites | 1 | accepted, wire 2010 | 2010 | 0.0 s | 0.4 s | 0.6 s | 15 s, met |
-| TIEHL | 3 sites | yes | 3 sites | 1 | accepted, wire 2400 | 2400 | 0.1 s | 1.3 s | 1.8 s | 15 s, met |
-| CLKBUF_4 | 11 sites | yes | 11 sites | 1 | accepted, wire 11430 | 11430 | 0.1 s | 5.8 s | 6.9 s | 30 s, met |
-| DELAY_CHAIN | 11 sites | yes | 11 sites | 1 | accepted, wire 30070 | 28510 | 9.1 s | 59.8 s | 71.5 s | 90 s, met |
-| BUF_8 | 20 sites | yes | 20 sites | 1 | accepted, wire 20400 | 19990 | 0.0 s | 33.9 s | 39.6 s | 90 s, met |
-| CLKBUF_4_DRAW_1 | 12 sites | yes | 12 sites | 1 | accepted, wire 9000 | 9000 | 0.0 s | 6.9 s | 8.0 s | 30 s, met |
-| CLKBUF_4_DRAW_2 | 9 sites | yes | 9 sites | 1 | accepted, wire 7720 | 7720 | 0.0 s | 4.6 s | 5.3 s | 30 s, met |
-| CLKBUF_4_DRAW_3 | 9 sites | yes | 9 sites | 1 | accepted, wire 7720 | 7720 | 0.0 s | 5.4 s | 6.4 s | 30 s, met |
+| CLKINV_1 | 3 sites | yes | 3 sites | 1 | accepted, wire 2010 | 2010 | 0.0 s | 0.3 s | 0.4 s | 15 s, met |
+| TIEHL | 3 sites | yes | 3 sites | 1 | accepted, wire 2400 | 2400 | 0.0 s | 0.7 s | 1.0 s | 15 s, met |
+| CLKBUF_4 | 11 sites | yes | 11 sites | 1 | accepted, wire 11430 | 11430 | 0.0 s | 5.5 s | 6.5 s | 30 s, met |
+| DELAY_CHAIN | 11 sites | yes | 11 sites | 1 | accepted, wire 30070 | 28510 | 8.2 s | 48.1 s | 58.5 s | 90 s, met |
+| BUF_8 | 20 sites | yes | 20 sites | 1 | accepted, wire 20400 | 19990 | 0.0 s | 30.8 s | 35.2 s | 90 s, met |
+| CLKBUF_4_DRAW_1 | 12 sites | yes | 12 sites | 1 | accepted, wire 9000 | 9000 | 0.0 s | 6.2 s | 7.6 s | 30 s, met |
+| CLKBUF_4_DRAW_2 | 9 sites | yes | 9 sites | 1 | accepted, wire 7720 | 7720 | 0.0 s | 5.5 s | 6.4 s | 30 s, met |
+| CLKBUF_4_DRAW_3 | 9 sites | yes | 9 sites | 1 | accepted, wire 7720 | 7720 | 0.0 s | 5.5 s | 6.4 s | 30 s, met |
+| DIV2 | stopped: DIV2: no order of the blocks routed within the limit of 4 orders (widths 27 sites and up, 0 orders refused by their crossings); nothing was written | | | | none, searched from scratch | | 10.7 s | 869.4 s | 1029.9 s | 180 s, missed |
 
-The solves of the same run:
+The solves of the same run, but for DIV2's 106, which `build/reports/layout_bench.md` lists:
 
 | Cell or case | Solve | Status | Time | Branches | Conflicts |
 |---|---|---|---|---|---|
 | CLKINV_1 | placement width | OPTIMAL | 0.01 s | 30 | 2 |
 | CLKINV_1 | placement wire | OPTIMAL | 0.00 s | 14 | 0 |
-| CLKINV_1 | routing access | OPTIMAL | 0.03 s | 7 | 0 |
-| CLKINV_1 | routing wire | OPTIMAL | 0.35 s | 912 | 59 |
-| TIEHL | placement width | OPTIMAL | 0.01 s | 18 | 0 |
-| TIEHL | placement wire | OPTIMAL | 0.05 s | 531 | 190 |
-| TIEHL | routing access | OPTIMAL | 0.06 s | 5 | 0 |
-| TIEHL | routing wire | OPTIMAL | 1.21 s | 10777 | 717 |
-| CLKBUF_4 | placement width | OPTIMAL | 0.03 s | 226 | 19 |
+| CLKINV_1 | routing access | OPTIMAL | 0.02 s | 7 | 0 |
+| CLKINV_1 | routing wire | OPTIMAL | 0.23 s | 912 | 59 |
+| TIEHL | placement width | OPTIMAL | 0.00 s | 18 | 0 |
+| TIEHL | placement wire | OPTIMAL | 0.03 s | 531 | 190 |
+| TIEHL | routing access | OPTIMAL | 0.03 s | 5 | 0 |
+| TIEHL | routing wire | OPTIMAL | 0.71 s | 10777 | 717 |
+| CLKBUF_4 | placement width | OPTIMAL | 0.02 s | 226 | 19 |
 | CLKBUF_4 | placement breaks | OPTIMAL | 0.01 s | 29 | 0 |
-| CLKBUF_4 | placement wire | OPTIMAL | 0.02 s | 143 | 5 |
-| CLKBUF_4 | routing access | OPTIMAL | 0.26 s | 2 | 0 |
-| CLKBUF_4 | routing wire | OPTIMAL | 5.53 s | 35842 | 357 |
-| DELAY_CHAIN | placement width | OPTIMAL | 0.11 s | 2557 | 27 |
-| DELAY_CHAIN | placement breaks | OPTIMAL | 1.36 s | 20894 | 1822 |
-| DELAY_CHAIN | placement wire | OPTIMAL | 7.65 s | 229080 | 3401 |
-| DELAY_CHAIN | routing access | OPTIMAL | 0.18 s | 13 | 0 |
-| DELAY_CHAIN | routing wire | OPTIMAL | 59.61 s | 86610 | 2140 |
+| CLKBUF_4 | placement wire | OPTIMAL | 0.01 s | 143 | 5 |
+| CLKBUF_4 | routing access | OPTIMAL | 0.16 s | 2 | 0 |
+| CLKBUF_4 | routing wire | OPTIMAL | 5.33 s | 35842 | 357 |
+| DELAY_CHAIN | placement width | OPTIMAL | 0.13 s | 2557 | 27 |
+| DELAY_CHAIN | placement breaks | OPTIMAL | 1.06 s | 20894 | 1822 |
+| DELAY_CHAIN | placement wire | OPTIMAL | 7.03 s | 229080 | 3401 |
+| DELAY_CHAIN | routing access | OPTIMAL | 0.17 s | 13 | 0 |
+| DELAY_CHAIN | routing wire | OPTIMAL | 47.95 s | 86610 | 2140 |
 | BUF_8 | placement width | OPTIMAL | 0.02 s | 230 | 8 |
 | BUF_8 | placement breaks | OPTIMAL | 0.01 s | 29 | 0 |
 | BUF_8 | placement wire | OPTIMAL | 0.02 s | 175 | 14 |
-| BUF_8 | routing access | OPTIMAL | 0.74 s | 32 | 0 |
-| BUF_8 | routing wire | OPTIMAL | 33.12 s | 69515 | 841 |
-| CLKBUF_4_DRAW_1 | placement width | OPTIMAL | 0.01 s | 76 | 5 |
-| CLKBUF_4_DRAW_1 | placement wire | OPTIMAL | 0.02 s | 315 | 21 |
-| CLKBUF_4_DRAW_1 | routing access | OPTIMAL | 0.15 s | 13 | 0 |
-| CLKBUF_4_DRAW_1 | routing wire | OPTIMAL | 6.75 s | 37315 | 297 |
+| BUF_8 | routing access | OPTIMAL | 0.58 s | 32 | 0 |
+| BUF_8 | routing wire | OPTIMAL | 30.17 s | 69515 | 841 |
+| CLKBUF_4_DRAW_1 | placement width | OPTIMAL | 0.02 s | 76 | 5 |
+| CLKBUF_4_DRAW_1 | placement wire | OPTIMAL | 0.03 s | 315 | 21 |
+| CLKBUF_4_DRAW_1 | routing access | OPTIMAL | 0.19 s | 13 | 0 |
+| CLKBUF_4_DRAW_1 | routing wire | OPTIMAL | 5.98 s | 37315 | 297 |
 | CLKBUF_4_DRAW_2 | placement width | OPTIMAL | 0.01 s | 62 | 0 |
-| CLKBUF_4_DRAW_2 | placement wire | OPTIMAL | 0.02 s | 419 | 14 |
-| CLKBUF_4_DRAW_2 | routing access | OPTIMAL | 0.10 s | 13 | 0 |
-| CLKBUF_4_DRAW_2 | routing wire | OPTIMAL | 4.46 s | 30351 | 274 |
+| CLKBUF_4_DRAW_2 | placement wire | OPTIMAL | 0.03 s | 419 | 14 |
+| CLKBUF_4_DRAW_2 | routing access | OPTIMAL | 0.14 s | 13 | 0 |
+| CLKBUF_4_DRAW_2 | routing wire | OPTIMAL | 5.32 s | 30351 | 274 |
 | CLKBUF_4_DRAW_3 | placement width | OPTIMAL | 0.01 s | 62 | 0 |
 | CLKBUF_4_DRAW_3 | placement wire | OPTIMAL | 0.02 s | 419 | 14 |
 | CLKBUF_4_DRAW_3 | routing access | OPTIMAL | 0.13 s | 13 | 0 |
-| CLKBUF_4_DRAW_3 | routing wire | OPTIMAL | 5.31 s | 30351 | 274 |
+| CLKBUF_4_DRAW_3 | routing wire | OPTIMAL | 5.34 s | 30351 | 274 |
 
-Every cell and case routes at its first placement, and every width is proved least. The bench's slowest item is DELAY_CHAIN, whose least wire takes 60 s to prove from a start 5 % above it. On the placement of an earlier estimate, which left out the left ends of the pad groups, DELAY_CHAIN's start broke 24 spacing rules, and the model repaired it within 0.92 um of them. For comparison, CLKBUF_4 took 161 s on one core on the commit before this change (67f7ada, 11 s of placement and the rest routing). With the folded placer but the router before its start and its directed flows, DELAY_CHAIN took 60 s, and BUF_8's access goal took 593 s and its wire goal had not ended 7 minutes later, when the run was stopped.
+Every cell and case but DIV2 routes at its first placement, and each of their widths is proved least. Their slowest is DELAY_CHAIN, whose least wire took 48 s to prove in this run from a start 5 % above it. On the placement of an earlier estimate, which left out the left ends of the pad groups, DELAY_CHAIN's start broke 24 spacing rules, and the model repaired it within 0.92 um of them. For comparison, CLKBUF_4 took 161 s on one core on the commit before this change (67f7ada, 11 s of placement and the rest routing). With the folded placer but the router before its start and its directed flows, DELAY_CHAIN took 60 s, and BUF_8's access goal took 593 s and its wire goal had not ended 7 minutes later, when the run was stopped.
 
 ## Logical effort
 
@@ -568,6 +582,6 @@ CI must end within 60 minutes on 2 cores, and the plan sets 54. These are the st
 | `make signoff` | `signoff run`, with arcs, routed, the supply-charge bench at 2 corners and no faults yet | 16 s | 10 min with faults |
 | `.ci/run` in all | | 320 s | 54 min |
 
-Each cell of each size set is laid out once a run: the library by `make library`, the widest set by `make widest` and the bootstrap inverter by `make bootstrap`. The tests read the library's cells from `build/`. The start sizes of `make proof` are the third size set of the plan, and they come with the sizing loop. The layout budgets add up to 930 s for the library's twelve cells, 60 s for the widest set and 915 s for the starts of the eight sized cells, about 16 minutes on 2 cores, and the layout bench measures them cell by cell (see Layout time). The DIV2 study (`make div2-width`, 9 minutes on one core) is not part of CI.
+Each cell of each size set is laid out once a run: the library by `make library`, the widest set by `make widest` and the bootstrap inverter by `make bootstrap`. The tests read the library's cells from `build/`. The start sizes of `make proof` are the third size set of the plan, and they come with the sizing loop. The layout budgets add up to 930 s for the library's twelve cells, 60 s for the widest set and 915 s for the starts of the eight sized cells, about 16 minutes on 2 cores, and the layout bench measures them cell by cell (see Layout time). DIV2 (`make div2-width`, about 25 minutes on one core) is not part of CI.
 
 One transient of CLKINV_1 takes about 40 ms, so its 50 transients and the model load of about 0.5 s fit in 2.5 to 3 s a corner. The plan's 8 minutes for characterisation assume that a transient costs in proportion to the device count (about 0.4 s for DIV2's 28 devices and 0.8 s for the mux's 60) and that DIV2 and the mux need about 300 transients a corner each with their constraint bisections, which is 5 to 6 minutes of one core for the two of them and leaves the rest for the other ten cells. The block's 5 minutes assume a netlist of every cell with a few hundred instances, whose detailed route and DRC in `signoff` grow with the block. The plan is measured again when the first sequential cell is characterised.
