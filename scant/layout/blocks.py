@@ -7,7 +7,7 @@ import math
 from .. import template as t
 from . import place, route
 from .form import LayoutError
-from .generate import PLACEMENTS, RAILS_AND_WELLS, Result, attempts, check_devices, drawn, signal_ports
+from .generate import PLACEMENTS, RAILS_AND_WELLS, Result, attempts, check_devices, check_limits, drawn, signal_ports
 from .route import HALF, SPACE, chebyshev
 from .solve import CONFLICTS, SolveError
 
@@ -45,8 +45,6 @@ class Form:
     """A block in one orientation, rigid: every gate and pad where its placement alone put it, in the block's own
     width."""
 
-    block: int
-    mirrored: bool
     rows: dict  # row: [(unit index, flipped)] from left to right
     junctions: dict
     x: dict  # ("gate", row, index) and ("pad", net, p), from the block's left side
@@ -154,7 +152,7 @@ def place_blocks(name, devices, ports, blocks, conflicts, placements, unfolded, 
     return placed
 
 
-def form(block, index, mirrored):
+def form(block, mirrored):
     """The block's placement as a rigid form in its own width, as placed or mirrored."""
     solution, units = block.placement.solution, block.model.rows
     width = block.sites * t.SITE_WIDTH
@@ -188,7 +186,7 @@ def form(block, index, mirrored):
             if net not in place.RAILS and net not in block.model.bare:
                 least, greatest = spans.get(net, (at, at))
                 spans[net] = (min(least, at), max(greatest, at))
-    return Form(index, mirrored, rows, junctions, x, groups, low, high, width, ends, spans)
+    return Form(rows, junctions, x, groups, low, high, width, ends, spans)
 
 
 def columns(unit, flipped):
@@ -299,8 +297,7 @@ def generate(name, devices, ports, blocks, outputs=(), conflicts=CONFLICTS, plac
     boundaries hold their crossing nets, and route the cell whole; an order that does not route is cut and the
     next is tried."""
     check_devices(name, devices, ports, outputs, conflicts, placements)
-    if not isinstance(orders, int) or isinstance(orders, bool) or orders < 1:
-        raise LayoutError(name, f"the limit orders = {orders!r} is not a whole number of at least 1")
+    check_limits(name, orders=orders)
     check_blocks(name, devices, blocks, reasons)
     pins = signal_ports(ports)
     log = []
@@ -316,7 +313,7 @@ def top(name, ports, pins, devices, outputs, conflicts, count, placed, log):
     """Orders and orientations of the placed blocks, narrowest first, each routed whole until one routes."""
     frame = Frame(name, placed, f"blocks placed alone and abutted, routed whole ({len(placed)} blocks: "
                                 f"{', '.join(f'{block.name} {len(block.devices)}' for block in placed)} devices)")
-    forms = {(index, mirrored): form(block, index, mirrored) for index, block in enumerate(placed) for mirrored in (False, True)}
+    forms = {(index, mirrored): form(block, mirrored) for index, block in enumerate(placed) for mirrored in (False, True)}
     pairs = {}
 
     def pair(one, other):

@@ -64,9 +64,7 @@ def check_devices(name, devices, ports, outputs=(), conflicts=CONFLICTS, placeme
         raise LayoutError(name, f"ports {list(ports)} leave out the rails {missing}")
     if stray := [port for port in outputs if port not in ports]:
         raise LayoutError(name, f"outputs {stray} are not ports")
-    for what, value in (("conflicts", conflicts), ("placements", placements)):
-        if not isinstance(value, int) or isinstance(value, bool) or value < 1:
-            raise LayoutError(name, f"the limit {what} = {value!r} is not a whole number of at least 1")
+    check_limits(name, conflicts=conflicts, placements=placements)
     if not devices:
         raise LayoutError(name, "the placer was given no devices")
     seen = set()
@@ -89,6 +87,13 @@ def check_devices(name, devices, ports, outputs=(), conflicts=CONFLICTS, placeme
     nets = {net for device in devices for net in (device.drain, device.gate, device.source)}
     if loose := [port for port in signal_ports(ports) if port not in nets]:
         raise LayoutError(name, f"ports {loose} touch no device")
+
+
+def check_limits(name, **limits):
+    """Refuse a count limit that is not a whole number of at least 1, naming the cell and the limit."""
+    for what, value in limits.items():
+        if not isinstance(value, int) or isinstance(value, bool) or value < 1:
+            raise LayoutError(name, f"the limit {what} = {value!r} is not a whole number of at least 1")
 
 
 def generate(name, devices, ports, outputs=(), conflicts=CONFLICTS, placements=PLACEMENTS, start=None, unfolded=()):
