@@ -5,7 +5,7 @@ PYTHON ?= $(shell command -v python3.11 2>/dev/null || echo python3)
 VENV := .venv
 PY := $(VENV)/bin/python
 BUILD := build
-CELLS := CLKINV_1 CLKBUF_4 FILL_1 FILL_2 TAP TIEHL
+CELLS := CLKINV_1 CLKBUF_4 DLY4 FILL_1 FILL_2 TAP TIEHL
 SIGNOFF ?= signoff
 # cells laid out at once, one process each
 JOBS ?= $(shell nproc)

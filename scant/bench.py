@@ -1,4 +1,4 @@
-"""Supply-charge bench."""
+"""Benches of the sign-off configuration, run through signoff sim."""
 
 import pathlib
 import subprocess
@@ -19,31 +19,31 @@ class BenchError(Exception):
     """A bench that did not run, or printed what can't be read."""
 
 
-def config():
+def config(name=NAME):
     """The sign-off configuration, refused unless it holds the bench."""
     source = ROOT / CONFIG
     try:
         table = tomllib.loads(source.read_text())
     except (FileNotFoundError, tomllib.TOMLDecodeError) as error:
         raise BenchError(f"can't read {source}: {error}") from None
-    if not any(entry.get("name") == NAME for entry in table.get("bench", [])):
-        raise BenchError(f"{CONFIG} has no [[bench]] named {NAME}")
+    if not any(entry.get("name") == name for entry in table.get("bench", [])):
+        raise BenchError(f"{CONFIG} has no [[bench]] named {name}")
     return CONFIG
 
 
-def figures(text, where="the bench"):
+def figures(text, where="the bench", wanted=FIGURES):
     """The bench's figures from what ngspice printed, refusing a missing, failed, repeated or non-finite one."""
     try:
-        return spice.printed(text, FIGURES, where)
+        return spice.printed(text, wanted, where)
     except spice.SpiceError as error:
         raise BenchError(str(error)) from None
 
 
-def run(corner, build="build/benches", defines=()):
-    """Run the bench at one corner through `signoff sim`, on signoff's extracted netlist and models; returns (figures, seconds).
+def run(corner, build="build/benches", defines=(), name=NAME, wanted=FIGURES):
+    """Run a bench at one corner through `signoff sim`, on signoff's extracted netlist and models; returns (figures, seconds).
     defines are NAME=VALUE entries of [vars], such as mag=build/benches/mag for the layouts of another build."""
     out = ROOT / build / "signoff"
-    command = ["signoff", "sim", config(), NAME, "--corner", corner, "--out", str(out)]
+    command = ["signoff", "sim", config(name), name, "--corner", corner, "--out", str(out)]
     command += [word for define in defines for word in ("-D", define)]
     start = time.monotonic()
     try:
@@ -53,9 +53,9 @@ def run(corner, build="build/benches", defines=()):
     seconds = time.monotonic() - start
     if done.returncode:
         raise BenchError(f"{' '.join(command)} exited with {done.returncode}: {spice.tail(done.stdout + done.stderr, 4)}")
-    log = out / "spec" / NAME / corner / "run.log"
+    log = out / "spec" / name / corner / "run.log"
     try:
         text = log.read_text()
     except FileNotFoundError:
         raise BenchError(f"{' '.join(command)} left no {log}") from None
-    return figures(text, str(log)), seconds
+    return figures(text, str(log), wanted), seconds

@@ -7,9 +7,9 @@ import tomllib
 from .. import template as t
 from ..layout import blocks, generate
 from ..layout.form import Device, LayoutError
-from . import clkbuf, clkinv, div2, fill, tap, tiehl
+from . import clkbuf, clkinv, div2, dly4, fill, tap, tiehl
 
-CELLS = {"CLKINV_1": clkinv, "CLKBUF_4": clkbuf, "FILL_1": fill.FILL_1, "FILL_2": fill.FILL_2, "TAP": tap, "TIEHL": tiehl}
+CELLS = {"CLKINV_1": clkinv, "CLKBUF_4": clkbuf, "DLY4": dly4, "FILL_1": fill.FILL_1, "FILL_2": fill.FILL_2, "TAP": tap, "TIEHL": tiehl}
 # cells drawn and checked on their own, which the library does not list yet
 DRAWN = {**CELLS, "DIV2": div2}
 ROOT = pathlib.Path(__file__).resolve().parents[2]
@@ -25,6 +25,9 @@ def read_sizes(name, path=None):
     except tomllib.TOMLDecodeError as error:
         raise LayoutError(name, f"sizes file {path} is not valid TOML: {error}") from None
     wanted = DRAWN[name].DEVICES
+    # a delay cell's stated delay sits beside its sizes, and scant.stated reads it
+    if hasattr(DRAWN[name], "STATED_DELAY"):
+        table.pop("stated", None)
     if set(table) != set(wanted):
         raise LayoutError(name, f"sizes file {path} names {sorted(table)}; the topology has {sorted(wanted)}")
     sizes = {}

@@ -40,6 +40,7 @@ class Cell:
     slews: tuple = SLEWS
     loads: tuple = ()
     nominal: tuple = NOMINAL
+    latency: float = 0.0  # s added to every transient, for a cell whose inner stages hold the output back
 
     @property
     def load_index(self):
@@ -146,7 +147,7 @@ def deck(cell, corner, netlist):
         side = arcs[(point.pin, point.output)]
         ramp = cell.slews[point.slew] * 1e-9 / (HIGH - LOW)
         load = cell.load_index[point.load] * 1e-12
-        stop = START + 2 * ramp + 0.3e-9 + 1e5 * load / cell.drive
+        stop = START + 2 * ramp + 0.3e-9 + 1e5 * load / cell.drive + cell.latency
         step = max(min(ramp / 25, 10e-12), 0.5e-12)
         start, end = (0.0, vdd) if point.rising else (vdd, 0.0)
         for pin in cell.inputs:
@@ -290,4 +291,6 @@ def library_cell(name, netlist):
     from .. import cells
     if name not in cells.CELLS:
         raise CharError(f"no such cell: {name} (cells: {' '.join(cells.CELLS)})")
-    return Cell(name, subckt_ports(netlist, name), dict(cells.CELLS[name].FUNCTIONS), drive(name))
+    module = cells.CELLS[name]
+    return Cell(name, subckt_ports(netlist, name), dict(module.FUNCTIONS), drive(name),
+                latency=getattr(module, "LATENCY_NS", 0.0) * 1e-9)

@@ -1,0 +1,3 @@
+# Stated delay that is not TOML
+[stated
+run = "written for a test"

@@ -1,0 +1,4 @@
+# Stated delay without the slow corner
+[stated]
+run = "written for a test"
+tt_025C_1v80 = { rise_ps = 800.0, fall_ps = 700.0 }

@@ -1,0 +1,4 @@
+# Stated delay that names no run
+[stated]
+tt_025C_1v80 = { rise_ps = 800.0, fall_ps = 700.0 }
+ss_100C_1v60 = { rise_ps = 1200.0, fall_ps = 1300.0 }

@@ -1,0 +1,4 @@
+# Sizes with no stated delay
+[MN1]
+fingers = 1
+width = 0.42

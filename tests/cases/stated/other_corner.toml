@@ -1,0 +1,6 @@
+# Stated delay at a corner that the specification does not name
+[stated]
+run = "written for a test"
+tt_025C_1v80 = { rise_ps = 800.0, fall_ps = 700.0 }
+ss_100C_1v60 = { rise_ps = 1200.0, fall_ps = 1300.0 }
+ff_n40C_1v95 = { rise_ps = 500.0, fall_ps = 450.0 }
