@@ -32,16 +32,20 @@ def config(name=NAME):
 
 
 def figures(text, where="the bench", wanted=FIGURES):
-    """The bench's figures from what ngspice printed, refusing a missing, failed, repeated or non-finite one."""
+    """The bench's figures from what ngspice printed, refusing a missing, failed, repeated or non-finite one, and
+    every figure of a run in which ngspice printed an error."""
+    if failed := spice.FAILURE.search(text):
+        raise BenchError(f"{where}: ngspice printed '{failed.group(0).strip()}'")
     try:
         return spice.printed(text, wanted, where)
     except spice.SpiceError as error:
         raise BenchError(str(error)) from None
 
 
-def run(corner, build="build/benches", defines=(), name=NAME, wanted=FIGURES):
+def run(corner, build="build/benches", defines=(), name=NAME, wanted=FIGURES, judged=False):
     """Run a bench at one corner through `signoff sim`, on signoff's extracted netlist and models; returns (figures, seconds).
-    defines are NAME=VALUE entries of [vars], such as mag=build/benches/mag for the layouts of another build."""
+    defines are NAME=VALUE entries of [vars], such as mag=build/benches/mag for the layouts of another build. With judged,
+    the bench's rows bind, so signoff sim exits 1 where they miss, and the figures are taken from a whole and clean log."""
     out = ROOT / build / "signoff"
     command = ["signoff", "sim", config(name), name, "--corner", corner, "--out", str(out)]
     command += [word for define in defines for word in ("-D", define)]
@@ -51,11 +55,11 @@ def run(corner, build="build/benches", defines=(), name=NAME, wanted=FIGURES):
     except FileNotFoundError:
         raise BenchError("signoff is not on PATH, so the bench can't run") from None
     seconds = time.monotonic() - start
-    if done.returncode:
+    if done.returncode and not (judged and done.returncode == 1):
         raise BenchError(f"{' '.join(command)} exited with {done.returncode}: {spice.tail(done.stdout + done.stderr, 4)}")
     log = out / "spec" / name / corner / "run.log"
     try:
         text = log.read_text()
     except FileNotFoundError:
-        raise BenchError(f"{' '.join(command)} left no {log}") from None
+        raise BenchError(f"{' '.join(command)} left no {log}: {spice.tail(done.stdout + done.stderr, 4)}") from None
     return figures(text, str(log), wanted), seconds

@@ -103,7 +103,7 @@ def measure(name, build="build/stated", defines=()):
     found = {}
     for corner in corners():
         try:
-            figures, seconds = bench.run(corner, build, defines, name=bench_of(name), wanted=wanted)
+            figures, seconds = bench.run(corner, build, defines, name=bench_of(name), wanted=wanted, judged=True)
         except bench.BenchError as error:
             raise StatedError(f"{name} at {corner}: {error}") from None
         found[corner] = {edge: number(figures[f"{edge}_ps"], f"{corner} {edge}_ps") for edge in EDGES}

@@ -88,7 +88,7 @@ def test_a_missing_or_garbled_stated_delay_is_refused(case, words):
         stated.read("DLY4", CASES / f"{case}.toml")
 
 
-@pytest.mark.parametrize("case", ["log_garbled", "log_missing", "log_failed"])
+@pytest.mark.parametrize("case", ["log_garbled", "log_missing", "log_failed", "log_error"])
 def test_a_missing_or_garbled_printed_figure_is_refused(case):
     with pytest.raises(bench.BenchError):
         bench.figures((CASES / f"{case}.txt").read_text(), case, ("rise_ps", "fall_ps"))
