@@ -11,7 +11,7 @@ SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
 
 .DELETE_ON_ERROR:
-.PHONY: all library layouts characterise views div2-width test widest widest-layouts bootstrap mu starts compare block block-report \
+.PHONY: all library layouts characterise views div2-width test widest widest-layouts bootstrap mu starts stated compare block block-report \
 	layout-bench signoff check pending clean
 
 SHELL := /bin/bash
@@ -117,6 +117,10 @@ mu: $(VENV)/installed
 starts: $(VENV)/installed
 	$(PY) -m scant.start --out $(BUILD)/sizes
 	cp $(BUILD)/sizes/*.toml cells/sizes/
+
+# DLY4's rise and fall at each corner, from its bench through signoff sim on the drawn start, as its stated delay
+stated: library
+	$(PY) -m scant.stated DLY4 --write
 
 # time the layout of the library's placed cells and the bench cases, one process each, on one core at a time
 layout-bench: $(VENV)/installed

@@ -243,8 +243,11 @@ the first cells, D5 to D9 from a review of the changed plan.
        (one N finger, two P fingers) its worked optimum of three sites, and
        CLKINV_1 is placed and routed by it in three sites (P contacts at 0.28,
        0.70 and 1.12 um). The uncontacted and island pitches are in the
-       placer's ``NAND2_STACK`` and ``SPLIT_BUF`` cases but not yet in a
-       signed-off cell.
+       placer's ``NAND2_STACK`` and ``SPLIT_BUF`` cases, and DLY4 draws both
+       at their least: its stack gates stand 0.36 um apart across each bare
+       node, and its N and P islands meet with 0.52 um between the last
+       contact of one and the first of the next. ``signoff run`` drc and
+       abutment pass on DLY4.
    * - D2
      - serious
      - The start at beta = 2 gives CLKINV_1 a 27 ps gap between rise and fall
@@ -271,7 +274,13 @@ the first cells, D5 to D9 from a review of the changed plan.
        for no worse delay. A shorter delay costs hold margin in your design.
      - Delay cells keep a delay no shorter than the start's and at most 5 %
        longer, in the loop and in ``make proof``.
-     - Open (DLY4, DLY8, sizing loop and ``make proof``).
+     - DLY4's four spec rows in ``signoff/scant.toml`` (``dly4_rise_tt``,
+       ``dly4_fall_tt``, ``dly4_rise_ss`` and ``dly4_fall_ss``) hold each
+       edge between its stated figure and 5 % more, so ``signoff run`` spec
+       fails a DLY4 that becomes faster or slower. ``scant.stated.judge``
+       holds the same window for the loop, and ``tests/test_stated.py``
+       tests it just past each end. Open for DLY8, the sizing loop and
+       ``make proof``.
    * - D5
      - serious
      - With free x per row, the N clock gate and the P clock gate of a clocked
@@ -404,6 +413,29 @@ ss. Its rows go in here as the cell that each one concerns is built.
      - Failing case
      - Fix
      - Covered by
+   * - E1
+     - serious
+     - DLY4's window bounded only the worst delay over corners and edges. At
+       the rated load (10.8 fF) a candidate with stage 4's P cut from 2 x 0.71
+       to 1 x 0.71 um moved the worst edge 4.6 %, inside 5 %, while the tt
+       fall dropped 15 % (555 / 533 ps to 591 / 454 ps) and the gap between
+       rise and fall grew from 22 to 137 ps, and it was accepted. The plan
+       also stated the delay at 6 fF and tt while the loop measured the worst
+       corner at the rated load, so the start fell outside its own window.
+     - DLY4's stated delay is four figures, rise and fall at tt and ss, of the
+       start at the rated load and nominal slew. Each is held between its
+       start value and 5 % more.
+     - ``python -m scant.stated DLY4 --write`` measures the four figures with
+       the bench ``dly4_delay`` (four CLKINV_1 inputs on X, a 0.12 ns ramp on
+       A) through ``signoff sim`` on the extracted start, and writes them into
+       ``cells/sizes/DLY4.toml`` with the run. The four spec rows
+       ``dly4_rise_tt``, ``dly4_fall_tt``, ``dly4_rise_ss`` and
+       ``dly4_fall_ss`` bind each figure to its own window at its own corner
+       in ``signoff run``, and ``tests/test_stated.py`` holds the rows equal
+       to the sizes file. Its cases judge every edge on its own window: swapped
+       edges leave both windows, and the review's case (tt fall 15 % shorter
+       with the worst edge inside) is outside. ``make proof`` is open
+       (sizing loop).
    * - E3
      - moderate
      - CLKBUF_4's start was given as 10 to 11 sites with P split into equal

@@ -88,7 +88,7 @@ def test_committed_sizes_are_the_start_at_the_committed_mu():
     mu = fit.read_mu()
     for name in start.names():
         # a delay cell's stated delay follows its sizes, and scant.stated writes it
-        committed = (ROOT / "cells" / "sizes" / f"{name}.toml").read_text().split(f"\n\n{stated.MARK}")[0]
+        committed = (ROOT / "cells" / "sizes" / f"{name}.toml").read_text().split(f"\n{stated.MARK}")[0]
         fresh = start.text(start.start(name, mu), "cells/sizes/mu.toml")
         say(f"{name} at mu {mu:g}: committed sizes {'equal' if committed == fresh else 'differ from'} a fresh start")
         assert committed == fresh

@@ -20,6 +20,7 @@ ITEMS = {
     "CLKINV_1": 15,
     "TIEHL": 15,
     "CLKBUF_4": 30,
+    "DLY4": 90,
     "DELAY_CHAIN": 90,
     "BUF_8": 90,
     "CLKBUF_4_DRAW_1": 30,
