@@ -22,6 +22,19 @@ SLEW = char.SLEWS[char.NOMINAL[0]]
 FANOUT = 4
 FIXED_LOAD = 0.01  # pF, the same on every cell
 NOT_GIVEN = "n/a"
+NOT_SIMULATED = "not simulated"
+# the corners between which a pair with corner_change gives each delay's change
+TYPICAL, SLOW = "tt_025C_1v80", "ss_100C_1v60"
+
+
+@dataclasses.dataclass(frozen=True)
+class Stop:
+    """A kit cell's run that ngspice is known to stop at BSIM4's parameter check of one device size."""
+    corner: str
+    model: str
+    width: float  # um
+    length: float  # um
+    parameters: tuple
 
 
 @dataclasses.dataclass(frozen=True)
@@ -30,6 +43,9 @@ class Pair:
     kit: str
     functions: dict
     note: str = ""
+    latency_ns: float = 0.0  # added to every run of the kit cell
+    corner_change: bool = False
+    stops: tuple = ()
 
 
 # each library cell beside its nearest kit cell
@@ -39,6 +55,13 @@ PAIRS = (
     Pair("TIEHL", "sky130_fd_sc_hd__conb_1", {"HI": "1", "LO": "0"},
          "TIEHL has no input, so only its area and leakage are compared. The kit's conb_1 ties HI and LO to the rails "
          "through poly resistors and holds no transistor, so the benches find no leakage path in it."),
+    # The kit's delay cell gets DLY4's allowance, which also covers its Liberty delay of about 1.1 ns at ss. At ss, ngspice
+    # stops it at BSIM4's parameter check, because the combined models' ss bin of its hvt P device at L 0.5 um is invalid.
+    Pair("DLY4", "sky130_fd_sc_hd__dlygate4sd3_1", {"X": "A"},
+         "DLY4 delays with two stages of three-high stacks at L 0.15 um, the kit's dlygate4sd3_1 with two stages of "
+         "single devices at L 0.5 um. Both have a unit inverter at each end.",
+         latency_ns=2.5, corner_change=True,
+         stops=(Stop(SLOW, "sky130_fd_pr__pfet_01v8_hvt", 0.42, 0.5, ("Dsub", "Pclm")),)),
 )
 
 
@@ -128,6 +151,66 @@ def worst_edge(delays):
     return max(delays["rise"], delays["fall"])
 
 
+def delay_change(typical, slow):
+    """{label: percent} of every delay from the typical corner's compared() figures to the slow corner's, 100 (slow / typical - 1)."""
+    found = {}
+    for label, value in typical.items():
+        if " delay, " not in label:
+            continue
+        if label not in slow:
+            raise CompareError(f"the figures at {SLOW} have no {label}, which those at {TYPICAL} have")
+        if not all(isinstance(item, (int, float)) and math.isfinite(item) for item in (value, slow[label])) or value <= 0:
+            raise CompareError(f"no change of {label} from {value!r} at {TYPICAL} to {slow[label]!r} at {SLOW}")
+        found[label.replace(" delay, ", " delay change, ").replace("(ps)", "(%)")] = 100 * (slow[label] / value - 1)
+    if not found:
+        raise CompareError(f"the figures at {TYPICAL} have no delay, so there is no change to {SLOW}")
+    return found
+
+
+def spice_number(word):
+    """A SPICE number with its scale suffix (420000u gives 0.42)."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?", word.strip().lower())
+    if not match:
+        raise CompareError(f"'{word}' is not a SPICE number")
+    scale = {None: 1, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+    return float(match.group(1)) * scale[match.group(2)]
+
+
+def stop_reason(log, netlist, stop):
+    """The reason of a run that stopped exactly as the stop names, from its ngspice log and the cell's netlist; None
+    where the log shows anything else."""
+    checks = re.findall(r"^\s*Fatal error: detected during BSIM4\S* parameter checking for\s*\n\s*model (\S+) of device instance (\S+)\s*$",
+                        log, re.MULTILINE | re.IGNORECASE)
+    parameters = re.findall(r"^\s*Fatal: (\w+) = (\S+) (is [^\n]*?)\.?\s*$", log, re.MULTILINE)
+    fatal = re.findall(r"^\s*fatal\b.*$", log, re.MULTILINE | re.IGNORECASE)
+    first = spice.FAILURE.search(log)
+    if not checks or not parameters or len(fatal) != len(checks) + len(parameters):
+        return None
+    if not first or not first.group(0).strip().lower().startswith("fatal"):
+        return None
+    if any(name not in stop.parameters for name, _, _ in parameters):
+        return None
+
+    # every instance that the check names must be the stop's device at its size
+    for _, instance in checks:
+        match = re.fullmatch(rf"m\.xdut\.(\w+)\.m{re.escape(stop.model)}", instance, re.IGNORECASE)
+        if not match:
+            return None
+        line = re.search(rf"^{re.escape(match.group(1))}\s[^\n]*$", netlist, re.MULTILINE | re.IGNORECASE)
+        if not line:
+            return None
+        sizes = dict(re.findall(r"\b([wl])=(\S+)", line.group(0).lower()))
+        if set(sizes) != {"w", "l"} or stop.model not in line.group(0).split():
+            return None
+        if not (math.isclose(spice_number(sizes["w"]), stop.width) and math.isclose(spice_number(sizes["l"]), stop.length)):
+            return None
+
+    models = sorted({model.split(":")[-1] for model, _ in checks})
+    found = [f"{name} = {value} {what}" for name, value, what in dict.fromkeys(parameters)]
+    return (f"ngspice stops at BSIM4's parameter check of {stop.model} at W {stop.width:g} um, L {stop.length:g} um "
+            f"(model {', '.join(models)}), where {', '.join(found[:-1]) + ' and ' if len(found) > 1 else ''}{found[-1]}")
+
+
 def compared(cpin, loaded=None):
     """{label: value} of one cell at one corner in report units, from its one-point run and its loaded run."""
     found = {}
@@ -177,18 +260,38 @@ def compared(cpin, loaded=None):
 
 
 def rows(pair, areas, figures):
-    """(label, corner, ours, kit) rows of one pair from {corner: (ours, kit)} of compared() figures."""
+    """(label, corner, ours, kit) rows of one pair from {corner: (ours, kit)} of compared() figures. A side that is
+    the reason of a stopped run gives None in every row of its corner."""
     table = [("Area (um2)", "all", *areas)]
     labels = []
-    for corner, (ours, kit) in figures.items():
-        if missing := [label for label in ours if label not in kit]:
-            raise CompareError(f"{pair.kit} at {corner} has no {', '.join(missing)}, which {pair.ours} has")
-        if missing := [label for label in kit if label not in ours]:
-            raise CompareError(f"{pair.ours} at {corner} has no {', '.join(missing)}, which {pair.kit} has")
-        labels += [label for label in ours if label not in labels]
+    for corner, sides in figures.items():
+        ran = [side for side in sides if isinstance(side, dict)]
+        if stray := [side for side in sides if not isinstance(side, (dict, str))]:
+            raise CompareError(f"{pair.ours} and {pair.kit} at {corner}: {stray[0]!r} is neither figures nor a reason")
+        if not ran:
+            raise CompareError(f"neither {pair.ours} nor {pair.kit} was simulated at {corner}")
+        ours, kit = sides
+        if len(ran) == 2:
+            if missing := [label for label in ours if label not in kit]:
+                raise CompareError(f"{pair.kit} at {corner} has no {', '.join(missing)}, which {pair.ours} has")
+            if missing := [label for label in kit if label not in ours]:
+                raise CompareError(f"{pair.ours} at {corner} has no {', '.join(missing)}, which {pair.kit} has")
+        labels += [label for label in ran[0] if label not in labels]
     for label in labels:
-        for corner, (ours, kit) in figures.items():
-            table.append((label, corner, ours[label], kit[label]))
+        for corner, sides in figures.items():
+            table.append((label, corner, *(side[label] if isinstance(side, dict) else None for side in sides)))
+
+    # change of every delay from tt to ss
+    if pair.corner_change:
+        if missing := [corner for corner in (TYPICAL, SLOW) if corner not in figures]:
+            raise CompareError(f"{pair.ours} and {pair.kit} have no figures at {' or '.join(missing)}, so no change from {TYPICAL} to {SLOW}")
+        changes = [delay_change(typical, slow) if isinstance(typical, dict) and isinstance(slow, dict) else None
+                   for typical, slow in zip(figures[TYPICAL], figures[SLOW])]
+        ran = [change for change in changes if change is not None]
+        if len(ran) == 2 and ran[0].keys() != ran[1].keys():
+            raise CompareError(f"{pair.ours} and {pair.kit} have different delays, so their changes can't be compared")
+        for label in ran[0] if ran else ():
+            table.append((label, f"{TYPICAL} to {SLOW}", *(change[label] if change else None for change in changes)))
     return table
 
 
@@ -200,15 +303,17 @@ def table_text(pair, table):
     """The pair's table in Markdown, with the ratio ours/kit of every row."""
     lines = [f"| Figure | Corner | {pair.ours} | {pair.kit} | Ratio |", "|---|---|---|---|---|"]
     for label, corner, ours, kit in table:
-        share = ratio(ours, kit)
-        lines.append(f"| {label} | {corner} | {figure_text(ours)} | {figure_text(kit)} | "
-                     f"{NOT_GIVEN if share is None else f'{share:.2f}'} |")
+        share = None if ours is None or kit is None else ratio(ours, kit)
+        lines.append(f"| {label} | {corner} | {NOT_SIMULATED if ours is None else figure_text(ours)} | "
+                     f"{NOT_SIMULATED if kit is None else figure_text(kit)} | {NOT_GIVEN if share is None else f'{share:.2f}'} |")
     return "\n".join(lines)
 
 
-def report_text(tables, run):
-    """The report from (pair, rows) tables and the facts of the run."""
-    blank = any(ratio(ours, kit) is None for _, table in tables for _, _, ours, kit in table)
+def report_text(tables, run, stopped=None):
+    """The report from (pair, rows) tables, the facts of the run and the reasons of stopped runs by (cell, corner)."""
+    stopped = stopped or {}
+    blank = any(ratio(ours, kit) is None for _, table in tables for _, _, ours, kit in table if ours is not None and kit is not None)
+    changes = [pair for pair, _ in tables if pair.corner_change]
     lines = ["<!-- Generated by scant.compare; do not edit. -->", "# Kit comparison", "",
              "Each library cell is measured beside its nearest cell of the kit, with the library's own characterisation "
              "benches on netlists extracted the same way for both. The kit's figures are a comparison and never a limit. "
@@ -226,11 +331,18 @@ def report_text(tables, run):
              "Energy per edge is the energy drawn from the supplies less leakage and, on a rising output, less the load's C V². "
              "On a falling output the input's edge couples charge back into VPWR, so that figure can be negative. "
              "Rise and fall name the output's edge, except in the pin capacitance, where they name the input's. "
-             "The worst edge is the slower of the two delays, and the rise-fall difference is their difference without its sign."]
+             "The worst edge is the slower of the two delays, and the rise-fall difference is their difference without its sign." +
+             (f" The delay change from {TYPICAL} to {SLOW} is 100 (ss / tt - 1) in percent, so 70 % means that the delay at "
+              f"{SLOW} is 1.7 times the delay at {TYPICAL}." if changes else "")]
     for pair, table in tables:
         lines += ["", f"## {pair.ours} and {pair.kit}", ""]
         if pair.note:
             lines += [pair.note, ""]
+        for (cell, corner), reason in stopped.items():
+            if cell in (pair.ours, pair.kit):
+                lines += [f"{cell} was not simulated at {corner}, because {reason}. Its figures at {corner}"
+                          f"{f' and its delay change from {TYPICAL} to {SLOW}' if pair.corner_change else ''} say "
+                          f"{NOT_SIMULATED}, and their ratio is {NOT_GIVEN}.", ""]
         lines.append(table_text(pair, table))
     return "\n".join(lines) + "\n"
 
@@ -282,8 +394,33 @@ def say(text):
     print(text, flush=True)
 
 
+def characterise(cells, corner, paths, build, cores=None, stops=None, log=say):
+    """The cells at one corner by char.characterise, but a run that a stop names runs alone and, where ngspice stops it
+    exactly as named, gives its reason in place of figures; returns {(cell, corner): figures} and {(cell, corner): reason}."""
+    stops = stops or {}
+    watched = [cell for cell in cells if (cell.name, corner.name) in stops]
+    found, stopped = {}, {}
+    if rest := [cell for cell in cells if cell not in watched]:
+        found.update(char.characterise(rest, [corner], paths, build, cores)[0])
+    for cell in watched:
+        try:
+            found.update(char.characterise([cell], [corner], paths, build, 1)[0])
+        except spice.SpiceError as error:
+            log_path = pathlib.Path(build) / "char" / cell.name / corner.name / "deck.log"
+            try:
+                reason = stop_reason(log_path.read_text(), pathlib.Path(paths[cell.name]).read_text(), stops[(cell.name, corner.name)])
+            except FileNotFoundError as missing:
+                raise CompareError(f"{error}, and there is no {missing.filename} to tell whether it is the known stop") from None
+            if reason is None:
+                raise
+            log(f"  {cell.name} at {corner.name}: not simulated, {reason}")
+            stopped[(cell.name, corner.name)] = reason
+    return found, stopped
+
+
 def measure(pairs, corners, build, cores=None, defines=(), log=say):
-    """Extract and run every cell of the pairs, giving the one-point and the loaded figures by (cell, corner) and the count of runs."""
+    """Extract and run every cell of the pairs, giving the one-point and the loaded figures by (cell, corner), the count
+    of runs and the reasons of the runs that stopped as their pair names."""
     build = pathlib.Path(build)
     names = [name for pair in pairs for name in (pair.ours, pair.kit)]
     log(f"extract {' '.join(names)}")
@@ -295,31 +432,39 @@ def measure(pairs, corners, build, cores=None, defines=(), log=say):
     for pair in pairs:
         benches[pair.ours] = char.library_cell(pair.ours, paths[pair.ours])
         ports = char.subckt_ports(paths[pair.kit], pair.kit)
-        benches[pair.kit] = char.Cell(pair.kit, ports, dict(pair.functions), char.drive(pair.kit))
+        benches[pair.kit] = char.Cell(pair.kit, ports, dict(pair.functions), char.drive(pair.kit), latency=pair.latency_ns * 1e-9)
+    stops = {(pair.kit, stop.corner): stop for pair in pairs for stop in pair.stops}
 
     # pin capacitance and leakage first, as the FO4 load needs the pin capacitance
     single = [bench(cell, (nominal_load(cell),)) for cell in benches.values()]
-    log(f"pin capacitance and leakage: {len(single)} cells at {len(corners)} corners")
-    cpin, seconds = char.characterise(single, corners, paths, build / "cpin", cores)
-    log(f"  done in {seconds:.1f} s")
-    runs = len(cpin)
+    cpin, stopped = {}, {}
+    for corner in corners:
+        log(f"pin capacitance and leakage at {corner.name}: {len(single)} cells")
+        start = time.monotonic()
+        found, halted = characterise(single, corner, paths, build / "cpin", cores, stops, log)
+        log(f"  done in {time.monotonic() - start:.1f} s")
+        cpin.update(found)
+        stopped.update(halted)
+    runs = len(cpin) + len(stopped)
 
     # FO4 and fixed loads, corner by corner, since the FO4 load differs with the corner
     loaded = {}
     for corner in corners:
         timed = []
         for cell in benches.values():
-            if cell.arcs():
+            if cell.arcs() and (cell.name, corner.name) in cpin:
                 load = fo4_load(cpin[(cell.name, corner.name)])
                 log(f"  {cell.name} at {corner.name}: FO4 load {load * 1e3:.3f} fF")
                 timed.append(bench(cell, (load, FIXED_LOAD)))
         if timed:
             log(f"FO4 and {FIXED_LOAD * 1e3:g} fF loads at {corner.name}: {len(timed)} cells")
-            found, seconds = char.characterise(timed, [corner], paths, build / "loaded", cores)
-            log(f"  done in {seconds:.1f} s")
+            start = time.monotonic()
+            found, halted = characterise(timed, corner, paths, build / "loaded", cores, stops, log)
+            log(f"  done in {time.monotonic() - start:.1f} s")
             loaded.update(found)
-            runs += len(found)
-    return cpin, loaded, runs
+            stopped.update(halted)
+            runs += len(found) + len(halted)
+    return cpin, loaded, runs, stopped
 
 
 def chosen(names):
@@ -348,14 +493,15 @@ def main(argv=None):
         run = {"ngspice": ngspice_version(), "signoff": signoff_version(), "commit": commit(),
                "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d")}
         corners = list(spice.corners().values())
-        cpin, loaded, runs = measure(pairs, corners, args.build, args.cores, args.defines)
+        cpin, loaded, runs, stopped = measure(pairs, corners, args.build, args.cores, args.defines)
 
         tables = []
         for pair in pairs:
             areas = (our_area(pair.ours), kit_area(pair.kit))
             figures = {}
             for corner in corners:
-                sides = [compared(cpin[(name, corner.name)], loaded.get((name, corner.name))) for name in (pair.ours, pair.kit)]
+                sides = [stopped.get((name, corner.name)) or compared(cpin[(name, corner.name)], loaded.get((name, corner.name)))
+                         for name in (pair.ours, pair.kit)]
                 figures[corner.name] = tuple(sides)
             tables.append((pair, rows(pair, areas, figures)))
     except (CompareError, char.CharError, char.MeasureError, spice.SpiceError) as error:
@@ -369,7 +515,7 @@ def main(argv=None):
                seconds=time.monotonic() - start)
     report = pathlib.Path(args.report)
     report.parent.mkdir(parents=True, exist_ok=True)
-    report.write_text(report_text(tables, run))
+    report.write_text(report_text(tables, run, stopped))
     say(f"wrote {report} in {run['seconds']:.1f} s")
     return 0
 

@@ -1,20 +1,30 @@
 """Kit comparison: FO4 load, ratios, areas, tables and one run."""
 
 import math
+import os
 import pathlib
 import re
 import time
 
 import pytest
 
-from scant import build, compare
+import drawn_cells
+from scant import build, char, compare, spice
 from scant.compare import CompareError
 
 ROOT = pathlib.Path(__file__).parents[1]
 CASES = ROOT / "tests" / "cases"
+STOPS = CASES / "compare"
 LEF = CASES / "compare_sizes.lef"
 TT, SS = "tt_025C_1v80", "ss_100C_1v60"
 INVERTERS = compare.Pair("CLKINV_1", "kit_inv_1", {"Y": "!A"})
+DELAYS = compare.Pair("DLY4", "kit_delay", {"X": "A"}, corner_change=True)
+STOP = compare.Stop(SS, "sky130_fd_pr__pfet_01v8_hvt", 0.42, 0.5, ("Dsub", "Pclm"))
+KIT_DELAY = "sky130_fd_sc_hd__dlygate4sd3_1"
+
+
+def say(text):
+    print(f"  compare: {text}", flush=True)
 
 
 def figures(cell, corner, rise_cap=0.0027, fall_cap=0.0026, delay=0.1, energy=0.007, leakage=(0.001, 0.005)):
@@ -242,6 +252,193 @@ def test_a_cell_without_a_kit_pair_is_refused(tmp_path, capsys):
     assert [pair.ours for pair in compare.chosen([])] == [pair.ours for pair in compare.PAIRS]
 
 
+# delay change from tt to ss
+
+def timed(corner, rise, fall):
+    """compared() figures of a buffer at one corner whose FO4 delays are rise and fall (ns)."""
+    loaded = figures("DLY4", corner)
+    loaded["arcs"][0]["pin"] = "X"
+    loaded["arcs"][0]["cell_rise"] = [[rise, rise * 0.98]]
+    loaded["arcs"][0]["cell_fall"] = [[fall, fall * 0.98]]
+    return compare.compared(figures("DLY4", corner), loaded)
+
+
+@pytest.mark.parametrize("tt, ss", [((0.4, 0.5), (0.75, 0.6)), ((0.5, 0.4), (0.6, 0.75))])
+def test_delay_change_of_each_edge_and_of_the_worst_edge(tt, ss):
+    found = compare.delay_change(timed(TT, *tt), timed(SS, *ss))
+    rise, fall = (100 * (slow / typical - 1) for typical, slow in zip(tt, ss))
+    assert found["A to X delay change, rise, FO4 (%)"] == pytest.approx(rise)
+    assert found["A to X delay change, fall, FO4 (%)"] == pytest.approx(fall)
+    # the worst edge is the rise at one corner and the fall at the other, 0.5 ns at tt and 0.75 ns at ss
+    assert found["A to X delay change, worst edge, FO4 (%)"] == pytest.approx(50)
+    assert found["A to X delay change, worst edge, 10 fF (%)"] == pytest.approx(50)
+    assert not [label for label in found if "difference" in label or "energy" in label]
+    assert len(found) == 6
+    say(f"tt {tt} ns, ss {ss} ns: rise {rise:+.1f} %, fall {fall:+.1f} %, worst edge +50 %")
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda typical, slow: slow.pop("A to X delay, fall, FO4 (ps)"), f"the figures at {SS} have no A to X delay, fall, FO4 (ps)"),
+    (lambda typical, slow: typical.__setitem__("A to X delay, rise, 10 fF (ps)", 0.0), "no change of A to X delay, rise, 10 fF (ps) from 0.0"),
+    (lambda typical, slow: typical.__setitem__("A to X delay, rise, FO4 (ps)", -400.0), "from -400.0"),
+    (lambda typical, slow: slow.__setitem__("A to X delay, worst edge, FO4 (ps)", math.nan), "to nan at"),
+    (lambda typical, slow: slow.__setitem__("A to X delay, rise, FO4 (ps)", "750 ps"), "to '750 ps' at"),
+    (lambda typical, slow: [typical.pop(label) for label in list(typical) if " delay, " in label], f"have no delay, so there is no change to {SS}"),
+])
+def test_delay_change_of_missing_or_garbled_delays_fails(damage, message):
+    typical, slow = timed(TT, 0.4, 0.5), timed(SS, 0.75, 0.6)
+    damage(typical, slow)
+    with pytest.raises(CompareError, match=re.escape(message)):
+        compare.delay_change(typical, slow)
+    say(f"refused: {message}")
+
+
+def delay_figures(kit_at_ss):
+    return {TT: (timed(TT, 0.8, 0.75), timed(TT, 0.65, 0.67)), SS: (timed(SS, 1.38, 1.27), kit_at_ss)}
+
+
+def test_table_gives_the_delay_change_of_both_cells():
+    table = compare.rows(DELAYS, (12.04, 10.01), delay_figures(timed(SS, 1.1, 1.2)))
+    text = compare.table_text(DELAYS, table)
+    print(text)
+    lines = text.splitlines()
+    assert f"| A to X delay change, rise, FO4 (%) | {TT} to {SS} | 72.5 | 69.23 | 1.05 |" in lines
+    assert f"| A to X delay change, fall, FO4 (%) | {TT} to {SS} | 69.33 | 79.1 | 0.88 |" in lines
+    assert f"| A to X delay change, worst edge, FO4 (%) | {TT} to {SS} | 72.5 | 79.1 | 0.92 |" in lines
+    assert len(lines) == 2 + 1 + 2 * 17 + 6
+    assert compare.rows(INVERTERS, (1.0, 1.0), pair_figures({}, {}))[-1][1] == SS
+
+
+def test_table_of_a_stopped_kit_run_says_not_simulated():
+    reason = compare.stop_reason((STOPS / "stop_ss.txt").read_text(), (STOPS / "kit_delay.spice").read_text(), STOP)
+    table = compare.rows(DELAYS, (12.04, 10.01), delay_figures(reason))
+    lines = compare.table_text(DELAYS, table).splitlines()
+    assert f"| A to X delay, rise, FO4 (ps) | {TT} | 800 | 650 | 1.23 |" in lines
+    assert f"| A to X delay, rise, FO4 (ps) | {SS} | 1380 | not simulated | n/a |" in lines
+    assert f"| Leakage, A (pW) | {SS} | 5 | not simulated | n/a |" in lines
+    assert f"| A to X delay change, worst edge, FO4 (%) | {TT} to {SS} | 72.5 | not simulated | n/a |" in lines
+    assert len(lines) == 2 + 1 + 2 * 17 + 6
+    run = {"corners": [TT, SS], "cpin_load": 0.006, "extract": "signoff extract", "signoff": "signoff 0", "ngspice": "ngspice-45",
+           "runs": 7, "commit": "commit 0000000", "date": "today", "seconds": 1.0, "cores": 2}
+    text = compare.report_text([(DELAYS, table)], run, {("kit_delay", SS): reason})
+    print(text)
+    assert (f"kit_delay was not simulated at {SS}, because ngspice stops at BSIM4's parameter check of sky130_fd_pr__pfet_01v8_hvt "
+            f"at W 0.42 um, L 0.5 um (model phighvt_model.46), where Dsub = -0.139631 is negative and Pclm = -0.186547 is not positive. "
+            f"Its figures at {SS} and its delay change from {TT} to {SS} say not simulated, and their ratio is n/a.") in text
+    assert f"The delay change from {TT} to {SS} is 100 (ss / tt - 1) in percent" in text
+    assert "where the kit's figure is zero" not in text
+
+
+@pytest.mark.parametrize("sides, message", [
+    ((None, "a reason"), "None is neither figures nor a reason"),
+    (("a reason", "another reason"), f"neither DLY4 nor kit_delay was simulated at {SS}"),
+])
+def test_table_of_a_corner_without_figures_fails(sides, message):
+    figures = delay_figures(None)
+    figures[SS] = sides
+    with pytest.raises(CompareError, match=re.escape(message)):
+        compare.rows(DELAYS, (1.0, 1.0), figures)
+    say(f"refused: {message}")
+
+
+def test_table_without_the_slow_corner_gives_no_change():
+    figures = delay_figures(None)
+    del figures[SS]
+    with pytest.raises(CompareError, match=f"no figures at {SS}, so no change from {TT} to {SS}"):
+        compare.rows(DELAYS, (1.0, 1.0), figures)
+
+
+# the kit cell that ngspice stops at ss
+
+@pytest.mark.parametrize("word, value", [("0.42", 0.42), ("420000u", 0.42), ("500000U", 0.5), ("1.5e-1", 0.15), ("2meg", 2e6)])
+def test_spice_number_with_its_scale(word, value):
+    assert compare.spice_number(word) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("word", ["0.42um", "w", "", "0.4.2"])
+def test_spice_number_that_is_garbled_fails(word):
+    with pytest.raises(CompareError, match="is not a SPICE number"):
+        compare.spice_number(word)
+
+
+def kit_schematic():
+    """The kit's own netlist of its delay cell, whose sizes carry the u suffix."""
+    text = (pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice").read_text()
+    match = re.search(rf"^\.subckt {KIT_DELAY} .*?^\.ends", text, re.MULTILINE | re.DOTALL)
+    assert match, f"the kit's netlist has no .subckt {KIT_DELAY}"
+    return match.group(0)
+
+
+@pytest.mark.parametrize("netlist", ["kit_delay.spice", "the kit's schematic"])
+def test_the_known_stop_gives_its_reason(netlist):
+    text = kit_schematic() if netlist == "the kit's schematic" else (STOPS / netlist).read_text()
+    reason = compare.stop_reason((STOPS / "stop_ss.txt").read_text(), text, STOP)
+    assert reason == ("ngspice stops at BSIM4's parameter check of sky130_fd_pr__pfet_01v8_hvt at W 0.42 um, L 0.5 um "
+                      "(model phighvt_model.46), where Dsub = -0.139631 is negative and Pclm = -0.186547 is not positive")
+    say(f"{netlist}: {reason}")
+
+
+@pytest.mark.parametrize("log, netlist, stop", [
+    ("stop_other_parameter.txt", "kit_delay.spice", STOP),
+    ("stop_nfet.txt", "kit_delay.spice", STOP),
+    ("stop_after_error.txt", "kit_delay.spice", STOP),
+    ("timestep.txt", "kit_delay.spice", STOP),
+    ("stop_ss.txt", "kit_delay_short.spice", STOP),
+    ("stop_ss.txt", "kit_delay.spice", compare.Stop(SS, "sky130_fd_pr__pfet_01v8_hvt", 0.42, 0.5, ("Dsub",))),
+    ("stop_ss.txt", "kit_delay.spice", compare.Stop(SS, "sky130_fd_pr__pfet_01v8", 0.42, 0.5, ("Dsub", "Pclm"))),
+    ("stop_ss.txt", "kit_delay.spice", compare.Stop(SS, "sky130_fd_pr__pfet_01v8_hvt", 0.42, 0.15, ("Dsub", "Pclm"))),
+])
+def test_another_stop_is_not_the_known_one(log, netlist, stop):
+    assert compare.stop_reason((STOPS / log).read_text(), (STOPS / netlist).read_text(), stop) is None
+    say(f"{log} on {netlist}, {stop.model} at L {stop.length} um: not the known stop")
+
+
+def fake_runs(monkeypatch, log):
+    """char.characterise that stops kit_delay at ss with the given ngspice log and gives figures of every other run."""
+    def characterise(cells, corners, paths, build, cores=None):
+        found = {}
+        for cell in cells:
+            for corner in corners:
+                if (cell.name, corner.name) == ("kit_delay", SS):
+                    folder = pathlib.Path(build) / "char" / cell.name / corner.name
+                    if log:
+                        folder.mkdir(parents=True, exist_ok=True)
+                        (folder / "deck.log").write_text((STOPS / log).read_text())
+                    raise spice.SpiceError(f"{folder / 'deck.sp'}: ngspice says 'Fatal: ...'")
+                found[(cell.name, corner.name)] = figures(cell.name, corner.name)
+        return found, 0.1
+    monkeypatch.setattr(char, "characterise", characterise)
+
+
+def delay_run(tmp_path, corner_name):
+    cells = [char.Cell(name, ("A", "VGND", "VNB", "VPB", "VPWR", "X"), {"X": "A"}) for name in ("DLY4", "kit_delay")]
+    corner = spice.corners()[corner_name]
+    return compare.characterise(cells, corner, {"DLY4": STOPS / "kit_delay.spice", "kit_delay": STOPS / "kit_delay.spice"},
+                                tmp_path, 2, {("kit_delay", SS): STOP}, log=say)
+
+
+def test_a_known_stop_is_reported_with_its_reason(tmp_path, monkeypatch):
+    fake_runs(monkeypatch, "stop_ss.txt")
+    found, stopped = delay_run(tmp_path, SS)
+    assert list(found) == [("DLY4", SS)]
+    assert list(stopped) == [("kit_delay", SS)]
+    assert "Dsub = -0.139631 is negative" in stopped[("kit_delay", SS)]
+    found, stopped = delay_run(tmp_path, TT)
+    assert list(found) == [("DLY4", TT), ("kit_delay", TT)] and not stopped
+
+
+@pytest.mark.parametrize("log, error, message", [
+    ("timestep.txt", spice.SpiceError, "ngspice says"),
+    ("stop_nfet.txt", spice.SpiceError, "ngspice says"),
+    (None, CompareError, "there is no .*deck.log to tell whether it is the known stop"),
+])
+def test_another_failure_of_the_watched_run_fails(tmp_path, monkeypatch, log, error, message):
+    fake_runs(monkeypatch, log)
+    with pytest.raises(error, match=message):
+        delay_run(tmp_path, SS)
+    say(f"{log or 'no log'}: refused with {error.__name__}")
+
+
 # one run
 
 def test_end_to_end_into_a_tmp_folder(tmp_path, monkeypatch):
@@ -272,3 +469,30 @@ def test_end_to_end_into_a_tmp_folder(tmp_path, monkeypatch):
         for row in found:
             assert all(math.isfinite(float(value)) for value in row[2:]), row
     print(f"{len(rows)} figure rows in {report.name}")
+
+
+def test_delay_pair_with_the_kit_cell_stopped_at_ss(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    drawn_cells.drawn("DLY4")
+    report = tmp_path / "kit_comparison.md"
+    say(f"comparing DLY4 as make library drew it with {KIT_DELAY}")
+    start = time.monotonic()
+    status = compare.main(["DLY4", "--build", str(tmp_path / "compare"), "--report", str(report), "--cores", "2",
+                           "-D", f"mag={drawn_cells.BUILD / 'mag'}"])
+    say(f"finished in {time.monotonic() - start:.1f} s")
+    assert status == 0
+
+    text = report.read_text()
+    assert re.search(rf"{KIT_DELAY} was not simulated at {SS}, because ngspice stops at BSIM4's parameter check of "
+                     r"sky130_fd_pr__pfet_01v8_hvt at W 0.42 um, L 0.5 um \(model phighvt_model\.\d+\), where Dsub = \S+ is negative "
+                     r"and Pclm = \S+ is not positive\.", text)
+    rows = [line.strip("| ").split(" | ") for line in text.splitlines() if line.startswith("| ") and " delay" in line]
+    for label in ("A to X delay, rise, FO4 (ps)", "A to X delay, fall, FO4 (ps)"):
+        (typical,), (slow,) = ([row for row in rows if row[0] == label and row[1] == corner] for corner in (TT, SS))
+        assert all(float(value) > 0 for value in (typical[2], typical[3], slow[2])), (typical, slow)
+        assert slow[3:] == ["not simulated", "n/a"]
+        say(f"{label}: DLY4 {typical[2]} and {slow[2]} ps, kit {typical[3]} ps at {TT}")
+    changes = [row for row in rows if row[1] == f"{TT} to {SS}"]
+    assert len(changes) == 6
+    for row in changes:
+        assert 0 < float(row[2]) < 200 and row[3:] == ["not simulated", "n/a"], row
