@@ -481,10 +481,11 @@ def main(argv=None):
     parser.add_argument("cells", nargs="*", help=f"library cells to compare (default: {' '.join(pair.ours for pair in PAIRS)})")
     parser.add_argument("--build", default=BUILD, help=f"build folder (default {BUILD})")
     parser.add_argument("--report", default=REPORT, help=f"report to write (default {REPORT})")
-    parser.add_argument("--cores", type=int, help="ngspice processes at once (default all cores)")
+    parser.add_argument("--cores", type=int, help="ngspice processes at once (default the cores this process may use)")
     parser.add_argument("-D", dest="defines", action="append", default=[], metavar="NAME=VALUE",
                         help="set an entry of the sign-off configuration's [vars] for the extraction")
     args = parser.parse_args(argv)
+    cores = args.cores or len(os.sched_getaffinity(0))
     start = time.monotonic()
     try:
         if not pathlib.Path(CONFIG).is_file():
@@ -493,7 +494,7 @@ def main(argv=None):
         run = {"ngspice": ngspice_version(), "signoff": signoff_version(), "commit": commit(),
                "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d")}
         corners = list(spice.corners().values())
-        cpin, loaded, runs, stopped = measure(pairs, corners, args.build, args.cores, args.defines)
+        cpin, loaded, runs, stopped = measure(pairs, corners, args.build, cores, args.defines)
 
         tables = []
         for pair in pairs:
@@ -510,7 +511,7 @@ def main(argv=None):
 
     names = [name for pair in pairs for name in (pair.ours, pair.kit)]
     defines = "".join(f" -D {define}" for define in args.defines)
-    run.update(corners=[corner.name for corner in corners], runs=runs, cores=args.cores or os.cpu_count(),
+    run.update(corners=[corner.name for corner in corners], runs=runs, cores=cores,
                cpin_load=char.LOADS[char.NOMINAL[1]], extract=f"signoff extract {CONFIG}{defines} {' '.join(names)}",
                seconds=time.monotonic() - start)
     report = pathlib.Path(args.report)

@@ -9,11 +9,11 @@ Each library cell is measured beside its nearest cell of the kit, with the libra
 | Input | straight ramp of 0.12 ns from 20 % to 80 % of VDD, the library's nominal slew |
 | Pin capacitance | charge over swing of each input edge at the nominal slew and load (6 fF times the drive) |
 | Loads | FO4 (4 times the cell's larger rise or fall pin capacitance at the corner) and 10 fF on every cell |
-| Netlists | `signoff extract signoff/scant.toml -D mag=build/mag CLKINV_1 sky130_fd_sc_hd__clkinv_1 CLKBUF_4 sky130_fd_sc_hd__clkbuf_4 TIEHL sky130_fd_sc_hd__conb_1` (signoff 1.6c, Magic, capacitance only), the library's cells from their drawn layouts and the kit's from its own layouts |
-| Simulator | ngspice-45, 20 runs of one process and one thread each |
-| Run | `python -m scant.compare` on commit 6549424, 2026-12-20, 6.7 s on 8 cores |
+| Netlists | `signoff extract signoff/scant.toml -D mag=build/mag CLKINV_1 sky130_fd_sc_hd__clkinv_1 CLKBUF_4 sky130_fd_sc_hd__clkbuf_4 TIEHL sky130_fd_sc_hd__conb_1 DLY4 sky130_fd_sc_hd__dlygate4sd3_1` (signoff 1.6c, Magic, capacitance only), the library's cells from their drawn layouts and the kit's from its own layouts |
+| Simulator | ngspice-45, 27 runs of one process and one thread each |
+| Run | `python -m scant.compare` on commit 60ea225, 2026-12-21, 13.3 s on 8 cores |
 
-Energy per edge is the energy drawn from the supplies less leakage and, on a rising output, less the load's C V². On a falling output the input's edge couples charge back into VPWR, so that figure can be negative. Rise and fall name the output's edge, except in the pin capacitance, where they name the input's. The worst edge is the slower of the two delays, and the rise-fall difference is their difference without its sign.
+Energy per edge is the energy drawn from the supplies less leakage and, on a rising output, less the load's C V². On a falling output the input's edge couples charge back into VPWR, so that figure can be negative. Rise and fall name the output's edge, except in the pin capacitance, where they name the input's. The worst edge is the slower of the two delays, and the rise-fall difference is their difference without its sign. The delay change from tt_025C_1v80 to ss_100C_1v60 is 100 (ss / tt - 1) in percent, so 70 % means that the delay at ss_100C_1v60 is 1.7 times the delay at tt_025C_1v80.
 
 ## CLKINV_1 and sky130_fd_sc_hd__clkinv_1
 
@@ -104,3 +104,53 @@ TIEHL has no input, so only its area and leakage are compared. The kit's conb_1 
 | Area (um2) | all | 3.284 | 3.754 | 0.88 |
 | Leakage, no input (pW) | tt_025C_1v80 | 0 | 0 | n/a |
 | Leakage, no input (pW) | ss_100C_1v60 | 0 | 0 | n/a |
+
+## DLY4 and sky130_fd_sc_hd__dlygate4sd3_1
+
+DLY4 delays with two stages of three-high stacks at L 0.15 um, the kit's dlygate4sd3_1 with two stages of single devices at L 0.5 um. Both have a unit inverter at each end.
+
+sky130_fd_sc_hd__dlygate4sd3_1 was not simulated at ss_100C_1v60, because ngspice stops at BSIM4's parameter check of sky130_fd_pr__pfet_01v8_hvt at W 0.42 um, L 0.5 um (model phighvt_model.46), where Dsub = -0.139631 is negative and Pclm = -0.186547 is not positive. Its figures at ss_100C_1v60 and its delay change from tt_025C_1v80 to ss_100C_1v60 say not simulated, and their ratio is n/a.
+
+| Figure | Corner | DLY4 | sky130_fd_sc_hd__dlygate4sd3_1 | Ratio |
+|---|---|---|---|---|
+| Area (um2) | all | 12.04 | 10.01 | 1.20 |
+| A capacitance, rise (fF) | tt_025C_1v80 | 3.081 | 1.922 | 1.60 |
+| A capacitance, rise (fF) | ss_100C_1v60 | 3.023 | not simulated | n/a |
+| A capacitance, fall (fF) | tt_025C_1v80 | 3.077 | 1.922 | 1.60 |
+| A capacitance, fall (fF) | ss_100C_1v60 | 3.018 | not simulated | n/a |
+| FO4 load (fF) | tt_025C_1v80 | 12.32 | 7.689 | 1.60 |
+| FO4 load (fF) | ss_100C_1v60 | 12.09 | not simulated | n/a |
+| A to X delay, rise, FO4 (ps) | tt_025C_1v80 | 799.9 | 653.3 | 1.22 |
+| A to X delay, rise, FO4 (ps) | ss_100C_1v60 | 1379 | not simulated | n/a |
+| A to X delay, fall, FO4 (ps) | tt_025C_1v80 | 745.5 | 669.7 | 1.11 |
+| A to X delay, fall, FO4 (ps) | ss_100C_1v60 | 1267 | not simulated | n/a |
+| A to X delay, worst edge, FO4 (ps) | tt_025C_1v80 | 799.9 | 669.7 | 1.19 |
+| A to X delay, worst edge, FO4 (ps) | ss_100C_1v60 | 1379 | not simulated | n/a |
+| A to X rise-fall difference, FO4 (ps) | tt_025C_1v80 | 54.41 | 16.39 | 3.32 |
+| A to X rise-fall difference, FO4 (ps) | ss_100C_1v60 | 111.6 | not simulated | n/a |
+| A to X energy, rise, FO4 (fJ) | tt_025C_1v80 | 24.85 | 24.84 | 1.00 |
+| A to X energy, rise, FO4 (fJ) | ss_100C_1v60 | 19.7 | not simulated | n/a |
+| A to X energy, fall, FO4 (fJ) | tt_025C_1v80 | 34.92 | 30.3 | 1.15 |
+| A to X energy, fall, FO4 (fJ) | ss_100C_1v60 | 27.21 | not simulated | n/a |
+| A to X delay, rise, 10 fF (ps) | tt_025C_1v80 | 786.3 | 671.6 | 1.17 |
+| A to X delay, rise, 10 fF (ps) | ss_100C_1v60 | 1360 | not simulated | n/a |
+| A to X delay, fall, 10 fF (ps) | tt_025C_1v80 | 726.8 | 682.9 | 1.06 |
+| A to X delay, fall, 10 fF (ps) | ss_100C_1v60 | 1239 | not simulated | n/a |
+| A to X delay, worst edge, 10 fF (ps) | tt_025C_1v80 | 786.3 | 682.9 | 1.15 |
+| A to X delay, worst edge, 10 fF (ps) | ss_100C_1v60 | 1360 | not simulated | n/a |
+| A to X rise-fall difference, 10 fF (ps) | tt_025C_1v80 | 59.51 | 11.33 | 5.25 |
+| A to X rise-fall difference, 10 fF (ps) | ss_100C_1v60 | 121 | not simulated | n/a |
+| A to X energy, rise, 10 fF (fJ) | tt_025C_1v80 | 24.8 | 24.91 | 1.00 |
+| A to X energy, rise, 10 fF (fJ) | ss_100C_1v60 | 19.67 | not simulated | n/a |
+| A to X energy, fall, 10 fF (fJ) | tt_025C_1v80 | 34.84 | 30.38 | 1.15 |
+| A to X energy, fall, 10 fF (fJ) | ss_100C_1v60 | 27.16 | not simulated | n/a |
+| Leakage, !A (pW) | tt_025C_1v80 | 9.333 | 4.056 | 2.30 |
+| Leakage, !A (pW) | ss_100C_1v60 | 9.36 | not simulated | n/a |
+| Leakage, A (pW) | tt_025C_1v80 | 9.332 | 5.55 | 1.68 |
+| Leakage, A (pW) | ss_100C_1v60 | 9.36 | not simulated | n/a |
+| A to X delay change, rise, FO4 (%) | tt_025C_1v80 to ss_100C_1v60 | 72.36 | not simulated | n/a |
+| A to X delay change, fall, FO4 (%) | tt_025C_1v80 to ss_100C_1v60 | 69.97 | not simulated | n/a |
+| A to X delay change, worst edge, FO4 (%) | tt_025C_1v80 to ss_100C_1v60 | 72.36 | not simulated | n/a |
+| A to X delay change, rise, 10 fF (%) | tt_025C_1v80 to ss_100C_1v60 | 73.01 | not simulated | n/a |
+| A to X delay change, fall, 10 fF (%) | tt_025C_1v80 to ss_100C_1v60 | 70.52 | not simulated | n/a |
+| A to X delay change, worst edge, 10 fF (%) | tt_025C_1v80 to ss_100C_1v60 | 73.01 | not simulated | n/a |
