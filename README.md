@@ -485,20 +485,38 @@ The test holds the two simulations within 2 % on capacitance and 10 % on energy,
 
 ## Kit comparison
 
-`make compare` runs `python -m scant.compare`, which extracts each library cell and its nearest kit cell with `signoff extract`, measures both with the characterisation benches at both corners and writes `reports/kit_comparison.md`. It measures the pin capacitance and the leakage, then the delay and energy of each edge at a fan-out of 4 (four times the cell's own larger pin capacitance) and at 10 fF, with the nominal input slew of 0.12 ns. For each load it also gives the worst edge (the slower of rise and fall) and the rise-fall difference. The kit's figures are a comparison and never a pass mark. You can name the cells to compare (`python -m scant.compare CLKBUF_4`), and a cell with no kit pair is refused.
+`make compare` runs `python -m scant.compare`, which extracts each library cell and its nearest kit cell with `signoff extract`, measures both with the characterisation benches at both corners and writes `reports/kit_comparison.md`. It measures the pin capacitance and the leakage, then the delay and energy of each edge at a fan-out of 4 (four times the cell's own larger pin capacitance) and at 10 fF, with the nominal input slew of 0.12 ns. For each load it also gives the worst edge (the slower of rise and fall) and the rise-fall difference. For DLY4 it also gives the change of each delay from tt_025C_1v80 to ss_100C_1v60 as a percentage, 100 (ss / tt - 1). The kit's figures are a comparison and never a pass mark. You can name the cells to compare (`python -m scant.compare DLY4`), and a cell with no kit pair is refused.
 
-| Figure at tt_025C_1v80, ratio to the kit's cell | CLKINV_1 to clkinv_1 | CLKBUF_4 to clkbuf_4 |
-|---|---|---|
-| Area | 0.88 | 1.60 |
-| Pin capacitance of A | 0.85 | 1.25 |
-| Delay at FO4, output rise / fall | 1.00 / 0.90 | 1.06 / 0.97 |
-| Worst-edge delay at FO4 / at 10 fF | 0.97 / 1.06 | 0.97 / 0.95 |
-| Rise-fall difference at FO4 | 3.12 | 0.52 |
-| Energy at FO4, output rise / fall | 0.83 / 0.98 | 1.24 / 1.21 |
+| Figure at tt_025C_1v80, ratio to the kit's cell | CLKINV_1 to clkinv_1 | CLKBUF_4 to clkbuf_4 | DLY4 to dlygate4sd3_1 |
+|---|---|---|---|
+| Area | 0.88 | 1.60 | 1.20 |
+| Pin capacitance of A | 0.85 | 1.25 | 1.60 |
+| Delay at FO4, output rise / fall | 1.00 / 0.90 | 1.06 / 0.97 | 1.22 / 1.11 |
+| Worst-edge delay at FO4 / at 10 fF | 0.97 / 1.06 | 0.97 / 0.95 | 1.19 / 1.15 |
+| Rise-fall difference at FO4 | 3.12 | 0.52 | 3.32 |
+| Energy at FO4, output rise / fall | 0.83 / 0.98 | 1.24 / 1.21 | 1.00 / 1.15 |
 
 CLKBUF_4's start is 1.6 times clkbuf_4's area and has 1.25 times its clock-pin capacitance, as the plan expected of a start whose stage 2 is balanced with P fingers of 0.71 um, where clkbuf_4's stage 2 has beta 2.4 with P fingers of 1 um. Its worst edge is 3 % faster at FO4 and 5 % faster at 10 fF, its rise and fall are half as far apart (16 against 31 ps at tt), and it draws about 1.2 times the energy per edge. Note that FO4 is four times the cell's own pin capacitance, about 11.5 fF for CLKBUF_4, which is light for a buffer of drive 4. Its Liberty tables run from 4 to 160 fF. Winning back the area and the pin capacitance is the sizing loop's work.
 
-The report holds the figures of both corners, and TIEHL beside sky130_fd_sc_hd__conb_1 (area only, since conb_1 has no transistors and so no leakage to compare). The ratios above are from the report as committed.
+DLY4 is set beside sky130_fd_sc_hd__dlygate4sd3_1. Both put two slow stages between two inverters, DLY4 with three-high N and P stacks of 0.42 um fingers at L 0.15 um and dlygate4sd3_1 with single devices at L 0.5 um. These are DLY4's figures at both corners and the kit cell's at the typical corner.
+
+| Figure | DLY4 at tt_025C_1v80 | DLY4 at ss_100C_1v60 | dlygate4sd3_1 at tt_025C_1v80 | dlygate4sd3_1 at ss_100C_1v60 |
+|---|---|---|---|---|
+| Area | 12.04 um2 | 12.04 um2 | 10.01 um2 | 10.01 um2 |
+| Pin capacitance of A, rise / fall | 3.081 / 3.077 fF | 3.023 / 3.018 fF | 1.922 / 1.922 fF | not simulated |
+| FO4 load | 12.32 fF | 12.09 fF | 7.689 fF | not simulated |
+| Delay at FO4, output rise / fall | 799.9 / 745.5 ps | 1379 / 1267 ps | 653.3 / 669.7 ps | not simulated |
+| Delay at 10 fF, output rise / fall | 786.3 / 726.8 ps | 1360 / 1239 ps | 671.6 / 682.9 ps | not simulated |
+| Delay change from tt to ss at FO4, rise / fall / worst edge | | +72.4 / +70.0 / +72.4 % | | not simulated |
+| Delay change from tt to ss at 10 fF, rise / fall / worst edge | | +73.0 / +70.5 / +73.0 % | | not simulated |
+| Energy at FO4, output rise / fall | 24.85 / 34.92 fJ | 19.70 / 27.21 fJ | 24.84 / 30.30 fJ | not simulated |
+| Leakage, A = 0 / A = 1 | 9.33 / 9.33 pW | 9.36 / 9.36 pW | 4.06 / 5.55 pW | not simulated |
+
+DLY4 takes 1.2 times the kit cell's area and 1.6 times its clock-pin capacitance. Its A also takes 0.35 fF more than CLKINV_1's, whose inverter is DLY4's first stage, and the cause was not measured apart. At tt its worst edge is 1.19 times the kit cell's at FO4 and 1.15 times at 10 fF, and its rise and fall are 54 ps apart where the kit cell's are 16 ps. Note that the two cells see different FO4 loads (12.3 and 7.7 fF), so the 10 fF figures are the closer comparison. From tt to ss every delay of DLY4 grows by 70 to 73 %. Its rise takes the same energy as the kit cell's and its fall 1.15 times as much. DLY4 leaks 9.3 pW in either input state at both corners, and why its leakage hardly changes with the corner was not looked into. The loads of this comparison are capacitors, so its delays are not DLY4's stated delay, which is measured into four CLKINV_1 inputs.
+
+You get no figure of dlygate4sd3_1 at ss_100C_1v60. ngspice 45 stops every analysis of it there at BSIM4's parameter check of its sky130_fd_pr__pfet_01v8_hvt at W 0.42 um and L 0.5 um, where the combined models' ss bin (phighvt_model.46) gives a negative Dsub (-0.1396) and a negative Pclm (-0.1865). The same cell runs at tt. The comparison knows this stop by name. It runs that cell at ss alone and takes the stop only when the log holds exactly that check, with no failure before it, fatal lines that name only Dsub and Pclm, and that device at that size in the extracted netlist. The report then states the reason under the pair's heading and says "not simulated" in the kit cell's ss rows. Any other failure of that run still stops the comparison with the simulator's message. Both cells of the pair get DLY4's 2.5 ns added to every run, so that X settles within each run. A run of `scant.compare.measure` on the same netlists with the kit cell's allowance set to 0 gave its tt figures within 0.03 % of these.
+
+The report holds the figures of both corners, and TIEHL beside sky130_fd_sc_hd__conb_1 (area only, since conb_1 has no transistors and so no leakage to compare). The ratios and figures above are from the report as committed, which `taskset -c 4,5 make compare` wrote on 2026-12-21 on commit 84771f2, with the ngspice processes on 2 cores. Its figures of CLKINV_1, CLKBUF_4 and TIEHL are the same as those of its run on commit 6549424.
 
 ## Routed block
 

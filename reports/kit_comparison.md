@@ -11,7 +11,7 @@ Each library cell is measured beside its nearest cell of the kit, with the libra
 | Loads | FO4 (4 times the cell's larger rise or fall pin capacitance at the corner) and 10 fF on every cell |
 | Netlists | `signoff extract signoff/scant.toml -D mag=build/mag CLKINV_1 sky130_fd_sc_hd__clkinv_1 CLKBUF_4 sky130_fd_sc_hd__clkbuf_4 TIEHL sky130_fd_sc_hd__conb_1 DLY4 sky130_fd_sc_hd__dlygate4sd3_1` (signoff 1.6c, Magic, capacitance only), the library's cells from their drawn layouts and the kit's from its own layouts |
 | Simulator | ngspice-45, 27 runs of one process and one thread each |
-| Run | `python -m scant.compare` on commit 60ea225, 2026-12-21, 13.3 s on 8 cores |
+| Run | `python -m scant.compare` on commit 84771f2, 2026-12-21, 11.4 s on 2 cores |
 
 Energy per edge is the energy drawn from the supplies less leakage and, on a rising output, less the load's C V². On a falling output the input's edge couples charge back into VPWR, so that figure can be negative. Rise and fall name the output's edge, except in the pin capacitance, where they name the input's. The worst edge is the slower of the two delays, and the rise-fall difference is their difference without its sign. The delay change from tt_025C_1v80 to ss_100C_1v60 is 100 (ss / tt - 1) in percent, so 70 % means that the delay at ss_100C_1v60 is 1.7 times the delay at tt_025C_1v80.
 
