@@ -17,6 +17,7 @@ TOP = "scant_block"
 ROLES = {
     "CLKINV_1": "inverter",
     "CLKBUF_4": "branch",
+    "DLY4": "delay",
     "TIEHL": "tie",
     "TAP": "tap",
     "FILL_1": "filler",
@@ -26,6 +27,9 @@ ROLES = {
 # clock tree: a root inverter drives FANOUT branch buffers, and each branch drives FANOUT leaf inverters
 FANOUT = 4
 TREE = {"inverter": ("CLKINV_1", "Y"), "branch": ("CLKBUF_4", "X")}
+
+# delay taps: each branch also drives one delay cell, whose output is a delayed clock port
+DELAY = {"delay": ("DLY4", "X")}
 
 # floorplan
 UTILISATION = 0.35
@@ -51,10 +55,10 @@ def roles(names):
         if role not in found:
             raise BlockError(f"no built cell takes the block's {role} role (roles: {ROLES})")
 
-    # a second cell in a tree role would be left out of the block
-    for role in TREE:
-        if len(found[role]) > 1:
-            raise BlockError(f"{' and '.join(found[role])} take the block's {role} role, which the tree gives to one cell")
+    # a second cell in a tree or delay role would be left out of the block
+    for role in (*TREE, *DELAY):
+        if len(found.get(role, [])) > 1:
+            raise BlockError(f"{' and '.join(found[role])} take the block's {role} role, which the block gives to one cell")
     return found
 
 
@@ -63,6 +67,9 @@ def instances(found):
     for role, (drawn, _) in TREE.items():
         if found[role][0] != drawn:
             raise BlockError(f"the tree's {role} is drawn for {drawn}, not {found[role][0]}")
+    for role, (drawn, _) in DELAY.items():
+        if role in found and found[role][0] != drawn:
+            raise BlockError(f"the block's {role} tap is drawn for {drawn}, not {found[role][0]}")
     inverter, inverted = TREE["inverter"]
     branch, buffered = TREE["branch"]
     leaves = FANOUT * FANOUT
@@ -78,6 +85,13 @@ def instances(found):
     # leaves, FANOUT to a branch
     for index in range(leaves):
         placed.append((f"leaf_{index}", inverter, {"A": f"clk_branch_{index // FANOUT}", inverted: f"CLK_OUT[{index}]"}))
+
+    # delay taps, one to a branch
+    delay, delayed = DELAY["delay"]
+    if "delay" in found:
+        for index in range(FANOUT):
+            placed.append((f"delay_{index}", delay, {"A": f"clk_branch_{index}", delayed: f"CLK_DLY[{index}]"}))
+        ports["CLK_DLY"] = ("output", FANOUT)
 
     # constants
     for tie in found.get("tie", []):

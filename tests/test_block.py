@@ -14,6 +14,7 @@ from scant import template as t
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "block_report"
+TAPS = ROOT / "tests" / "cases" / "block"
 BUILT = ROOT / "build" / "block"
 KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
 
@@ -55,10 +56,11 @@ def test_a_role_that_no_cell_takes_is_refused(role):
         generate.roles(names)
 
 
-@pytest.mark.parametrize("role, second", [("inverter", "CLKINV_2"), ("branch", "CLKBUF_8")])
-def test_a_second_cell_in_a_tree_role_is_refused_by_name(monkeypatch, role, second):
+@pytest.mark.parametrize("role, second", [("inverter", "CLKINV_2"), ("branch", "CLKBUF_8"), ("delay", "DLY8")])
+def test_a_second_cell_in_a_tree_or_delay_role_is_refused_by_name(monkeypatch, role, second):
     monkeypatch.setitem(generate.ROLES, second, role)
-    first = generate.TREE[role][0]
+    first = {**generate.TREE, **generate.DELAY}[role][0]
+    print(f"  generator: {first} and {second} in the {role} role", flush=True)
     # either order of the two cells
     for names in (list(cells.CELLS) + [second], [second] + list(cells.CELLS)):
         found = [name for name in names if name in (first, second)]
@@ -74,6 +76,25 @@ def test_swapped_tree_cells_are_refused_by_name(monkeypatch, tmp_path):
         generate.instances(found)
     assert generate.main(["--out", str(tmp_path)]) == 1
     assert not (tmp_path / "scant_block.v").exists()
+
+
+def test_another_cell_in_the_delay_role_is_refused_by_name(monkeypatch, tmp_path):
+    monkeypatch.setitem(generate.ROLES, "DLY4", "tie")
+    monkeypatch.setitem(generate.ROLES, "TIEHL", "delay")
+    found = generate.roles(list(cells.CELLS))
+    print(f"  generator: delay role {found['delay']}, tie role {found['tie']}", flush=True)
+    with pytest.raises(generate.BlockError, match="the block's delay tap is drawn for DLY4, not TIEHL"):
+        generate.instances(found)
+    assert generate.main(["--out", str(tmp_path)]) == 1
+    assert not (tmp_path / "scant_block.v").exists()
+
+
+def test_without_a_delay_cell_the_block_has_no_taps():
+    found = generate.roles([name for name in cells.CELLS if name != "DLY4"])
+    placed, ports = generate.instances(found)
+    print(f"  generator: {len(placed)} instances and ports {' '.join(ports)} without DLY4", flush=True)
+    assert "delay" not in found and "CLK_DLY" not in ports
+    assert not [name for name, _, _ in placed if name.startswith("delay_")]
 
 
 def test_no_cells_is_refused():
@@ -93,17 +114,26 @@ def test_tree_has_one_driver_for_every_net_and_fans_out_by_four():
                 loads.setdefault(net, []).append((name, cell))
     print(f"  generator: {len(placed)} instances, {len(drivers)} driven nets", flush=True)
 
-    # root drives the four branches, each branch four leaves
+    # root drives the four branches, each branch four leaves and one delay tap
     assert loads["CLK"] == [("root", "CLKINV_1")]
     assert drivers["clk_root"] == "root" and loads["clk_root"] == [(f"branch_{k}", "CLKBUF_4") for k in range(4)]
     for k in range(4):
         assert drivers[f"clk_branch_{k}"] == f"branch_{k}"
-        assert loads[f"clk_branch_{k}"] == [(f"leaf_{4 * k + j}", "CLKINV_1") for j in range(4)]
+        assert loads[f"clk_branch_{k}"] == [*((f"leaf_{4 * k + j}", "CLKINV_1") for j in range(4)), (f"delay_{k}", "DLY4")]
 
-    # sixteen outputs, one from each leaf
-    assert ports["CLK_OUT"] == ("output", 16)
+    # sixteen outputs, one from each leaf, and four from the taps
+    assert ports["CLK_OUT"] == ("output", 16) and ports["CLK_DLY"] == ("output", 4)
     assert {net: drivers[net] for net in drivers if net.startswith("CLK_OUT")} == {f"CLK_OUT[{k}]": f"leaf_{k}" for k in range(16)}
+    assert {net: drivers[net] for net in drivers if net.startswith("CLK_DLY")} == {f"CLK_DLY[{k}]": f"delay_{k}" for k in range(4)}
     assert set(loads) == {"CLK", "clk_root", *(f"clk_branch_{k}" for k in range(4))}
+
+
+def test_delay_taps_are_dly4_from_a_to_x():
+    placed, _ = generate.instances(generate.roles(list(cells.CELLS)))
+    taps = [(name, cell, pins) for name, cell, pins in placed if generate.ROLES[cell] == "delay"]
+    print(f"  generator: taps {', '.join(name for name, _, _ in taps)}", flush=True)
+    assert taps == [(f"delay_{k}", "DLY4", {"A": f"clk_branch_{k}", "X": f"CLK_DLY[{k}]"}) for k in range(4)]
+    assert sorted(taps[0][2]) == sorted(port for port in cells.CELLS["DLY4"].PORTS if not port.startswith("V"))
 
 
 def test_block_places_each_row_cell_in_its_role():
@@ -112,7 +142,7 @@ def test_block_places_each_row_cell_in_its_role():
     counts = {}
     for _, cell, _ in placed:
         counts[cell] = counts.get(cell, 0) + 1
-    assert counts == {"CLKINV_1": 17, "CLKBUF_4": 4, "TIEHL": 1}
+    assert counts == {"CLKINV_1": 17, "CLKBUF_4": 4, "DLY4": 4, "TIEHL": 1}
 
     # the flow places the tap and fillers, so with them every row cell is used
     assert sorted([*counts, *found["tap"], *found["filler"]]) == sorted(cells.CELLS)
@@ -122,7 +152,8 @@ def test_netlist_declares_every_wire_and_port_once():
     placed, ports = generate.instances(generate.roles(list(cells.CELLS)))
     text = generate.verilog(placed, ports)
     assert text.startswith("// Generated by block/generate.py")
-    assert "output [15:0] CLK_OUT;" in text and "input CLK;" in text
+    assert "output [15:0] CLK_OUT;" in text and "output [3:0] CLK_DLY;" in text and "input CLK;" in text
+    assert text.count("DLY4 delay_") == 4 and "DLY4 delay_2 (.A(clk_branch_2), .X(CLK_DLY[2]));" in text
     wires = re.findall(r"^\s*wire (\S+);", text, re.MULTILINE)
     assert len(wires) == len(set(wires)) == 1 + 4
     assert text.count("TIEHL tie (.HI(TIE_HI), .LO(TIE_LO));") == 1
@@ -152,7 +183,14 @@ def test_routed_block_uses_every_row_cell():
     counts = {cell: masters.count(cell) for cell in sorted(set(masters))}
     print(f"  routed: {counts}", flush=True)
     assert set(counts) == set(cells.CELLS)
-    assert (counts["CLKINV_1"], counts["CLKBUF_4"], counts["TIEHL"]) == (17, 4, 1)
+    assert (counts["CLKINV_1"], counts["CLKBUF_4"], counts["DLY4"], counts["TIEHL"]) == (17, 4, 4, 1)
+
+
+def test_routed_block_keeps_each_delay_tap_on_its_branch():
+    text = re.sub(r"\s+", " ", built("6_final.v").read_text())
+    for k in range(4):
+        assert re.search(rf"DLY4 delay_{k} \( ?\.A\(clk_branch_{k}\), ?\.X\(CLK_DLY\[{k}\]\)\);", text), f"delay_{k} is not on clk_branch_{k}"
+    print("  routed: delay_0 to delay_3 on clk_branch_0 to clk_branch_3", flush=True)
 
 
 # timing report
@@ -186,6 +224,29 @@ def test_bad_arrivals_fail_with_the_cause(case, says):
         report.read_arrivals(CASES / f"{case}.txt")
 
 
+def test_arrivals_are_grouped_by_bus_with_each_its_own_skew():
+    arrivals = report.read_arrivals(TAPS / "arrivals_taps.txt")
+    found = report.buses(arrivals)
+    print(f"  report: buses {found}", flush=True)
+    assert found == {"CLK_OUT": ["CLK_OUT[0]", "CLK_OUT[1]"], "CLK_DLY": ["CLK_DLY[0]", "CLK_DLY[1]"]}
+    assert report.spread(arrivals, "rise", found["CLK_DLY"]) == (1.118, 1.131)
+    assert report.spread(arrivals, "fall", found["CLK_OUT"]) == (0.365, 0.372)
+    # over every output, the taps' latest and the leaves' earliest
+    assert report.spread(arrivals, "rise") == (0.369, 1.131)
+
+
+@pytest.mark.parametrize("case, says", [
+    ("arrivals_garbled_name", "arrivals_garbled_name.txt:17: output 'CLK_DLY[1' is neither a port nor one bit of a port"),
+    ("arrivals_bit_missing", "CLK_DLY has CLK_DLY[0] CLK_DLY[2], not the bits 0 to 1 of one bus"),
+    ("arrivals_bus_and_port", "CLK_DLY has CLK_DLY[0] CLK_DLY, not the bits 0 to 1 of one bus"),
+    ("arrivals_no_such", "arrivals_no_such.txt is missing; run make block"),
+])
+def test_bad_buses_fail_with_the_cause(case, says):
+    print(f"  report: reading {case}.txt", flush=True)
+    with pytest.raises(report.ReportError, match=re.escape(says)):
+        report.read_arrivals(TAPS / f"{case}.txt")
+
+
 def test_a_path_without_its_slack_or_violation_counts_fails():
     text, counts = report.read_path(CASES / "path_good.txt")
     assert "slack" in text and counts == (0, 0)
@@ -201,9 +262,22 @@ def test_report_of_two_corners(tmp_path):
         shutil.copy(CASES / "path_good.txt", tmp_path / f"report_{corner}.txt")
     text = report.write(["tt", "ss"], tmp_path)
     assert text.startswith("<!-- Generated by block/report.py")
-    assert "| tt | rise | 2 | 290.0 ps | 350.0 ps | 60.0 ps |" in text
-    assert "| ss | fall | 2 | 301.0 ps | 310.0 ps | 9.0 ps |" in text
-    assert "## Latest path at ss" in text and "| tt | 0 | 0 |" in text
+    assert "| tt | OUT | rise | 2 | 290.0 ps | 350.0 ps | 60.0 ps |" in text
+    assert "| ss | OUT | fall | 2 | 301.0 ps | 310.0 ps | 9.0 ps |" in text
+    assert "## Latest paths at ss" in text and "| tt | 0 | 0 |" in text
+
+
+def test_report_gives_the_delay_taps_their_own_rows(tmp_path):
+    for corner in ("tt", "ss"):
+        shutil.copy(TAPS / "arrivals_taps.txt", tmp_path / f"arrivals_{corner}.txt")
+        shutil.copy(CASES / "path_good.txt", tmp_path / f"report_{corner}.txt")
+    text = report.write(["tt", "ss"], tmp_path)
+    rows = [line for line in text.splitlines() if line.startswith("| tt |") and "ps" in line]
+    print("  report: " + " / ".join(rows), flush=True)
+    assert rows == ["| tt | CLK_OUT | rise | 2 | 369.0 ps | 376.0 ps | 7.0 ps |",
+                    "| tt | CLK_OUT | fall | 2 | 365.0 ps | 372.0 ps | 7.0 ps |",
+                    "| tt | CLK_DLY | rise | 2 | 1118.0 ps | 1131.0 ps | 13.0 ps |",
+                    "| tt | CLK_DLY | fall | 2 | 1044.0 ps | 1052.0 ps | 8.0 ps |"]
 
 
 def test_report_without_a_corners_files_fails(tmp_path):
@@ -269,3 +343,25 @@ def test_picture_without_its_layer_properties_fails(tmp_path):
     assert done.returncode != 0 and f"can't read {tmp_path / 'absent.lyp'}" in done.stderr
     done = subprocess.run(["klayout", "-b", "-r", str(ROOT / "block" / "picture.py")], capture_output=True, text=True)
     assert done.returncode != 0 and "-rd gds=... is missing" in done.stderr
+
+
+# timing of the routed block
+
+def test_timing_stops_where_a_delay_tap_is_not_constrained(tmp_path):
+    (tmp_path / "block").mkdir()
+    (tmp_path / "block" / "6_final.odb").symlink_to(built("6_final.odb"))
+    shutil.copy(ROOT / "block" / "timing.tcl", tmp_path)
+    sdc = (ROOT / "block" / "block.sdc").read_text()
+    dropped = "set_output_delay 0 -clock vclk [get_ports CLK_DLY*]\n"
+    assert dropped in sdc
+    (tmp_path / "block.sdc").write_text(sdc.replace(dropped, ""))
+    corner = "tt_025C_1v80"
+    environment = dict(os.environ, BLOCK=str(tmp_path / "block"), VIEWS=str(ROOT / "build" / "views"), CORNER=corner,
+                       RULES=str(KIT / "libs.tech" / "openlane" / "rules.openrcx.sky130A.nom.calibre"))
+    done = subprocess.run(["openroad", "-exit", "-no_init", str(tmp_path / "timing.tcl")], capture_output=True, text=True,
+                          env=environment, cwd=tmp_path)
+    # OpenROAD prints a script's stderr to its stdout
+    said = done.stdout + done.stderr
+    print(f"  timing without the taps' output delay: {said.strip().splitlines()[-1]}", flush=True)
+    assert done.returncode != 0 and "0 of the 4 CLK_DLY outputs have a max rise path" in said
+    assert not (tmp_path / "block" / f"path_CLK_DLY_{corner}.txt").exists()

@@ -17,11 +17,14 @@ EXTRACTED = ROOT / "build" / "extracted"
 LIBRARY = ROOT / "build" / "views" / "lib" / f"scant_{CORNER}.lib"
 SDC = ROOT / "block" / "block.sdc"
 FOLDER = BLOCK / "second"
+# buses whose latest path is run, the leaves' and the delay taps'
+GROUPS = ("CLK_OUT", "CLK_DLY")
 CASES = pathlib.Path(__file__).parent / "cases" / "block"
 SUPPLIES = {"VPWR": "vdd", "VPB": "vdd", "VGND": "gnd", "VNB": "gnd"}
 LOW, HIGH = 0.2, 0.8
 START = 0.1e-9
-STOP = 1.5e-9
+# long enough for the delay taps' path, which ends near 1.2 ns
+STOP = 3.0e-9
 STEP = 1e-12
 TOTAL_BOUND = 0.10
 STAGE_BOUND = 0.15
@@ -363,10 +366,12 @@ def wanted(stage):
     return "rises" if stage["rises"] else "falls"
 
 
-@pytest.fixture(scope="module")
-def simulated():
-    """The path as OpenSTA timed it and as ngspice runs it, read and run once."""
-    files = {"path": BLOCK / f"path_{CORNER}.txt", "arrivals": BLOCK / f"arrivals_{CORNER}.txt",
+@pytest.fixture(scope="module", params=GROUPS)
+def simulated(request):
+    """The latest path to one bus as OpenSTA timed it and as ngspice runs it, read and run once."""
+    group = request.param
+    folder = FOLDER / group
+    files = {"path": BLOCK / f"path_{group}_{CORNER}.txt", "arrivals": BLOCK / f"arrivals_{CORNER}.txt",
              "netlist": BLOCK / "6_final.v", "spef": BLOCK / f"6_final_{CORNER}.spef", "library": LIBRARY}
     missing = [str(path) for path in files.values() if not path.is_file()]
     if missing:
@@ -414,11 +419,11 @@ def simulated():
 
     # run the chain
     text = deck(corner, netlists, ports, found, slew)
-    say(f"running {FOLDER / 'block.sp'}")
-    done = spice.run(text, FOLDER, "block")
+    say(f"running {folder / 'block.sp'}")
+    done = spice.run(text, folder, "block")
     say(f"ngspice done in {done.seconds:.1f} s")
     names = ["clk"] + [node(stage["net"]) for stage in found]
-    wave = spice.waveform(FOLDER / "waves.txt", [f"v({name})" for name in names])
+    wave = spice.waveform(folder / "waves.txt", [f"v({name})" for name in names])
 
     # measure each node's 50 % crossing
     time = wave["time"]
@@ -487,6 +492,7 @@ def test_insertion_delay_against_opensta(simulated):
 def test_function_gives_each_cells_sense():
     assert inverts("CLKINV_1", "A", "Y") is True
     assert inverts("CLKBUF_4", "A", "X") is False
+    assert inverts("DLY4", "A", "X") is False
     with pytest.raises(BlockError, match=re.escape("TIEHL HI = 1 is not a function of A")):
         inverts("TIEHL", "A", "HI")
 
@@ -509,6 +515,36 @@ def test_each_stage_is_loaded_by_the_other_inputs_at_its_own_edge():
     # clk_root and clk_branch_0 fall, so the other branch and leaf count at their falling capacitance
     assert [stage["loads"] for stage in found] == [[("branch_1", "CLKBUF_4", "A")], [("leaf_1", "CLKINV_1", "A")], []]
     assert [stage["lumped"] for stage in found] == pytest.approx([2e-3 + 5e-3, 1e-3 + 2e-3, 0.5e-3 + 6e-3], rel=1e-9)
+
+
+def test_path_through_a_delay_tap_follows_each_cells_function():
+    instances, outputs = read_netlist(CASES / "netlist_taps.v")
+    found = stages(read_path(CASES / "path_taps.txt"), instances, outputs)
+    say("tap case: " + ", ".join(f"{stage['name']} {stage['cell']} {wanted(stage)}" for stage in found))
+    # DLY4 does not invert, so the tap's output falls after a rising CLK, as its branch does
+    assert [(stage["cell"], stage["output"], stage["net"], stage["rises"]) for stage in found] == [
+        ("CLKINV_1", "Y", "clk_root", False), ("CLKBUF_4", "X", "clk_branch_0", False), ("DLY4", "X", "CLK_DLY[0]", False)]
+    assert [round(stage["delay"], 6) for stage in found] == [0.13228, 0.173789, 0.666214]
+
+
+def test_a_delay_tap_loads_its_branch_on_either_path():
+    instances, outputs = read_netlist(CASES / "netlist_taps.v")
+    spef = read_spef(CASES / "spef_taps.spef")
+    cpin = {("CLKINV_1", "A"): {"rise": 1e-3, "fall": 2e-3}, ("CLKBUF_4", "A"): {"rise": 3e-3, "fall": 5e-3},
+            ("DLY4", "A"): {"rise": 4e-3, "fall": 7e-3}}
+
+    # to a leaf, the tap is one of the branch's other loads
+    found = lump(stages(read_path(CASES / "path_tree.txt"), instances, outputs), instances, spef, cpin, 6e-3)
+    say("leaf path lumped: " + ", ".join(f"{stage['net']} {stage['lumped'] * 1000:.4g} fF" for stage in found))
+    assert found[1]["loads"] == [("leaf_1", "CLKINV_1", "A"), ("delay_0", "DLY4", "A")]
+    assert found[1]["lumped"] == pytest.approx(1.25e-3 + 2e-3 + 7e-3, rel=1e-9)
+
+    # to the tap, both leaves are
+    found = lump(stages(read_path(CASES / "path_taps.txt"), instances, outputs), instances, spef, cpin, 6e-3)
+    say("tap path lumped: " + ", ".join(f"{stage['net']} {stage['lumped'] * 1000:.4g} fF" for stage in found))
+    assert [stage["loads"] for stage in found] == [
+        [("branch_1", "CLKBUF_4", "A")], [("leaf_0", "CLKINV_1", "A"), ("leaf_1", "CLKINV_1", "A")], []]
+    assert [stage["lumped"] for stage in found] == pytest.approx([2e-3 + 5e-3, 1.25e-3 + 4e-3, 0.7e-3 + 6e-3], rel=1e-9)
 
 
 def test_pin_capacitance_is_read_by_cell_and_edge():
