@@ -502,13 +502,14 @@ The report holds the figures of both corners, and TIEHL beside sky130_fd_sc_hd__
 
 ## Routed block
 
-`make block` places and routes a small block of the library's cells with OpenROAD, which shows that the cells abut, take taps and route in a real flow. `block/generate.py` writes the block's structural Verilog from the library's list of cells (`scant.cells.CELLS`). Each cell has a role in the block, and a cell without one stops the generator with an error that names it, so the block always uses every row cell. Until more cells exist, the block is a clock tree and a tie cell. The tree is drawn for CLKINV_1 in the inverter role and CLKBUF_4 in the branch role, and the generator stops and names the cells when two cells take one tree role or when the two are swapped. The root inverter drives four branch buffers and each branch drives four leaf inverters, so every output is CLK after two inversions.
+`make block` places and routes a small block of the library's cells with OpenROAD, which shows that the cells abut, take taps and route in a real flow. `block/generate.py` writes the block's structural Verilog from the library's list of cells (`scant.cells.CELLS`). Each cell has a role in the block, and a cell without one stops the generator with an error that names it, so the block always uses every row cell. Until more cells exist, the block is a clock tree with delay taps and a tie cell. The tree is drawn for CLKINV_1 in the inverter role and CLKBUF_4 in the branch role, and the taps for DLY4 in the delay role. The generator stops and names the cells when two cells take one of these roles, when the two tree cells are swapped, or when another cell takes the delay role. The root inverter drives four branch buffers, and each branch drives four leaf inverters and one delay tap. Every CLK_OUT output is therefore CLK after two inversions, and every CLK_DLY output is the complement of CLK, delayed by a DLY4 (X = A) after its branch. A library without a cell in the delay role gives a block without taps and without CLK_DLY.
 
 | Instance | Cell | Inputs | Outputs |
 |---|---|---|---|
 | root | CLKINV_1 | CLK | clk_root |
 | branch_0 to branch_3 | CLKBUF_4 | clk_root | clk_branch_0 to clk_branch_3 |
 | leaf_0 to leaf_15 | CLKINV_1 | clk_branch_0 to clk_branch_3, four each | CLK_OUT[0] to CLK_OUT[15] |
+| delay_0 to delay_3 | DLY4 | clk_branch_0 to clk_branch_3, one each | CLK_DLY[0] to CLK_DLY[3] |
 | tie | TIEHL | | TIE_HI, TIE_LO |
 
 The flow places TAP at both ends of every row and every 14 um between, and fills every gap with FILL_1 and FILL_2. A row narrower than the tap distance gets no tap from OpenROAD's `tapcell` checkerboard alone, which is why the row ends take one too. The 15 um tap distance of the kit's latch-up rules (LU.2 and LU.3) is among Magic's full rules, which `signoff run` routed applies to the block's GDS.
@@ -521,44 +522,53 @@ The flow places TAP at both ends of every row and every 14 um between, and fills
 | Place and route | OpenROAD, `block/flow.tcl` | places, routes on met1 to met5, stops on any violation that the detailed router leaves, fills the rows and writes `6_final.odb`, `6_final.def` and `6_final.v` |
 | Cell GDS | Magic, `block/cells.tcl` | writes each cell's GDS from its `.mag` under `build/mag` |
 | Block GDS | KLayout, `block/stream.py` | reads the DEF with the kit's layer map (`sky130A.map`), takes every cell from its Magic GDS and writes `6_final.gds`, and stops if any placed cell has no layout |
-| Timing | OpenROAD, `block/timing.tcl` | extracts the wires with OpenRCX and the kit's rules (nominal at tt, maximum at ss) and times the tree with the corner's Liberty |
+| Timing | OpenROAD, `block/timing.tcl` | extracts the wires with OpenRCX and the kit's rules (nominal at tt, maximum at ss), times the tree with the corner's Liberty and writes the latest path to each of CLK_OUT and CLK_DLY, and stops if an output of either has no timed path |
 | Report | `block/report.py`, `block/picture.py` | writes `build/block/block_timing.md` and a KLayout picture `build/block/block.png` |
 
-Everything is written under `build/block/`. The tools are used where they lie, and every seed is fixed. `make block-report` runs `make block` and copies the timing report and the picture to `reports/block_timing.md` and `doc/block.png`. `signoff/scant.toml` points `[routed]` at `build/block/6_final.odb` and `6_final.gds`, and `signoff run` checks that the block uses every row cell as now drawn and that its GDS passes DRC in KLayout and Magic and LVS.
+Everything is written under `build/block/`. The tools are used where they lie, and every seed is fixed. `make block-report` runs `make block` and copies the timing report and the picture to `reports/block_timing.md` and `doc/block.png`. `signoff/scant.toml` points `[routed]` at `build/block/6_final.odb` and `6_final.gds`, and `signoff run` checks that the block uses every row cell as now drawn and that its GDS passes DRC in KLayout and Magic and LVS. On the block below, `taskset -c 6,7 signoff run signoff/scant.toml --only routed` passed (10 of 10 items, signoff 1.6c, 2026-12-21, commit b967471).
 
-These are the block's figures from `make block-report` on 2026-12-20 on a clean clone of commit 6549424. The run time is from an earlier run, on the commit that gave CLKBUF_4 the branch role, and was not measured again.
+These are the block's figures from `taskset -c 6,7 make block-report` on 2026-12-21 on commit b967471, with `build/block/` removed first and the cells and Liberty that `make characterise` had built from the same cell sources. The run time is read from the times at which make printed each step.
 
 | Figure | Value |
 |---|---|
-| Die | 25.76 x 28.56 um |
-| Core | 16.56 x 19.04 um, 8 rows of 36 sites |
-| Instances | 121: 17 CLKINV_1, 4 CLKBUF_4, 1 TIEHL, 21 TAP, 8 FILL_1 and 70 FILL_2 |
+| Die | 30.36 x 30.94 um |
+| Core | 21.16 x 21.42 um, 9 rows of 46 sites |
+| Instances | 170: 17 CLKINV_1, 4 CLKBUF_4, 4 DLY4, 1 TIEHL, 23 TAP, 16 FILL_1 and 105 FILL_2 |
 | Router violations | 0 |
-| Run time on 2 cores (`taskset -c 6,7`) | 8.7 s after characterisation, of which OpenROAD's place and route takes 1.5 s, Magic's cell GDS 0.5 s, KLayout's stream 2.8 s, timing at both corners 0.3 s and the picture 2.7 s |
+| Run time on 2 cores (`taskset -c 6,7`) | 9.1 s after characterisation, of which OpenROAD's place and route takes 1.6 s, Magic's cell GDS 0.6 s, KLayout's stream 2.7 s, timing at both corners 0.3 s and the picture 3.0 s |
 
 ![The routed block, drawn by KLayout with the kit's layer colours](doc/block.png)
 
-OpenSTA times the tree from CLK to each output against a virtual clock, because the tree has no registers. The input slew is the library's nominal 0.12 ns and each output carries 6 fF (`block/block.sdc`). The earliest arrival is taken over min paths and the latest over max paths.
+OpenSTA times the tree from CLK to each output against a virtual clock, because the tree has no registers. CLK_OUT and CLK_DLY take the same clock, output delay and load. The input slew is the library's nominal 0.12 ns and each output carries 6 fF (`block/block.sdc`). The earliest arrival of each bus is taken over its min paths and the latest over its max paths, and the skew is their difference within the bus. Because a tap follows the inverted clock of its branch, a rising CLK_DLY comes from a falling CLK.
 
-| Corner | Output edge | Earliest | Latest | Skew |
-|---|---|---|---|---|
-| tt_025C_1v80 | rise | 369.2 ps | 376.2 ps | 7.0 ps |
-| tt_025C_1v80 | fall | 365.2 ps | 372.0 ps | 6.9 ps |
-| ss_100C_1v60 | rise | 573.0 ps | 584.2 ps | 11.2 ps |
-| ss_100C_1v60 | fall | 552.2 ps | 564.6 ps | 12.4 ps |
+| Corner | Outputs | Output edge | Earliest | Latest | Skew |
+|---|---|---|---|---|---|
+| tt_025C_1v80 | CLK_OUT | rise | 374.8 ps | 379.9 ps | 5.0 ps |
+| tt_025C_1v80 | CLK_OUT | fall | 370.3 ps | 375.3 ps | 5.1 ps |
+| tt_025C_1v80 | CLK_DLY | rise | 1054.0 ps | 1056.7 ps | 2.8 ps |
+| tt_025C_1v80 | CLK_DLY | fall | 971.0 ps | 974.7 ps | 3.7 ps |
+| ss_100C_1v60 | CLK_OUT | rise | 580.8 ps | 588.3 ps | 7.5 ps |
+| ss_100C_1v60 | CLK_OUT | fall | 559.3 ps | 568.1 ps | 8.9 ps |
+| ss_100C_1v60 | CLK_DLY | rise | 1763.2 ps | 1768.4 ps | 5.1 ps |
+| ss_100C_1v60 | CLK_DLY | fall | 1646.6 ps | 1654.1 ps | 7.6 ps |
 
-No pin exceeds its Liberty slew or capacitance limit at either corner. The figures are those of `reports/block_timing.md` as committed.
+On the latest paths to CLK_DLY, the DLY4 stage itself takes 751 ps rising and 666 ps falling at tt, and 1319 ps rising and 1174 ps falling at ss, into the 6 fF output load and its wire (1.2 fF at tt). CLK_OUT arrives 3 to 6 ps later at tt than on the block before the taps (commit 6549424). Each branch now also drives a DLY4 input, but the placement changed too, so the difference is not from the taps alone. No pin exceeds its Liberty slew or capacitance limit at either corner. The figures are those of `reports/block_timing.md` as committed, which also prints the latest path to each bus at each corner.
 
-`tests/test_block_delay.py` checks OpenSTA's insertion delay against ngspice. It takes OpenSTA's latest path from a rising CLK at tt, reads each stage's cell from the routed netlist and builds a chain of those extracted cells (here CLKINV_1, CLKBUF_4 and CLKINV_1). Each stage is loaded with its net's extracted wire capacitance and the Liberty pin capacitance of its other loads, at the edge that net sees. The test holds each stage within 15 % and the whole path within 10 %. It also checks that every node switches in the sense that the cells' functions give (CLKINV_1 inverts and CLKBUF_4 does not), so the output rises after a rising CLK. A stage whose cell is not a library cell, or has no function for its output, stops the test with an error that names it.
+`tests/test_block_delay.py` checks OpenSTA's insertion delay against ngspice, once on the latest path to CLK_OUT and once on the latest path to CLK_DLY. For each bus it takes OpenSTA's latest path from a rising CLK at tt, reads each stage's cell from the routed netlist and builds a chain of those extracted cells (CLKINV_1, CLKBUF_4 and CLKINV_1 to a leaf, and CLKINV_1, CLKBUF_4 and DLY4 to a tap). Each stage is loaded with its net's extracted wire capacitance and the Liberty pin capacitance of its other loads, at the edge that net sees, so the tap counts on the path to a leaf and the leaves count on the path to the tap. The test holds each stage within 15 % and the whole path within 10 %. It also checks that every node switches in the sense that the cells' functions give (CLKINV_1 inverts, and CLKBUF_4 and DLY4 do not), so a leaf's output rises and a tap's output falls after a rising CLK. A stage whose cell is not a library cell, or has no function for its output, stops the test with an error that names it.
 
 | Stage at tt_025C_1v80 | OpenSTA | ngspice | Ratio |
 |---|---|---|---|
-| root, clk_root falling | 132.6 ps | 129.0 ps | 0.973 |
-| branch_2, clk_branch_2 falling | 173.8 ps | 183.0 ps | 1.053 |
-| leaf_11, CLK_OUT[11] rising | 69.8 ps | 72.9 ps | 1.044 |
-| CLK to CLK_OUT[11] | 376.2 ps | 384.9 ps | 1.023 |
+| root, clk_root falling | 130.8 ps | 127.2 ps | 0.972 |
+| branch_2, clk_branch_2 falling | 177.7 ps | 187.0 ps | 1.052 |
+| leaf_8, CLK_OUT[8] rising | 71.4 ps | 74.8 ps | 1.048 |
+| CLK to CLK_OUT[8] | 379.9 ps | 389.0 ps | 1.024 |
+| branch_3, clk_branch_3 falling | 177.8 ps | 186.9 ps | 1.051 |
+| delay_3, CLK_DLY[3] falling | 666.1 ps | 670.9 ps | 1.007 |
+| CLK to CLK_DLY[3] | 974.7 ps | 985.0 ps | 1.011 |
 
-The branch and the leaf come out slower in ngspice because their input is the previous stage's real waveform, whose slow tail switches the next stage later than a straight ramp of the same 20 % to 80 % time, the driver that the Liberty tables were measured with. A one-off run of each of the two stages alone on the layouts of the commit that gave CLKBUF_4 the branch role, driven by a straight ramp of OpenSTA's slew at its input (108 ps and 41 ps) into the same load, matched its OpenSTA delay within 0.2 ps (173.9 ps and 68.8 ps). That run is not kept in the test suite and was not repeated on the present layouts. The latest rising and falling arrivals at tt differ by only 4.2 ps, so only the sense checks would catch a swapped edge, and the delay bounds alone would not. These figures are from `pytest -s tests/test_block_delay.py` on 2026-12-20 on a clean clone of commit 6549424.
+The path to CLK_DLY[3] starts at the same root stage as the path to CLK_OUT[8], so its root row is not repeated.
+
+The branch and the leaf come out slower in ngspice because their input is the previous stage's real waveform, whose slow tail switches the next stage later than a straight ramp of the same 20 % to 80 % time, the driver that the Liberty tables were measured with. A one-off run of each of the two stages alone on the layouts of the commit that gave CLKBUF_4 the branch role, driven by a straight ramp of OpenSTA's slew at its input (108 ps and 41 ps) into the same load, matched its OpenSTA delay within 0.2 ps (173.9 ps and 68.8 ps). That run is not kept in the test suite and was not repeated on the present layouts. The latest rising and falling arrivals at tt differ by only 4.6 ps at CLK_OUT[8] and by 82.0 ps at CLK_DLY[3], less than that path's 10 % bound, so only the sense checks would catch a swapped edge, and the delay bounds alone would not. These figures are from `taskset -c 6,7 .venv/bin/python -m pytest -s tests/test_block_delay.py` on 2026-12-21 on commit b967471, on the block of the figures above.
 
 ## Sign-off
 
