@@ -634,23 +634,23 @@ The branch and the leaf come out slower in ngspice because their input is the pr
 
 `signoff/scant.toml` configures the sign-off. It includes the locked `signoff/scant.limits.toml` (the specification's kind, kit and corners), which the project never edits. `signoff/pending` is the one list of what is not met or not built: rows keyed `scant:CHECK` are the sign-off's own, rows keyed `unbuilt:` name every cell, fault, specification row, study and second-phase item that does not exist yet, and rows keyed `own:` are the project's own misses. A row whose reason starts with `tool:` names a place where a tool or the kit can't serve the design, with the test that stands in. CI prints the list. The list is empty only when the whole library is built and met.
 
-At this stage the drawn checks (drc, abutment, lvs, pex, lef, original), logic, liberty, arcs and rebuilt pass on all seven cells at both corners, and routed passes on the block of `make block` with its CLKBUF_4 branches and DLY4 taps. `make widest` and `make bootstrap` pass drc, abutment, lvs, lef and logic on their size sets. The `spec` check judges DLY4's four rows of stated delay, each at its own corner, and prints the second method's figures as stretch rows. No `[[goal]]` or `[[fault]]` exists yet. The verdict of `signoff run signoff/scant.toml` is therefore `SIGNOFF PASS` (signoff 1.6c, 2026-12-20, in the CI run on a clean clone of commit 80859e4 that the CI budget gives). The pending list still holds the cells, faults, specification rows, parts and studies that are not built, and no release is cut while it holds a row.
+At this stage the drawn checks (drc, abutment, lvs, pex, lef, original), logic, liberty, arcs and rebuilt pass on all seven cells at both corners, and routed passes on the block of `make block` with its CLKBUF_4 branches and DLY4 taps. `make widest` and `make bootstrap` pass drc, abutment, lvs, lef and logic on their size sets. The `spec` check judges DLY4's four rows of stated delay, each at its own corner, and prints the second method's figures as stretch rows. No `[[goal]]` or `[[fault]]` exists yet. The verdict of `signoff run signoff/scant.toml` is therefore `SIGNOFF PASS` (signoff 1.6c, 2026-12-21, 13 checks passed, in the CI run on a clean clone of commit 43568f5 that the CI budget gives). The pending list still holds the cells, faults, specification rows, parts and studies that are not built, and no release is cut while it holds a row.
 
 ## CI budget
 
-CI must end within 60 minutes on 2 cores, and the plan sets 54. These are the stages of `.ci/run`, read from the modification times of the files that each stage writes first or last, in one `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone beside the project, on 2026-12-20 on commit 80859e4. The run took 489 s and ended `SIGNOFF PASS`.
+CI must end within 60 minutes on 2 cores, and the plan sets 54. These are the stages of `.ci/run`, read from the modification times of the files that each stage writes first or last, in one `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone beside the project, on 2026-12-21 on commit 43568f5. The run took 582 s and ended `SIGNOFF PASS`. The stages after the tests write no file of their own at their ends, so the times of `make widest`, `make bootstrap` and `make signoff` are about a second either way.
 
 | Stage | What it runs | Measured on 2 cores | Planned for the whole library |
 |---|---|---|---|
-| Install | apt, the virtual environment and pip | 39 s | 3 min |
-| `make library` | places, routes and draws 6 cells, one process a cell, two at a time | 10 s | 8 min (the 930 s of layout budgets of the 12 cells over 2 cores) |
-| `make characterise` | extracts 3 cells and runs 6 ngspice processes (3 cells at 2 corners) | 9 s | 10 min with extraction |
-| `make block` | places and routes the block of 121 instances, streams its GDS, times it at 2 corners and draws its picture | 9 s | 5 min |
-| `make test` | 641 tests and one listed expected miss; the cells come from `build/`, and the layout cases take about 4 minutes of it (about 80 s for those of a worked optimum and about 150 s for those of blocks, each in a run of its own) | 368 s | 10 min with proof and loop check |
-| `make widest` | places, routes and draws CLKINV_1, TIEHL and CLKBUF_4 at the widest fingers, and runs drc, abutment, lvs, lef and logic on them beside the library's other cells | 22 s | 1 min (30 s of layout budgets over 2 cores, and the checks) |
-| `make bootstrap` | draws the bootstrap inverter beside copies of the library's cells and runs the same checks | 15 s | in the tests' 10 min |
-| `make signoff` | `signoff run`, with arcs, routed, the supply-charge bench at 2 corners and no faults yet | 16 s | 10 min with faults |
-| `.ci/run` in all | | 489 s | 54 min |
+| Install | apt, the virtual environment and pip | 26 s | 3 min |
+| `make library` | places, routes and draws 7 cells, one process a cell, two at a time, and DLY4 ends last, 43 s after the others | 56 s | 8 min (the 930 s of layout budgets of the 12 cells over 2 cores) |
+| `make characterise` | extracts 4 cells and runs 8 ngspice processes (4 cells at 2 corners) | 16 s | 10 min with extraction |
+| `make block` | places and routes the block of 170 instances, streams its GDS, times it at 2 corners and draws its picture | 8 s | 5 min |
+| `make test` | 737 tests and one listed expected miss; the cells come from `build/` | 407 s | 10 min with proof and loop check |
+| `make widest` | places, routes and draws CLKINV_1, TIEHL and CLKBUF_4 at the widest fingers, and runs drc, abutment, lvs, lef and logic on them beside the library's other cells | 28 s | 1 min (30 s of layout budgets over 2 cores, and the checks) |
+| `make bootstrap` | draws the bootstrap inverter beside copies of the library's cells and runs the same checks | 17 s | in the tests' 10 min |
+| `make signoff` | `signoff run`, with arcs, routed, DLY4's four rows of stated delay and the supply-charge bench at 2 corners, and no faults yet | 22 s | 10 min with faults |
+| `.ci/run` in all | | 582 s | 54 min |
 
 Each cell of each size set is laid out once a run: the library by `make library`, the widest set by `make widest` and the bootstrap inverter by `make bootstrap`. The tests read the library's cells from `build/`. The start sizes of `make proof` are the third size set of the plan, and they come with the sizing loop. The layout budgets add up to 930 s for the library's twelve cells, 60 s for the widest set and 915 s for the starts of the eight sized cells, about 16 minutes on 2 cores, and the layout bench measures them cell by cell (see Layout time). DIV2 (`make div2-width`, about 25 minutes on one core) is not part of CI.
 
