@@ -439,6 +439,8 @@ Every figure of the Liberty files is measured on the netlist that `signoff extra
 | tt_025C_1v80 | tt, nominal R and C | 1.80 V | 25 C | `lib/scant_tt_025C_1v80.lib` |
 | ss_100C_1v60 | ss, high R and C | 1.60 V | 100 C | `lib/scant_ss_100C_1v60.lib` |
 
+Note that at the slow process and 1.60 V every cell's worst edge is slower at 25 C than at 100 C, so the ss_100C_1v60 Liberty does not bound delay below 100 C, and no Liberty covers that condition.
+
 `make characterise` runs `python -m scant.char`. It extracts every cell that has devices into `build/extracted/`, then runs one ngspice process for each cell and corner, in parallel over the cores (`-j N` sets how many). Each process has one thread, its own folder `build/char/CELL/CORNER/` and one deck, whose `.control` loop alters the input ramps and the load between the transients of every table point and then runs the leakage operating points. ngspice writes each transient with `wrdata`, and Python reads the waveforms and takes the figures from them. The folder keeps the deck, the log, the waveforms and `figures.json`.
 
 | Figure | How it is measured |
@@ -509,7 +511,7 @@ DLY4's delay is its function, so it is stated and held. A shorter delay would co
 | Bench item | Value |
 |---|---|
 | Input | a straight ramp on A whose 20 % to 80 % time is the nominal 0.12 ns, rising at 0.5 ns and falling at 5 ns |
-| Load | DLY4's rated load of four unit inputs, the A pins of four extracted CLKINV_1 |
+| Load | DLY4's rated load of four unit inputs, the A pins of four extracted CLKINV_1, whose outputs are left open |
 | Figures | `rise_ps` and `fall_ps`, A at 50 % to X at 50 %, and the 20 % to 80 % transition of X on each edge |
 
 `make stated` runs `python -m scant.stated DLY4 --write`. It runs the bench through `signoff sim signoff/scant.toml dly4_delay` at each corner on the layout in `build/mag`, rounds each figure down to 0.1 ps and writes the four into the `[stated]` table at the end of `cells/sizes/DLY4.toml`, with the run that made them. Without `--write` it measures the cell as drawn and prints each figure beside its window, and exits with 1 where one lies outside. A figure that ngspice did not print, printed as no finite number or printed beside an error, and a `[stated]` table that lacks a corner or an edge or holds anything but positive numbers, stop it with a message. Because the bench's own rows bind, `signoff sim` exits with 1 where they miss, which is when a changed cell must be measured again. The command then takes the figures only from a log that holds all of them and no error.
